@@ -1,0 +1,49 @@
+# jetclock: make builds the library's views under build/; make test is the
+# project's test (pytest, every cell built with --out build, signoff run).
+PYTHON ?= python3
+JOBS   ?= $(shell nproc)
+CONFIG := signoff/jetclock.toml
+STAGES := build/stage-times.txt
+
+SETUP  := build/setup.stamp
+
+# time a stage: $(call stage,NAME,COMMAND); CI prints build/stage-times.txt
+stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
+	awk -v n=$(1) -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "%-8s %6.1f min\n", n, s / 60 }' >> $(STAGES); \
+	exit $$rc
+
+.PHONY: all cells views pytest signoff test clean FORCE
+all: cells
+
+# the package and pytest, once on a fresh machine
+$(SETUP): pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# cells/*.tcl, build/gds, build/lef, build/extracted for every cell
+cells: $(SETUP)
+	$(PYTHON) -m jetclock build --all -j $(JOBS)
+
+# lef/ from build/lef (never run by CI)
+views: cells
+	cp build/lef/*.lef lef/
+
+pytest: $(SETUP)
+	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
+
+build/cells: $(SETUP) FORCE
+	$(call stage,build,$(PYTHON) -m jetclock build --all --out build -j $(JOBS))
+
+signoff: build/cells
+	$(call stage,signoff,signoff run $(CONFIG))
+
+test:
+	@rm -f $(STAGES)
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+clean:
+	rm -rf build
+
+FORCE:

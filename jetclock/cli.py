@@ -1,0 +1,53 @@
+"""python -m jetclock: build, check, lvs (architecture, section 6)."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .layout import CELLS
+from .tools import ROOT, ToolError, need
+
+CONFIG = "signoff/jetclock.toml"
+
+
+def _signoff(args: list[str]) -> int:
+    """Run signoff from the project's root; its output and status pass through."""
+    exe = need("signoff")
+    return subprocess.call([exe, *args], cwd=ROOT)
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="python -m jetclock")
+    sub = p.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="write cell Tcl, run Magic, write GDS and LEF, extract")
+    b.add_argument("cells", nargs="*")
+    b.add_argument("--all", action="store_true")
+    b.add_argument("--out", type=Path, help="write the committed kinds (cells/) under OUT")
+    b.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    c = sub.add_parser("check", help="signoff's drawn checks")
+    c.add_argument("what", choices=["drc"])
+    c.add_argument("--all", action="store_true", required=True)
+    l = sub.add_parser("lvs", help="signoff extract of one cell")
+    l.add_argument("cell")
+    a = p.parse_args(argv)
+    try:
+        if a.cmd == "build":
+            cells = list(CELLS) if a.all else a.cells
+            if not cells:
+                p.error("build: name cells or give --all")
+            from .build import build
+            out = a.out.resolve() if a.out else None
+            build(cells, out, a.jobs)
+            return 0
+        if a.cmd == "check":
+            return _signoff(["run", CONFIG, "--only", "drc,abutment"])
+        if a.cmd == "lvs":
+            if a.cell not in CELLS:
+                raise ToolError(f"unknown cell {a.cell}; cells are {', '.join(CELLS)}")
+            return _signoff(["extract", CONFIG, a.cell])
+    except ToolError as e:
+        print(f"jetclock: {e}", file=sys.stderr)
+        return 2
+    return 0

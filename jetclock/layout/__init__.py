@@ -1,0 +1,13 @@
+"""One module a cell; each has WIDTH and draw() -> Magic Tcl."""
+
+from importlib import import_module
+
+CELLS = ["jc_tap", "jc_inv_x2", "jc_fill1"]
+# Built first, and the build stops when one of them fails (architecture, section 13).
+CENTRAL = ["jc_tap", "jc_inv_x2"]
+
+
+def module(cell: str):
+    if cell not in CELLS:
+        raise KeyError(cell)
+    return import_module(f"{__name__}.{cell}")

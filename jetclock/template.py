@@ -1,0 +1,98 @@
+"""The jetclock row template (architecture, section 4; docs/template.md).
+
+Every generator, the LEF writer, the block's platform and the tests read their
+numbers from here.  Lengths are in um on the kit's 5 nm grid.
+"""
+
+# Routing grid, as the kit's technology LEF (sg13g2_tech.lef): horizontal
+# layers Metal1, Metal3, Metal5 at 0.42 um, vertical Metal2, Metal4 at 0.48 um,
+# both with offset 0.
+TRACK_Y = 0.42
+TRACK_X = 0.48
+
+# Site and row.  21 horizontal tracks: the npn13G2 of a BiCMOS cell, with its
+# substrate ring, must sit 2.20 um (NBL.d, taken at the TRANS outline) below the
+# NWell of the row above, which reaches the shared VDD edge; 18 or 20 tracks
+# leave no room for that (docs/template.md, "Row height").
+SITE_NAME = "jc_site"
+SITE_W = TRACK_X
+ROW_TRACKS = 21
+ROW_H = round(ROW_TRACKS * TRACK_Y, 3)          # 8.82
+
+# Metal1 rails, centred on the cell's bottom (VSS) and top (VDD) edges, full
+# cell width, shared by flipped rows.
+RAIL_W = 0.48
+
+# NWell: from NWELL_Y0 up to the top edge, over the whole cell width, in every
+# row cell (fill and tap too), so that any two cells abut in every flip.  It
+# never reaches past the cell's outline.
+NWELL_Y0 = 3.78
+
+# Device bands.  N+Activ of a MOS lies within [NMOS_Y0, NMOS_Y1]; P+Activ of a
+# MOS within [PMOS_Y0, PMOS_Y1].  NW.d1 and NW.c1 (0.62 um, inside ThickGateOx)
+# set the gap around NWELL_Y0; NW.c1 sets PMOS_Y1 below the top edge.
+NMOS_Y0 = 0.72
+NMOS_Y1 = 3.16
+PMOS_Y0 = 4.40
+PMOS_Y1 = 8.20
+
+# pSD band of every cell with a PMOS: from PSD_Y0 to the top edge, whole
+# width.  PSD_Y0 is 0.40 um (pSD.i1, pSD.j1) from both device bands.
+PSD_Y0 = 4.00
+# Every cell also carries pSD strips this tall along both edges, so that the
+# pSD of flipped rows never meets at a corner alone (pSD.a, pSD.b).  N+Activ
+# of a MOS keeps pSD.d (0.18 um) from the VSS strip; a NWell tie keeps pSD.d1.
+PSD_EDGE = 0.31
+
+# Any Activ keeps this far from the cell's left and right edges.
+ACTIV_SIDE = 0.22
+
+# ThickGateOx: the cell's outline grown by this much on every side (TGO.a
+# then holds for any Activ ACTIV_SIDE from an edge; overlaps of neighbours
+# merge).  BiCMOS cells cut it away around each npn13G2 (TGO.b: 0.27 um).
+TGO_GROW = 0.10
+
+# Thick-oxide MOS only (architecture, section 4).
+HV_NMOS_LMIN = 0.45
+HV_PMOS_LMIN = 0.40
+
+# npn13G2 keep-outs, measured from its TRANS (26/0) outline.  The kit's cell
+# (sg13g2_pr.gds, Nx = 1) is 6.70 x 7.11 um in pSD, TRANS 4.90 x 5.31 um; its
+# ring Activ lies 0.70 um outside TRANS and the ring's pSD 0.90 um.
+NPN_TRANS_H = 5.31
+NPN_RING_ACTIV = 0.70
+NPN_RING_PSD = 0.90
+NPN_TO_NWELL_OTHER_NET = 2.20   # NBL.d, collector well to NWell of another net
+NPN_TO_NWELL = 1.21             # npnG2.d, to any unrelated NWell or nBuLay
+NPN_TO_NACTIV = 1.21            # npnG2.d, to unrelated N+Activ
+NPN_TO_NPN_OTHER_NET = 3.20     # NBL.c, collector wells of different nets
+NPN_TGO_SPACE = 0.27            # TGO.b, ThickGateOx to the ring's Activ
+
+# Taps: one jc_tap every TAP_PITCH_MAX um of row or less (LU.a, LU.b: 20 um
+# from any diffusion to its tie; a cell between two taps 30 um apart is at most
+# 15 um from one).
+TAP_PITCH_MAX = 30.0
+
+# Pins: Metal1, covering a crossing of a vertical track (x = k * TRACK_X) and a
+# horizontal one (y = j * TRACK_Y), large enough for a Via1 from Metal2.
+PIN_LAYER = "Metal1"
+PIN_HALF = 0.15
+
+GRID = 0.005
+
+
+def on_grid(v: float) -> bool:
+    """True when v (um) lies on the kit's 5 nm manufacturing grid."""
+    return abs(round(v / GRID) * GRID - v) < 1e-9
+
+
+def npn_window(row_h: float = ROW_H) -> tuple[float, float]:
+    """Least and greatest height of an npn13G2's TRANS top edge in a cell.
+
+    Lowest: the ring's Activ must keep TGO.b from the ThickGateOx that the row
+    below brings TGO_GROW across the shared VSS edge.  Highest: TRANS keeps
+    NBL.d from the NWell of the row above, which reaches the VDD edge.
+    """
+    low = TGO_GROW + NPN_TGO_SPACE + NPN_RING_ACTIV + NPN_TRANS_H
+    high = row_h - NPN_TO_NWELL_OTHER_NET
+    return round(low, 3), round(high, 3)

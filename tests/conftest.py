@@ -1,0 +1,39 @@
+"""Shared set-up of the jetclock tests: the repository root on sys.path, and
+stand-in tools and kit folders made under tmp_path from tests/cases/."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture
+def make_bin(tmp_path):
+    """make_bin(magic="magic_fails.sh", ...) -> a folder holding each named
+    tool as an executable copy of that tests/cases script, and nothing else."""
+    def make(name: str = "bin", **tools: str) -> Path:
+        d = tmp_path / name
+        d.mkdir()
+        for tool, script in tools.items():
+            exe = d / tool
+            shutil.copyfile(CASES / script, exe)
+            exe.chmod(0o755)
+        return d
+    return make
+
+
+@pytest.fixture
+def stub_pdk(tmp_path) -> Path:
+    """A PDK_ROOT whose ihp-sg13g2 holds only the Magic set-up file."""
+    root = tmp_path / "pdk"
+    rc = root / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    rc.parent.mkdir(parents=True)
+    shutil.copyfile(CASES / "stub.magicrc", rc)
+    return root

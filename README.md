@@ -1,0 +1,60 @@
+# jetclock
+
+Thick-oxide BiCMOS clock cells for IHP SG13G2: the full-swing BiCMOS drivers
+of *New BiCMOS Driver Circuit with Improved Analytical Delay Model* (thesis,
+1991) ported to sg13_hv_nmos, sg13_hv_pmos and npn13G2, as the output stages of
+latches, clock gates and clock muxes in the project's own row template
+(docs/template.md).  Supply 1.20 V (1.08 V to 1.32 V).
+
+## Two commands
+
+On a fresh machine, in a clone of this repository:
+
+    make          # builds the library: cells/*.tcl, and under build/ the GDS,
+                  # LEF and extracted netlist of every cell
+    make test     # the project's test: pytest, every cell built with
+                  # --out build, then `signoff run signoff/jetclock.toml`
+
+Either installs the package and pytest on its first run
+(`pip install -e '.[test]'`, remembered in build/setup.stamp).  `.ci/run`
+does the rest of the set-up (apt packages), runs `make test`, and prints
+signoff/pending and each stage's minutes.
+
+## Tools the project needs
+
+Python 3.11, Magic, Netgen, KLayout (with its Python module), ngspice, the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and **signoff**, the project's
+sign-off command.  signoff judges what this project builds (DRC, abutment,
+LVS, extraction, LEF, originality, Liberty and arcs against fresh ngspice
+runs, the specification's rows, the routed block, committed views against
+rebuilt ones, planted faults).  Its last line is the verdict: only
+**SIGNOFF PASS** is signed off.  SIGNOFF OPEN means that everything that
+failed stands in signoff/pending, the list of what is not met or not built
+yet.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| jc_tap | NWell tie to VDD, substrate tie to VSS | drawn |
+| jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty in unit 2 |
+| jc_fill1 | one site of filler | drawn |
+
+The plan's other cells (jc_bibuf_x4, jc_dlat_x1, jc_bibuf_n_x4, jc_buf_x4,
+jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
+
+## Commands
+
+    python -m jetclock build jc_inv_x2      # cells/jc_inv_x2.tcl -> Magic -> build/gds, build/lef,
+                                            #   then signoff extract -> build/extracted
+    python -m jetclock build --all --out build   # as CI: the Tcl goes to build/cells/
+    python -m jetclock check drc --all      # signoff run ... --only drc,abutment
+    python -m jetclock lvs jc_inv_x2        # signoff extract ... jc_inv_x2
+    make views                              # copies build/lef into lef/ (never run by CI)
+
+## Documents
+
+- docs/template.md: the row template, every number with its rule.
+- docs/review.md: the design review's findings and what handles each.
+- docs/budget.md: CI's stage times.
+- runs/: short reports of the runs that the documents cite.
