@@ -9,7 +9,7 @@ SETUP  := build/setup.stamp
 
 # time a stage: $(call stage,NAME,COMMAND); CI prints build/stage-times.txt
 stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
-	awk -v n=$(1) -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "%-8s %6.1f min\n", n, s / 60 }' >> $(STAGES); \
+	awk -v n=$(1) -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "%-8s %5.2f min (%d s)\n", n, s / 60, s }' >> $(STAGES); \
 	exit $$rc
 
 .PHONY: all cells views pytest signoff test clean FORCE

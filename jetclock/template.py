@@ -11,9 +11,10 @@ TRACK_Y = 0.42
 TRACK_X = 0.48
 
 # Site and row.  21 horizontal tracks: the npn13G2 of a BiCMOS cell, with its
-# substrate ring, must sit 2.20 um (NBL.d, taken at the TRANS outline) below the
-# NWell of the row above, which reaches the shared VDD edge; 18 or 20 tracks
-# leave no room for that (docs/template.md, "Row height").
+# substrate ring, must sit 2.20 um (NBL.d, taken at the TRANS outline: the
+# project's margin; the kit's deck asks 1.21 um, npnG2.d) below the NWell of the
+# row above, which reaches the shared VDD edge; 18 to 20 tracks leave no room
+# for that (docs/template.md, "Row height").
 SITE_NAME = "jc_site"
 SITE_W = TRACK_X
 ROW_TRACKS = 21
@@ -67,6 +68,8 @@ NPN_TO_NWELL = 1.21             # npnG2.d, to any unrelated NWell or nBuLay
 NPN_TO_NACTIV = 1.21            # npnG2.d, to unrelated N+Activ
 NPN_TO_NPN_OTHER_NET = 3.20     # NBL.c, collector wells of different nets
 NPN_TGO_SPACE = 0.27            # TGO.b, ThickGateOx to the ring's Activ
+PSD_SPACE = 0.31                # pSD.b: the ring's pSD and the VSS edge strip
+                                # either merge or keep this far apart
 
 # Taps: one jc_tap every TAP_PITCH_MAX um of row or less (LU.a, LU.b: 20 um
 # from any diffusion to its tie; a cell between two taps 30 um apart is at most
@@ -91,8 +94,11 @@ def npn_window(row_h: float = ROW_H) -> tuple[float, float]:
 
     Lowest: the ring's Activ must keep TGO.b from the ThickGateOx that the row
     below brings TGO_GROW across the shared VSS edge.  Highest: TRANS keeps
-    NBL.d from the NWell of the row above, which reaches the VDD edge.
+    NBL.d from the NWell of the row above, which reaches the VDD edge; and the
+    ring's pSD must merge with the VSS edge strip (pSD.b), since above that the
+    gap stays under PSD_SPACE until the TRANS top is PSD_SPACE higher still.
     """
     low = TGO_GROW + NPN_TGO_SPACE + NPN_RING_ACTIV + NPN_TRANS_H
-    high = row_h - NPN_TO_NWELL_OTHER_NET
-    return round(low, 3), round(high, 3)
+    high_nbl = row_h - NPN_TO_NWELL_OTHER_NET
+    high_psd = PSD_EDGE + NPN_RING_PSD + NPN_TRANS_H
+    return round(low, 3), round(min(high_nbl, high_psd), 3)

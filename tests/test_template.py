@@ -59,3 +59,12 @@ def test_row_height_is_whole_tracks():
     n = T.ROW_H / T.TRACK_Y
     assert abs(n - round(n)) < 1e-9
     assert round(n) == T.ROW_TRACKS
+
+
+def test_npn_window_psd_bound():
+    """At 21 and 22 tracks the ring's pSD against the VSS edge strip (pSD.b) sets
+    the top of the window, not NBL.d; at 20 tracks NBL.d closes it."""
+    psd_high = T.PSD_EDGE + T.NPN_RING_PSD + T.NPN_TRANS_H
+    assert T.npn_window(8.82) == (6.38, round(psd_high, 3)) == (6.38, 6.52)
+    assert T.npn_window(9.24)[1] == 6.52
+    assert T.npn_window(8.40)[1] == 6.20

@@ -36,38 +36,61 @@ hold everywhere.
 
 The kit's npn13G2 (Nx = 1, in `sg13g2_pr.gds`) measures, in its own cell:
 TRANS 4.90 × 5.31; the substrate ring's Activ 0.70 outside TRANS on every
-side, its pSD 0.90 outside (npnG2.c: 0.20 beyond the ring's Activ).  Its
-collector nBuLay is not drawn (section 6.1: bipolar layers are added at tape
-out), so the template takes the TRANS outline as the collector well's.
+side, its pSD 0.90 outside (npnG2.c: 0.20 beyond the ring's Activ); 6.70 ×
+7.11 in all.  Its collector nBuLay is not drawn (section 6.1: bipolar layers
+are added at tape out).  The kit's own keep-out for it is npnG2.d, 1.21 from
+TRANS to unrelated NWell, nBuLay and N+Activ.  The template takes the TRANS
+outline as the collector well's and applies NBL.d (2.20 of PWell between
+nBuLay and NWell of different nets) from there: a margin of the project's own,
+stricter than the kit asks, kept because the collector well's real extent is
+not published.
 
 In a BiCMOS cell the pull-down npn13G2 (Q2) has its collector on the output
-net, not on VDD.  Vertically it must keep:
+net, not on VDD.  With T the height of its TRANS top edge above the VSS edge:
 
-- above the VSS edge: ThickGateOx of the row below reaches 0.10 across the
-  edge, and TGO.b wants 0.27 from it to the ring's Activ, so the TRANS top
-  edge lies at least 0.10 + 0.27 + 0.70 + 5.31 = **6.38** above the VSS edge;
-- below the VDD edge: the row above brings its NWell (VDD) to the shared edge;
-  NBL.d asks 2.20 of PWell between nBuLay and NWell of different nets, so the
-  TRANS top edge lies at most H − 2.20 below it.
+- ThickGateOx of the row below reaches 0.10 across the VSS edge, and TGO.b
+  wants 0.27 from it to the ring's Activ: T ≥ 0.10 + 0.27 + 0.70 + 5.31 =
+  **6.38**;
+- the row above brings its NWell (VDD) to the shared VDD edge: T ≤ H − 2.20
+  (NBL.d, the project's margin) or T ≤ H − 1.21 (npnG2.d, the kit's);
+- the ring's pSD (bottom at T − 6.21) must merge with the VSS edge strip of
+  pSD (top at 0.31), or keep pSD.b (0.31) from it: T ≤ **6.52**, unless the
+  gap is filled with pSD.
 
-| tracks | H | TRANS top at most (NBL.d, 2.20) | at most (npnG2.d, 1.21, what the deck checks) | fits |
+| tracks | H | T at most, NBL.d | T at most, npnG2.d | window (NBL.d, pSD.b) |
 |---|---|---|---|---|
-| 18 | 7.56 | 5.36 | 6.35 | no (either reading) |
-| 19 | 7.98 | 5.78 | 6.77 | deck only |
-| 20 | 8.40 | 6.20 | 7.19 | deck only |
-| 21 | 8.82 | **6.62** | 7.61 | **yes**, window 6.38 to 6.62 |
+| 18 | 7.56 | 5.36 | 6.35 | none |
+| 19 | 7.98 | 5.78 | 6.77 | none (6.38 to 6.52 under npnG2.d) |
+| 20 | 8.40 | 6.20 | 7.19 | none (6.38 to 6.52 under npnG2.d) |
+| 21 | 8.82 | 6.62 | 7.61 | **6.38 to 6.52** |
 
-So the row is 21 tracks, 8.82 (2.33 times the kit's 3.78).  Side by side,
-Q1 and Q2 keep NBL.c (3.20 between nBuLay of different nets) between their
-TRANS outlines, so their centres lie at least 8.10 apart; their rings may
-overlap (npnG2.f).  Across the cell's left and right edges a neighbour's NWell
-may reach the edge, so a TRANS keeps 2.20 from those edges too; towards the
-cell's own MOS it keeps 1.21 from N+Activ (npnG2.d), 2.20 from NWell of
-another net (NBL.d) and 1.21 from the VDD NWell (npnG2.d); ThickGateOx is cut
-away with 0.27 to the ring's Activ (TGO.b), and nothing but metal enters
-TRANS (section 6.1).  These are the layout rules' numbers only: unit 3 draws
-jc_bibuf_x4 and its DRC run proves or refutes the fit; the template changes if
-it fails (signoff/pending: plan:cell:jc_bibuf_x4).
+So the row is 21 tracks, 8.82 (2.33 times the kit's 3.78); under the kit's
+own npnG2.d alone 19 tracks would do.  `template.npn_window()` computes the
+window; tests/test_template.py holds its cases either side of each bound.
+
+Further rules for a cell that holds an npn13G2:
+
+- Side by side, Q1 and Q2 keep NBL.c (3.20 between nBuLay of different nets)
+  between their TRANS outlines, so their centres lie at least 8.10 apart;
+  their rings may overlap (npnG2.f).
+- A neighbour's NWell may reach the cell's left or right edge, so a TRANS
+  keeps 2.20 from those edges too; towards the cell's own MOS it keeps 1.21
+  from N+Activ (npnG2.d) and 2.20 from NWell.
+- ThickGateOx is cut away with 0.27 to the ring's Activ (TGO.b), and the cut
+  opens through the VSS edge: a closed cut leaves a strip under it narrower
+  than TGO.f (0.86) wherever no row lies below.
+- The pSD band (4.00 to the top edge) is cut around TRANS: section 6.1 allows
+  nothing but metal inside TRANS, and the deck judges npnG2 rules only for a
+  TRANS that lies in the ring's pSD hole.
+- The NWell that the row makes generates nBuLay 1.00 inside its edges (the
+  deck's nBuLayGen); the NBL.d bound above covers it.
+
+Of the kit's two decks, sg13g2_maximal.drc checks NBL.a only; ihp-sg13g2.drc
+checks NBL.b to NBL.f, but npn13G2 draws no nBuLay, so neither sees the
+collector well: only npnG2.d guards it.  All of this is arithmetic on the
+layout rules and on test layouts outside the repository; unit 3 draws
+jc_bibuf_x4 and its DRC run proves or refutes the fit, and the template
+changes if it fails (signoff/pending: plan:cell:jc_bibuf_x4).
 
 ## Taps
 
@@ -85,7 +108,7 @@ taps.
 
 Run u1-signoff (runs/u1-signoff.md): signoff's drc, abutment, lvs, pex, lef
 and original pass for jc_tap, jc_inv_x2 and jc_fill1.  The npn13G2 keep-outs
-above have not been drawn or checked in any cell yet.
+above have not been drawn in any cell of the library yet.
 
 | cell | sites | width | area |
 |---|---|---|---|
