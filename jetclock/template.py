@@ -68,8 +68,6 @@ NPN_TO_NWELL = 1.21             # npnG2.d, to any unrelated NWell or nBuLay
 NPN_TO_NACTIV = 1.21            # npnG2.d, to unrelated N+Activ
 NPN_TO_NPN_OTHER_NET = 3.20     # NBL.c, collector wells of different nets
 NPN_TGO_SPACE = 0.27            # TGO.b, ThickGateOx to the ring's Activ
-PSD_SPACE = 0.31                # pSD.b: the ring's pSD and the VSS edge strip
-                                # either merge or keep this far apart
 
 # Taps: one jc_tap every TAP_PITCH_MAX um of row or less (LU.a, LU.b: 20 um
 # from any diffusion to its tie; a cell between two taps 30 um apart is at most
@@ -96,7 +94,7 @@ def npn_window(row_h: float = ROW_H) -> tuple[float, float]:
     below brings TGO_GROW across the shared VSS edge.  Highest: TRANS keeps
     NBL.d from the NWell of the row above, which reaches the VDD edge; and the
     ring's pSD must merge with the VSS edge strip (pSD.b), since above that the
-    gap stays under PSD_SPACE until the TRANS top is PSD_SPACE higher still.
+    gap stays under pSD.b's 0.31 um until the TRANS top is 0.31 um higher still.
     """
     low = TGO_GROW + NPN_TGO_SPACE + NPN_RING_ACTIV + NPN_TRANS_H
     high_nbl = row_h - NPN_TO_NWELL_OTHER_NET

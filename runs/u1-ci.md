@@ -15,5 +15,5 @@ beside it, HOME an empty folder, CI=true, no standard input; 8 cores.
 Exit status 0; verdict SIGNOFF OPEN (runs/u1-signoff.md).
 
 Run u1-ci-2core: `taskset -c 0,1 make test JOBS=2` in the same clone after
-removing build/ except build/setup.stamp: pytest 0 s, build 2 s, signoff
+removing build/signoff, build/gds, build/run and build/extracted: pytest 0 s, build 2 s, signoff
 16 s; 19 s in all.
