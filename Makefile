@@ -12,7 +12,9 @@ stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 	awk -v n=$(1) -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "%-8s %5.2f min (%d s)\n", n, s / 60, s }' >> $(STAGES); \
 	exit $$rc
 
-.PHONY: all cells views pytest signoff test clean FORCE
+CORNERS := typ slow fast
+
+.PHONY: all cells char views pytest signoff test clean FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
 all: cells
 
 # the package and pytest, once on a fresh machine
@@ -25,6 +27,12 @@ $(SETUP): pyproject.toml
 cells: $(SETUP)
 	$(PYTHON) -m jetclock build --all -j $(JOBS)
 
+# liberty/jc_CORNER.lib for the three locked corners, side by side (one
+# ngspice session each), and verilog/ from the typ Liberty
+char: $(CORNERS:%=char-%)
+$(CORNERS:%=char-%): char-%: $(SETUP)
+	$(PYTHON) -m jetclock char --corner $*
+
 # lef/ from build/lef (never run by CI)
 views: cells
 	cp build/lef/*.lef lef/
@@ -35,7 +43,13 @@ pytest: $(SETUP)
 build/cells: $(SETUP) FORCE
 	$(call stage,build,$(PYTHON) -m jetclock build --all --out build -j $(JOBS))
 
-signoff: build/cells
+# as CI: build/liberty, build/verilog, for [[rebuilt]] against the committed ones
+build/char: build/cells FORCE
+	$(call stage,char,$(MAKE) --no-print-directory -j3 $(CORNERS:%=build-char-%))
+$(CORNERS:%=build-char-%): build-char-%:
+	$(PYTHON) -m jetclock char --corner $* --out build
+
+signoff: build/char
 	$(call stage,signoff,signoff run $(CONFIG))
 
 test:

@@ -31,6 +31,10 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--all", action="store_true", required=True)
     l = sub.add_parser("lvs", help="signoff extract of one cell")
     l.add_argument("cell")
+    ch = sub.add_parser("char", help="characterise one corner: Liberty, and Verilog at typ")
+    ch.add_argument("--corner", required=True)
+    ch.add_argument("--cell", action="append", help="one cell, merged into the corner's file")
+    ch.add_argument("--out", type=Path, help="write liberty/ and verilog/ under OUT")
     a = p.parse_args(argv)
     try:
         if a.cmd == "build":
@@ -43,6 +47,11 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if a.cmd == "check":
             return _signoff(["run", CONFIG, "--only", "drc,abutment"])
+        if a.cmd == "char":
+            from .char import characterise
+            lib = characterise(a.corner, a.cell, a.out.resolve() if a.out else None)
+            print(f"jetclock: wrote {lib}")
+            return 0
         if a.cmd == "lvs":
             if a.cell not in CELLS:
                 raise ToolError(f"unknown cell {a.cell}; cells are {', '.join(CELLS)}")

@@ -1,0 +1,58 @@
+"""python -m jetclock char: one ngspice session a corner on the extracted
+cells, writing liberty/jc_CORNER.lib and, at typ, verilog/ (architecture,
+sections 6, 8 and 10)."""
+
+from pathlib import Path
+
+from ..layout import CELLS as ORDER
+from ..tools import ROOT, ToolError, need, pdk_root, run
+from . import liberty, verilog
+from .cells import CELLS
+from .corners import read_corners
+from .deck import spiceinit, write_session
+from .parse import parse
+from .tables import cell_data
+
+TYP = "typ"
+
+
+def characterise(corner_name: str, cell_names: list[str] | None = None,
+                 out: Path | None = None, root: Path = ROOT) -> Path:
+    corners = read_corners(root / "signoff" / "jetclock.limits.toml")
+    if corner_name not in corners:
+        raise ToolError(f"unknown corner {corner_name}; the locked corners are {', '.join(corners)}")
+    corner = corners[corner_name]
+    names = list(ORDER) if not cell_names else cell_names
+    for n in names:
+        if n not in CELLS or n not in ORDER:
+            raise ToolError(f"unknown cell {n}; cells are {', '.join(ORDER)}")
+    cells = [CELLS[n] for n in ORDER if n in names]
+    netlists = {}
+    for c in cells:
+        p = root / "build" / "extracted" / f"{c.name}.spice"
+        if not p.is_file():
+            raise ToolError(f"{p}: missing; run `python -m jetclock build {c.name}` first")
+        netlists[c.name] = p
+    kit = pdk_root()
+    ngspice = need("ngspice")
+    tag = corner.name if not cell_names else f"{corner.name}-{'-'.join(names)}"
+    rundir = root / "build" / "char" / tag
+    deck, expected = write_session(cells, corner, kit, netlists, rundir)
+    (rundir / ".spiceinit").write_text(spiceinit(kit))
+    text = run([ngspice, "-b", deck.name], rundir, rundir / "char.log", f"ngspice at {corner.name}")
+    try:
+        values = parse(text, expected)
+    except ToolError as e:
+        raise ToolError(f"ngspice at {corner.name} ({rundir / 'char.log'}): {e}") from e
+    blocks = {c.name: liberty.cell_block(cell_data(c, corner, values)) for c in cells}
+    base = out if out is not None else root
+    lib = base / "liberty" / f"jc_{corner.name}.lib"
+    if cell_names and lib.exists():
+        liberty.merge(lib, corner, blocks, list(ORDER))
+    else:
+        liberty.write(lib, corner, blocks, list(ORDER))
+    if corner.name == TYP:
+        group = liberty.read(lib.read_text())
+        verilog.write_all([CELLS[n] for n in ORDER], group, f"liberty/{lib.name}",
+                          base / "verilog")
+    return lib

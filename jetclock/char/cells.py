@@ -1,0 +1,168 @@
+"""What the characteriser needs to know of each cell: pins, function, kind,
+table indices from the cell's drive (architecture, section 10)."""
+
+import re
+from dataclasses import dataclass, field
+from itertools import product
+
+from .. import template as T
+from ..layout import module
+
+# Input slew index (ns, 20-80 %), the kit's 7-point grid of sg13g2_stdcell.
+SLEW_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+# Load index as shares of the cell's max_capacitance; the first point is the
+# least load, 1 fF (the kit's grid: 0.001 pF, then 0.078 ... 1 of the greatest).
+LOAD_SHARES = (None, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
+LOAD_MIN_PF = 0.001
+
+
+@dataclass(frozen=True)
+class CharCell:
+    name: str
+    kind: str                       # "comb", "tap" or "filler"
+    ports: tuple[str, ...]          # subcircuit order, as the CDL
+    outputs: dict[str, str] = field(default_factory=dict)   # pin -> Liberty function
+    footprint: str = ""
+    max_cap_pf: float = 0.0         # greatest load of the tables
+    r_kohm: float = 0.0             # worst drive resistance (slow corner), sets windows
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return tuple(p for p in self.ports if p not in self.outputs and p not in ("VDD", "VSS"))
+
+    @property
+    def area_um2(self) -> float:
+        return round(module(self.name).WIDTH * T.ROW_H, 4)
+
+    @property
+    def load_pf(self) -> tuple[float, ...]:
+        return tuple(LOAD_MIN_PF if s is None else round(s * self.max_cap_pf, 5)
+                     for s in LOAD_SHARES)
+
+    @property
+    def slew_ns(self) -> tuple[float, ...]:
+        return SLEW_NS
+
+
+CELLS = {
+    "jc_tap": CharCell("jc_tap", "tap", ("VDD", "VSS"), footprint="tap"),
+    "jc_inv_x2": CharCell("jc_inv_x2", "comb", ("A", "Y", "VDD", "VSS"),
+                          outputs={"Y": "!A"}, footprint="inv",
+                          max_cap_pf=0.12, r_kohm=40.0),
+    "jc_fill1": CharCell("jc_fill1", "filler", ("VDD", "VSS"), footprint="fill"),
+}
+
+
+# --- Liberty functions -----------------------------------------------------------
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^*+()'])|(\S))")
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """Value (0 or 1) of a Liberty function: ! ' & * | + ^ and parentheses."""
+    toks = []
+    pos = 0
+    text = function.strip()
+    if not text:
+        raise ValueError("empty function")
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if m is None or m.group(3):
+            raise ValueError(f"function {function!r}: cannot read at {text[pos:]!r}")
+        toks.append(m.group(1) or m.group(2))
+        pos = m.end()
+        while pos < len(text) and text[pos].isspace():
+            pos += 1
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def take():
+        nonlocal i
+        if i >= len(toks):
+            raise ValueError(f"function {function!r} ends early")
+        i += 1
+        return toks[i - 1]
+
+    def primary():
+        t = peek()
+        if t is None:
+            raise ValueError(f"function {function!r} ends early")
+        if t == "!":
+            take()
+            v = 1 - primary()
+        elif t == "(":
+            take()
+            v = expr_or()
+            if take() != ")":
+                raise ValueError(f"function {function!r}: ')' missing")
+        elif t[0].isalpha() or t[0] == "_":
+            take()
+            if t not in values:
+                raise ValueError(f"function {function!r}: no value for {t}")
+            v = values[t]
+        else:
+            raise ValueError(f"function {function!r}: unexpected {t!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def expr_and():
+        v = primary()
+        while peek() in ("&", "*") or (peek() is not None and (peek() in ("!", "(") or peek()[0].isalpha())):
+            if peek() in ("&", "*"):
+                take()
+            v = v & primary()
+        return v
+
+    def expr_xor():
+        v = expr_and()
+        while peek() == "^":
+            take()
+            v = v ^ expr_and()
+        return v
+
+    def expr_or():
+        v = expr_xor()
+        while peek() in ("|", "+"):
+            take()
+            v = v | expr_xor()
+        return v
+
+    v = expr_or()
+    if i != len(toks):
+        raise ValueError(f"function {function!r}: unexpected {toks[i]!r}")
+    return v
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    sense: str                      # positive_unate or negative_unate
+    side: tuple[tuple[str, int], ...]   # other inputs held at these levels
+
+
+def arcs(cell: CharCell) -> list[Arc]:
+    """Each input-to-output arc with every side state that makes it switch.
+
+    A non-unate arc (a mux's select) is refused for now; it comes with the
+    cells that need it."""
+    out = []
+    for o, fn in cell.outputs.items():
+        for a in cell.inputs:
+            others = [p for p in cell.inputs if p != a]
+            for levels in product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                lo = evaluate(fn, {**side, a: 0})
+                hi = evaluate(fn, {**side, a: 1})
+                if lo == hi:
+                    continue
+                sense = "positive_unate" if hi > lo else "negative_unate"
+                out.append(Arc(a, o, sense, tuple(sorted(side.items()))))
+    for x in out:
+        for y in out:
+            if (x.related, x.output) == (y.related, y.output) and x.sense != y.sense:
+                raise ValueError(f"{cell.name}: {x.related} to {x.output} is not unate")
+    return out

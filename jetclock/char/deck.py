@@ -1,0 +1,268 @@
+"""Generated ngspice decks: one session a corner (architecture, section 10).
+
+The session deck (char.sp) holds only a .control block.  For each cell it
+sources one small circuit per arc (the extracted cell, a straight-ramp driver
+on the related pin, the side pins held, a load), then walks the table points
+with alterparam and reset, measures, prints `name = value` lines and runs
+`destroy all` after every point.  Each circuit .saves only the nodes that are
+measured.  Leakage: one circuit a cell, `op` in each input state.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..tools import ToolError
+from .cells import Arc, CharCell, arcs, evaluate
+from .corners import Corner
+
+T_START_NS = 0.02       # input edge starts here
+SETTLE_TAU = 6.0        # time constants of the output after the input edge
+SETTLE_FIXED_NS = 0.2
+C_PAR_PF = 0.01         # output capacitance of the cell itself, for windows only
+STEPS_PER_WINDOW = 2000  # bounds the step in the flat parts (0.2 % on the slowest table point); LTE cuts edges finer
+END_BEFORE_NS = 0.001  # the settled level is read this long before a window ends
+CAP_POINT = (3, 3)      # slew and load index where pin capacitance is taken
+
+
+def ramp_ns(slew_ns: float) -> float:
+    """Full-swing duration of a straight ramp with this 20-80 % slew."""
+    return slew_ns / 0.6
+
+
+def state_name(levels: dict[str, int]) -> str:
+    return "_".join(f"{p}{'h' if v else 'l'}" for p, v in levels.items()) or "none"
+
+
+@dataclass
+class Point:
+    cell: str
+    arc: Arc
+    i: int              # slew index
+    j: int              # load index
+    slew_ns: float
+    load_pf: float
+    t1_ns: float        # first input edge starts
+    t2_ns: float        # second input edge starts
+    tstop_ns: float
+
+    @property
+    def key(self) -> str:
+        side = f".{state_name(dict(self.arc.side))}" if self.arc.side else ""
+        return f"{self.cell}.{self.arc.related}.{self.arc.output}{side}.s{self.i}l{self.j}"
+
+
+def points(cell: CharCell, arc: Arc) -> list[Point]:
+    out = []
+    for i, s in enumerate(cell.slew_ns):
+        for j, c in enumerate(cell.load_pf):
+            tr = ramp_ns(s)
+            settle = SETTLE_TAU * cell.r_kohm * (c + C_PAR_PF) + SETTLE_FIXED_NS
+            t1 = T_START_NS
+            t2 = round(t1 + tr + settle, 4)
+            out.append(Point(cell.name, arc, i, j, s, c, t1, t2,
+                             round(t2 + tr + settle, 4)))
+    return out
+
+
+def expected(cell: CharCell) -> list[str]:
+    """Every name the session prints for this cell."""
+    names = []
+    if cell.kind == "comb":
+        for arc in arcs(cell):
+            for p in points(cell, arc):
+                names += [f"{p.key}.{m}" for m in _measures(cell, p)]
+    for st in leak_states(cell):
+        names.append(f"{cell.name}.leak.{state_name(st)}.power_pw")
+    return names
+
+
+def leak_states(cell: CharCell) -> list[dict[str, int]]:
+    from itertools import product
+    ins = cell.inputs
+    return [dict(zip(ins, v)) for v in product((0, 1), repeat=len(ins))] or [{}]
+
+
+def _edges(arc: Arc) -> tuple[str, str]:
+    """Output edges (first, second): the related input rises first."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+
+
+def _measures(cell: CharCell, p: Point) -> list[str]:
+    first, second = _edges(p.arc)
+    m = [f"cell_{first}_ps", f"{first}_transition_ps", f"end_{first}_v", f"q_{first}_fc",
+         f"cell_{second}_ps", f"{second}_transition_ps", f"end_{second}_v", f"q_{second}_fc"]
+    if (p.i, p.j) == CAP_POINT:
+        m += ["qin_rise_fc", "qin_fall_fc"]
+    return m
+
+
+def header(corner: Corner, kit: Path, title: str) -> list[str]:
+    return [f"* {title}",
+            f"* corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, "
+            f"res {corner.res}, cap {corner.cap}, hbt {corner.hbt}",
+            *corner.model_lines(kit),
+            f".temp {corner.temp}",
+            f".param vdd={corner.vdd}"]
+
+
+def arc_circuit(cell: CharCell, arc: Arc, corner: Corner, kit: Path, netlist: Path) -> str:
+    side = dict(arc.side)
+    lines = header(corner, kit, f"jetclock characterisation: {cell.name}, {arc.related} to {arc.output}")
+    lines += [f".include {netlist}",
+              ".param tr=1e-10 t1=2e-11 t2=5e-9 cl=1e-15",
+              "Vdd vdd 0 {vdd}",
+              "Vss vss 0 0"]
+    for pin in cell.inputs:
+        n = pin.lower()
+        if pin == arc.related:
+            lines.append(f"V{n} {n} 0 pwl(0 0 {{t1}} 0 {{t1+tr}} {{vdd}} {{t2}} {{vdd}} {{t2+tr}} 0)")
+        else:
+            lines.append(f"V{n} {n} 0 {{{'vdd' if side[pin] else '0'}}}")
+    nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p.lower()) for p in cell.ports)
+    lines.append(f"Xdut {nodes} {cell.name}")
+    for o in cell.outputs:
+        lines.append(f"Cl_{o.lower()} {o.lower()} 0 {{cl}}" if o == arc.output else
+                     f"Cl_{o.lower()} {o.lower()} 0 1f")
+    rel, out = arc.related.lower(), arc.output.lower()
+    lines += [f".save v({rel}) v({out}) i(vdd) i(v{rel})", ".end", ""]
+    return "\n".join(lines)
+
+
+def leak_circuit(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> str:
+    lines = header(corner, kit, f"jetclock characterisation: {cell.name}, leakage")
+    ins = cell.inputs
+    lines += [f".include {netlist}",
+              ".param " + " ".join([f"l{p.lower()}=0" for p in ins] or ["lnone=0"]),
+              "Vdd vdd 0 {vdd}",
+              "Vss vss 0 0"]
+    for p in ins:
+        lines.append(f"V{p.lower()} {p.lower()} 0 {{l{p.lower()}*vdd}}")
+    nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p.lower()) for p in cell.ports)
+    lines += [f"Xdut {nodes} {cell.name}", ".save i(vdd)", ".end", ""]
+    return "\n".join(lines)
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def control(cell: CharCell, corner: Corner, files: dict[str, str]) -> list[str]:
+    """Control lines for one cell; files maps circuit role to its file name."""
+    v = corner.vdd
+    c = []
+    if cell.kind == "comb":
+        for k, arc in enumerate(arcs(cell)):
+            c += [f"* {cell.name}: {arc.related} to {arc.output}, side {state_name(dict(arc.side))}",
+                  f"source {files[f'arc{k}']}"]
+            rel, out = arc.related.lower(), arc.output.lower()
+            first, second = _edges(arc)
+            for p in points(cell, arc):
+                tr = ramp_ns(p.slew_ns)
+                step = (p.tstop_ns / STEPS_PER_WINDOW)
+                c += [f"alterparam tr={_fmt(tr)}n",
+                      f"alterparam t1={_fmt(p.t1_ns)}n",
+                      f"alterparam t2={_fmt(p.t2_ns)}n",
+                      f"alterparam cl={_fmt(p.load_pf)}p",
+                      "reset",
+                      f"tran {_fmt(step)}n {_fmt(p.tstop_ns)}n 0 {_fmt(step)}n"]
+                for edge, in_edge, t_from, t_to, tag in (
+                        (first, "rise", p.t1_ns, p.t2_ns, "a"),
+                        (second, "fall", p.t2_ns, p.tstop_ns, "b")):
+                    hi, lo = 0.8 * v, 0.2 * v
+                    s0, s1 = (lo, hi) if edge == "rise" else (hi, lo)
+                    c += [f"meas tran d{tag} trig v({rel}) val={_fmt(v / 2)} {in_edge}=1 "
+                          f"targ v({out}) val={_fmt(v / 2)} {edge}=1",
+                          f"meas tran s{tag} trig v({out}) val={_fmt(s0)} {edge}=1 "
+                          f"targ v({out}) val={_fmt(s1)} {edge}=1",
+                          f"meas tran e{tag} find v({out}) at={_fmt(t_to - END_BEFORE_NS)}n",
+                          f"meas tran q{tag} integ i(vdd) from={_fmt(t_from)}n to={_fmt(t_to)}n",
+                          f"let vd{tag} = d{tag} * 1e12",
+                          f"let vs{tag} = s{tag} * 1e12",
+                          f"let vq{tag} = -q{tag} * 1e15",
+                          f'echo "{p.key}.cell_{edge}_ps = $&vd{tag}"',
+                          f'echo "{p.key}.{edge}_transition_ps = $&vs{tag}"',
+                          f'echo "{p.key}.end_{edge}_v = $&e{tag}"',
+                          f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
+                    if (p.i, p.j) == CAP_POINT:
+                        c += [f"meas tran qi{tag} integ i(v{rel}) from={_fmt(t_from)}n to={_fmt(t_to)}n",
+                              # charge into the pin on its rise, out of it on its fall
+                              f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
+                              f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"']
+                c.append("destroy all")
+    c += [f"* {cell.name}: leakage", f"source {files['leak']}"]
+    for st in leak_states(cell):
+        for pin, lv in st.items():
+            c.append(f"alterparam l{pin.lower()}={lv}")
+        c += ["reset", "op",
+              f"let pw = -i(vdd) * {_fmt(v)} * 1e12",
+              f'echo "{cell.name}.leak.{state_name(st)}.power_pw = $&pw"',
+              "destroy all"]
+    return c
+
+
+def lint(deck: str, circuits: dict[str, str]) -> list[str]:
+    """What a session deck lacks (design review R10): one thread; a `.save`
+    in every circuit it sources; a `destroy all` after every analysis, before
+    the next analysis, source or quit."""
+    problems = []
+    lines = [ln.strip() for ln in deck.splitlines()]
+    if "set num_threads=1" not in lines:
+        problems.append("the deck does not set num_threads=1")
+    for name, text in circuits.items():
+        if not any(ln.strip().lower().startswith(".save") for ln in text.splitlines()):
+            problems.append(f"{name} has no .save")
+    pending = None
+    for n, ln in enumerate(lines, 1):
+        word = ln.split(" ", 1)[0].lower()
+        if word in ("tran", "op", "dc", "ac", "source", "quit") and pending is not None:
+            problems.append(f"line {pending}: no destroy all after this analysis")
+            pending = None
+        if word in ("tran", "op", "dc", "ac"):
+            pending = n
+        elif ln == "destroy all":
+            pending = None
+        if word == "source" and ln.split(" ", 1)[-1] not in circuits:
+            problems.append(f"line {n}: sources a circuit not written here")
+    if pending is not None:
+        problems.append(f"line {pending}: no destroy all after this analysis")
+    return problems
+
+
+def write_session(cells: list[CharCell], corner: Corner, kit: Path,
+                  netlists: dict[str, Path], rundir: Path) -> tuple[Path, list[str]]:
+    """Write every circuit and the session deck into rundir; return the deck
+    and the names it prints."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    ctl = ["set num_threads=1", "set numdgt=10"]
+    names = []
+    circuits: dict[str, str] = {}
+    for cell in cells:
+        files = {}
+        if cell.kind == "comb":
+            for k, arc in enumerate(arcs(cell)):
+                f = f"{cell.name}.arc{k}.cir"
+                circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
+                files[f"arc{k}"] = f
+        f = f"{cell.name}.leak.cir"
+        circuits[f] = leak_circuit(cell, corner, kit, netlists[cell.name])
+        files["leak"] = f
+        ctl += control(cell, corner, files)
+        names += expected(cell)
+    text = "\n".join([f"* jetclock characterisation session, corner {corner.name}",
+                      "* generated by jetclock.char.deck; one ngspice session, one thread",
+                      ".control", *ctl, "quit", ".endc", ".end", ""])
+    problems = lint(text, circuits)
+    if problems:
+        raise ToolError("the generated deck is unfit: " + "; ".join(problems))
+    for f, body in circuits.items():
+        (rundir / f).write_text(body)
+    deck = rundir / "char.sp"
+    deck.write_text(text)
+    return deck, names
+
+
+def spiceinit(kit: Path) -> str:
+    osdi = kit / "libs.tech" / "ngspice" / "osdi"
+    return "\n".join(["* generated by jetclock.char.deck", "set num_threads=1", "set ng_nomodcheck",
+                      *[f"osdi {osdi / n}" for n in ("psp103.osdi", "psp103_nqs.osdi",
+                                                      "r3_cmc.osdi", "mosvar.osdi")], ""])
