@@ -1,4 +1,4 @@
-"""The jetclock row template (architecture, section 4; docs/template.md).
+"""The jetclock row template (architecture, section 4; doc/template.md).
 
 Every generator, the LEF writer, the block's platform and the tests read their
 numbers from here.  Lengths are in um on the kit's 5 nm grid.
@@ -14,7 +14,7 @@ TRACK_X = 0.48
 # substrate ring, must sit 2.20 um (NBL.d, taken at the TRANS outline: the
 # project's margin; the kit's deck asks 1.21 um, npnG2.d) below the NWell of the
 # row above, which reaches the shared VDD edge; 18 to 20 tracks leave no room
-# for that (docs/template.md, "Row height").
+# for that (doc/template.md, "Row height").
 SITE_NAME = "jc_site"
 SITE_W = TRACK_X
 ROW_TRACKS = 21

@@ -1,4 +1,4 @@
-* jc_inv_x2: Y = !A, thick-oxide CMOS (written by hand; see docs/template.md)
+* jc_inv_x2: Y = !A, thick-oxide CMOS (written by hand; see doc/template.md)
 .SUBCKT jc_inv_x2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1

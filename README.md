@@ -4,7 +4,7 @@ Thick-oxide BiCMOS clock cells for IHP SG13G2: the full-swing BiCMOS drivers
 of *New BiCMOS Driver Circuit with Improved Analytical Delay Model* (thesis,
 1991) ported to sg13_hv_nmos, sg13_hv_pmos and npn13G2, as the output stages of
 latches, clock gates and clock muxes in the project's own row template
-(docs/template.md).  Supply 1.20 V (1.08 V to 1.32 V).
+(doc/template.md).  Supply 1.20 V (1.08 V to 1.32 V).
 
 ## Two commands
 
@@ -54,7 +54,7 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
 
 ## Documents
 
-- docs/template.md: the row template, every number with its rule.
-- docs/review.md: the design review's findings and what handles each.
-- docs/budget.md: CI's stage times.
+- doc/template.md: the row template, every number with its rule.
+- doc/review.md: the design review's findings and what handles each.
+- doc/budget.md: CI's stage times.
 - runs/: short reports of the runs that the documents cite.
