@@ -1,5 +1,3 @@
-# jetclock: make builds the library's views under build/; make test is the
-# project's test (pytest, every cell built with --out build, signoff run).
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 CONFIG := signoff/jetclock.toml
@@ -15,7 +13,7 @@ stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 CORNERS := typ slow fast
 
 .PHONY: all cells char views pytest signoff test clean FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
-all: cells
+all: cells char
 
 # the package and pytest, once on a fresh machine
 $(SETUP): pyproject.toml
@@ -28,8 +26,9 @@ cells: $(SETUP)
 	$(PYTHON) -m jetclock build --all -j $(JOBS)
 
 # liberty/jc_CORNER.lib for the three locked corners, side by side (one
-# ngspice session each), and verilog/ from the typ Liberty
-char: $(CORNERS:%=char-%)
+# ngspice session each), after the cells; verilog/ from the typ Liberty
+char: cells
+	$(MAKE) --no-print-directory -j3 $(CORNERS:%=char-%)
 $(CORNERS:%=char-%): char-%: $(SETUP)
 	$(PYTHON) -m jetclock char --corner $*
 

@@ -1,4 +1,4 @@
-"""python -m jetclock: build, check, lvs (architecture, section 6)."""
+"""python -m jetclock (architecture, section 6)."""
 
 import argparse
 import os
@@ -35,6 +35,10 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--corner", required=True)
     ch.add_argument("--cell", action="append", help="one cell, merged into the corner's file")
     ch.add_argument("--out", type=Path, help="write liberty/ and verilog/ under OUT")
+    st = sub.add_parser("study", help="a deck of benches/study/ on the extracted cells")
+    st.add_argument("bench")
+    st.add_argument("--corner", required=True)
+    st.add_argument("--temp", type=float, action="append", help="degC, instead of the corner's own")
     a = p.parse_args(argv)
     try:
         if a.cmd == "build":
@@ -51,6 +55,14 @@ def main(argv: list[str] | None = None) -> int:
             from .char import characterise
             lib = characterise(a.corner, a.cell, a.out.resolve() if a.out else None)
             print(f"jetclock: wrote {lib}")
+            return 0
+        if a.cmd == "study":
+            from .study import study
+            for t in a.temp or [None]:
+                values = study(a.bench, a.corner, t)
+                at = a.corner if t is None else f"{a.corner} {t:g} C"
+                for k, v in values.items():
+                    print(f"{a.bench} {at}: {k} = {v:.6g}")
             return 0
         if a.cmd == "lvs":
             if a.cell not in CELLS:

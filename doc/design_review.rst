@@ -1,0 +1,147 @@
+Design review of jetclock
+=========================
+
+One row for each finding of the plan's design review (R1 to R12) and one for
+each case of the second review of the plan (S1 to S4). Severity: *high*, the
+library would be wrong in use; *medium*, a check or figure would be wrong;
+*low*, cost or schedule. The last column names the test or run that covers the
+row now, or the unit that will and its row on signoff/pending. Runs are
+described under runs/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - row
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - Yosys cannot map a counter onto inverters, muxes and ties: ``abc -liberty``
+       asserts and ``map`` asks for AND2/NAND2.
+     - medium
+     - The counter's logic is mapped to generic MUX and NOT gates and techmapped
+       onto jc_clkmux2_x4, jc_inv_x2 and jc_tiehilo; a pytest runs the block's
+       Yosys script on the current Liberty.
+     - Unit 4 (pending ``plan:block:johnson``) and unit 9
+       (``plan:block:counter``).
+   * - R2
+     - A Q2 base feed from VDD holds the BiCMOS output's low level at 0.12 V and
+       draws 62 µA standing current.
+     - high
+     - No DC path in either output state: Q2's base is fed from the output
+       through a PMOS gated by the input inverter; the cell's bench bounds the
+       static current with the output high and low.
+     - Unit 3 (pending ``plan:cell:jc_bibuf_x4``).
+   * - R3
+     - The rebuilt check compared committed views with themselves, so a stale
+       view landed.
+     - medium
+     - CI builds every view with ``--out build``; ``[[rebuilt]]`` compares
+       cells/\*.tcl, lef/\*.lef, liberty/jc_{typ,slow,fast}.lib and
+       verilog/\*.v with them; the fault tests/faults/lef_pin_moved.patch
+       edits a committed LEF and must fail ``rebuilt``.
+     - Run u2-ci: ``rebuilt`` and ``faults`` pass (runs/u2-ci.md).
+   * - R4
+     - No fast corner in CI, so the block's timing had no fast Liberty.
+     - medium
+     - typ, slow and fast are locked and characterised in every CI run; the
+       block sign-off (signoff/counter.toml) with all three comes in unit 9.
+     - Run u2-ci: ``lock``, ``liberty`` and ``arcs`` pass at the three corners;
+       block timing unit 9 (``plan:block:counter``).
+   * - R5
+     - A layout fault patched in the layout module alone crashes the build at
+       the LVS match, and a crash is no catch.
+     - medium
+     - Each layout fault patches the module and the CDL alike; its build is
+       ``python -m jetclock build CELL``; ``fails`` names one check or row.
+     - Unit 3 (``plan:fault:bibuf_shunt_deleted``), unit 4
+       (``plan:fault:dlat_d_gate_swap``).
+   * - R6
+     - The Vce row missed the worst transient: an unloaded totem pole with a
+       fast edge kicks Vce(Q2) to 1.63 V at 1.32 V.
+     - high
+     - benches/vce.sp sweeps no load and the Liberty's least and greatest load,
+       at its least and greatest input slew, at −40 and 125 °C and 1.32 V; the
+       port must bound the kick.
+     - Unit 3 (``jetclock:spec:vce_max``, ``plan:fault:supply_1v41``).
+   * - R7
+     - MOS process corners are not the library's extremes: npn13G2 and
+       thick-oxide rises are slowest cold.
+     - high
+     - slow is ss/wcs/1.08 V/−40 °C and fast ff/bcs/1.32 V/125 °C in the lock;
+       slow_hot and fast_cold come from ``make corners``; the unit-3 study
+       finds each arc's worst temperature.
+     - ``lock`` passes in run u2-ci; study unit 3
+       (``plan:study:worst_temperature``), ``make corners`` unit 10
+       (``plan:make:corners``).
+   * - R8
+     - The routed block lagged the cells, and its pending row hid routed
+       regressions of the first cells.
+     - medium
+     - Every row cell enters the block in the landing that draws it; a unit
+       ends only when no pending row names its cells or ``routed``.
+     - Run u2-ci: ``routed`` passes with jc_tap, jc_inv_x2 and jc_fill1.
+   * - R9
+     - Characterisation of all cells would overrun CI's 60 minutes.
+     - low
+     - 3 × 3 constraint tables, short windows, coarse steps; doc/budget.md
+       measures each stage and projects to 13 row cells × 3 corners on 2
+       cores.
+     - doc/budget.md (runs u2-ci and u2-ci-2core).
+   * - R10
+     - ngspice sessions kept every plot and ran out of memory.
+     - low
+     - Decks ``.save`` only measured nodes and ``destroy all`` after each
+       point.
+     - pytest ``test_session_deck_is_fit`` and the ``test_lint_*`` cases in
+       tests/test_char.py, run in u2-ci.
+   * - R11
+     - Fault builds that re-characterise, and the block sign-off, had no time
+       budget.
+     - low
+     - Fault builds are the narrowest remake; CI prints each stage's time.
+     - The LEF fault has no build step (run u2-ci); layout faults from unit 3.
+   * - R12
+     - Steps were several units each; the first block needed a fill cell drawn
+       later; the Kirk table needed BCD-N before it existed.
+     - low
+     - Ten units of about three hours; jc_fill1 drawn in unit 1; the Kirk table
+       grows with the cells.
+     - jc_fill1 passes every drawn check and fills the block (run u2-ci).
+   * - S1
+     - A GATE change exactly the stated setup before CLK is captured, but the
+       latch output is still moving: GCLK starts a runt, or jc_dlat_x1's Q
+       arrives far later than its table, while STA reports setup met.
+     - high
+     - A constraint point passes only if the value is captured, the output
+       delay stays within 5 % of its relaxed value and a disabled GCLK stays
+       within 0.10·VDD (architecture, section 10).
+     - Unit 4 and unit 7 (pending ``plan:review2:setup_criterion``).
+   * - S2
+     - With one fast CLK edge the glitch bench misses the latch-reopening race
+       of a slow CLK fall; a large load hides the pulse.
+     - high
+     - icg_glitch.sp runs at the Liberty's least and greatest CLK slew, each
+       with no load and with the greatest load, and prints the worst
+       excursion.
+     - Unit 7 (``plan:review2:glitch_slew_load``, ``jetclock:spec:icg_glitch``).
+   * - S3
+     - The latch-pair flip-flop loses hold margin at slow_hot, where the
+       master's GATE inverter falls later than at −40 °C; no block timing runs
+       there.
+     - high
+     - Before a release the block's setup and hold timing also runs on the
+       slow_hot and fast_cold Liberty, and both must pass.
+     - Units 9 and 10 (``plan:review2:hot_cold_timing``); the inverter's
+       temperature figures are in runs/u2-s3-inverter.md.
+   * - S4
+     - The swing rows judge levels at a toggle rate and load that nothing ties
+       to the Liberty, so a use the models allow ends short of 0.95·VDD.
+     - high
+     - Rated load is the output's max_capacitance, derived by a stated rule;
+       the rated half period is the input pins' min_pulse_width; swing.sp
+       uses both.
+     - max_capacitance rule: jetclock/char (unit 2 repair, run u2-offgrid);
+       swing.sp unit 3 (``plan:review2:swing_rating``).

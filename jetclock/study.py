@@ -1,0 +1,73 @@
+"""python -m jetclock study: a deck of benches/study/ on the extracted cells.
+
+The deck sees the cells as `signoff extract` wrote them (build/extracted),
+with each MOS body on its rail, as in a tapped row.  `signoff sim` gives a
+lone row cell floating wells instead, which moves a thick-oxide PMOS by
+tens of percent (runs/u2-s3-inverter.md), so studies run here.
+"""
+
+import dataclasses
+import re
+from pathlib import Path
+
+from .char.corners import read_corners
+from .char.deck import header, spiceinit
+from .char.parse import parse
+from .tools import ROOT, ToolError, need, pdk_root, run
+
+BENCHES = ROOT / "benches" / "study"
+ECHO = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.M)
+CELL = re.compile(r"^\s*X\S*\s.*?\s(jc_\w+)\s*$", re.M | re.I)
+
+
+def figures(text: str) -> list[str]:
+    """The names a deck prints, from its echo lines; a deck that prints none fails."""
+    names = ECHO.findall(text)
+    if not names:
+        raise ToolError("the deck prints no `name = value` line")
+    return names
+
+
+def cells(text: str) -> list[str]:
+    """The project's cells a deck instantiates."""
+    return sorted(set(CELL.findall(text)))
+
+
+def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT) -> tuple[str, list[str]]:
+    """The runnable deck: the corner's models and temperature, the extracted
+    cells, then the bench; and the names it prints."""
+    try:
+        body = bench.read_text()
+    except OSError as e:
+        raise ToolError(f"{bench}: cannot read the bench: {e}") from e
+    corners = read_corners(root / "signoff" / "jetclock.limits.toml")
+    if corner_name not in corners:
+        raise ToolError(f"unknown corner {corner_name}; the locked corners are {', '.join(corners)}")
+    corner = corners[corner_name]
+    if temp is not None:
+        corner = dataclasses.replace(corner, temp=temp)
+    lines = header(corner, pdk_root(), f"jetclock study {bench.stem}")
+    used = cells(body)
+    if not used:
+        raise ToolError(f"{bench}: instantiates no jc_ cell")
+    for c in used:
+        net = root / "build" / "extracted" / f"{c}.spice"
+        if not net.is_file():
+            raise ToolError(f"{net}: missing; run `python -m jetclock build {c}` first")
+        lines.append(f".include {net}")
+    return "\n".join(lines + [body]), figures(body)
+
+
+def study(bench_name: str, corner_name: str, temp: float | None, root: Path = ROOT) -> dict[str, float]:
+    bench = root / "benches" / "study" / f"{bench_name}.sp"
+    text, names = deck(bench, corner_name, temp, root)
+    tag = corner_name if temp is None else f"{corner_name}_{temp:g}C"
+    rundir = root / "build" / "study" / bench_name / tag
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / "run.sp").write_text(text)
+    (rundir / ".spiceinit").write_text(spiceinit(pdk_root()))
+    out = run([need("ngspice"), "-b", "run.sp"], rundir, rundir / "run.log", f"ngspice, {bench_name} at {tag}")
+    try:
+        return parse(out, names, prefixes=())
+    except ToolError as e:
+        raise ToolError(f"{bench_name} at {tag} ({rundir / 'run.log'}): {e}") from e

@@ -1,0 +1,84 @@
+"""python -m jetclock study: the deck it runs and every way it fails."""
+
+import shutil
+
+import pytest
+
+from jetclock.study import cells, deck, figures, study
+from jetclock.tools import ToolError
+
+from conftest import ROOT
+
+INV_NET = ".subckt jc_inv_x2 A Y VDD VSS\n.ends\n"
+
+
+@pytest.fixture
+def project(tmp_path, stub_pdk, monkeypatch):
+    """A project root with the locked corners, the inv_temp bench and an extracted inverter."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "jetclock.limits.toml", tmp_path / "signoff")
+    (tmp_path / "benches" / "study").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "study" / "inv_temp.sp", tmp_path / "benches" / "study")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "jc_inv_x2.spice").write_text(INV_NET)
+    monkeypatch.setenv("PDK_ROOT", str(stub_pdk))
+    return tmp_path
+
+
+def test_figures_and_cells_of_the_bench():
+    text = (ROOT / "benches" / "study" / "inv_temp.sp").read_text()
+    assert figures(text) == ["inv_fall_ps", "inv_rise_ps"]
+    assert cells(text) == ["jc_inv_x2"]
+
+
+def test_a_deck_that_prints_nothing_fails():
+    with pytest.raises(ToolError, match="prints no"):
+        figures("* title\nV1 a 0 1\n.end\n")
+
+
+def test_deck_takes_the_corner_and_the_temperature(project):
+    text, names = deck(project / "benches" / "study" / "inv_temp.sp", "slow", 125.0, project)
+    assert "mos_ss" in text and "hbt_wcs" in text
+    assert ".temp 125.0" in text and ".temp -40" not in text
+    assert ".param vdd=1.08" in text
+    assert f".include {project / 'build' / 'extracted' / 'jc_inv_x2.spice'}" in text
+    assert names == ["inv_fall_ps", "inv_rise_ps"]
+
+
+def test_deck_keeps_the_corner_temperature_by_default(project):
+    text, _ = deck(project / "benches" / "study" / "inv_temp.sp", "fast", None, project)
+    assert ".temp 125.0" in text and "mos_ff" in text
+
+
+def test_unknown_corner(project):
+    with pytest.raises(ToolError, match="unknown corner nokit"):
+        deck(project / "benches" / "study" / "inv_temp.sp", "nokit", None, project)
+
+
+def test_missing_bench(project):
+    with pytest.raises(ToolError, match="cannot read the bench"):
+        study("nosuchbench", "typ", None, project)
+
+
+def test_missing_netlist(project):
+    (project / "build" / "extracted" / "jc_inv_x2.spice").unlink()
+    with pytest.raises(ToolError, match="missing; run `python -m jetclock build jc_inv_x2`"):
+        study("inv_temp", "typ", None, project)
+
+
+def test_missing_ngspice(project, make_bin, monkeypatch):
+    monkeypatch.setenv("PATH", str(make_bin()))
+    with pytest.raises(ToolError, match="ngspice: not found"):
+        study("inv_temp", "typ", None, project)
+
+
+def test_garbled_figure_fails(project, make_bin, monkeypatch):
+    monkeypatch.setenv("PATH", str(make_bin(ngspice="ngspice_garbled.sh")))
+    with pytest.raises(ToolError, match="inv_fall_ps"):
+        study("inv_temp", "typ", None, project)
+
+
+def test_figures_read_back(project, make_bin, monkeypatch):
+    monkeypatch.setenv("PATH", str(make_bin(ngspice="ngspice_study_ok.sh")))
+    assert study("inv_temp", "slow", -40.0, project) == {"inv_fall_ps": 280.5, "inv_rise_ps": 310.5}
+    assert (project / "build" / "study" / "inv_temp" / "slow_-40C" / "run.sp").is_file()
