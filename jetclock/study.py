@@ -47,10 +47,7 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT) -
     if temp is not None:
         corner = dataclasses.replace(corner, temp=temp)
     lines = header(corner, pdk_root(), f"jetclock study {bench.stem}")
-    used = cells(body)
-    if not used:
-        raise ToolError(f"{bench}: instantiates no jc_ cell")
-    for c in used:
+    for c in cells(body):
         net = root / "build" / "extracted" / f"{c}.spice"
         if not net.is_file():
             raise ToolError(f"{net}: missing; run `python -m jetclock build {c}` first")
