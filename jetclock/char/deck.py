@@ -44,35 +44,41 @@ class Point:
     t1_ns: float        # first input edge starts
     t2_ns: float        # second input edge starts
     tstop_ns: float
+    tag: str = ""       # names a point off the grid (i and j are then -1)
 
     @property
     def key(self) -> str:
         side = f".{state_name(dict(self.arc.side))}" if self.arc.side else ""
-        return f"{self.cell}.{self.arc.related}.{self.arc.output}{side}.s{self.i}l{self.j}"
+        where = self.tag or f"s{self.i}l{self.j}"
+        return f"{self.cell}.{self.arc.related}.{self.arc.output}{side}.{where}"
+
+
+def point(cell: CharCell, arc: Arc, slew_ns: float, load_pf: float,
+          i: int = -1, j: int = -1, tag: str = "") -> Point:
+    """A point with its windows: each edge is followed by SETTLE_TAU time
+    constants of the cell's worst drive into the load."""
+    tr = ramp_ns(slew_ns)
+    settle = SETTLE_TAU * cell.r_kohm * (load_pf + C_PAR_PF) + SETTLE_FIXED_NS
+    t1 = T_START_NS
+    t2 = round(t1 + tr + settle, 4)
+    return Point(cell.name, arc, i, j, slew_ns, load_pf, t1, t2, round(t2 + tr + settle, 4), tag)
 
 
 def points(cell: CharCell, arc: Arc) -> list[Point]:
-    out = []
-    for i, s in enumerate(cell.slew_ns):
-        for j, c in enumerate(cell.load_pf):
-            tr = ramp_ns(s)
-            settle = SETTLE_TAU * cell.r_kohm * (c + C_PAR_PF) + SETTLE_FIXED_NS
-            t1 = T_START_NS
-            t2 = round(t1 + tr + settle, 4)
-            out.append(Point(cell.name, arc, i, j, s, c, t1, t2,
-                             round(t2 + tr + settle, 4)))
-    return out
+    return [point(cell, arc, s, c, i, j)
+            for i, s in enumerate(cell.slew_ns) for j, c in enumerate(cell.load_pf)]
 
 
-def expected(cell: CharCell) -> list[str]:
+def expected(cell: CharCell, pts=points, leakage: bool = True) -> list[str]:
     """Every name the session prints for this cell."""
     names = []
     if cell.kind == "comb":
         for arc in arcs(cell):
-            for p in points(cell, arc):
+            for p in pts(cell, arc):
                 names += [f"{p.key}.{m}" for m in _measures(cell, p)]
-    for st in leak_states(cell):
-        names.append(f"{cell.name}.leak.{state_name(st)}.power_pw")
+    if leakage:
+        for st in leak_states(cell):
+            names.append(f"{cell.name}.leak.{state_name(st)}.power_pw")
     return names
 
 
@@ -146,55 +152,66 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def control(cell: CharCell, corner: Corner, files: dict[str, str]) -> list[str]:
-    """Control lines for one cell; files maps circuit role to its file name."""
+def point_lines(corner: Corner, p: Point, load: str | None = None) -> list[str]:
+    """Control lines of one point: set it, run it, measure both edges, print,
+    destroy.  load replaces the point's load by an expression (`$&name`)."""
     v = corner.vdd
+    arc = p.arc
+    rel, out = arc.related.lower(), arc.output.lower()
+    first, second = _edges(arc)
+    tr = ramp_ns(p.slew_ns)
+    step = p.tstop_ns / STEPS_PER_WINDOW
+    c = [f"alterparam tr={_fmt(tr)}n",
+         f"alterparam t1={_fmt(p.t1_ns)}n",
+         f"alterparam t2={_fmt(p.t2_ns)}n",
+         f"alterparam cl={load if load is not None else _fmt(p.load_pf) + 'p'}",
+         "reset",
+         f"tran {_fmt(step)}n {_fmt(p.tstop_ns)}n 0 {_fmt(step)}n"]
+    for edge, in_edge, t_from, t_to, tag in (
+            (first, "rise", p.t1_ns, p.t2_ns, "a"),
+            (second, "fall", p.t2_ns, p.tstop_ns, "b")):
+        hi, lo = 0.8 * v, 0.2 * v
+        s0, s1 = (lo, hi) if edge == "rise" else (hi, lo)
+        c += [f"meas tran d{tag} trig v({rel}) val={_fmt(v / 2)} {in_edge}=1 "
+              f"targ v({out}) val={_fmt(v / 2)} {edge}=1",
+              f"meas tran s{tag} trig v({out}) val={_fmt(s0)} {edge}=1 "
+              f"targ v({out}) val={_fmt(s1)} {edge}=1",
+              f"meas tran e{tag} find v({out}) at={_fmt(t_to - END_BEFORE_NS)}n",
+              f"meas tran q{tag} integ i(vdd) from={_fmt(t_from)}n to={_fmt(t_to)}n",
+              f"let vd{tag} = d{tag} * 1e12",
+              f"let vs{tag} = s{tag} * 1e12",
+              f"let vq{tag} = -q{tag} * 1e15",
+              f'echo "{p.key}.cell_{edge}_ps = $&vd{tag}"',
+              f'echo "{p.key}.{edge}_transition_ps = $&vs{tag}"',
+              f'echo "{p.key}.end_{edge}_v = $&e{tag}"',
+              f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
+        if (p.i, p.j) == CAP_POINT:
+            c += [f"meas tran qi{tag} integ i(v{rel}) from={_fmt(t_from)}n to={_fmt(t_to)}n",
+                  # charge into the pin on its rise, out of it on its fall
+                  f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
+                  f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"']
+    c.append("destroy all")
+    return c
+
+
+def control(cell: CharCell, corner: Corner, files: dict[str, str], pts=points,
+            leakage: bool = True) -> list[str]:
+    """Control lines for one cell; files maps circuit role to its file name."""
     c = []
     if cell.kind == "comb":
         for k, arc in enumerate(arcs(cell)):
             c += [f"* {cell.name}: {arc.related} to {arc.output}, side {state_name(dict(arc.side))}",
                   f"source {files[f'arc{k}']}"]
-            rel, out = arc.related.lower(), arc.output.lower()
-            first, second = _edges(arc)
-            for p in points(cell, arc):
-                tr = ramp_ns(p.slew_ns)
-                step = (p.tstop_ns / STEPS_PER_WINDOW)
-                c += [f"alterparam tr={_fmt(tr)}n",
-                      f"alterparam t1={_fmt(p.t1_ns)}n",
-                      f"alterparam t2={_fmt(p.t2_ns)}n",
-                      f"alterparam cl={_fmt(p.load_pf)}p",
-                      "reset",
-                      f"tran {_fmt(step)}n {_fmt(p.tstop_ns)}n 0 {_fmt(step)}n"]
-                for edge, in_edge, t_from, t_to, tag in (
-                        (first, "rise", p.t1_ns, p.t2_ns, "a"),
-                        (second, "fall", p.t2_ns, p.tstop_ns, "b")):
-                    hi, lo = 0.8 * v, 0.2 * v
-                    s0, s1 = (lo, hi) if edge == "rise" else (hi, lo)
-                    c += [f"meas tran d{tag} trig v({rel}) val={_fmt(v / 2)} {in_edge}=1 "
-                          f"targ v({out}) val={_fmt(v / 2)} {edge}=1",
-                          f"meas tran s{tag} trig v({out}) val={_fmt(s0)} {edge}=1 "
-                          f"targ v({out}) val={_fmt(s1)} {edge}=1",
-                          f"meas tran e{tag} find v({out}) at={_fmt(t_to - END_BEFORE_NS)}n",
-                          f"meas tran q{tag} integ i(vdd) from={_fmt(t_from)}n to={_fmt(t_to)}n",
-                          f"let vd{tag} = d{tag} * 1e12",
-                          f"let vs{tag} = s{tag} * 1e12",
-                          f"let vq{tag} = -q{tag} * 1e15",
-                          f'echo "{p.key}.cell_{edge}_ps = $&vd{tag}"',
-                          f'echo "{p.key}.{edge}_transition_ps = $&vs{tag}"',
-                          f'echo "{p.key}.end_{edge}_v = $&e{tag}"',
-                          f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
-                    if (p.i, p.j) == CAP_POINT:
-                        c += [f"meas tran qi{tag} integ i(v{rel}) from={_fmt(t_from)}n to={_fmt(t_to)}n",
-                              # charge into the pin on its rise, out of it on its fall
-                              f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
-                              f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"']
-                c.append("destroy all")
+            for p in pts(cell, arc):
+                c += point_lines(corner, p)
+    if not leakage:
+        return c
     c += [f"* {cell.name}: leakage", f"source {files['leak']}"]
     for st in leak_states(cell):
         for pin, lv in st.items():
             c.append(f"alterparam l{pin.lower()}={lv}")
         c += ["reset", "op",
-              f"let pw = -i(vdd) * {_fmt(v)} * 1e12",
+              f"let pw = -i(vdd) * {_fmt(corner.vdd)} * 1e12",
               f'echo "{cell.name}.leak.{state_name(st)}.power_pw = $&pw"',
               "destroy all"]
     return c
@@ -229,9 +246,11 @@ def lint(deck: str, circuits: dict[str, str]) -> list[str]:
 
 
 def write_session(cells: list[CharCell], corner: Corner, kit: Path,
-                  netlists: dict[str, Path], rundir: Path) -> tuple[Path, list[str]]:
+                  netlists: dict[str, Path], rundir: Path, pts=points,
+                  leakage: bool = True,
+                  title: str = "jetclock characterisation session") -> tuple[Path, list[str]]:
     """Write every circuit and the session deck into rundir; return the deck
-    and the names it prints."""
+    and the names it prints.  pts(cell, arc) gives the points of an arc."""
     rundir.mkdir(parents=True, exist_ok=True)
     ctl = ["set num_threads=1", "set numdgt=10"]
     names = []
@@ -243,12 +262,18 @@ def write_session(cells: list[CharCell], corner: Corner, kit: Path,
                 f = f"{cell.name}.arc{k}.cir"
                 circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
                 files[f"arc{k}"] = f
-        f = f"{cell.name}.leak.cir"
-        circuits[f] = leak_circuit(cell, corner, kit, netlists[cell.name])
-        files["leak"] = f
-        ctl += control(cell, corner, files)
-        names += expected(cell)
-    text = "\n".join([f"* jetclock characterisation session, corner {corner.name}",
+        if leakage:
+            f = f"{cell.name}.leak.cir"
+            circuits[f] = leak_circuit(cell, corner, kit, netlists[cell.name])
+            files["leak"] = f
+        ctl += control(cell, corner, files, pts, leakage)
+        names += expected(cell, pts, leakage)
+    return finish(rundir, f"{title}, corner {corner.name}", ctl, circuits), names
+
+
+def finish(rundir: Path, title: str, ctl: list[str], circuits: dict[str, str]) -> Path:
+    """Lint the session, then write its circuits and char.sp into rundir."""
+    text = "\n".join([f"* {title}",
                       "* generated by jetclock.char.deck; one ngspice session, one thread",
                       ".control", *ctl, "quit", ".endc", ".end", ""])
     problems = lint(text, circuits)
@@ -258,7 +283,7 @@ def write_session(cells: list[CharCell], corner: Corner, kit: Path,
         (rundir / f).write_text(body)
     deck = rundir / "char.sp"
     deck.write_text(text)
-    return deck, names
+    return deck
 
 
 def spiceinit(kit: Path) -> str:

@@ -36,6 +36,21 @@ def _when(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def edge_figures(key: str, edge: str, v: dict[str, float], vdd: float) -> tuple[float, float]:
+    """Delay and slew (ns) of one output edge of a point; an unsettled end or
+    a figure that is not positive fails."""
+    end = v[f"{key}.end_{edge}_v"]
+    rail = vdd if edge == "rise" else 0.0
+    if abs(end - rail) > SETTLED * vdd:
+        raise ToolError(f"{key}: output {edge} ends at {end:.4g} V, not settled "
+                        f"within {SETTLED:.0%} of {rail} V: the window is too short")
+    delay = v[f"{key}.cell_{edge}_ps"] * 1e-3
+    slew = v[f"{key}.{edge}_transition_ps"] * 1e-3
+    if delay <= 0 or slew <= 0:
+        raise ToolError(f"{key}: {edge} delay {delay} ns, slew {slew} ns: not positive")
+    return delay, slew
+
+
 def cell_data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
     vdd = corner.vdd
     leak = {}
@@ -63,15 +78,7 @@ def cell_data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
             for p in points(cell, arc):
                 for edge in ("rise", "fall"):
                     key = p.key
-                    end = v[f"{key}.end_{edge}_v"]
-                    rail = vdd if edge == "rise" else 0.0
-                    if abs(end - rail) > SETTLED * vdd:
-                        raise ToolError(f"{key}: output {edge} ends at {end:.4g} V, not settled "
-                                        f"within {SETTLED:.0%} of {rail} V: the window is too short")
-                    delay = v[f"{key}.cell_{edge}_ps"] * 1e-3
-                    slew = v[f"{key}.{edge}_transition_ps"] * 1e-3
-                    if delay <= 0 or slew <= 0:
-                        raise ToolError(f"{key}: {edge} delay {delay} ns, slew {slew} ns: not positive")
+                    delay, slew = edge_figures(key, edge, v, vdd)
                     window_s = ((p.t2_ns - p.t1_ns) if (edge == "fall") == (arc.sense == "negative_unate")
                                 else (p.tstop_ns - p.t2_ns)) * 1e-9
                     e_fj = vdd * v[f"{key}.q_{edge}_fc"] - mean_leak_w * window_s * 1e15
