@@ -35,6 +35,13 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--corner", required=True)
     ch.add_argument("--cell", action="append", help="one cell, merged into the corner's file")
     ch.add_argument("--out", type=Path, help="write liberty/ and verilog/ under OUT")
+    o = sub.add_parser("offgrid", help="points between a corner's grid points against ngspice")
+    o.add_argument("--corner", required=True)
+    o.add_argument("--cell", action="append", help="one cell (default: every cell with tables)")
+    o.add_argument("--points", type=int, default=160, help="points a cell (default 160)")
+    o.add_argument("--seed", type=int, default=1)
+    o.add_argument("--lib", type=Path, help="the Liberty to judge (default liberty/jc_CORNER.lib)")
+    o.add_argument("--csv", type=Path, help="write every point's figures here")
     a = p.parse_args(argv)
     try:
         if a.cmd == "build":
@@ -52,6 +59,18 @@ def main(argv: list[str] | None = None) -> int:
             lib = characterise(a.corner, a.cell, a.out.resolve() if a.out else None)
             print(f"jetclock: wrote {lib}")
             return 0
+        if a.cmd == "offgrid":
+            from .char import offgrid
+            checks = offgrid.check(a.corner, a.cell, a.points, a.seed,
+                                   a.lib.resolve() if a.lib else None)
+            summaries = offgrid.summarise(checks)
+            print(f"jetclock offgrid: corner {a.corner}, seed {a.seed}, {a.points} points a cell, "
+                  f"{a.lib or f'liberty/jc_{a.corner}.lib'}; a point misses past both "
+                  f"{offgrid.ERROR_PCT:g} % and {offgrid.ERROR_PS:g} ps")
+            print(offgrid.report(summaries))
+            if a.csv:
+                offgrid.write_csv(a.csv, checks)
+            return 1 if any(s.misses for s in summaries) else 0
         if a.cmd == "lvs":
             if a.cell not in CELLS:
                 raise ToolError(f"unknown cell {a.cell}; cells are {', '.join(CELLS)}")

@@ -5,12 +5,12 @@ sections 6, 8 and 10)."""
 from pathlib import Path
 
 from ..layout import CELLS as ORDER
-from ..tools import ROOT, ToolError, need, pdk_root, run
+from ..tools import ROOT, ToolError, need, pdk_root
 from . import liberty, verilog
 from .cells import CELLS
 from .corners import read_corners
-from .deck import spiceinit, write_session
-from .parse import parse
+from .deck import write_session
+from .session import netlists, run_session
 from .tables import cell_data
 
 TYP = "typ"
@@ -27,23 +27,13 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
         if n not in CELLS or n not in ORDER:
             raise ToolError(f"unknown cell {n}; cells are {', '.join(ORDER)}")
     cells = [CELLS[n] for n in ORDER if n in names]
-    netlists = {}
-    for c in cells:
-        p = root / "build" / "extracted" / f"{c.name}.spice"
-        if not p.is_file():
-            raise ToolError(f"{p}: missing; run `python -m jetclock build {c.name}` first")
-        netlists[c.name] = p
+    nets = netlists(cells, root)
     kit = pdk_root()
-    ngspice = need("ngspice")
+    need("ngspice")
     tag = corner.name if not cell_names else f"{corner.name}-{'-'.join(names)}"
     rundir = root / "build" / "char" / tag
-    deck, expected = write_session(cells, corner, kit, netlists, rundir)
-    (rundir / ".spiceinit").write_text(spiceinit(kit))
-    text = run([ngspice, "-b", deck.name], rundir, rundir / "char.log", f"ngspice at {corner.name}")
-    try:
-        values = parse(text, expected)
-    except ToolError as e:
-        raise ToolError(f"ngspice at {corner.name} ({rundir / 'char.log'}): {e}") from e
+    deck, expected = write_session(cells, corner, kit, nets, rundir)
+    values = run_session(deck, expected, kit, f"at {corner.name}")
     blocks = {c.name: liberty.cell_block(cell_data(c, corner, values)) for c in cells}
     base = out if out is not None else root
     lib = base / "liberty" / f"jc_{corner.name}.lib"
