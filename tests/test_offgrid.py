@@ -239,3 +239,16 @@ def test_command_exits_1_on_a_miss(monkeypatch, capsys, table, code):
     out = capsys.readouterr().out
     assert "jc_inv_x2.A.Y.cell_rise.worst_ps = " in out
     assert ("miss: jc_inv_x2.A.Y.cell_rise" in out) == (code == 1)
+
+
+def test_each_run_has_a_folder_of_its_own(stub_root, monkeypatch):
+    """Two runs of one corner side by side must not share a deck or a log."""
+    seen = []
+
+    def fake_simulate(cell, corner, pts, kit, netlist, rundir):
+        seen.append(rundir)
+        return {("A", "Y"): [{k: 0.1 for k in lookup.KINDS} for _ in pts]}
+    monkeypatch.setattr(offgrid, "simulate", fake_simulate)
+    for _ in range(2):
+        offgrid.check("typ", n=2, root=stub_root)
+    assert len(set(seen)) == 2 and all(d.is_dir() for d in seen)

@@ -4,6 +4,7 @@ interpolation of its delay and slew tables (a score, not a CI gate)."""
 
 import random
 import statistics
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -174,7 +175,11 @@ def check(corner_name: str, cell_names: list[str] | None = None, n: int = POINTS
     for c in cells:
         first = next(t for (name, _, _), t in tables.items() if name == c.name)["cell_rise"]
         pts = draw(first[0], first[1], n, f"{seed}/{c.name}")
-        sims = simulate(c, corner, pts, kit, nets[c.name], root / "build" / "offgrid" / corner.name)
+        # a folder of its own: runs side by side must not share a deck or log
+        base = root / "build" / "offgrid"
+        base.mkdir(parents=True, exist_ok=True)
+        rundir = Path(tempfile.mkdtemp(prefix=f"{corner.name}-{c.name}-seed{seed}-", dir=base))
+        sims = simulate(c, corner, pts, kit, nets[c.name], rundir)
         for pair, rows in sims.items():
             out += compare(c.name, pair, tables[(c.name, *pair)], pts, rows)
     return out
