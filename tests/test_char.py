@@ -3,6 +3,7 @@ Liberty and Verilog writers.  No ngspice runs here; CI's char stage runs the
 sessions, and signoff's arcs check re-simulates every figure they write."""
 
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -17,7 +18,7 @@ from jetclock.tools import ROOT, ToolError
 
 TYP = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "typ")
 KIT = Path("/kit")
-INV = CELLS["jc_inv_x2"]
+INV = replace(CELLS["jc_inv_x2"], max_cap_pf=0.12)     # as if rated at 0.12 pF
 # A three-input cell with three side states for A: Y = A & (B | C).
 AOB = CharCell("jc_aob_x1", "comb", ("A", "B", "C", "Y", "VDD", "VSS"),
                outputs={"Y": "A&(B|C)"}, footprint="aob", max_cap_pf=0.1, r_kohm=10.0)
@@ -93,6 +94,11 @@ def test_arcs_refuse_non_unate():
     xor = CharCell("jc_xor", "comb", ("A", "B", "Y", "VDD", "VSS"), outputs={"Y": "A^B"})
     with pytest.raises(ValueError, match="not unate"):
         arcs(xor)
+
+
+def test_an_unrated_cell_has_no_load_index():
+    with pytest.raises(ToolError, match="not rated yet"):
+        CELLS["jc_inv_x2"].load_pf
 
 
 def test_area_and_loads():
@@ -273,7 +279,8 @@ def test_tables_missing_figure():
 
 # --- Liberty and Verilog -----------------------------------------------------------------
 def blocks(corner=TYP):
-    return {c: liberty.cell_block(cell_data(CELLS[c], corner, fake_values(CELLS[c], corner)))
+    rated = {"jc_tap": CELLS["jc_tap"], "jc_inv_x2": INV, "jc_fill1": CELLS["jc_fill1"]}
+    return {c: liberty.cell_block(cell_data(rated[c], corner, fake_values(rated[c], corner)))
             for c in ("jc_tap", "jc_inv_x2", "jc_fill1")}
 
 

@@ -2,14 +2,16 @@
 cells, writing liberty/jc_CORNER.lib and, at typ, verilog/ (architecture,
 sections 6, 8 and 10)."""
 
+from dataclasses import replace
 from pathlib import Path
 
 from ..layout import CELLS as ORDER
 from ..tools import ROOT, ToolError, need, pdk_root
 from . import liberty, verilog
-from .cells import CELLS
+from .cells import CELLS, RATING_CORNER
 from .corners import read_corners
 from .deck import write_session
+from .rating import rate
 from .session import netlists, run_session
 from .tables import cell_data
 
@@ -32,6 +34,10 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
     need("ngspice")
     tag = corner.name if not cell_names else f"{corner.name}-{'-'.join(names)}"
     rundir = root / "build" / "char" / tag
+    # every corner rates its cells at the same corner, so that each Liberty
+    # states the same max_capacitance and load index
+    rated = rate(cells, corners[RATING_CORNER], kit, nets, rundir / "rating")
+    cells = [replace(c, max_cap_pf=rated[c.name]) if c.name in rated else c for c in cells]
     deck, expected = write_session(cells, corner, kit, nets, rundir)
     values = run_session(deck, expected, kit, f"at {corner.name}")
     blocks = {c.name: liberty.cell_block(cell_data(c, corner, values)) for c in cells}

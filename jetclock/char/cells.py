@@ -7,13 +7,25 @@ from itertools import product
 
 from .. import template as T
 from ..layout import module
+from ..tools import ToolError
 
 # Input slew index (ns, 20-80 %), the kit's 7-point grid of sg13g2_stdcell.
 SLEW_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 # Load index as shares of the cell's max_capacitance; the first point is the
-# least load, 1 fF (the kit's grid: 0.001 pF, then 0.078 ... 1 of the greatest).
+# least load, 1 fF.  Denser at the low end than the kit's grid (0.078, 0.13,
+# 0.216, ...): delay and slew bend most between 1 fF and a few fF, where the
+# kit's first step left 5 to 6 % between grid points (runs/u2-offgrid.md).
 LOAD_SHARES = (None, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
 LOAD_MIN_PF = 0.001
+
+# Rated load.  An output's max_capacitance is the greatest load at which its
+# 20-80 % slew stays within RATED_SLEW_NS, the worse of rise and fall, at the
+# RATING_CORNER, with a straight-ramp input of the greatest input slew of the
+# table (also the input pins' max_transition).  jetclock.char.rating finds it
+# by bisection on the extracted cell within the cell's rating_bracket_pf;
+# every corner's Liberty states it, and the load index is shares of it.
+RATING_CORNER = "slow"
+RATED_SLEW_NS = SLEW_NS[-1]
 
 
 @dataclass(frozen=True)
@@ -23,8 +35,9 @@ class CharCell:
     ports: tuple[str, ...]          # subcircuit order, as the CDL
     outputs: dict[str, str] = field(default_factory=dict)   # pin -> Liberty function
     footprint: str = ""
-    max_cap_pf: float = 0.0         # greatest load of the tables
+    max_cap_pf: float = 0.0         # rated load: set from the rating, never by hand
     r_kohm: float = 0.0             # worst drive resistance (slow corner), sets windows
+    rating_bracket_pf: tuple[float, float] = (0.0, 0.0)    # where the rated load is sought
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -36,6 +49,8 @@ class CharCell:
 
     @property
     def load_pf(self) -> tuple[float, ...]:
+        if self.max_cap_pf <= 0:
+            raise ToolError(f"{self.name}: not rated yet (no max_capacitance), so no load index")
         return tuple(LOAD_MIN_PF if s is None else round(s * self.max_cap_pf, 5)
                      for s in LOAD_SHARES)
 
@@ -48,7 +63,7 @@ CELLS = {
     "jc_tap": CharCell("jc_tap", "tap", ("VDD", "VSS"), footprint="tap"),
     "jc_inv_x2": CharCell("jc_inv_x2", "comb", ("A", "Y", "VDD", "VSS"),
                           outputs={"Y": "!A"}, footprint="inv",
-                          max_cap_pf=0.12, r_kohm=40.0),
+                          r_kohm=40.0, rating_bracket_pf=(0.02, 0.2)),
     "jc_fill1": CharCell("jc_fill1", "filler", ("VDD", "VSS"), footprint="fill"),
 }
 

@@ -75,7 +75,7 @@ def expected(cell: CharCell, pts=points, leakage: bool = True) -> list[str]:
     if cell.kind == "comb":
         for arc in arcs(cell):
             for p in pts(cell, arc):
-                names += [f"{p.key}.{m}" for m in _measures(cell, p)]
+                names += [f"{p.key}.{m}" for m in measures(cell, p)]
     if leakage:
         for st in leak_states(cell):
             names.append(f"{cell.name}.leak.{state_name(st)}.power_pw")
@@ -93,7 +93,7 @@ def _edges(arc: Arc) -> tuple[str, str]:
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
-def _measures(cell: CharCell, p: Point) -> list[str]:
+def measures(cell: CharCell, p: Point) -> list[str]:
     first, second = _edges(p.arc)
     m = [f"cell_{first}_ps", f"{first}_transition_ps", f"end_{first}_v", f"q_{first}_fc",
          f"cell_{second}_ps", f"{second}_transition_ps", f"end_{second}_v", f"q_{second}_fc"]
@@ -152,9 +152,12 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def point_lines(corner: Corner, p: Point, load: str | None = None) -> list[str]:
+def point_lines(corner: Corner, p: Point, load: str | None = None,
+                then: list[str] | None = None) -> list[str]:
     """Control lines of one point: set it, run it, measure both edges, print,
-    destroy.  load replaces the point's load by an expression (`$&name`)."""
+    destroy.  load replaces the point's load by an expression (`$&name`);
+    then are lines run before the destroy.  The slews stay in vsa (first
+    edge) and vsb (second), in ps."""
     v = corner.vdd
     arc = p.arc
     rel, out = arc.related.lower(), arc.output.lower()
@@ -190,6 +193,7 @@ def point_lines(corner: Corner, p: Point, load: str | None = None) -> list[str]:
                   # charge into the pin on its rise, out of it on its fall
                   f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
                   f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"']
+    c += then or []
     c.append("destroy all")
     return c
 
