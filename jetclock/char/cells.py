@@ -15,7 +15,7 @@ SLEW_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 # least load, 1 fF.  Denser at the low end than the kit's grid (0.078, 0.13,
 # 0.216, ...): delay and slew bend most between 1 fF and a few fF, where the
 # kit's first step left 5 to 6 % between grid points (runs/u2-offgrid.md).
-LOAD_SHARES = (None, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
+LOAD_SHARES = (None, 0.04, 0.1, 0.2, 0.35, 0.6, 1.0)
 LOAD_MIN_PF = 0.001
 
 # Rated load.  An output's max_capacitance is the greatest load at which its
