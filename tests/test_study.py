@@ -73,7 +73,7 @@ def test_missing_ngspice(project, make_bin, monkeypatch):
 
 
 def test_garbled_figure_fails(project, make_bin, monkeypatch):
-    monkeypatch.setenv("PATH", str(make_bin(ngspice="ngspice_garbled.sh")))
+    monkeypatch.setenv("PATH", str(make_bin(ngspice="ngspice_study_garbled.sh")))
     with pytest.raises(ToolError, match="inv_fall_ps"):
         study("inv_temp", "typ", None, project)
 
