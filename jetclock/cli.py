@@ -60,8 +60,7 @@ def main(argv: list[str] | None = None) -> int:
             return _signoff(["run", CONFIG, "--only", "drc,abutment"])
         if a.cmd == "char":
             from .char import characterise
-            lib = characterise(a.corner, a.cell, a.out.resolve() if a.out else None)
-            print(f"jetclock: wrote {lib}")
+            characterise(a.corner, a.cell, a.out.resolve() if a.out else None)
             return 0
         if a.cmd == "study":
             from .study import study

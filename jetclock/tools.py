@@ -36,11 +36,17 @@ def magicrc() -> Path:
     return rc
 
 
-def run(cmd: list[str], cwd: Path, log: Path, what: str) -> str:
-    """Run cmd in cwd, output to log; a non-zero exit raises with the log's tail."""
+def run(cmd: list[str], cwd: Path, log: Path, what: str, on_line=None) -> str:
+    """Run cmd in cwd, output to log (and each line to on_line, as it comes);
+    a non-zero exit raises with the log's tail."""
     with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT,
-                           stdin=subprocess.DEVNULL)
+        p = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, text=True, errors="replace")
+        for line in p.stdout:
+            f.write(line)
+            if on_line is not None:
+                on_line(line)
+        p.wait()
     text = log.read_text(errors="replace")
     if p.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])

@@ -394,3 +394,27 @@ def test_char_missing_ngspice(tmp_path, stub_pdk, make_bin, monkeypatch):
     monkeypatch.setenv("PATH", str(make_bin()))
     with pytest.raises(ToolError, match="ngspice: not found"):
         characterise("typ", ["jc_tap"], root=tmp_path)
+
+
+# --- progress lines ---------------------------------------------------------------------------
+def test_progress_prints_each_mark_once(capsys):
+    from jetclock.char.session import progress
+    seen = progress({"jc_inv_x2.leak.Ah.power_pw": "typ: jc_inv_x2 characterised"})
+    for line in ("jc_inv_x2.leak.Al.power_pw = 1.0\n", "jc_inv_x2.leak.Ah.power_pw = 2.0\n",
+                 "Note: jc_inv_x2.leak.Ah.power_pw\n"):
+        seen(line)
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 1 and out[0].startswith("jetclock: typ: jc_inv_x2 characterised (")
+
+
+def test_run_hands_every_line_on(tmp_path):
+    from jetclock.tools import run
+    lines = []
+    text = run(["sh", "-c", "echo one; echo two"], tmp_path, tmp_path / "x.log", "sh", lines.append)
+    assert lines == ["one\n", "two\n"] and text == "one\ntwo\n"
+
+
+def test_run_fails_on_a_non_zero_exit(tmp_path):
+    from jetclock.tools import run
+    with pytest.raises(ToolError, match="exited 3"):
+        run(["sh", "-c", "echo last words; exit 3"], tmp_path, tmp_path / "x.log", "sh")

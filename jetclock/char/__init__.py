@@ -10,7 +10,7 @@ from ..tools import ROOT, ToolError, need, pdk_root
 from . import liberty, verilog
 from .cells import CELLS, RATING_CORNER
 from .corners import read_corners
-from .deck import write_session
+from .deck import expected as figures_of, write_session
 from .rating import rate
 from .session import netlists, run_session
 from .tables import cell_data
@@ -39,7 +39,8 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
     rated = rate(cells, corners[RATING_CORNER], kit, nets, rundir / "rating")
     cells = [replace(c, max_cap_pf=rated[c.name]) if c.name in rated else c for c in cells]
     deck, expected = write_session(cells, corner, kit, nets, rundir)
-    values = run_session(deck, expected, kit, f"at {corner.name}")
+    marks = {figures_of(c)[-1]: f"{corner.name}: {c.name} characterised" for c in cells}
+    values = run_session(deck, expected, kit, f"at {corner.name}", marks)
     blocks = {c.name: liberty.cell_block(cell_data(c, corner, values)) for c in cells}
     base = out if out is not None else root
     lib = base / "liberty" / f"jc_{corner.name}.lib"
@@ -47,6 +48,7 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
         liberty.merge(lib, corner, blocks, list(ORDER))
     else:
         liberty.write(lib, corner, blocks, list(ORDER))
+    print(f"jetclock: {corner.name}: wrote {lib}", flush=True)
     if corner.name == TYP:
         group = liberty.read(lib.read_text())
         verilog.write_all([CELLS[n] for n in ORDER], group, f"liberty/{lib.name}",
