@@ -1,4 +1,4 @@
-"""python -m jetclock: build, check, lvs (architecture, section 6)."""
+"""python -m jetclock: build, check, lvs, char, platform (architecture, section 6)."""
 
 import argparse
 import os
@@ -35,6 +35,7 @@ def main(argv: list[str] | None = None) -> int:
     ch.add_argument("--corner", required=True)
     ch.add_argument("--cell", action="append", help="one cell, merged into the corner's file")
     ch.add_argument("--out", type=Path, help="write liberty/ and verilog/ under OUT")
+    sub.add_parser("platform", help="assemble the block's ORFS platform under build/platform")
     a = p.parse_args(argv)
     try:
         if a.cmd == "build":
@@ -51,6 +52,10 @@ def main(argv: list[str] | None = None) -> int:
             from .char import characterise
             lib = characterise(a.corner, a.cell, a.out.resolve() if a.out else None)
             print(f"jetclock: wrote {lib}")
+            return 0
+        if a.cmd == "platform":
+            from .platform import assemble
+            print(f"jetclock: wrote {assemble()}")
             return 0
         if a.cmd == "lvs":
             if a.cell not in CELLS:
