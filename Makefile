@@ -14,7 +14,7 @@ stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 
 CORNERS := typ slow fast
 
-.PHONY: all cells char views pytest signoff test clean FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
+.PHONY: all cells char block views pytest signoff test clean FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
 all: cells
 
 # the package and pytest, once on a fresh machine
@@ -33,6 +33,22 @@ char: $(CORNERS:%=char-%)
 $(CORNERS:%=char-%): char-%: $(SETUP)
 	$(PYTHON) -m jetclock char --corner $*
 
+# build/block/6_final.{odb,gds}: jc_chain on the project's platform (flow/);
+# needs build/lef and build/gds (make cells, or build/cells as CI)
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	NUM_CORES=$(JOBS) OPENROAD_EXE=$$(command -v openroad) YOSYS_EXE=$$(command -v yosys)
+BLOCK_RESULTS := build/block/results/jetclock/jc_chain/base
+block: $(SETUP)
+	@for t in yosys openroad klayout; do \
+	  command -v $$t >/dev/null || { echo "block: $$t not found on PATH"; exit 1; }; done
+	rm -rf build/block
+	$(PYTHON) -m jetclock platform
+	mkdir -p build/block
+	JC_LIB=liberty/jc_typ.lib JC_NETLIST=build/block/jc_chain.v TMPDIR=/tmp \
+	  yosys -q -l build/block/synth.log -c flow/synth.tcl
+	TMPDIR=/tmp $(ORFS) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
 # lef/ from build/lef (never run by CI)
 views: cells
 	cp build/lef/*.lef lef/
@@ -49,7 +65,11 @@ build/char: build/cells FORCE
 $(CORNERS:%=build-char-%): build-char-%:
 	$(PYTHON) -m jetclock char --corner $* --out build
 
-signoff: build/char
+# as CI: the block on the cells just built
+build/block: build/char FORCE
+	$(call stage,block,$(MAKE) --no-print-directory block)
+
+signoff: build/block
 	$(call stage,signoff,signoff run $(CONFIG))
 
 test:

@@ -13,7 +13,8 @@ On a fresh machine, in a clone of this repository:
     make          # builds the library: cells/*.tcl, and under build/ the GDS,
                   # LEF and extracted netlist of every cell
     make test     # the project's test: pytest, every cell built with
-                  # --out build, then `signoff run signoff/jetclock.toml`
+                  # --out build, the Liberty, the routed block, then
+                  # `signoff run signoff/jetclock.toml`
 
 Either installs the package and pytest on its first run
 (`pip install -e '.[test]'`, remembered in build/setup.stamp).  `.ci/run`
@@ -22,8 +23,9 @@ signoff/pending and each stage's minutes.
 
 ## Tools the project needs
 
-Python 3.11, Magic, Netgen, KLayout (with its Python module), ngspice, the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and **signoff**, the project's
+Python 3.11, Magic, Netgen, KLayout (with its Python module), ngspice, Yosys,
+OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, and **signoff**, the project's
 sign-off command.  signoff judges what this project builds (DRC, abutment,
 LVS, extraction, LEF, originality, Liberty and arcs against fresh ngspice
 runs, the specification's rows, the routed block, committed views against
@@ -50,6 +52,9 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
     python -m jetclock build --all --out build   # as CI: the Tcl goes to build/cells/
     python -m jetclock check drc --all      # signoff run ... --only drc,abutment
     python -m jetclock lvs jc_inv_x2        # signoff extract ... jc_inv_x2
+    make block                              # jc_chain (flow/) on the project's own ORFS platform
+                                            #   -> build/block/6_final.{odb,gds}
+    python -m jetclock platform             # that platform alone, under build/platform
     make views                              # copies build/lef into lef/ (never run by CI)
 
 ## Documents
