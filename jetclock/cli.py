@@ -46,6 +46,7 @@ def main(argv: list[str] | None = None) -> int:
     o.add_argument("--seed", type=int, default=1)
     o.add_argument("--lib", type=Path, help="the Liberty to judge (default liberty/jc_CORNER.lib)")
     o.add_argument("--csv", type=Path, help="write every point's figures here")
+    sub.add_parser("platform", help="assemble the block's ORFS platform under build/platform")
     a = p.parse_args(argv)
     try:
         if a.cmd == "build":
@@ -82,6 +83,10 @@ def main(argv: list[str] | None = None) -> int:
             if a.csv:
                 offgrid.write_csv(a.csv, checks)
             return 1 if any(s.misses for s in summaries) else 0
+        if a.cmd == "platform":
+            from .platform import assemble
+            print(f"jetclock: wrote {assemble()}")
+            return 0
         if a.cmd == "lvs":
             if a.cell not in CELLS:
                 raise ToolError(f"unknown cell {a.cell}; cells are {', '.join(CELLS)}")
