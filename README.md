@@ -10,8 +10,10 @@ latches, clock gates and clock muxes in the project's own row template
 
 On a fresh machine, in a clone of this repository:
 
-    make          # builds the library: cells/*.tcl, and under build/ the GDS,
-                  # LEF and extracted netlist of every cell
+    make          # builds the library: cells/*.tcl; under build/ the GDS,
+                  # LEF and extracted netlist of every cell; then
+                  # liberty/jc_{typ,slow,fast}.lib (three ngspice sessions
+                  # side by side) and verilog/ from the typ Liberty
     make test     # the project's test: pytest, every cell built with
                   # --out build, the Liberty, the routed block, then
                   # `signoff run signoff/jetclock.toml`
@@ -39,7 +41,7 @@ yet.
 | cell | function | state |
 |---|---|---|
 | jc_tap | NWell tie to VDD, substrate tie to VSS | drawn |
-| jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty in unit 2 |
+| jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty at typ, slow, fast |
 | jc_fill1 | one site of filler | drawn |
 
 The plan's other cells (jc_bibuf_x4, jc_dlat_x1, jc_bibuf_n_x4, jc_buf_x4,
@@ -55,11 +57,21 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
     make block                              # jc_chain (flow/) on the project's own ORFS platform
                                             #   -> build/block/6_final.{odb,gds}
     python -m jetclock platform             # that platform alone, under build/platform
+    python -m jetclock char --corner slow   # liberty/jc_slow.lib (typ also writes verilog/)
+    python -m jetclock offgrid --corner typ # points between grid points against ngspice: a score,
+                                            #   exit 1 on a miss past 5 % and 2 ps (make offgrid: typ, slow)
+    python -m jetclock study inv_temp --corner slow --temp 125
+                                            # a deck of benches/study/ on the extracted cells
     make views                              # copies build/lef into lef/ (never run by CI)
+
+Each output's max_capacitance is derived, not set: the greatest load whose
+output slew at the slow corner, driven by the greatest input slew, stays
+within that slew (jetclock/char/cells.py); the table loads are shares of it.
 
 ## Documents
 
 - doc/template.md: the row template, every number with its rule.
-- doc/review.md: the design review's findings and what handles each.
-- doc/budget.md: CI's stage times.
+- doc/design_review.rst: the review table: each finding of the plan's
+  reviews, its severity, its fix and the test or run that covers it.
+- doc/budget.md: CI's stage times and the projection to every cell.
 - runs/: short reports of the runs that the documents cite.
