@@ -39,6 +39,7 @@ def main(argv: list[str] | None = None) -> int:
     st.add_argument("bench")
     st.add_argument("--corner", required=True)
     st.add_argument("--temp", type=float, action="append", help="degC, instead of the corner's own")
+    st.add_argument("--vdd", type=float, action="append", help="V, instead of the corner's own")
     o = sub.add_parser("offgrid", help="points between a corner's grid points against ngspice")
     o.add_argument("--corner", required=True)
     o.add_argument("--cell", action="append", help="one cell (default: every cell with tables)")
@@ -66,10 +67,12 @@ def main(argv: list[str] | None = None) -> int:
         if a.cmd == "study":
             from .study import study
             for t in a.temp or [None]:
-                values = study(a.bench, a.corner, t)
-                at = a.corner if t is None else f"{a.corner} {t:g} C"
-                for k, v in values.items():
-                    print(f"{a.bench} {at}: {k} = {v:.6g}")
+                for u in a.vdd or [None]:
+                    values = study(a.bench, a.corner, t, vdd=u)
+                    at = " ".join([a.corner] + ([f"{t:g} C"] if t is not None else [])
+                                  + ([f"{u:g} V"] if u is not None else []))
+                    for k, v in values.items():
+                        print(f"{a.bench} {at}: {k} = {v:.6g}")
             return 0
         if a.cmd == "offgrid":
             from .char import offgrid

@@ -33,7 +33,8 @@ def cells(text: str) -> list[str]:
     return sorted(set(CELL.findall(text)))
 
 
-def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT) -> tuple[str, list[str]]:
+def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
+         vdd: float | None = None) -> tuple[str, list[str]]:
     """The runnable deck: the corner's models and temperature, the extracted
     cells, then the bench; and the names it prints."""
     try:
@@ -46,6 +47,8 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT) -
     corner = corners[corner_name]
     if temp is not None:
         corner = dataclasses.replace(corner, temp=temp)
+    if vdd is not None:
+        corner = dataclasses.replace(corner, vdd=vdd)
     lines = header(corner, pdk_root(), f"jetclock study {bench.stem}")
     for c in cells(body):
         net = root / "build" / "extracted" / f"{c}.spice"
@@ -55,10 +58,11 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT) -
     return "\n".join(lines + [body]), figures(body)
 
 
-def study(bench_name: str, corner_name: str, temp: float | None, root: Path = ROOT) -> dict[str, float]:
+def study(bench_name: str, corner_name: str, temp: float | None, root: Path = ROOT,
+          vdd: float | None = None) -> dict[str, float]:
     bench = root / "benches" / "study" / f"{bench_name}.sp"
-    text, names = deck(bench, corner_name, temp, root)
-    tag = corner_name if temp is None else f"{corner_name}_{temp:g}C"
+    text, names = deck(bench, corner_name, temp, root, vdd)
+    tag = corner_name + ("" if temp is None else f"_{temp:g}C") + ("" if vdd is None else f"_{vdd:g}V")
     rundir = root / "build" / "study" / bench_name / tag
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "run.sp").write_text(text)

@@ -82,3 +82,8 @@ def test_figures_read_back(project, make_bin, monkeypatch):
     monkeypatch.setenv("PATH", str(make_bin(ngspice="ngspice_study_ok.sh")))
     assert study("inv_temp", "slow", -40.0, project) == {"inv_fall_ps": 280.5, "inv_rise_ps": 310.5}
     assert (project / "build" / "study" / "inv_temp" / "slow_-40C" / "run.sp").is_file()
+
+
+def test_deck_takes_a_supply(project):
+    text, _ = deck(project / "benches" / "study" / "inv_temp.sp", "typ", None, project, vdd=1.4)
+    assert ".param vdd=1.4" in text and ".param vdd=1.2" not in text and ".temp 25" in text
