@@ -1,0 +1,84 @@
+# BCD-5 at the locked supply
+
+The BiCMOS driver BCD-5 of *New BiCMOS Driver Circuit with Improved Analytical
+Delay Model* (section 2.2.2, Fig. 2.2; its SPICE netlist in Table 2.1) with the
+kit's sg13_hv_nmos, sg13_hv_pmos and npn13G2 (Nx = 1) at VDD = 1.20 V
+(1.08 V to 1.32 V).  Every figure here is from run u3-study-a
+(runs/u3-study-a.md): schematic decks benches/study/bcd5_literal.sp and
+bcd5_port.sp, 200 fF load, 50 ps input edges, 10 ns half periods, delays at
+50 % of VDD, levels 10 ps before the next edge.  These are studies of the
+schematic; jc_bibuf_x4 is not drawn yet (signoff/pending:
+plan:cell:jc_bibuf_x4), and its extracted figures will replace them.
+
+## 1. The literal circuit fails
+
+M3 (gate at the input, source at Q2's base) needs VGS above its threshold with
+its source at VBE: VDD − VBE − VTH = 1.20 − 0.85 − 0.7 < 0.  Q1, an emitter
+follower, lifts the output only to about VDD − VBE.
+
+| corner | fall | rise | level after the low half | after the high half | Q2's base at most |
+|---|---|---|---|---|---|
+| typ | 5618 ps | 3816 ps | 0.239 V | 0.796 V | 0.342 V |
+| slow | 10066 ps | (no 50 % fall to start from) | 0.557 V | 0.701 V | 0.218 V |
+| fast | 3987 ps | 380 ps | 0.122 V | 1.154 V | 0.480 V |
+
+Q2 never turns on (its base stays under 0.5 V), and the output stays far from
+both rails: swing_low and swing_high would fail at every corner.
+
+## 2. The port
+
+Each device keeps its role: M1/M2 the input inverter onto Q1's base b1, Q1
+the pull-up, Q2 the pull-down, M4 (gate at VDD) and M5 (gate at VSS) the
+full-swing shunts, M3 from the output into Q2's base.  What changes:
+
+- M6, a PMOS from the output into Q2's base, gated by b1: on while the input
+  is high and the output still high, so it feeds Q2 from the charge it
+  removes, and it stops by itself as the output falls (no DC path, design
+  review R2).  Q2's base now reaches 0.85 V at typ.
+- M4 is weak (0.3/2 µm), so that it clamps Q2's base when idle without
+  taking M6's current.
+- M7 (PMOS, VDD to the output) and M8 (NMOS, output to VSS), both gated by
+  the input, finish the swing: Q1 stops near VDD − VBE, and M5 alone, in
+  series with M1, is slow.
+
+| corner | fall | rise | low level | high level | static current, output high / low |
+|---|---|---|---|---|---|
+| typ | 579 ps | 923 ps | 0.000 V | 1.200 V | 0.005 / 0.004 nA |
+| slow | 1791 ps | 2985 ps | 0.000 V | 1.073 V (0.994 VDD) | 0.004 / 0.003 nA |
+| fast | 250 ps | 309 ps | 0.000 V | 1.320 V | 1.5 / 1.4 nA |
+
+The static currents are junction and channel leakage: no state has a DC path.
+
+## 3. Supply and temperature
+
+Supply sweep at typ, 25 °C:
+
+| VDD | 1.00 V | 1.10 V | 1.20 V | 1.30 V | 1.40 V |
+|---|---|---|---|---|---|
+| fall | 1950 ps | 1144 ps | 579 ps | 347 ps | 261 ps |
+| rise | 2380 ps | 1435 ps | 923 ps | 621 ps | 429 ps |
+| Q2's base at most | 0.706 V | 0.797 V | 0.849 V | 0.888 V | 0.924 V |
+
+A higher supply buys speed mostly through Q2: from 1.2 V to 1.4 V the fall
+is 2.2 times faster.  The locked Vce limit (1.40 V at 1.32 V) forbids using it.
+
+Temperature at each corner's process, HBT, R, C and supply:
+
+| corner | fall −40 / 25 / 125 °C | rise −40 / 25 / 125 °C |
+|---|---|---|
+| typ | 854 / 579 / 425 ps | 1145 / 923 / 581 ps |
+| slow | 1791 / **2119** / 1001 ps | **2985** / 2191 / 1241 ps |
+| fast | 277 / **247** / 250 ps | 553 / 463 / **309** ps |
+
+Worst (slowest) temperature at the slow corner: the rise at −40 °C, as locked,
+but the fall at 25 °C (2119 ps, 18 % over the locked −40 °C).  Fastest at the
+fast corner: the rise at 125 °C, as locked, but the fall at 25 °C (247 ps
+against 250 ps at the locked 125 °C).  So the locked slow corner is not the
+worst for the port's fall; signoff/pending: plan:corner:not_extreme.  For
+jc_inv_x2 the same question is answered in run u2-s3-inverter.
+
+## Not done yet
+
+The drawn and extracted jc_bibuf_x4 with its input inverter, the vce and swing
+benches, the faults, and the side-by-side comparison with sg13g2_buf_16 stand
+on signoff/pending (unit 3).

@@ -1,0 +1,149 @@
+# Run u3-study-a
+
+Schematic studies of BCD-5 at the locked supply, commit 49e6842, 2026-12-22,
+one ngspice run each (`python -m jetclock study`, the kit's models of each
+corner, one thread):
+
+    python -m jetclock study bcd5_literal --corner C          # C = typ, slow, fast
+    python -m jetclock study bcd5_port --corner C
+    python -m jetclock study bcd5_port --corner typ --vdd 1.0 --vdd 1.1 --vdd 1.2 --vdd 1.3 --vdd 1.4
+    python -m jetclock study bcd5_port --corner C --temp -40 --temp 25 --temp 125
+
+doc/supply.md tabulates the figures.  As printed:
+
+```
+literal typ: tpd_fall_ps = 5618.1
+literal typ: tpd_rise_ps = 3815.51
+literal typ: vol_v = 0.239244
+literal typ: voh_v = 0.796371
+literal typ: vb2_max_v = 0.342214
+literal slow: tpd_fall_ps = 10065.7
+literal slow: tpd_rise_ps = 87.9634
+literal slow: vol_v = 0.556977
+literal slow: voh_v = 0.700576
+literal slow: vb2_max_v = 0.218017
+literal fast: tpd_fall_ps = 3987.43
+literal fast: tpd_rise_ps = 379.799
+literal fast: vol_v = 0.122236
+literal fast: voh_v = 1.15406
+literal fast: vb2_max_v = 0.480429
+port typ: tpd_fall_ps = 578.975
+port typ: tpd_rise_ps = 923.067
+port typ: vol_v = 4.45556e-09
+port typ: voh_v = 1.2
+port typ: vb2_max_v = 0.848573
+port typ: idd_high_na = 0.00542983
+port typ: idd_low_na = 0.00418913
+port slow: tpd_fall_ps = 1791.46
+port slow: tpd_rise_ps = 2984.57
+port slow: vol_v = 7.19094e-07
+port slow: voh_v = 1.0731
+port slow: vb2_max_v = 0.432039
+port slow: idd_high_na = 0.00432468
+port slow: idd_low_na = 0.00324228
+port fast: tpd_fall_ps = 250.197
+port fast: tpd_rise_ps = 309.29
+port fast: vol_v = 1.15192e-06
+port fast: voh_v = 1.32
+port fast: vb2_max_v = 0.840809
+port fast: idd_high_na = 1.51584
+port fast: idd_low_na = 1.43341
+port typ 1 V: tpd_fall_ps = 1949.75
+port typ 1 V: tpd_rise_ps = 2380.12
+port typ 1 V: vol_v = 3.27454e-05
+port typ 1 V: voh_v = 0.9983
+port typ 1 V: vb2_max_v = 0.706037
+port typ 1 V: idd_high_na = 0.00459355
+port typ 1 V: idd_low_na = 0.00356971
+port typ 1.1 V: tpd_fall_ps = 1144.35
+port typ 1.1 V: tpd_rise_ps = 1434.51
+port typ 1.1 V: vol_v = 3.46991e-07
+port typ 1.1 V: voh_v = 1.09994
+port typ 1.1 V: vb2_max_v = 0.797034
+port typ 1.1 V: idd_high_na = 0.00501133
+port typ 1.1 V: idd_low_na = 0.00387935
+port typ 1.2 V: tpd_fall_ps = 578.975
+port typ 1.2 V: tpd_rise_ps = 923.067
+port typ 1.2 V: vol_v = 4.45556e-09
+port typ 1.2 V: voh_v = 1.2
+port typ 1.2 V: vb2_max_v = 0.848573
+port typ 1.2 V: idd_high_na = 0.00542983
+port typ 1.2 V: idd_low_na = 0.00418913
+port typ 1.3 V: tpd_fall_ps = 347.297
+port typ 1.3 V: tpd_rise_ps = 620.62
+port typ 1.3 V: vol_v = 4.40558e-10
+port typ 1.3 V: voh_v = 1.3
+port typ 1.3 V: vb2_max_v = 0.888234
+port typ 1.3 V: idd_high_na = 0.0058489
+port typ 1.3 V: idd_low_na = 0.004499
+port typ 1.4 V: tpd_fall_ps = 260.867
+port typ 1.4 V: tpd_rise_ps = 429.366
+port typ 1.4 V: vol_v = 3.41207e-10
+port typ 1.4 V: voh_v = 1.4
+port typ 1.4 V: vb2_max_v = 0.923762
+port typ 1.4 V: idd_high_na = 0.00626887
+port typ 1.4 V: idd_low_na = 0.00480899
+port typ -40 C: tpd_fall_ps = 854.267
+port typ -40 C: tpd_rise_ps = 1145.17
+port typ -40 C: vol_v = 7.60979e-12
+port typ -40 C: voh_v = 1.2
+port typ -40 C: vb2_max_v = 0.839824
+port typ -40 C: idd_high_na = 0.00480614
+port typ -40 C: idd_low_na = 0.0036032
+port typ 25 C: tpd_fall_ps = 578.975
+port typ 25 C: tpd_rise_ps = 923.067
+port typ 25 C: vol_v = 4.45556e-09
+port typ 25 C: voh_v = 1.2
+port typ 25 C: vb2_max_v = 0.848573
+port typ 25 C: idd_high_na = 0.00542983
+port typ 25 C: idd_low_na = 0.00418913
+port typ 125 C: tpd_fall_ps = 424.865
+port typ 125 C: tpd_rise_ps = 581.417
+port typ 125 C: vol_v = 1.26831e-06
+port typ 125 C: voh_v = 1.19999
+port typ 125 C: vb2_max_v = 0.800653
+port typ 125 C: idd_high_na = 0.563158
+port typ 125 C: idd_low_na = 0.55765
+port slow -40 C: tpd_fall_ps = 1791.46
+port slow -40 C: tpd_rise_ps = 2984.57
+port slow -40 C: vol_v = 7.19094e-07
+port slow -40 C: voh_v = 1.0731
+port slow -40 C: vb2_max_v = 0.432039
+port slow -40 C: idd_high_na = 0.00432468
+port slow -40 C: idd_low_na = 0.00324228
+port slow 25 C: tpd_fall_ps = 2119.32
+port slow 25 C: tpd_rise_ps = 2191.24
+port slow 25 C: vol_v = 5.8386e-05
+port slow 25 C: voh_v = 1.07784
+port slow 25 C: vb2_max_v = 0.678529
+port slow 25 C: idd_high_na = 0.00444747
+port slow 25 C: idd_low_na = 0.00337177
+port slow 125 C: tpd_fall_ps = 1001.37
+port slow 125 C: tpd_rise_ps = 1240.89
+port slow 125 C: vol_v = 0.000252843
+port slow 125 C: voh_v = 1.07944
+port slow 125 C: vb2_max_v = 0.748831
+port slow 125 C: idd_high_na = 0.302832
+port slow 125 C: idd_low_na = 0.287412
+port fast -40 C: tpd_fall_ps = 276.905
+port fast -40 C: tpd_rise_ps = 552.849
+port fast -40 C: vol_v = 4.50663e-12
+port fast -40 C: voh_v = 1.32
+port fast -40 C: vb2_max_v = 0.930544
+port fast -40 C: idd_high_na = 0.00529761
+port fast -40 C: idd_low_na = 0.00397019
+port fast 25 C: tpd_fall_ps = 246.768
+port fast 25 C: tpd_rise_ps = 463.457
+port fast 25 C: vol_v = 1.63438e-09
+port fast 25 C: voh_v = 1.32
+port fast 25 C: vb2_max_v = 0.901721
+port fast 25 C: idd_high_na = 0.00894783
+port fast 25 C: idd_low_na = 0.00693647
+port fast 125 C: tpd_fall_ps = 250.197
+port fast 125 C: tpd_rise_ps = 309.29
+port fast 125 C: vol_v = 1.15192e-06
+port fast 125 C: voh_v = 1.32
+port fast 125 C: vb2_max_v = 0.840809
+port fast 125 C: idd_high_na = 1.51584
+port fast 125 C: idd_low_na = 1.43341
+```
