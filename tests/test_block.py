@@ -3,6 +3,7 @@ platform assembles, the chain that flow/synth.tcl links, the floorplan of
 flow/config.mk, and flow/tapcell.tcl in OpenROAD on bare rows.  Yosys and
 OpenROAD are the project's tools: missing, they fail these tests."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -132,8 +133,9 @@ def synthesise(tmp_path: Path, rtl: str | None = None) -> str:
     (tmp_path / "synth.tcl").write_text(script)
     yosys = shutil.which("yosys")
     assert yosys, "yosys is not on PATH"
-    env = {"JC_LIB": str(ROOT / "liberty" / "jc_typ.lib"), "JC_NETLIST": str(netlist),
-           "TMPDIR": "/tmp", "PATH": str(Path(yosys).parent) + ":/usr/bin:/bin"}
+    # a long TMPDIR hangs Yosys's abc
+    env = dict(os.environ, JC_LIB=str(ROOT / "liberty" / "jc_typ.lib"), JC_NETLIST=str(netlist),
+               TMPDIR="/tmp")
     p = subprocess.run([yosys, "-q", "-c", str(tmp_path / "synth.tcl")], cwd=ROOT, env=env,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0 or rtl is not None, p.stdout + p.stderr
