@@ -40,6 +40,8 @@ def main(argv: list[str] | None = None) -> int:
     st.add_argument("--corner", required=True)
     st.add_argument("--temp", type=float, action="append", help="degC, instead of the corner's own")
     st.add_argument("--vdd", type=float, action="append", help="V, instead of the corner's own")
+    st.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                    help="a .param of the deck set anew")
     o = sub.add_parser("offgrid", help="points between a corner's grid points against ngspice")
     o.add_argument("--corner", required=True)
     o.add_argument("--cell", action="append", help="one cell (default: every cell with tables)")
@@ -68,11 +70,15 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if a.cmd == "study":
             from .study import study
+            params = dict(kv.split("=", 1) for kv in a.set if "=" in kv)
+            if len(params) != len(a.set):
+                raise ToolError(f"--set takes NAME=VALUE: {a.set}")
             for t in a.temp or [None]:
                 for u in a.vdd or [None]:
-                    values = study(a.bench, a.corner, t, vdd=u)
+                    values = study(a.bench, a.corner, t, vdd=u, params=params)
                     at = " ".join([a.corner] + ([f"{t:g} C"] if t is not None else [])
-                                  + ([f"{u:g} V"] if u is not None else []))
+                                  + ([f"{u:g} V"] if u is not None else [])
+                                  + [f"{k}={v}" for k, v in params.items()])
                     for k, v in values.items():
                         print(f"{a.bench} {at}: {k} = {v:.6g}")
             return 0

@@ -33,14 +33,26 @@ def cells(text: str) -> list[str]:
     return sorted(set(CELL.findall(text)))
 
 
+def with_params(body: str, params: dict[str, str]) -> str:
+    """The deck with each `.param NAME = value` line of params set anew; a
+    name the deck does not set alone on such a line fails."""
+    for name, value in params.items():
+        body, n = re.subn(rf"^\.param {re.escape(name)} = \S+$", f".param {name} = {value}",
+                          body, flags=re.M)
+        if n != 1:
+            raise ToolError(f"the deck has no line `.param {name} = ...` to set")
+    return body
+
+
 def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
-         vdd: float | None = None) -> tuple[str, list[str]]:
+         vdd: float | None = None, params: dict[str, str] | None = None) -> tuple[str, list[str]]:
     """The runnable deck: the corner's models and temperature, the extracted
     cells, then the bench; and the names it prints."""
     try:
         body = bench.read_text()
     except OSError as e:
         raise ToolError(f"{bench}: cannot read the bench: {e}") from e
+    body = with_params(body, params or {})
     corners = read_corners(root / "signoff" / "jetclock.limits.toml")
     if corner_name not in corners:
         raise ToolError(f"unknown corner {corner_name}; the locked corners are {', '.join(corners)}")
@@ -59,10 +71,12 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
 
 
 def study(bench_name: str, corner_name: str, temp: float | None, root: Path = ROOT,
-          vdd: float | None = None) -> dict[str, float]:
+          vdd: float | None = None, params: dict[str, str] | None = None) -> dict[str, float]:
     bench = root / "benches" / "study" / f"{bench_name}.sp"
-    text, names = deck(bench, corner_name, temp, root, vdd)
-    tag = corner_name + ("" if temp is None else f"_{temp:g}C") + ("" if vdd is None else f"_{vdd:g}V")
+    text, names = deck(bench, corner_name, temp, root, vdd, params)
+    tag = "_".join([corner_name] + ([f"{temp:g}C"] if temp is not None else [])
+                   + ([f"{vdd:g}V"] if vdd is not None else [])
+                   + [f"{k}{v}" for k, v in (params or {}).items()])
     rundir = root / "build" / "study" / bench_name / tag
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "run.sp").write_text(text)

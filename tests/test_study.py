@@ -87,3 +87,15 @@ def test_figures_read_back(project, make_bin, monkeypatch):
 def test_deck_takes_a_supply(project):
     text, _ = deck(project / "benches" / "study" / "inv_temp.sp", "typ", None, project, vdd=1.4)
     assert ".param vdd=1.4" in text and ".param vdd=1.2" not in text and ".temp 25" in text
+
+
+def test_a_param_set_anew(project):
+    text, _ = deck(project / "benches" / "study" / "inv_temp.sp", "typ", None, project,
+                   params={"cload": "200f"})
+    assert ".param cload = 200f" in text and ".param cload = 50f" not in text
+
+
+def test_a_param_the_deck_lacks_fails(project):
+    with pytest.raises(ToolError, match="no line `.param cnone"):
+        deck(project / "benches" / "study" / "inv_temp.sp", "typ", None, project,
+             params={"cnone": "1p"})
