@@ -77,6 +77,37 @@ against 250 ps at the locked 125 °C).  So the locked slow corner is not the
 worst for the port's fall; signoff/pending: plan:corner:not_extreme.  For
 jc_inv_x2 the same question is answered in run u2-s3-inverter.
 
+## 4. The whole cell: input inverter and port
+
+jc_bibuf_x4's schematic (benches/study/bcd5_cell.sp: an input inverter of
+4/0.4 and 2/0.45 µm before the port above), run u3-study-b
+(runs/u3-study-b.md), at the table's least and greatest input slew:
+
+| corner | input slew | load | fall | rise | fall slew | rise slew | Q2's base at most |
+|---|---|---|---|---|---|---|---|
+| typ | 18.6 ps | 50 fF | 985 ps | 848 ps | 506 ps | 642 ps | 0.295 V |
+| typ | 18.6 ps | 200 fF | 1187 ps | 1305 ps | 1080 ps | 1954 ps | 0.854 V |
+| slow | 18.6 ps | 50 fF | 1862 ps | 1815 ps | 794 ps | 1571 ps | 0.187 V |
+| slow | 18.6 ps | 200 fF | 3154 ps | 3534 ps | 2430 ps | 5038 ps | 0.445 V |
+| slow | 2507 ps | 200 fF | 4701 ps | 5053 ps | 2430 ps | 5038 ps | 0.443 V |
+| fast | 18.6 ps | 50 fF | 710 ps | 547 ps | 439 ps | 374 ps | 0.478 V |
+| fast | 18.6 ps | 200 fF | 667 ps | 650 ps | 357 ps | 1029 ps | 0.839 V |
+
+- Q2 conducts only with a heavy load at typ and fast (its base near 0.85 V
+  at 200 fF, under 0.5 V at 50 fF): with a light load M8 pulls the output
+  down before M6 has raised Q2's base.  So the fall at fast is faster into
+  200 fF than into 50 fF (667 against 710 ps): the delay table will fall
+  with load there.
+- At the slow corner (ss, 1.08 V, −40 °C) Q2's base stays under 0.45 V, far
+  below the VBE npn13G2 needs cold: neither bipolar drives, and the cell's
+  slow timing is that of its MOS paths.  Its rise slew reaches the table's
+  greatest input slew (2.5 ns) near 100 fF, so its rated load under the
+  characteriser's rule would be about that (jc_inv_x2's is 91.7 fF).
+
+The port as sized here does not earn its area at the locked slow corner.
+What would: a pre-driver that lifts Q2's base faster than M8 discharges the
+output, or a higher supply (section 3), which the Vce limit forbids.
+
 ## Not done yet
 
 The drawn and extracted jc_bibuf_x4 with its input inverter, the vce and swing

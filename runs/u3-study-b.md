@@ -1,0 +1,120 @@
+# Run u3-study-b
+
+jc_bibuf_x4's schematic (benches/study/bcd5_cell.sp), commit 97b1789,
+2026-12-22, one ngspice run each:
+
+    python -m jetclock study bcd5_cell --corner C --set slew=S --set cload=L
+
+for C in typ, slow, fast; S in 18.6p, 2.5074n; L in 50f, 200f.  doc/supply.md,
+section 4, tabulates them.  As printed:
+
+```
+typ slew=18.6p cload=50f: tpd_fall_ps = 984.63
+typ slew=18.6p cload=50f: tpd_rise_ps = 848.377
+typ slew=18.6p cload=50f: vol_v = 4.29974e-10
+typ slew=18.6p cload=50f: voh_v = 1.2
+typ slew=18.6p cload=50f: vb2_max_v = 0.294983
+typ slew=18.6p cload=50f: slew_fall_ps = 506.029
+typ slew=18.6p cload=50f: slew_rise_ps = 641.51
+typ slew=18.6p cload=50f: idd_high_na = 0.00563017
+typ slew=18.6p cload=50f: idd_low_na = 0.00426838
+typ slew=18.6p cload=200f: tpd_fall_ps = 1186.96
+typ slew=18.6p cload=200f: tpd_rise_ps = 1305.29
+typ slew=18.6p cload=200f: vol_v = 4.29974e-10
+typ slew=18.6p cload=200f: voh_v = 1.2
+typ slew=18.6p cload=200f: vb2_max_v = 0.853559
+typ slew=18.6p cload=200f: slew_fall_ps = 1080.16
+typ slew=18.6p cload=200f: slew_rise_ps = 1953.98
+typ slew=18.6p cload=200f: idd_high_na = 0.00563017
+typ slew=18.6p cload=200f: idd_low_na = 0.00426838
+typ slew=2.5074n cload=50f: tpd_fall_ps = 2285.37
+typ slew=2.5074n cload=50f: tpd_rise_ps = 2034.63
+typ slew=2.5074n cload=50f: vol_v = 4.29974e-10
+typ slew=2.5074n cload=50f: voh_v = 1.2
+typ slew=2.5074n cload=50f: vb2_max_v = 0.291979
+typ slew=2.5074n cload=50f: slew_fall_ps = 514.304
+typ slew=2.5074n cload=50f: slew_rise_ps = 653.946
+typ slew=2.5074n cload=50f: idd_high_na = 0.00563017
+typ slew=2.5074n cload=50f: idd_low_na = 0.00426838
+typ slew=2.5074n cload=200f: tpd_fall_ps = 2501.98
+typ slew=2.5074n cload=200f: tpd_rise_ps = 2492.64
+typ slew=2.5074n cload=200f: vol_v = 4.29986e-10
+typ slew=2.5074n cload=200f: voh_v = 1.2
+typ slew=2.5074n cload=200f: vb2_max_v = 0.851815
+typ slew=2.5074n cload=200f: slew_fall_ps = 1090.99
+typ slew=2.5074n cload=200f: slew_rise_ps = 1965.16
+typ slew=2.5074n cload=200f: idd_high_na = 0.00563017
+typ slew=2.5074n cload=200f: idd_low_na = 0.00426838
+slow slew=18.6p cload=50f: tpd_fall_ps = 1861.93
+slow slew=18.6p cload=50f: tpd_rise_ps = 1815.01
+slow slew=18.6p cload=50f: vol_v = 2.61198e-12
+slow slew=18.6p cload=50f: voh_v = 1.08
+slow slew=18.6p cload=50f: vb2_max_v = 0.187061
+slow slew=18.6p cload=50f: slew_fall_ps = 794.012
+slow slew=18.6p cload=50f: slew_rise_ps = 1570.73
+slow slew=18.6p cload=50f: idd_high_na = 0.00432579
+slow slew=18.6p cload=50f: idd_low_na = 0.00324344
+slow slew=18.6p cload=200f: tpd_fall_ps = 3154.31
+slow slew=18.6p cload=200f: tpd_rise_ps = 3533.57
+slow slew=18.6p cload=200f: vol_v = 2.66765e-12
+slow slew=18.6p cload=200f: voh_v = 1.08
+slow slew=18.6p cload=200f: vb2_max_v = 0.444825
+slow slew=18.6p cload=200f: slew_fall_ps = 2430.35
+slow slew=18.6p cload=200f: slew_rise_ps = 5037.96
+slow slew=18.6p cload=200f: idd_high_na = 0.00432579
+slow slew=18.6p cload=200f: idd_low_na = 0.00324344
+slow slew=2.5074n cload=50f: tpd_fall_ps = 3407.38
+slow slew=2.5074n cload=50f: tpd_rise_ps = 3331.17
+slow slew=2.5074n cload=50f: vol_v = 2.61188e-12
+slow slew=2.5074n cload=50f: voh_v = 1.08
+slow slew=2.5074n cload=50f: vb2_max_v = 0.186973
+slow slew=2.5074n cload=50f: slew_fall_ps = 794.39
+slow slew=2.5074n cload=50f: slew_rise_ps = 1572.69
+slow slew=2.5074n cload=50f: idd_high_na = 0.00432579
+slow slew=2.5074n cload=50f: idd_low_na = 0.00324344
+slow slew=2.5074n cload=200f: tpd_fall_ps = 4700.9
+slow slew=2.5074n cload=200f: tpd_rise_ps = 5052.83
+slow slew=2.5074n cload=200f: vol_v = 5.71939e-11
+slow slew=2.5074n cload=200f: voh_v = 1.07871
+slow slew=2.5074n cload=200f: vb2_max_v = 0.442841
+slow slew=2.5074n cload=200f: slew_fall_ps = 2430.15
+slow slew=2.5074n cload=200f: slew_rise_ps = 5038.21
+slow slew=2.5074n cload=200f: idd_high_na = 0.00432579
+slow slew=2.5074n cload=200f: idd_low_na = 0.00324344
+fast slew=18.6p cload=50f: tpd_fall_ps = 710.055
+fast slew=18.6p cload=50f: tpd_rise_ps = 546.617
+fast slew=18.6p cload=50f: vol_v = 1.14938e-06
+fast slew=18.6p cload=50f: voh_v = 1.32
+fast slew=18.6p cload=50f: vb2_max_v = 0.477858
+fast slew=18.6p cload=50f: slew_fall_ps = 438.638
+fast slew=18.6p cload=50f: slew_rise_ps = 374.361
+fast slew=18.6p cload=50f: idd_high_na = 1.96369
+fast slew=18.6p cload=50f: idd_low_na = 1.58963
+fast slew=18.6p cload=200f: tpd_fall_ps = 666.591
+fast slew=18.6p cload=200f: tpd_rise_ps = 649.733
+fast slew=18.6p cload=200f: vol_v = 1.14938e-06
+fast slew=18.6p cload=200f: voh_v = 1.32
+fast slew=18.6p cload=200f: vb2_max_v = 0.839122
+fast slew=18.6p cload=200f: slew_fall_ps = 356.809
+fast slew=18.6p cload=200f: slew_rise_ps = 1029.34
+fast slew=18.6p cload=200f: idd_high_na = 1.96369
+fast slew=18.6p cload=200f: idd_low_na = 1.58963
+fast slew=2.5074n cload=50f: tpd_fall_ps = 1608.58
+fast slew=2.5074n cload=50f: tpd_rise_ps = 1397.42
+fast slew=2.5074n cload=50f: vol_v = 1.14938e-06
+fast slew=2.5074n cload=50f: voh_v = 1.32
+fast slew=2.5074n cload=50f: vb2_max_v = 0.43549
+fast slew=2.5074n cload=50f: slew_fall_ps = 488.302
+fast slew=2.5074n cload=50f: slew_rise_ps = 423.292
+fast slew=2.5074n cload=50f: idd_high_na = 1.96369
+fast slew=2.5074n cload=50f: idd_low_na = 1.58963
+fast slew=2.5074n cload=200f: tpd_fall_ps = 1556.82
+fast slew=2.5074n cload=200f: tpd_rise_ps = 1513.02
+fast slew=2.5074n cload=200f: vol_v = 1.14938e-06
+fast slew=2.5074n cload=200f: voh_v = 1.32
+fast slew=2.5074n cload=200f: vb2_max_v = 0.83406
+fast slew=2.5074n cload=200f: slew_fall_ps = 382.874
+fast slew=2.5074n cload=200f: slew_rise_ps = 1080.32
+fast slew=2.5074n cload=200f: idd_high_na = 1.96369
+fast slew=2.5074n cload=200f: idd_low_na = 1.58963
+```
