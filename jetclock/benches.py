@@ -51,7 +51,8 @@ def rated(lib_path: Path, cell: str, related: str) -> tuple[list[float], list[fl
     return [slews[0], slews[-1]], [loads[0], cmax], out_pin
 
 
-def vce_deck(root: Path = ROOT) -> str:
+def vce_deck(root: Path = ROOT, views: Path | None = None) -> str:
+    """The deck; the Liberty is read under views (default: root)."""
     cells = bicmos_cells(root)
     if not cells:
         raise ToolError("no cell's schematic holds an npn13G2")
@@ -70,7 +71,7 @@ def vce_deck(root: Path = ROOT) -> str:
         signals = [p for p in ports if p not in ("VDD", "VSS")]
         if len(signals) != 2:
             raise ToolError(f"{cell}: the bench takes one input and one output, not {signals}")
-        (s_lo, s_hi), (c_lo, c_hi), out_pin = rated(root / LIBERTY, cell, signals[0])
+        (s_lo, s_hi), (c_lo, c_hi), out_pin = rated((views or root) / LIBERTY, cell, signals[0])
         ins = [p for p in signals if p != out_pin]
         k = 0
         for slew in (s_lo, s_hi):
@@ -97,7 +98,9 @@ def vce_deck(root: Path = ROOT) -> str:
 
 
 def write(out: Path | None = None, root: Path = ROOT) -> Path:
-    path = (out if out else root) / "benches" / "vce.sp"
+    """benches/vce.sp under out (default: root), from out's Liberty."""
+    base = out if out else root
+    path = base / "benches" / "vce.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(vce_deck(root))
+    path.write_text(vce_deck(root, base))
     return path

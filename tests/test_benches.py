@@ -70,9 +70,17 @@ def test_no_max_capacitance_fails(project):
         vce_deck(project)
 
 
-def test_write_under_out(project, tmp_path):
-    path = write(tmp_path / "out", project)
-    assert path == tmp_path / "out" / "benches" / "vce.sp"
+def test_write_under_out_reads_out_s_liberty(project, tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(ToolError, match="cannot read the Liberty"):
+        write(out, project)
+    (out / "liberty").mkdir(parents=True)
+    lib = (project / "liberty" / "jc_slow.lib").read_text()
+    (out / "liberty" / "jc_slow.lib").write_text(lib.replace("max_capacitance : 0.0917",
+                                                             "max_capacitance : 0.0800"))
+    path = write(out, project)
+    assert path == out / "benches" / "vce.sp"
+    assert " 0.08p" in path.read_text() and " 0.0917p" not in path.read_text()
 
 
 # --- the worst Vce, by hand ---------------------------------------------------------------
