@@ -24,7 +24,8 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
     if corner_name not in corners:
         raise ToolError(f"unknown corner {corner_name}; the locked corners are {', '.join(corners)}")
     corner = corners[corner_name]
-    names = list(ORDER) if not cell_names else cell_names
+    # a drawn cell enters the Liberty once CELLS describes it (signoff/pending)
+    names = [n for n in ORDER if n in CELLS] if not cell_names else cell_names
     for n in names:
         if n not in CELLS or n not in ORDER:
             raise ToolError(f"unknown cell {n}; cells are {', '.join(ORDER)}")
@@ -51,6 +52,6 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
     print(f"jetclock: {corner.name}: wrote {lib}", flush=True)
     if corner.name == TYP:
         group = liberty.read(lib.read_text())
-        verilog.write_all([CELLS[n] for n in ORDER], group, f"liberty/{lib.name}",
+        verilog.write_all([CELLS[n] for n in ORDER if n in CELLS], group, f"liberty/{lib.name}",
                           base / "verilog")
     return lib
