@@ -24,6 +24,17 @@ class Script:
         ]
         self.hints: dict[str, list[tuple[float, float, float, float]]] = {}
 
+    def read_gds_readonly(self, path: str) -> None:
+        """Device cells from a GDS file, kept as they are (`gds readonly true`);
+        read before the cell is loaded."""
+        i = self.lines.index(f"load {self.cell} -silent")
+        self.lines[i:i] = ["gds readonly true", f"gds read {path}"]
+
+    def getcell(self, cell: str, x: float, y: float) -> None:
+        """An instance of `cell` with its origin at (x, y)."""
+        self.lines.append(f"box {_um(x)}um {_um(y)}um {_um(x)}um {_um(y)}um")
+        self.lines.append(f"getcell {cell} child 0 0")
+
     def comment(self, text: str) -> None:
         self.lines.append(f"# {text}")
 
