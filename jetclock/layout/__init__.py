@@ -2,7 +2,7 @@
 
 from importlib import import_module
 
-CELLS = ["jc_tap", "jc_inv_x2", "jc_fill1"]
+CELLS = ["jc_tap", "jc_inv_x2", "jc_fill1", "jc_bibuf_x4"]
 # Built first, and the build stops when one of them fails (architecture, section 13).
 CENTRAL = ["jc_tap", "jc_inv_x2"]
 
