@@ -241,10 +241,11 @@ def draw() -> str:
     s.comment("X: Q1's emitter to Q2's collector")
     e1 = q1.at(npn.EMITTER_M1)
     c2 = q2.at(npn.COLLECTOR_M1)
-    xr = (3.40, 3.70)
-    s.paint("metal1", e1[2], xr[0], 19.90, xr[1])
-    s.paint("metal1", 19.60, xr[0], 19.90, c2[3])
-    s.paint("metal1", 19.60, c2[1], r(c2[0] + 0.20), c2[3])
+    xr = (r(base[3] + 0.85), r(base[3] + 1.15))         # between Q1's base and collector bars
+    up = (r(c2[0] - 0.585), r(c2[0] - 0.285))
+    s.paint("metal1", e1[2], xr[0], up[1], xr[1])
+    s.paint("metal1", up[0], xr[0], up[1], c2[3])
+    s.paint("metal1", up[0], c2[1], r(c2[0] + 0.20), c2[3])
 
     s.comment("b2: MM3 and MM4 up to the MM6 drains on Metal2, out to Q2's base")
     b2k = NMOS_COLS.index("b2")
@@ -255,7 +256,7 @@ def draw() -> str:
         s.paint("metal1", px[k], b2_y[0], r(px[k] + CONT), ps[k][1])
     s.paint("metal1", px[pb2[0]], b2_y[0], r(px[pb2[-1]] + CONT), b2_y[1])
     base2 = q2.at(npn.BASE_M1)
-    b2_low = (1.50, 1.74)
+    b2_low = (r(base2[1] - 0.81), r(base2[1] - 0.57))   # under Q1's base bar
     s.paint("metal1", nx[b2k], b2_low[0], r(nx[b2k] + CONT), ns[b2k][1])
     s.paint("metal1", nx[b2k], b2_low[0], r(base2[0] + 0.265), b2_low[1])
     s.paint("metal1", base2[0], b2_low[0], r(base2[0] + 0.265), base2[3])
