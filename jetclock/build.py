@@ -66,7 +66,7 @@ def magic(cell: str, tcl: Path) -> None:
     print(f"jetclock: {cell}: GDS and LEF written ({time.monotonic() - t0:.1f} s)", flush=True)
 
 
-def build(cells: list[str], out: Path | None, jobs: int) -> None:
+def build(cells: list[str], out: Path | None, jobs: int, config: str = CONFIG) -> None:
     cells = list(dict.fromkeys(cells))          # a cell named twice is built once
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
@@ -82,7 +82,7 @@ def build(cells: list[str], out: Path | None, jobs: int) -> None:
     for group in (first, rest):
         _magic_all(group, tcls, jobs)
     t0 = time.monotonic()
-    run([need("signoff"), "extract", CONFIG, *cells], ROOT, BUILD / "run" / "extract.log",
+    run([need("signoff"), "extract", config, *cells], ROOT, BUILD / "run" / "extract.log",
         "signoff extract")
     print(f"jetclock: {len(cells)} cells extracted ({time.monotonic() - t0:.1f} s)", flush=True)
     if set(cells) == set(CELLS):

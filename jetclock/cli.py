@@ -26,6 +26,8 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--all", action="store_true")
     b.add_argument("--out", type=Path, help="write the committed kinds (cells/) under OUT")
     b.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    b.add_argument("--config", default=CONFIG,
+                   help="signoff configuration whose [library] the extraction reads")
     c = sub.add_parser("check", help="signoff's drawn checks")
     c.add_argument("what", choices=["drc"])
     c.add_argument("--all", action="store_true", required=True)
@@ -55,7 +57,7 @@ def main(argv: list[str] | None = None) -> int:
                 p.error("build: name cells or give --all")
             from .build import build
             out = a.out.resolve() if a.out else None
-            build(cells, out, a.jobs)
+            build(cells, out, a.jobs, a.config)
             return 0
         if a.cmd == "check":
             return _signoff(["run", CONFIG, "--only", "drc,abutment"])
