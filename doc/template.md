@@ -64,33 +64,86 @@ net, not on VDD.  With T the height of its TRANS top edge above the VSS edge:
 | 20 | 8.40 | 6.20 | 7.19 | none (6.38 to 6.52 under npnG2.d) |
 | 21 | 8.82 | 6.62 | 7.61 | **6.38 to 6.52** |
 
-So the row is 21 tracks, 8.82 (2.33 times the kit's 3.78); under the kit's
-own npnG2.d alone 19 tracks would do.  `template.npn_window()` computes the
+So unit 1 chose 21 tracks, 8.82 (2.33 times the kit's 3.78); under the
+kit's own npnG2.d alone 19 tracks would do.  The drawn cell refutes this for
+rows in which BiCMOS cells meet each other (below).  `template.npn_window()` computes the
 window; tests/test_template.py holds its cases either side of each bound.
 
-Further rules for a cell that holds an npn13G2:
+Further rules for a cell that holds an npn13G2, as jc_bibuf_x4 draws them
+(jetclock/layout/npn.py checks the placement):
 
 - Side by side, Q1 and Q2 keep NBL.c (3.20 between nBuLay of different nets)
   between their TRANS outlines, so their centres lie at least 8.10 apart;
   their rings may overlap (npnG2.f).
-- A neighbour's NWell may reach the cell's left or right edge, so a TRANS
-  keeps 2.20 from those edges too; towards the cell's own MOS it keeps 1.21
-  from N+Activ (npnG2.d) and 2.20 from NWell.
+- A TRANS keeps 2.20 from the cell's left and right edges, 1.21 from N+Activ
+  (npnG2.d) and 2.20 from NWell of the cell's own MOS.
+- The NWell stops 2.20 short of TRANS and comes back along the far side edge,
+  at least 0.62 wide (NW.a), so that both side edges carry NWell from 3.78 to
+  the top as in every row cell: a neighbour's PMOS 0.22 from its edge keeps
+  NW.c1 only through it.
 - ThickGateOx is cut away with 0.27 to the ring's Activ (TGO.b), and the cut
   opens through the VSS edge: a closed cut leaves a strip under it narrower
   than TGO.f (0.86) wherever no row lies below.
 - The pSD band (4.00 to the top edge) is cut around TRANS: section 6.1 allows
   nothing but metal inside TRANS, and the deck judges npnG2 rules only for a
   TRANS that lies in the ring's pSD hole.
+- The ring is the cell's substrate tie: Cont along its bottom side, 0.37 to
+  0.53 outside TRANS (npnG2.e: 0.27), with Metal1 down to the VSS rail.
+- A Via1 on a rail is centred on the cell's edge and on a vertical track, so
+  that the vias of flipped rows coincide or keep V1.b (0.22).
+- Where fingers of different W share a contact column, the taller one's
+  Activ ends at the far side of the column (Act.c: 0.23 past its gate; Gat.d:
+  0.07 from the shorter one's end cap) and the contacts span the shorter one.
 - The NWell that the row makes generates nBuLay 1.00 inside its edges (the
-  deck's nBuLayGen); the NBL.d bound above covers it.
+  deck's nBuLayGen: NWell sized by −1.495 and then +0.495).
 
 Of the kit's two decks, sg13g2_maximal.drc checks NBL.a only; ihp-sg13g2.drc
 checks NBL.b to NBL.f, but npn13G2 draws no nBuLay, so neither sees the
-collector well: only npnG2.d guards it.  All of this is arithmetic on the
-layout rules and on test layouts outside the repository; unit 3 draws
-jc_bibuf_x4 and its DRC run proves or refutes the fit, and the template
-changes if it fails (signoff/pending: plan:cell:jc_bibuf_x4).
+collector well: only npnG2.d guards it.
+
+### The drawn cell refutes 21 tracks
+
+jc_bibuf_x4 (TRANS top 6.45, 55 sites) passes signoff's drc, lvs, pex, lef
+and original, but not abutment (run u3-bibuf-layout).  Two jc_bibuf_x4 in
+rows that share a rail, at another x, meet where the cuts above end:
+
+- VSS edge: TGO.e, 0.02 and 0.58 between ThickGateOx corners (0.86): the cut
+  of one row ends where the other's oxide begins.
+- VDD edge: NW.b1, 1.12 between NWell corners (1.80; NW.b asks 0.62 on one
+  net, and the site grid leaves 0.12 for some offset): the NWell gap over
+  the npn13G2 meets the row above's gap at another x.
+
+No placement of the npn13G2 mends either at 8.82.  A row cell with an
+npn13G2 needs, so that it abuts any cell in every flip and offset:
+
+1. NWell along the whole VDD edge, at least 1.50 tall over the npn13G2.  Two
+   0.62 strips (NW.a) of rows that share the edge make 1.24 of NWell, which
+   nBuLayGen drops: run u3-bibuf-layout E0 fails NBL.b (0.76 < 1.50).  At
+   1.50 each the merged 3.00 keeps its nBuLay.  TRANS keeps NBL.d (2.20,
+   the project's) or npnG2.d (1.21, the kit's) from this strip: T ≤ H − 3.70
+   or T ≤ H − 2.71.
+2. ThickGateOx along the whole VSS edge.  Either the cell closes the cut
+   with a strip that stands alone (TGO.f: from −0.10 to 0.76), so that the
+   ring's Activ starts at 1.03 and T ≥ 7.04; or every row cell keeps its
+   ThickGateOx 0.43 above the VSS edge (two rows' oxide then lies 0.86
+   apart, TGO.e), and T ≥ 6.21 keeps the ring's pSD inside the outline
+   (jc_tap's substrate tie then moves up to 0.75 to 1.05, inside its oxide).
+3. Under the project's margin (collector well = TRANS), NBL.c also between
+   npn13G2 of rows that share the VSS edge: T ≥ 1.60 + 5.31 = 6.91.
+
+| margin kept | ThickGateOx at the VSS edge | T | rows | run |
+|---|---|---|---|---|
+| project (NBL.c, NBL.d) | strip in the cell | 7.04 to H − 3.70 | 26 tracks, 10.92 (7.04 to 7.22) | E3: all six pass |
+| project | 0.43 off, every cell | 6.91 to H − 3.70 | 26 tracks (10.61 needed) | — |
+| kit (npnG2.d) | strip in the cell | 7.04 to H − 2.71 | 24 tracks, 10.08 | — |
+| kit (npnG2.d) | 0.43 off, every cell | 6.21 to H − 2.71 | 22 tracks, 9.24 (6.21 to 6.52) | E2: all six pass |
+
+At 21 tracks the kit's margin falls 0.10 short (T ≤ 6.11 against 6.21), the
+project's 1.79 (T ≤ 5.12 against 6.91).  The deck judges none of the
+project's margins: run E1 (24 tracks, NBL.d kept, oxide 0.43 off) passes all
+six with TRANS of stacked rows 1.98 apart.  The row height is the lead's to
+choose (signoff/pending: plan:cell:jc_bibuf_x4); `template.npn_window()`
+still holds the 21-track window.
 
 ## Taps
 
@@ -107,14 +160,16 @@ taps.
 ## What has been run on it
 
 Run u1-signoff (runs/u1-signoff.md): signoff's drc, abutment, lvs, pex, lef
-and original pass for jc_tap, jc_inv_x2 and jc_fill1.  The npn13G2 keep-outs
-above have not been drawn in any cell of the library yet.
+and original pass for jc_tap, jc_inv_x2 and jc_fill1.  Run u3-bibuf-layout
+(runs/u3-bibuf-layout.md): jc_bibuf_x4 passes drc, lvs, pex, lef and
+original at 21 tracks, and fails abutment with itself (above).
 
 | cell | sites | width | area |
 |---|---|---|---|
 | jc_tap | 4 | 1.92 | 16.93 µm² |
 | jc_inv_x2 | 5 | 2.40 | 21.17 µm² |
 | jc_fill1 | 1 | 0.48 | 4.23 µm² |
+| jc_bibuf_x4 | 55 | 26.40 | 232.85 µm² |
 
 For scale: the kit's sg13g2_inv_2 (thin oxide, tapped) is 1.92 × 3.78 =
 7.26 µm².  jc_inv_x2 is NMOS 2 × 1.20/0.45 and PMOS 2 × 2.00/0.40.
