@@ -50,8 +50,13 @@ Q2_X0 = round(Q1_X0 + npn.NPN_TRANS_W + T.NPN_TO_NPN_OTHER_NET, 3)
 NWELL_X1 = round(Q1_X0 - T.NPN_TO_NWELL_OTHER_NET, 3)
 NWELL_EDGE_X0 = round(Q2_X0 + npn.NPN_TRANS_W + T.NPN_TO_NWELL_OTHER_NET, 3)
 
-A_PIN = (0.96, 4.20)
-X_PIN = (9.60, 7.98)
+def track(k: int) -> float:
+    """x of the k-th vertical (Metal2) track."""
+    return round(k * T.TRACK_X, 3)
+
+
+A_PIN = (track(2), round(10 * T.TRACK_Y, 3))
+X_PIN = (track(20), round(19 * T.TRACK_Y, 3))
 X_TRACK = (7.83, 8.13)          # Metal1: PMOS drains of X to Q1's emitter
 
 
@@ -226,13 +231,13 @@ def draw() -> str:
 
     s.comment("X: NMOS drains up to the PMOS row on Metal2, PMOS drains to the X track")
     xk = NMOS_COLS.index("X")
-    m2_x = 3.84
+    m2_x = track(8)
     metal2(s, m2_x, r(ns[xk][1] - 0.23), 5.80)
     for k, net in enumerate(PMOS_COLS):
         if net == "X":
             s.paint("metal1", px[k], ps[k][0], r(px[k] + CONT), X_TRACK[1])
     em2 = q1.at(npn.EMITTER_M2)
-    x_via = 12.96
+    x_via = track(27)                               # over Q1's emitter
     s.paint("metal1", px[xk], X_TRACK[0], r(x_via + 0.15), X_TRACK[1])
     via1(s, x_via, X_PIN[1])
     s.paint("metal2", r(x_via - 0.10), em2[1], r(x_via + 0.10), X_PIN[1])
@@ -249,7 +254,7 @@ def draw() -> str:
 
     s.comment("b2: MM3 and MM4 up to the MM6 drains on Metal2, out to Q2's base")
     b2k = NMOS_COLS.index("b2")
-    metal2(s, 4.32, r(ns[b2k][1] - 0.13), 6.20)
+    metal2(s, track(9), r(ns[b2k][1] - 0.13), 6.20)
     pb2 = [k for k, net in enumerate(PMOS_COLS) if net == "b2"]
     b2_y = (5.10, 5.34)
     for k in pb2:
@@ -266,7 +271,7 @@ def draw() -> str:
     vdd_c = (r(g4 + 0.57), r(sum(an_bar) / 2))
     polycont(s, *vdd_c)
     s.paint("metal1", r(vdd_c[0] - 0.13), r(vdd_c[1] - 0.145), 5.905, r(vdd_c[1] + 0.145))
-    metal2(s, 5.76, vdd_c[1], h)
+    metal2(s, track(12), vdd_c[1], h)
 
     s.comment("MM5's gate and MM4's source to VSS on Metal2")
     g5 = gate_x(px, mm5)
@@ -275,15 +280,16 @@ def draw() -> str:
     k6 = len(NMOS_COLS) - 1
     s.paint("metal1", nx[k6], ns[k6][0], r(nx[k6] + CONT), r(vss_c[1] + 0.13))
     s.paint("metal1", 6.575, r(vss_c[1] - 0.145), r(vss_c[0] + 0.13), r(vss_c[1] + 0.145))
-    metal2(s, 6.72, 0, vss_c[1])
+    metal2(s, track(14), 0, vss_c[1])
 
     s.comment("Q1's collector to VDD")
     c1 = q1.at(npn.COLLECTOR_M1)
     s.paint("metal1", 13.40, c1[1], c1[2], h)
     s.comment("Q2's emitter to VSS on Metal2")
     em2b = q2.at(npn.EMITTER_M2)
-    via1(s, 21.12, 0)
-    s.paint("metal2", 21.02, -0.145, 21.22, r(em2b[1] + 0.20))
+    e2 = track(44)                                  # over Q2's emitter
+    via1(s, e2, 0)
+    s.paint("metal2", r(e2 - 0.10), -0.145, r(e2 + 0.10), r(em2b[1] + 0.20))
     for q in (q1, q2):
         npn.place(s, q)
     return s.finish(WIDTH, h)
