@@ -1,5 +1,5 @@
-"""jetclock.layout.npn and jc_bibuf_x4: the npn13G2 window and keep-outs, the
-cell's devices against its CDL."""
+"""jetclock.layout.npn, fingers, wires and jc_bibuf_x4: the npn13G2 window and
+keep-outs, steps in Activ, Via1 pads, the cell's devices against its CDL."""
 
 import re
 from pathlib import Path
@@ -9,7 +9,9 @@ import pytest
 from jetclock import template as T
 from jetclock.layout import jc_bibuf_x4 as B
 from jetclock.layout import npn
+from jetclock.layout import fingers, wires
 from jetclock.layout.npn import Npn
+from jetclock.layout.tcl import Script
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW, HIGH = T.npn_window()
@@ -131,3 +133,41 @@ def test_bibuf_nwell_at_both_side_edges():
     xs = [(float(a), float(c)) for a, _, c, _ in boxes]
     assert any(x0 == 0 for x0, _ in xs)
     assert any(x1 == B.WIDTH and x1 - x0 >= 0.62 for x0, x1 in xs)
+
+
+# --- fingers and wires --------------------------------------------------------------
+
+def painted(tcl: str, layer: str) -> list[tuple[float, ...]]:
+    boxes = re.findall(r"box (\S+)um (\S+)um (\S+)um (\S+)um\npaint " + layer + r"\n", tcl)
+    return [tuple(float(v) for v in b) for b in boxes]
+
+
+def test_columns_pitch():
+    assert fingers.columns([0.45, 0.40], 0.29) == [0.29, 1.12, 1.90]
+    assert fingers.columns([0.45, 0.40, 0.40], 0.29, shared=[0.29, 1.12]) == [0.29, 1.12, 1.90, 2.68]
+
+
+def test_step_in_activ_keeps_act_c_and_gat_d():
+    s = Script("t_cell", "tests.test_npn")
+    xs = fingers.columns([0.45] * 3, 0.29)
+    spans = fingers.row(s, "hvndiff", "hvndc", xs, [1.0, 2.0, 0.5], 3.16, True)
+    tcl = s.finish(2.88, T.ROW_H)
+    act = painted(tcl, "hvndiff")
+    tall = act[1]
+    assert tall[0] == xs[1] and tall[2] == round(xs[2] + fingers.CONT, 3)
+    # Act.c: 0.23 past the tall finger's gate; Gat.d: 0.07 to the short ones' gates
+    assert round(tall[0] - fingers.gate_x(xs, 0) - 0.45, 3) >= 0.07
+    assert round(fingers.gate_x(xs, 1) - tall[0], 3) >= 0.23
+    assert round(fingers.gate_x(xs, 2) - tall[2], 3) >= 0.07
+    # each shared column's contacts span the shorter finger
+    assert spans[1] == (2.18, 3.14) and spans[2] == (2.68, 3.14)
+
+
+def test_via1_and_its_pads():
+    s = Script("t_cell", "tests.test_npn")
+    wires.metal2(s, 0.96, 1.0, 3.0)
+    tcl = s.finish(2.4, T.ROW_H)
+    vias = painted(tcl, "via1")
+    assert vias == [(0.86, 0.9, 1.06, 1.1), (0.86, 2.9, 1.06, 3.1)]
+    m1 = painted(tcl, "metal1")
+    assert all(round(b[2] - b[0], 3) == 0.29 for b in m1)

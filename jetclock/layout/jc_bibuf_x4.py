@@ -11,7 +11,9 @@ every row cell.  Pins A at (0.96, 4.20), X at (9.60, 7.98).
 from .. import template as T
 from . import npn
 from .npn import Npn
-from .row import contact_column, skeleton
+from .fingers import CONT, ENC, columns, gate_x
+from .fingers import row as mos_row
+from .wires import metal2, polycont, via1
 from .tcl import Script
 
 # name: kind, drain, gate, source, W (um, all fingers), L (um), fingers.
@@ -41,7 +43,6 @@ PMOS_GATES = ["MI1", "MM1", "MM1", "MM7", "MM6", "MM6", "MM6", "MM6", "MM5"]
 SHARED = 4
 
 WIDTH = 55 * T.SITE_W           # 26.40 um
-CONT, CNT_GATE, ENC = 0.16, 0.11, 0.07      # Cnt.a, Cnt.f, Cnt.c
 ENDCAP = 0.18                   # Gat.c
 PMOS_Y0 = 5.60                  # PMOS fingers from here up; the channel below
 TRANS_TOP = 6.45                # the middle of template.npn_window()
@@ -49,6 +50,7 @@ Q1_X0 = 10.56                   # TRANS of Q1: NWell (8.36) + 2.20
 Q2_X0 = round(Q1_X0 + npn.NPN_TRANS_W + T.NPN_TO_NPN_OTHER_NET, 3)
 NWELL_X1 = round(Q1_X0 - T.NPN_TO_NWELL_OTHER_NET, 3)
 NWELL_EDGE_X0 = round(Q2_X0 + npn.NPN_TRANS_W + T.NPN_TO_NWELL_OTHER_NET, 3)
+
 
 def track(k: int) -> float:
     """x of the k-th vertical (Metal2) track."""
@@ -69,18 +71,10 @@ def finger(name: str) -> tuple[str, float, float]:
     return kind, r(w / n), l
 
 
-def columns(gates: list[str], x0: float, shared: list[float] | None = None) -> list[float]:
-    """x of each contact column: one contact, Cnt.f, the gate, Cnt.f."""
-    xs = list(shared) if shared else [x0]
-    for g in gates[len(xs) - 1:]:
-        xs.append(r(xs[-1] + CONT + 2 * CNT_GATE + finger(g)[2]))
-    return xs
-
-
 def check_rows() -> None:
     for cols, gates in ((NMOS_COLS, NMOS_GATES), (PMOS_COLS, PMOS_GATES)):
         for i, g in enumerate(gates):
-            _, d, _, src, _, _, n = DEVICES[g]
+            _, d, _, src, *_ = DEVICES[g]
             if {cols[i], cols[i + 1]} != {d, src}:
                 raise ValueError(f"{g} between {cols[i]} and {cols[i + 1]}")
         for g in set(gates):
@@ -88,61 +82,13 @@ def check_rows() -> None:
                 raise ValueError(f"{g}: {gates.count(g)} fingers drawn")
 
 
-def mos_row(s: Script, layer: str, cont: str, xs: list[float], gates: list[str],
-            y_edge: float, top_aligned: bool) -> dict[int, tuple[float, float]]:
-    """Activ of each finger, with contacts; returns each column's contact span.
-
-    Where neighbouring fingers differ in W, the taller one's Activ stops at the
-    far side of their shared column (Act.c: 0.27 past its gate) and the
-    column's contacts span the shorter one; the step keeps 0.11 from the
-    shorter one's end cap (Gat.d)."""
-    def span(w):
-        return (r(y_edge - w), y_edge) if top_aligned else (y_edge, r(y_edge + w))
-    ws = [finger(g)[1] for g in gates]
-    for i, g in enumerate(gates):
-        x0, x1 = r(xs[i] - ENC), r(xs[i + 1] + CONT + ENC)
-        if i > 0 and ws[i - 1] < ws[i]:
-            x0 = xs[i]
-        if i + 1 < len(gates) and ws[i + 1] < ws[i]:
-            x1 = r(xs[i + 1] + CONT)
-        s.paint(layer, x0, span(ws[i])[0], x1, span(ws[i])[1])
-    spans = {}
-    for k, x in enumerate(xs):
-        w = min(ws[j] for j in (k - 1, k) if 0 <= j < len(gates))
-        y0, y1 = span(w)
-        contact_column(s, cont, x, r(y0 + ENC), r(y1 - ENC))
-        spans[k] = (r(y0 + ENC - 0.05), r(y1 - ENC + 0.05))
-    return spans
-
-
-def via1(s: Script, x: float, y: float) -> None:
-    """One Via1 on a Metal2 track, Metal1 and Metal2 0.05 around it (V1.c1, M2.c1)."""
-    s.paint("metal1", r(x - 0.145), r(y - 0.145), r(x + 0.145), r(y + 0.145))
-    s.paint("metal2", r(x - 0.10), r(y - 0.145), r(x + 0.10), r(y + 0.145))
-    s.paint("via1", r(x - 0.10), r(y - 0.10), r(x + 0.10), r(y + 0.10))
-
-
-def metal2(s: Script, x: float, y0: float, y1: float) -> None:
-    """A Metal2 wire on the vertical track at x, 0.20 wide, with a Via1 at each end."""
-    via1(s, x, y0)
-    via1(s, x, y1)
-    s.paint("metal2", r(x - 0.10), r(y0 - 0.145), r(x + 0.10), r(y1 + 0.145))
-
-
-def polycont(s: Script, x: float, y: float) -> None:
-    """Cont on GatPoly centred at (x, y), with GatPoly 0.07 (Cnt.d) and Metal1 0.05 around it."""
-    s.paint("poly", r(x - 0.15), r(y - 0.15), r(x + 0.15), r(y + 0.15))
-    s.paint("polycont", r(x - 0.08), r(y - 0.08), r(x + 0.08), r(y + 0.08))
-    s.paint("metal1", r(x - 0.13), r(y - 0.13), r(x + 0.13), r(y + 0.13))
-
-
 def draw() -> str:
     check_rows()
     h = T.ROW_H
     q1 = Npn("Q1", Q1_X0, TRANS_TOP)
     q2 = Npn("Q2", Q2_X0, TRANS_TOP)
-    nx = columns(NMOS_GATES, T.ACTIV_SIDE + ENC)
-    px = columns(PMOS_GATES, T.ACTIV_SIDE + ENC, shared=nx[:SHARED + 1])
+    nx = columns([finger(g)[2] for g in NMOS_GATES], T.ACTIV_SIDE + ENC)
+    px = columns([finger(g)[2] for g in PMOS_GATES], T.ACTIV_SIDE + ENC, shared=nx[:SHARED + 1])
     if px[-1] + CONT + ENC + 0.62 > NWELL_X1 + 1e-9:
         raise ValueError("the PMOS row ends within NW.c1 of the NWell's cut")
     s = Script("jc_bibuf_x4", __name__)
@@ -155,12 +101,9 @@ def draw() -> str:
         raise ValueError("a PMOS finger reaches the X track")
 
     s.comment("sg13_hv_nmos row, tops at the top of the NMOS band")
-    ns = mos_row(s, "hvndiff", "hvndc", nx, NMOS_GATES, ny1, True)
+    ns = mos_row(s, "hvndiff", "hvndc", nx, [finger(g)[1] for g in NMOS_GATES], ny1, True)
     s.comment("sg13_hv_pmos row")
-    ps = mos_row(s, "hvpdiff", "hvpdc", px, PMOS_GATES, PMOS_Y0, False)
-
-    def gate_x(xs, i):
-        return r(xs[i] + CONT + CNT_GATE)
+    ps = mos_row(s, "hvpdiff", "hvpdc", px, [finger(g)[1] for g in PMOS_GATES], PMOS_Y0, False)
 
     def nbot(i):
         return r(ny1 - finger(NMOS_GATES[i])[1] - ENDCAP)
