@@ -1,7 +1,7 @@
 # Run u3-bibuf-layout
 
 `signoff run signoff/scratch_bibuf.toml --only drc,abutment,lvs,pex,lef,original -j 3`
-(signoff 1.6c), commit 8d840ce, cells jc_tap, jc_inv_x2, jc_fill1 and
+(signoff 1.6c), commit d1320ff, cells jc_tap, jc_inv_x2, jc_fill1 and
 jc_bibuf_x4 at 21 tracks.  signoff/scratch_bibuf.toml is signoff/jetclock.toml's
 `include` and [library] with jc_bibuf_x4 added; it is not committed, since
 jc_bibuf_x4 has no Liberty yet.
