@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import template as T
-from .layout import CELLS, CENTRAL, module
+from .layout import CELLS, CENTRAL, DRAFTS, module
 from .tools import ROOT, ToolError, magicrc, need, run
 
 CONFIG = "signoff/jetclock.toml"
@@ -66,11 +66,12 @@ def magic(cell: str, tcl: Path) -> None:
     print(f"jetclock: {cell}: GDS and LEF written ({time.monotonic() - t0:.1f} s)", flush=True)
 
 
-def build(cells: list[str], out: Path | None, jobs: int) -> None:
+def build(cells: list[str], out: Path | None, jobs: int, config: str = CONFIG) -> None:
     cells = list(dict.fromkeys(cells))          # a cell named twice is built once
-    unknown = [c for c in cells if c not in CELLS]
+    unknown = [c for c in cells if c not in CELLS and c not in DRAFTS]
     if unknown:
-        raise ToolError(f"unknown cell {', '.join(unknown)}; cells are {', '.join(CELLS)}")
+        raise ToolError(f"unknown cell {', '.join(unknown)}; cells are {', '.join(CELLS)}"
+                        f" (drawn, not in the library: {', '.join(DRAFTS)})")
     need("magic")
     need("signoff")
     for d in ("gds", "lef", "run"):
@@ -82,7 +83,7 @@ def build(cells: list[str], out: Path | None, jobs: int) -> None:
     for group in (first, rest):
         _magic_all(group, tcls, jobs)
     t0 = time.monotonic()
-    run([need("signoff"), "extract", CONFIG, *cells], ROOT, BUILD / "run" / "extract.log",
+    run([need("signoff"), "extract", config, *cells], ROOT, BUILD / "run" / "extract.log",
         "signoff extract")
     print(f"jetclock: {len(cells)} cells extracted ({time.monotonic() - t0:.1f} s)", flush=True)
     if set(cells) == set(CELLS):

@@ -5,9 +5,12 @@ from importlib import import_module
 CELLS = ["jc_tap", "jc_inv_x2", "jc_fill1"]
 # Built first, and the build stops when one of them fails (architecture, section 13).
 CENTRAL = ["jc_tap", "jc_inv_x2"]
+# Drawn, not yet in the library: built only by name, with signoff/drafts.toml
+# (signoff/pending, plan:cell rows).
+DRAFTS = ["jc_bibuf_x4"]
 
 
 def module(cell: str):
-    if cell not in CELLS:
+    if cell not in CELLS and cell not in DRAFTS:
         raise KeyError(cell)
     return import_module(f"{__name__}.{cell}")

@@ -43,8 +43,9 @@ yet.
 | jc_tap | NWell tie to VDD, substrate tie to VSS | drawn |
 | jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty at typ, slow, fast |
 | jc_fill1 | one site of filler | drawn |
+| jc_bibuf_x4 | X = A, the BCD-5 port with two npn13G2 | drawn as a draft, not in the library: abutment fails at 21 tracks (doc/template.md); studies in doc/supply.md |
 
-The plan's other cells (jc_bibuf_x4, jc_dlat_x1, jc_bibuf_n_x4, jc_buf_x4,
+The plan's other cells (jc_dlat_x1, jc_bibuf_n_x4, jc_buf_x4,
 jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
 
 ## Commands
@@ -74,4 +75,6 @@ within that slew (jetclock/char/cells.py); the table loads are shares of it.
 - doc/design_review.rst: the review table: each finding of the plan's
   reviews, its severity, its fix and the test or run that covers it.
 - doc/budget.md: CI's stage times and the projection to every cell.
+- doc/supply.md: BCD-5 at the locked supply: the literal circuit, the port,
+  supply and temperature.
 - runs/: short reports of the runs that the documents cite.
