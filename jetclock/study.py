@@ -17,7 +17,7 @@ from .tools import ROOT, ToolError, need, pdk_root, run
 
 BENCHES = ROOT / "benches" / "study"
 ECHO = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.M)
-CELL = re.compile(r"^\s*X\S*\s.*?\s(jc_\w+)\s*$", re.M | re.I)
+CELL = re.compile(r"^\s*X\S*\s.*?\s((?:jc|sg13g2)_\w+)\s*$", re.M | re.I)
 
 
 def figures(text: str) -> list[str]:
@@ -29,7 +29,7 @@ def figures(text: str) -> list[str]:
 
 
 def cells(text: str) -> list[str]:
-    """The project's cells a deck instantiates."""
+    """The project's cells, and the kit's sg13g2_ cells, that a deck instantiates."""
     return sorted(set(CELL.findall(text)))
 
 
@@ -65,7 +65,9 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
     for c in cells(body):
         net = root / "build" / "extracted" / f"{c}.spice"
         if not net.is_file():
-            raise ToolError(f"{net}: missing; run `python -m jetclock build {c}` first")
+            how = (f"signoff extract signoff/jetclock.toml {c}" if c.startswith("sg13g2_")
+                   else f"python -m jetclock build {c}")
+            raise ToolError(f"{net}: missing; run `{how}` first")
         lines.append(f".include {net}")
     return "\n".join(lines + [body]), figures(body)
 

@@ -99,3 +99,11 @@ def test_a_param_the_deck_lacks_fails(project):
     with pytest.raises(ToolError, match="no line `.param cnone"):
         deck(project / "benches" / "study" / "inv_temp.sp", "typ", None, project,
              params={"cnone": "1p"})
+
+
+def test_a_kit_cell_is_taken_extracted(project):
+    bench = project / "benches" / "study" / "kit.sp"
+    bench.write_text("* kit\nXb a x vdd 0 sg13g2_buf_16\n.control\necho \"x_v = 1\"\n.endc\n.end\n")
+    assert cells(bench.read_text()) == ["sg13g2_buf_16"]
+    with pytest.raises(ToolError, match="signoff extract signoff/jetclock.toml sg13g2_buf_16"):
+        deck(bench, "typ", None, project)
