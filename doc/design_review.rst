@@ -33,7 +33,9 @@ described under runs/.
      - No DC path in either output state: Q2's base is fed from the output
        through a PMOS gated by the input inverter; the cell's bench bounds the
        static current with the output high and low.
-     - Unit 3 (pending ``plan:cell:jc_bibuf_x4``).
+     - The port's schematic: 0.003 to 1.5 nA in either state at the three
+       corners (doc/supply.md, run u3-study-a); the drawn cell's bench, unit 3
+       (pending ``plan:cell:jc_bibuf_x4``).
    * - R3
      - The rebuilt check compared committed views with themselves, so a stale
        view landed.
@@ -73,9 +75,11 @@ described under runs/.
      - slow is ss/wcs/1.08 V/−40 °C and fast ff/bcs/1.32 V/125 °C in the lock;
        slow_hot and fast_cold come from ``make corners``; the unit-3 study
        finds each arc's worst temperature.
-     - ``lock`` passes in run u2-ci; study unit 3
-       (``plan:study:worst_temperature``), ``make corners`` unit 10
-       (``plan:make:corners``).
+     - ``lock`` passes in run u2-ci; jc_inv_x2's worst temperatures in run
+       u2-s3-inverter and the port's schematic's in doc/supply.md (run
+       u3-study-a): the locked corners are not the extremes of every arc
+       (pending ``plan:corner:not_extreme``); the drawn cell's, unit 3;
+       ``make corners`` unit 10 (``plan:make:corners``).
    * - R8
      - The routed block lagged the cells, and its pending row hid routed
        regressions of the first cells.
