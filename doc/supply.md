@@ -108,6 +108,34 @@ The port as sized here does not earn its area at the locked slow corner.
 What would: a pre-driver that lifts Q2's base faster than M8 discharges the
 output, or a higher supply (section 3), which the Vce limit forbids.
 
+## 5. A base feed that lasts: M6 from VDD, gated by NAND(input, output)
+
+Sections 2 to 4 feed Q2 through M6 from the output, gated by b1; it turns
+off once the output falls below the PMOS threshold, about 0.7 V, before
+50 %.  benches/study/bcd5_feed.sp feeds Q2's base from VDD instead, through
+M6 (4/0.4 µm) gated by g = NAND(input, output) (PMOS 1/0.4 µm, NMOS
+2/0.45 µm): g is low only while the port's input is high and the output is
+still above the NAND's threshold, so there is no DC path in either state.
+Run u3-study-d (runs/u3-study-d.md), the whole cell as in section 4:
+
+| corner | input slew | load | fall | rise | fall slew | rise slew | Q2's base at most | static current, high / low |
+|---|---|---|---|---|---|---|---|---|
+| typ | 18.6 ps | 50 fF | 1030 ps | 813 ps | 211 ps | 650 ps | 0.877 V | 0.006 / 0.005 nA |
+| typ | 18.6 ps | 200 fF | 1050 ps | 1267 ps | 75 ps | 1963 ps | 0.960 V | 0.006 / 0.005 nA |
+| slow | 18.6 ps | 50 fF | 2139 ps | 1744 ps | 744 ps | 1549 ps | 0.868 V | 0.004 / 0.003 nA |
+| slow | 18.6 ps | 200 fF | 2152 ps | 3417 ps | 146 ps | 5040 ps | 0.956 V | 0.004 / 0.003 nA |
+| slow | 2507 ps | 200 fF | 3700 ps | 4943 ps | 146 ps | 5040 ps | 0.956 V | 0.004 / 0.003 nA |
+| fast | 18.6 ps | 50 fF | 683 ps | 526 ps | 106 ps | 394 ps | 0.813 V | 1.7 / 2.1 nA |
+| fast | 18.6 ps | 200 fF | 708 ps | 631 ps | 57 ps | 1046 ps | 0.903 V | 1.7 / 2.1 nA |
+
+Q2 now conducts at every corner, cold included, and the fall hardly depends
+on the load: from 50 to 200 fF it grows by 20 ps at typ and 13 ps at slow,
+and the fall slew shrinks (the bipolar takes over).  What is left of the fall
+delay is the chain before Q2's base (input inverter, NAND, M6), about 1 ns at
+typ, which sizing can shorten.  The rise is unchanged: Q1 stops near VDD −
+VBE and the MOS paths finish it, so the rise still grows with the load.  The
+vce bench has not been run on this circuit.
+
 ## Not done yet
 
 The drawn and extracted jc_bibuf_x4 with its input inverter, the vce and swing
