@@ -54,6 +54,8 @@ buffer's own capacitance.
   paths, come closer to the CMOS buffer at typ, but not past it.
 
 The BCD-5 port at the locked supply needs a base feed for Q2 that lasts below
-the PMOS threshold (an NMOS feed from VDD is ruled out: design review R2), or
-it is a CMOS buffer with bipolars that help only the first few hundred
-millivolts.  Unit 3 decides which, with the row height (signoff/pending).
+the PMOS threshold (a feed held on from VDD is ruled out: design review R2).
+doc/supply.md, section 5, has one on the schematic: a PMOS from VDD gated by
+NAND(input, output), with which the fall hardly depends on the load.  The
+rise stays the MOS paths' at 1.2 V.  Unit 3 redraws the cell with it, with
+the row height (signoff/pending), and makes this comparison again.
