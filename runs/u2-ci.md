@@ -43,3 +43,11 @@ Run u2-ci-2core: `taskset -c 0,1 make test JOBS=2` in the same clone after
 Run u2-make: `make` in a fresh clone of commit 6676011 with HOME an empty
 folder: exit 0, and `git status` afterwards lists no change, so liberty/ and
 verilog/ as rebuilt equal the committed ones.
+
+Run u2-ci-final: the same `bash .ci/run` in a fresh clone of commit 1a03bcb
+(with jc_bibuf_x4 as a draft, not in the library): exit 0; pytest 288
+passed; install 5 s, pytest 4 s, build 2 s, char 8 s, block 28 s, signoff
+8 s, 60 s in all; the same checks pass and the verdict is the same (SIGNOFF
+OPEN, spec open on the four rows of units 3 and 7).  `make` in a fresh clone
+of commit 240112d with HOME an empty folder: exit 0, no change to liberty/ or
+verilog/.
