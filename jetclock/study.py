@@ -11,9 +11,9 @@ import re
 from pathlib import Path
 
 from .char.corners import read_corners
-from .char.deck import header, spiceinit
-from .char.parse import parse
-from .tools import ROOT, ToolError, need, pdk_root, run
+from .char.deck import header
+from .char.session import run_session
+from .tools import ROOT, ToolError, pdk_root
 
 BENCHES = ROOT / "benches" / "study"
 ECHO = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.M)
@@ -81,10 +81,6 @@ def study(bench_name: str, corner_name: str, temp: float | None, root: Path = RO
                    + [f"{k}{v}" for k, v in (params or {}).items()])
     rundir = root / "build" / "study" / bench_name / tag
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "run.sp").write_text(text)
-    (rundir / ".spiceinit").write_text(spiceinit(pdk_root()))
-    out = run([need("ngspice"), "-b", "run.sp"], rundir, rundir / "run.log", f"ngspice, {bench_name} at {tag}")
-    try:
-        return parse(out, names, prefixes=())
-    except ToolError as e:
-        raise ToolError(f"{bench_name} at {tag} ({rundir / 'run.log'}): {e}") from e
+    run_sp = rundir / "run.sp"
+    run_sp.write_text(text)
+    return run_session(run_sp, names, pdk_root(), f"{bench_name} at {tag}")

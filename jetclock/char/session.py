@@ -38,7 +38,7 @@ def run_session(deck: Path, expected: list[str], kit: Path, what: str,
     marks: figure name -> progress line printed when it appears."""
     rundir = deck.parent
     (rundir / ".spiceinit").write_text(spiceinit(kit))
-    log = rundir / "char.log"
+    log = rundir / f"{deck.stem}.log"
     text = run([need("ngspice"), "-b", deck.name], rundir, log, f"ngspice {what}",
                progress(marks) if marks else None)
     try:
