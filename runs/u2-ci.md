@@ -51,3 +51,7 @@ passed; install 5 s, pytest 4 s, build 2 s, char 8 s, block 28 s, signoff
 OPEN, spec open on the four rows of units 3 and 7).  `make` in a fresh clone
 of commit 240112d with HOME an empty folder: exit 0, no change to liberty/ or
 verilog/.
+
+Run u2-ci-final2: the same in a fresh clone of commit 0cb404f (study decks
+run through the characteriser's session runner): exit 0, pytest 288 passed,
+64 s in all, the same verdict.
