@@ -4,10 +4,10 @@ drc off
 snap internal
 load jc_fill1 -silent
 # NWell over the top part, edge to edge
-box 0um 3.78um 0.48um 8.82um
+box 0um 3.78um 0.48um 10.92um
 paint nwell
 # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges
-box 0um 8.58um 0.48um 9.06um
+box 0um 10.68um 0.48um 11.16um
 paint metal1
 label VDD c metal1
 port make 1
@@ -20,16 +20,16 @@ port make 2
 port class inout
 port use ground
 set hint {}
-box -0.1um -0.1um 0.58um 8.92um
+box -0.1um -0.1um 0.58um 11.02um
 set hint [concat $hint [box values]]
 property MASKHINTS_THKOX $hint
 set hint {}
 box 0um 0um 0.48um 0.31um
 set hint [concat $hint [box values]]
-box 0um 8.51um 0.48um 8.82um
+box 0um 10.61um 0.48um 10.92um
 set hint [concat $hint [box values]]
 property MASKHINTS_PSD $hint
-box 0um 0um 0.48um 8.82um
+box 0um 0um 0.48um 10.92um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite jc_site

@@ -4,10 +4,10 @@ drc off
 snap internal
 load jc_inv_x2 -silent
 # NWell over the top part, edge to edge
-box 0um 3.78um 2.4um 8.82um
+box 0um 3.78um 2.4um 10.92um
 paint nwell
 # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges
-box 0um 8.58um 2.4um 9.06um
+box 0um 10.68um 2.4um 11.16um
 paint metal1
 label VDD c metal1
 port make 3
@@ -73,11 +73,11 @@ paint metal1
 # sources to the rails
 box 0.29um 0um 0.45um 3.09um
 paint metal1
-box 0.29um 4.47um 0.45um 8.82um
+box 0.29um 4.47um 0.45um 10.92um
 paint metal1
 box 1.95um 0um 2.11um 3.09um
 paint metal1
-box 1.95um 4.47um 2.11um 8.82um
+box 1.95um 4.47um 2.11um 10.92um
 paint metal1
 # drains joined, and pin Y
 box 1.12um 2.03um 1.28um 6.33um
@@ -89,16 +89,16 @@ port make 2
 port class output
 port use signal
 set hint {}
-box -0.1um -0.1um 2.5um 8.92um
+box -0.1um -0.1um 2.5um 11.02um
 set hint [concat $hint [box values]]
 property MASKHINTS_THKOX $hint
 set hint {}
 box 0um 0um 2.4um 0.31um
 set hint [concat $hint [box values]]
-box 0um 4um 2.4um 8.82um
+box 0um 4um 2.4um 10.92um
 set hint [concat $hint [box values]]
 property MASKHINTS_PSD $hint
-box 0um 0um 2.4um 8.82um
+box 0um 0um 2.4um 10.92um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite jc_site

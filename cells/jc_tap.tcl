@@ -4,10 +4,10 @@ drc off
 snap internal
 load jc_tap -silent
 # NWell over the top part, edge to edge
-box 0um 3.78um 1.92um 8.82um
+box 0um 3.78um 1.92um 10.92um
 paint nwell
 # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges
-box 0um 8.58um 1.92um 9.06um
+box 0um 10.68um 1.92um 11.16um
 paint metal1
 label VDD c metal1
 port make 1
@@ -20,13 +20,13 @@ port make 2
 port class inout
 port use ground
 # NWell tie: N+ Activ, NW.e1 from every NWell edge of the cell
-box 0.62um 4.4um 1.3um 8.2um
+box 0.62um 4.4um 1.3um 10.3um
 paint hvnsd
-box 0.88um 4.47um 1.04um 8.13um
+box 0.88um 4.47um 1.04um 10.23um
 paint hvnsc
-box 0.88um 4.42um 1.04um 8.18um
+box 0.88um 4.42um 1.04um 10.28um
 paint metal1
-box 0.88um 4.47um 1.04um 8.82um
+box 0.88um 4.47um 1.04um 10.92um
 paint metal1
 # Substrate tie: P+ Activ along the VSS rail, pSD to both sides
 box 0.22um 0.2um 1.7um 0.5um
@@ -36,18 +36,18 @@ paint hvpsc
 box 0.29um 0um 1.63um 0.48um
 paint metal1
 set hint {}
-box -0.1um -0.1um 2.02um 8.92um
+box -0.1um -0.1um 2.02um 11.02um
 set hint [concat $hint [box values]]
 property MASKHINTS_THKOX $hint
 set hint {}
 box 0um 0um 1.92um 0.31um
 set hint [concat $hint [box values]]
-box 0um 8.51um 1.92um 8.82um
+box 0um 10.61um 1.92um 10.92um
 set hint [concat $hint [box values]]
 box 0um 0um 1.92um 0.6um
 set hint [concat $hint [box values]]
 property MASKHINTS_PSD $hint
-box 0um 0um 1.92um 8.82um
+box 0um 0um 1.92um 10.92um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite jc_site

@@ -15,8 +15,8 @@ export SDC_FILE            = $(JC_ROOT)/flow/jc_chain.sdc
 # Die and core on the template's grid: the core's corner on a track crossing
 # (10 x 0.48; one row, since initialize_floorplan snaps the core to whole rows),
 # its width 120 sites, its height 4 rows.
-export DIE_AREA  = 0 0 67.2 52.92
-export CORE_AREA = 4.8 8.82 62.4 44.1
+export DIE_AREA  = 0 0 67.2 65.52
+export CORE_AREA = 4.8 10.92 62.4 54.6
 export PLACE_DENSITY = 0.60
 
 export OR_SEED = 17

@@ -10,15 +10,15 @@ numbers from here.  Lengths are in um on the kit's 5 nm grid.
 TRACK_Y = 0.42
 TRACK_X = 0.48
 
-# Site and row.  21 horizontal tracks: the npn13G2 of a BiCMOS cell, with its
-# substrate ring, must sit 2.20 um (NBL.d, taken at the TRANS outline: the
-# project's margin; the kit's deck asks 1.21 um, npnG2.d) below the NWell of the
-# row above, which reaches the shared VDD edge; 18 to 20 tracks leave no room
-# for that (doc/template.md, "Row height").
+# Site and row.  26 horizontal tracks: the npn13G2 of a BiCMOS cell keeps the
+# project's collector-well margins (NBL.c, NBL.d taken at the TRANS outline;
+# the kit's deck asks only npnG2.d) from the NWell band along the VDD edge and
+# from the npn13G2 of the row below, above the ThickGateOx strip along the VSS
+# edge (doc/template.md, "Row height").
 SITE_NAME = "jc_site"
 SITE_W = TRACK_X
-ROW_TRACKS = 21
-ROW_H = round(ROW_TRACKS * TRACK_Y, 3)          # 8.82
+ROW_TRACKS = 26
+ROW_H = round(ROW_TRACKS * TRACK_Y, 3)          # 10.92
 
 # Metal1 rails, centred on the cell's bottom (VSS) and top (VDD) edges, full
 # cell width, shared by flipped rows.
@@ -68,6 +68,13 @@ NPN_TO_NWELL = 1.21             # npnG2.d, to any unrelated NWell or nBuLay
 NPN_TO_NACTIV = 1.21            # npnG2.d, to unrelated N+Activ
 NPN_TO_NPN_OTHER_NET = 3.20     # NBL.c, collector wells of different nets
 NPN_TGO_SPACE = 0.27            # TGO.b, ThickGateOx to the ring's Activ
+# A cell with an npn13G2 keeps NWell this tall along its whole VDD edge: with
+# the row above's it makes 3.00 um, wide enough for nBuLayGen to keep (NBL.b).
+NPN_NWELL_BAND = 1.50
+# and closes its ThickGateOx cut with a strip along the VSS edge that stands
+# alone when no row lies below: TGO.f, from -TGO_GROW up to this.
+TGO_STRIP_TOP = 0.76
+PSD_SPACE = 0.31                # pSD.b
 
 # Taps: one jc_tap every TAP_PITCH_MAX um of row or less (LU.a, LU.b: 20 um
 # from any diffusion to its tie; a cell between two taps 30 um apart is at most
@@ -90,13 +97,14 @@ def on_grid(v: float) -> bool:
 def npn_window(row_h: float = ROW_H) -> tuple[float, float]:
     """Least and greatest height of an npn13G2's TRANS top edge in a cell.
 
-    Lowest: the ring's Activ must keep TGO.b from the ThickGateOx that the row
-    below brings TGO_GROW across the shared VSS edge.  Highest: TRANS keeps
-    NBL.d from the NWell of the row above, which reaches the VDD edge; and the
-    ring's pSD must merge with the VSS edge strip (pSD.b), since above that the
-    gap stays under pSD.b's 0.31 um until the TRANS top is 0.31 um higher still.
+    Lowest: the ring's Activ keeps TGO.b from the cell's ThickGateOx strip
+    along the VSS edge; TRANS keeps NBL.c from the npn13G2 of a row flipped
+    below; the ring's pSD keeps pSD.b from the VSS edge strip of pSD.
+    Highest: TRANS keeps NBL.d from the NWell band along the VDD edge.
     """
-    low = TGO_GROW + NPN_TGO_SPACE + NPN_RING_ACTIV + NPN_TRANS_H
-    high_nbl = row_h - NPN_TO_NWELL_OTHER_NET
-    high_psd = PSD_EDGE + NPN_RING_PSD + NPN_TRANS_H
-    return round(low, 3), round(min(high_nbl, high_psd), 3)
+    above_strip = TGO_STRIP_TOP + NPN_TGO_SPACE + NPN_RING_ACTIV + NPN_TRANS_H
+    flipped_row = NPN_TO_NPN_OTHER_NET / 2 + NPN_TRANS_H
+    psd_clear = PSD_EDGE + PSD_SPACE + NPN_RING_PSD + NPN_TRANS_H
+    low = max(above_strip, flipped_row, psd_clear)
+    high = row_h - NPN_NWELL_BAND - NPN_TO_NWELL_OTHER_NET
+    return round(low, 3), round(high, 3)

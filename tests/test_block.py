@@ -200,7 +200,7 @@ read_lef {cells}
 read_liberty {lib}
 read_verilog {netlist}
 link_design t
-initialize_floorplan -die_area {{0 0 {die_w} 40}} -core_area {{4.8 8.82 {core_x1} 26.46}} -site jc_site
+initialize_floorplan -die_area {{0 0 {die_w} 44}} -core_area {{4.8 10.92 {core_x1} 32.76}} -site jc_site
 source {tapcell}
 foreach i [[ord::get_db_block] getInsts] {{
   if {{[[$i getMaster] getName] == "jc_tap"}} {{ puts "tap [lindex [$i getLocation] 0] [lindex [$i getLocation] 1] [$i getOrient]" }}

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from jetclock import template as T
 from jetclock.char import characterise, liberty, verilog
 from jetclock.char.cells import CELLS, CharCell, arcs, evaluate
 from jetclock.char.corners import Corner, read_corners
@@ -102,7 +103,7 @@ def test_an_unrated_cell_has_no_load_index():
 
 
 def test_area_and_loads():
-    assert INV.area_um2 == pytest.approx(2.40 * 8.82)
+    assert INV.area_um2 == pytest.approx(2.40 * T.ROW_H)
     assert INV.load_pf[0] == 0.001 and INV.load_pf[-1] == INV.max_cap_pf
     assert list(INV.load_pf) == sorted(INV.load_pf) and len(INV.slew_ns) == 7
 

@@ -8,25 +8,35 @@ from jetclock import template as T
 LENGTHS = sorted(k for k, v in vars(T).items() if k.isupper() and isinstance(v, float))
 
 
-def test_npn_window_closed_at_20_tracks():
-    low, high = T.npn_window(round(20 * T.TRACK_Y, 3))      # 8.40 um
+def test_npn_window_closed_at_25_tracks():
+    low, high = T.npn_window(round(25 * T.TRACK_Y, 3))      # 10.50 um
     assert low > high, (low, high)
 
 
-def test_npn_window_open_at_21_tracks():
-    low, high = T.npn_window(round(21 * T.TRACK_Y, 3))      # 8.82 um
-    assert low <= high, (low, high)
+def test_npn_window_open_at_26_tracks():
+    low, high = T.npn_window(round(26 * T.TRACK_Y, 3))      # 10.92 um
+    assert (low, high) == (7.04, 7.22)
     assert T.npn_window() == (low, high)
 
 
 def test_npn_window_one_grid_step_either_side_of_the_limit():
     low, _ = T.npn_window()
-    limit = round(low + T.NPN_TO_NWELL_OTHER_NET, 3)         # row height where low == high
+    limit = round(low + T.NPN_NWELL_BAND + T.NPN_TO_NWELL_OTHER_NET, 3)   # low == high
     lo_low, lo_high = T.npn_window(round(limit - T.GRID, 3))
     hi_low, hi_high = T.npn_window(round(limit + T.GRID, 3))
     assert lo_low > lo_high
     assert hi_low < hi_high
-    assert round(20 * T.TRACK_Y, 3) < limit < T.ROW_H
+    assert round(25 * T.TRACK_Y, 3) < limit < T.ROW_H
+
+
+def test_npn_window_low_bound_is_the_oxide_strip():
+    """Of the three lower bounds, the ThickGateOx strip sets the window; NBL.c
+    to a flipped row below and pSD.b to the VSS strip lie under it."""
+    strip = T.TGO_STRIP_TOP + T.NPN_TGO_SPACE + T.NPN_RING_ACTIV + T.NPN_TRANS_H
+    flipped = T.NPN_TO_NPN_OTHER_NET / 2 + T.NPN_TRANS_H
+    psd = T.PSD_EDGE + T.PSD_SPACE + T.NPN_RING_PSD + T.NPN_TRANS_H
+    assert round(strip, 3) == T.npn_window()[0] == 7.04
+    assert round(flipped, 3) == 6.91 and round(psd, 3) == 6.83
 
 
 def test_lengths_are_found():
@@ -48,7 +58,7 @@ def test_npn_window_on_grid(v):
 
 
 @pytest.mark.parametrize("v, expected", [(0.005, True), (0.0025, False),
-                                         (-0.005, True), (8.82, True), (0.4825, False)])
+                                         (-0.005, True), (10.92, True), (0.4825, False)])
 def test_on_grid(v, expected):
     assert T.on_grid(v) is expected
 
@@ -59,12 +69,3 @@ def test_row_height_is_whole_tracks():
     n = T.ROW_H / T.TRACK_Y
     assert abs(n - round(n)) < 1e-9
     assert round(n) == T.ROW_TRACKS
-
-
-def test_npn_window_psd_bound():
-    """At 21 and 22 tracks the ring's pSD against the VSS edge strip (pSD.b) sets
-    the top of the window, not NBL.d; at 20 tracks NBL.d closes it."""
-    psd_high = T.PSD_EDGE + T.NPN_RING_PSD + T.NPN_TRANS_H
-    assert T.npn_window(8.82) == (6.38, round(psd_high, 3)) == (6.38, 6.52)
-    assert T.npn_window(9.24)[1] == 6.52
-    assert T.npn_window(8.40)[1] == 6.20
