@@ -291,7 +291,7 @@ def test_liberty_round_trip(tmp_path):
     lib = liberty.read(f.read_text())
     assert lib.args == ["jc_typ"] and lib.attrs["nom_voltage"] == "1.2"
     (inv,) = lib.find("cell", "jc_inv_x2")
-    assert inv.attrs["area"] == "21.168"
+    assert inv.attrs["area"] == "26.208"
     (t,) = inv.find("pin", "Y")[0].find("timing")
     i1, i2, rows = liberty.table(t.find("cell_fall")[0])
     assert i2 == list(INV.load_pf) and rows[6][0] == pytest.approx(0.16)
@@ -301,7 +301,7 @@ def test_liberty_round_trip(tmp_path):
 
 @pytest.mark.parametrize("cut, says", [
     (lambda s: s[:-3], "not closed"),
-    (lambda s: s.replace("area : 21.168;", "area 21.168;"), "unexpected"),
+    (lambda s: s.replace("area : 26.208;", "area 26.208;"), "unexpected"),
     (lambda s: s.replace("library (jc_typ)", "librar (jc_typ)"), "no library"),
     (lambda s: s + "extra", "after the library"),
 ])
