@@ -3,9 +3,8 @@
 `python -m jetclock study bcd5_kick --corner C [--temp T --vdd 1.32] --set wpi2=P --set wni2=N [--set cload=50f]`
 for C in typ, slow, fast; T in -40, 125; (P, N) in (4u, 2u), (1u, 0.5u),
 (0.5u, 0.3u); unloaded (0.1 fF) at 1.32 V, and with 50 fF at the corner's
-own supply and temperature; input slew 18.6 ps.  Commit ae0f9a2 (the deck
-as committed after it, with the excursions read from 0.5 ns), 2026-12-22,
-one ngspice run each.  doc/supply.md, section 6, tabulates them.  As printed:
+own supply and temperature; input slew 18.6 ps.  Code of commit ae0f9a2,
+the deck as committed with this report, 2026-12-22, one ngspice run each.  doc/supply.md, section 6, tabulates them.  As printed:
 
 ```
 bcd5_kick fast -40 C 1.32 V wpi2=0.5u wni2=0.3u: q1_vce_v = 1.35385
