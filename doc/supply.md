@@ -136,6 +136,32 @@ typ, which sizing can shorten.  The rise is unchanged: Q1 stops near VDD −
 VBE and the MOS paths finish it, so the rise still grows with the load.  The
 vce bench has not been run on this circuit.
 
+## 6. The kick past the rails, and a second input inverter
+
+Design review R6: with no load and the fastest input edge, the gate-drain
+charge of the shunts on the output (M3, M7 and M8, all gated by the input
+inverter's output) kicks the output past the rails, while neither bipolar
+holds it.  Q1's Vce is then VDD − V(out) at the output's lowest, Q2's V(out)
+at its highest.  benches/study/bcd5_kick.sp puts M3, M7 and M8 on an input
+inverter of their own (an2); sized as the first (4/0.4 and 2/0.45 µm) it is
+the circuit of section 5.  Run u3-study-e (runs/u3-study-e.md), at 1.32 V,
+input slew 18.6 ps, 0.1 fF:
+
+| inverter of the shunts | Q1's Vce at most | Q2's Vce at most | where |
+|---|---|---|---|
+| 4 / 2 µm (section 5) | 1.544 V | 1.458 V | fast −40 °C, slow −40 °C |
+| 1 / 0.5 µm | 1.378 V | 1.399 V | slow −40 °C |
+| 0.5 / 0.3 µm | 1.354 V | 1.361 V | fast 125 °C, slow −40 °C |
+
+The locked limit is 1.40 V.  With one inverter the kick reaches 1.54 V; the
+slow edge of a small second inverter (0.5/0.4 and 0.3/0.45 µm) turns the
+shunts over gently while the first still drives M1, M2 and the NAND fast,
+and every corner stays 39 mV or more under the limit.  Its price, at 50 fF
+and the corner's own supply: typ rise 966 against 693 ps, fall 897 against
+680 ps; slow rise 2097 against 1560 ps, fall 1828 against 1213 ps.  With
+1/0.5 µm Q2 keeps only 1 mV, too little for the extracted cell.  These are
+schematic figures; benches/vce.sp judges the drawn cell.
+
 ## Not done yet
 
 The drawn and extracted jc_bibuf_x4 with its input inverter, the vce and swing
