@@ -1,5 +1,6 @@
-// The routed block of unit 2 (architecture, section 12): STAGES jc_inv_x2 in a
-// chain, instantiated by hand; Yosys only links them (flow/synth.tcl).
+// The routed block of units 2 and 3 (architecture, section 12): STAGES jc_inv_x2
+// in a chain, and jc_bibuf_x4 driving the output; instantiated by hand, Yosys
+// only links them (flow/synth.tcl).
 module jc_chain #(parameter STAGES = 32) (
   input  a,
   output y
@@ -7,7 +8,6 @@ module jc_chain #(parameter STAGES = 32) (
   wire [STAGES:0] n;
 
   assign n[0] = a;
-  assign y = n[STAGES];
 
   genvar i;
   generate
@@ -15,4 +15,6 @@ module jc_chain #(parameter STAGES = 32) (
       jc_inv_x2 inv (.A(n[i]), .Y(n[i + 1]));
     end
   endgenerate
+
+  jc_bibuf_x4 drive (.A(n[STAGES]), .X(y));
 endmodule

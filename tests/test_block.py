@@ -143,20 +143,22 @@ def synthesise(tmp_path: Path, rtl: str | None = None) -> str:
 
 
 def instances(netlist: str) -> list[tuple[str, str, str]]:
-    """(cell, A net, Y net) of each instance in Yosys's output."""
-    return re.findall(r"^\s*(\w+) \S+\s*\(\s*\.A\((\S+?)\s*\),\s*\.Y\((\S+?)\s*\)\s*\);",
+    """(cell, A net, output net) of each instance in Yosys's output."""
+    return re.findall(r"^\s*(\w+) \S+\s*\(\s*\.A\((\S+?)\s*\),\s*\.[XY]\((\S+?)\s*\)\s*\);",
                       netlist, re.M)
 
 
-def test_chain_is_32_jc_inv_x2_from_a_to_y(tmp_path):
+def test_chain_is_32_jc_inv_x2_then_jc_bibuf_x4_from_a_to_y(tmp_path):
     insts = instances(synthesise(tmp_path))
-    assert {c for c, _, _ in insts} == {"jc_inv_x2"}
-    assert len(insts) >= 32
-    drives = {a: y for _, a, y in insts}
-    net, stages = "a", 0
+    assert sorted({c for c, _, _ in insts}) == ["jc_bibuf_x4", "jc_inv_x2"]
+    assert len(insts) >= 33
+    drives = {a: (c, y) for c, a, y in insts}
+    net, path = "a", []
     while net in drives:
-        net, stages = drives[net], stages + 1
-    assert (net, stages) == ("y", len(insts))
+        cell, net = drives[net]
+        path.append(cell)
+    assert net == "y" and len(path) == len(insts)
+    assert path[-1] == "jc_bibuf_x4" and set(path[:-1]) == {"jc_inv_x2"}
 
 
 def test_synth_refuses_a_cell_outside_the_library(tmp_path):
