@@ -19,7 +19,8 @@ from jetclock.tools import ROOT, ToolError
 
 TYP = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "typ")
 KIT = Path("/kit")
-INV = replace(CELLS["jc_inv_x2"], max_cap_pf=0.12)     # as if rated at 0.12 pF
+# as if rated at 0.12 pF, with half periods of 5.478 ns high and 8.487 ns low
+INV = replace(CELLS["jc_inv_x2"], max_cap_pf=0.12, pulse_ns={"A": (5.478, 8.487)})
 # A three-input cell with three side states for A: Y = A & (B | C).
 AOB = CharCell("jc_aob_x1", "comb", ("A", "B", "C", "Y", "VDD", "VSS"),
                outputs={"Y": "A&(B|C)"}, footprint="aob", max_cap_pf=0.1, r_kohm=10.0)
@@ -295,6 +296,8 @@ def test_liberty_round_trip(tmp_path):
     (t,) = inv.find("pin", "Y")[0].find("timing")
     i1, i2, rows = liberty.table(t.find("cell_fall")[0])
     assert i2 == list(INV.load_pf) and rows[6][0] == pytest.approx(0.16)
+    (a,) = inv.find("pin", "A")
+    assert (a.attrs["min_pulse_width_high"], a.attrs["min_pulse_width_low"]) == ("5.478", "8.487")
     (fill,) = lib.find("cell", "jc_fill1")
     assert fill.attrs["is_filler_cell"] == "true" and not fill.find("pin")
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..layout import CELLS as ORDER
 from ..tools import ROOT, ToolError, need, pdk_root
-from . import liberty, verilog
+from . import liberty, pulse, verilog
 from .cells import CELLS, RATING_CORNER
 from .corners import read_corners
 from .deck import expected as figures_of, write_session
@@ -36,9 +36,11 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
     tag = corner.name if not cell_names else f"{corner.name}-{'-'.join(names)}"
     rundir = root / "build" / "char" / tag
     # every corner rates its cells at the same corner, so that each Liberty
-    # states the same max_capacitance and load index
+    # states the same max_capacitance, load index and min_pulse_width
     rated = rate(cells, corners[RATING_CORNER], kit, nets, rundir / "rating")
     cells = [replace(c, max_cap_pf=rated[c.name]) if c.name in rated else c for c in cells]
+    half = pulse.widths(cells, corners[RATING_CORNER], kit, nets, rundir / "pulse")
+    cells = [replace(c, pulse_ns=half[c.name]) if c.name in half else c for c in cells]
     deck, expected = write_session(cells, corner, kit, nets, rundir)
     marks = {figures_of(c)[-1]: f"{corner.name}: {c.name} characterised" for c in cells}
     values = run_session(deck, expected, kit, f"at {corner.name}", marks)

@@ -27,6 +27,18 @@ LOAD_MIN_PF = 0.001
 RATING_CORNER = "slow"
 RATED_SLEW_NS = SLEW_NS[-1]
 
+# Rated half period.  An input pin's min_pulse_width_high is the shortest
+# 50 %-to-50 % high pulse after which every output the pin drives is within
+# SETTLE of its new rail, and min_pulse_width_low the same of a low pulse: the
+# time from the input's 50 % crossing to the output's last entry into the
+# band, the greatest over outputs and side states, plus half the ramp (the
+# next edge's ramp starts there), rounded up to PULSE_RESOLUTION_NS.  At the
+# RATING_CORNER, at the rated load, with a straight-ramp input of
+# RATED_SLEW_NS.  jetclock.char.pulse finds it on the extracted cell; every
+# corner's Liberty states it.
+SETTLE = 0.02                   # of VDD
+PULSE_RESOLUTION_NS = 0.001
+
 
 @dataclass(frozen=True)
 class CharCell:
@@ -38,6 +50,9 @@ class CharCell:
     max_cap_pf: float = 0.0         # rated load: set from the rating, never by hand
     r_kohm: float = 0.0             # worst drive resistance (slow corner), sets windows
     rating_bracket_pf: tuple[float, float] = (0.0, 0.0)    # where the rated load is sought
+    # rated half periods: input pin -> (min_pulse_width_high, _low) in ns,
+    # set from the rule, never by hand
+    pulse_ns: dict[str, tuple[float, float]] = field(default_factory=dict)
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -57,6 +72,12 @@ class CharCell:
     @property
     def slew_ns(self) -> tuple[float, ...]:
         return SLEW_NS
+
+    def pulse(self, pin: str) -> tuple[float, float]:
+        """min_pulse_width_high and _low (ns) of an input pin."""
+        if pin not in self.pulse_ns:
+            raise ToolError(f"{self.name}: {pin} has no rated half period (min_pulse_width) yet")
+        return self.pulse_ns[pin]
 
 
 CELLS = {

@@ -1,6 +1,7 @@
 """Liberty of one corner, in the kit's conventions (sg13g2_stdcell): delay at
 50 %, slew 20-80 %, 7 x 7 tables over input slew and output load, pin
-capacitance, leakage in each input state, internal energy per arc."""
+capacitance, leakage in each input state, internal energy per arc, and the
+rated use (max_capacitance, min_pulse_width)."""
 
 import re
 from dataclasses import dataclass, field
@@ -117,8 +118,11 @@ def cell_block(d: CellData) -> str:
         L.append("    }")
     for pin in c.inputs:
         r, f = d.cap_pf[pin]
+        high, low = c.pulse(pin)
         L += [f"    pin ({pin}) {{", '      direction : "input";',
               f"      max_transition : {_f(c.slew_ns[-1])};",
+              f"      min_pulse_width_high : {_f(high)};",
+              f"      min_pulse_width_low : {_f(low)};",
               f"      capacitance : {_f((r + f) / 2)};",
               f"      rise_capacitance : {_f(r)};",
               f"      fall_capacitance : {_f(f)};", "    }"]
