@@ -51,7 +51,7 @@ def main(argv: list[str] | None = None) -> int:
     o.add_argument("--seed", type=int, default=1)
     o.add_argument("--lib", type=Path, help="the Liberty to judge (default liberty/jc_CORNER.lib)")
     o.add_argument("--csv", type=Path, help="write every point's figures here")
-    bn = sub.add_parser("benches", help="benches/vce.sp from the slow Liberty")
+    bn = sub.add_parser("benches", help="benches/vce.sp and benches/swing.sp from the slow Liberty")
     bn.add_argument("--out", type=Path, help="write benches/ under OUT")
     sub.add_parser("platform", help="assemble the block's ORFS platform under build/platform")
     a = p.parse_args(argv)
@@ -98,7 +98,8 @@ def main(argv: list[str] | None = None) -> int:
             return 1 if any(s.misses for s in summaries) else 0
         if a.cmd == "benches":
             from .benches import write
-            print(f"jetclock: wrote {write(a.out.resolve() if a.out else None)}")
+            for path in write(a.out.resolve() if a.out else None):
+                print(f"jetclock: wrote {path}")
             return 0
         if a.cmd == "platform":
             from .platform import assemble
