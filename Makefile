@@ -12,8 +12,8 @@ stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 
 CORNERS := typ slow fast
 
-.PHONY: all cells char block views pytest signoff test clean offgrid FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
-all: cells char
+.PHONY: all cells char benches block views pytest signoff test clean offgrid FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
+all: cells char benches
 
 # the package and pytest, once on a fresh machine
 $(SETUP): pyproject.toml
@@ -31,6 +31,11 @@ char: cells
 	$(MAKE) --no-print-directory -j3 $(CORNERS:%=char-%)
 $(CORNERS:%=char-%): char-%: $(SETUP)
 	$(PYTHON) -m jetclock char --corner $*
+
+# benches/vce.sp and benches/swing.sp from the slow Liberty's loads, slews and
+# rated half periods
+benches: char
+	$(PYTHON) -m jetclock benches
 
 # build/block/6_final.{odb,gds}: jc_chain on the project's platform (flow/);
 # needs build/lef and build/gds (make cells, or build/cells as CI)
@@ -69,11 +74,15 @@ build/char: build/cells FORCE
 $(CORNERS:%=build-char-%): build-char-%:
 	$(PYTHON) -m jetclock char --corner $* --out build
 
+# as CI: build/benches from build/liberty
+build/benches: build/char FORCE
+	$(call stage,benches,$(PYTHON) -m jetclock benches --out build)
+
 # as CI: the block on the cells just built
 build/block: build/char FORCE
 	$(call stage,block,$(MAKE) --no-print-directory block)
 
-signoff: build/block
+signoff: build/benches build/block
 	$(call stage,signoff,signoff run $(CONFIG))
 
 test:
