@@ -35,7 +35,7 @@ NWELL_Y0 = 3.78
 NMOS_Y0 = 0.72
 NMOS_Y1 = 3.16
 PMOS_Y0 = 4.40
-PMOS_Y1 = 8.20
+PMOS_Y1 = 10.30
 
 # pSD band of every cell with a PMOS: from PSD_Y0 to the top edge, whole
 # width.  PSD_Y0 is 0.40 um (pSD.i1, pSD.j1) from both device bands.
