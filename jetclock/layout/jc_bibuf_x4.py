@@ -1,11 +1,14 @@
-"""jc_bibuf_x4: X = A, an input inverter and the BCD-5 port (architecture,
-sections 2 and 5): Q1 (npn13G2) pulls X up, Q2 (npn13G2) pulls it down.
+"""jc_bibuf_x4: X = A, an input inverter and the BCD-5 port with Q2's base fed
+from VDD through MM6, gated by g = NAND(an, X) (doc/supply.md, section 5):
+Q1 (npn13G2) pulls X up, Q2 (npn13G2) pulls it down.
 
-The MOS sit on the left, sg13_hv_nmos in their band and sg13_hv_pmos high in
-theirs, with a routing channel between; Q1 and Q2 stand to the right, 3.20 um
-apart (NBL.c).  The NWell stops 2.20 um short of Q1's TRANS and comes back
-0.64 um wide along the right edge, so that both side edges carry NWell as in
-every row cell.  Pins A at (0.96, 4.20), X at (9.60, 7.98).
+The MOS stand on the left, sg13_hv_nmos along the top of their band and
+sg13_hv_pmos, 4 um fingers, along the top of theirs; the channel between them
+carries one GatPoly comb for an and a Metal1 lane for each of b2, b1, X, an
+and g, and Metal2 joins the rows across the lanes.  Q1 and Q2 stand to the
+right, 3.20 um apart (NBL.c), under the NWell band along the VDD edge and
+above the ThickGateOx strip along the VSS edge (doc/template.md, "The drawn
+cell refutes 21 tracks").
 """
 
 from .. import template as T
@@ -19,51 +22,78 @@ from .tcl import Script
 # name: kind, drain, gate, source, W (um, all fingers), L (um), fingers.
 # netlists/jc_bibuf_x4.cdl lists the same devices.
 DEVICES = {
-    "MI0": ("nmos", "an", "A", "VSS", 1.0, 0.45, 1),
-    "MI1": ("pmos", "an", "A", "VDD", 2.0, 0.40, 1),
-    "MM1": ("pmos", "b1", "an", "VDD", 4.0, 0.40, 2),
+    "MI0": ("nmos", "an", "A", "VSS", 2.0, 0.45, 1),
+    "MI1": ("pmos", "an", "A", "VDD", 4.0, 0.40, 1),
+    "MM1": ("pmos", "b1", "an", "VDD", 8.0, 0.40, 2),
     "MM2": ("nmos", "b1", "an", "VSS", 4.0, 0.45, 2),
     "MM3": ("nmos", "X", "an", "b2", 1.0, 0.45, 1),
     "MM4": ("nmos", "b2", "VDD", "VSS", 0.3, 2.0, 1),
     "MM5": ("pmos", "X", "VSS", "b1", 0.5, 0.40, 1),
-    "MM6": ("pmos", "b2", "b1", "X", 8.0, 0.40, 4),
-    "MM7": ("pmos", "X", "an", "VDD", 2.0, 0.40, 1),
-    "MM8": ("nmos", "X", "an", "VSS", 0.5, 0.45, 1),
+    "MM6": ("pmos", "b2", "g", "VDD", 4.0, 0.40, 1),
+    "MG1": ("pmos", "g", "an", "VDD", 1.0, 0.40, 1),
+    "MG2": ("pmos", "g", "X", "VDD", 1.0, 0.40, 1),
+    "MG3": ("nmos", "g", "an", "ng", 2.0, 0.45, 1),
+    "MG4": ("nmos", "ng", "X", "VSS", 2.0, 0.45, 1),
+    "MM7": ("pmos", "X", "an", "VDD", 4.0, 0.40, 1),
+    "MM8": ("nmos", "X", "an", "VSS", 2.0, 0.45, 1),
 }
 # npn13G2: collector, base, emitter (substrate VSS).
 NPNS = {"XQ1": ("VDD", "b1", "X"), "XQ2": ("X", "b2", "VSS")}
 
-# The two rows, left to right: the net of each diffusion column and the
-# finger between neighbouring columns.  The first SHARED gates are one poly
-# column through both rows.
-NMOS_COLS = ["an", "VSS", "b1", "VSS", "X", "b2", "VSS"]
-NMOS_GATES = ["MI0", "MM2", "MM2", "MM8", "MM3", "MM4"]
-PMOS_COLS = ["an", "VDD", "b1", "VDD", "X", "b2", "X", "b2", "X", "b1"]
-PMOS_GATES = ["MI1", "MM1", "MM1", "MM7", "MM6", "MM6", "MM6", "MM6", "MM5"]
+# Left to right: the net of each diffusion column and the finger between
+# neighbouring columns.  The PMOS lie in two islands of Activ.  The first
+# SHARED gates of the NMOS row and of the first island are one GatPoly
+# column each through the channel.
+NMOS_COLS = ["an", "VSS", "b1", "VSS", "X", "b2", "VSS", "ng", "g"]
+NMOS_GATES = ["MI0", "MM2", "MM2", "MM8", "MM3", "MM4", "MG4", "MG3"]
+PMOS_ISLANDS = [
+    (["an", "VDD", "b1", "VDD", "X", "b1"], ["MI1", "MM1", "MM1", "MM7", "MM5"]),
+    (["b2", "VDD", "g", "VDD"], ["MM6", "MG2", "MG1"]),
+]
+PMOS_GATES = [g for _, gates in PMOS_ISLANDS for g in gates]
 SHARED = 4
 
-WIDTH = 55 * T.SITE_W           # 26.40 um
+WIDTH = round(54 * T.SITE_W, 3)  # 25.92 um
 ENDCAP = 0.18                   # Gat.c
-PMOS_Y0 = 5.60                  # PMOS fingers from here up; the channel below
-TRANS_TOP = 6.45                # the middle of template.npn_window()
-Q1_X0 = 10.56                   # TRANS of Q1: NWell (8.36) + 2.20
+ACT_SPACE = 0.21                # Act.b, between the two PMOS islands
+NW_ENC = 0.62                   # NW.c1
+TRANS_TOP = 7.10                # inside template.npn_window()
+Q1_X0 = 10.09                   # TRANS of Q1: NWell (7.89) + 2.20
 Q2_X0 = round(Q1_X0 + npn.NPN_TRANS_W + T.NPN_TO_NPN_OTHER_NET, 3)
 NWELL_X1 = round(Q1_X0 - T.NPN_TO_NWELL_OTHER_NET, 3)
 NWELL_EDGE_X0 = round(Q2_X0 + npn.NPN_TRANS_W + T.NPN_TO_NWELL_OTHER_NET, 3)
 
-
-def track(k: int) -> float:
-    """x of the k-th vertical (Metal2) track."""
-    return round(k * T.TRACK_X, 3)
-
-
-A_PIN = (track(2), round(10 * T.TRACK_Y, 3))
-X_PIN = (track(20), round(19 * T.TRACK_Y, 3))
-X_TRACK = (7.83, 8.13)          # Metal1: PMOS drains of X to Q1's emitter
+# Metal1 lanes through the channel: b2, b1 and X from the bottom, in the
+# order in which they reach Q2's base, Q1's base and Q1's emitter; X holds
+# pin X, on a horizontal track.
+LANE = {"b2": (3.32, 3.62), "b1": (3.80, 4.10), "X": (4.47, 4.77),
+        "an": (4.95, 5.25), "g": (5.43, 5.73)}
+COMB = (3.34, 3.64)             # GatPoly bar of the an comb, above the NMOS end caps
+N_TOP = round(T.NMOS_Y1 - ENC, 3)  # top of the NMOS contact columns
+N_VIA_Y = 2.60                  # Via1 on an NMOS column
+P_VIA_Y = 6.55                  # Via1 on a PMOS column
+VDD_GATE_Y = 2.30               # MM4's gate contact, under its Activ
+VSS_GATE_Y = 7.25               # MM5's gate contact, over its Activ
+LANDING = 0.285                 # Metal1 coming onto a bar of an npn13G2
 
 
 def r(v: float) -> float:
     return round(v, 3)
+
+
+def track(k: int) -> float:
+    """x of the k-th vertical (Metal2) track."""
+    return r(k * T.TRACK_X)
+
+
+M2 = {"X": track(7), "VSS": track(8), "b1": track(9), "b2": track(10),
+      "VDD": track(12), "g": track(18), "Q2_E": track(43)}
+A_PIN = (track(2), r(11 * T.TRACK_Y))
+X_PIN = (track(20), r(11 * T.TRACK_Y))
+
+
+def mid(span: tuple[float, float]) -> float:
+    return r(sum(span) / 2)
 
 
 def finger(name: str) -> tuple[str, float, float]:
@@ -71,188 +101,290 @@ def finger(name: str) -> tuple[str, float, float]:
     return kind, r(w / n), l
 
 
+def rows() -> list[tuple[list[str], list[str]]]:
+    return [(NMOS_COLS, NMOS_GATES)] + PMOS_ISLANDS
+
+
 def check_rows() -> None:
-    for cols, gates in ((NMOS_COLS, NMOS_GATES), (PMOS_COLS, PMOS_GATES)):
+    for cols, gates in rows():
         for i, g in enumerate(gates):
             _, d, _, src, *_ = DEVICES[g]
             if {cols[i], cols[i + 1]} != {d, src}:
                 raise ValueError(f"{g} between {cols[i]} and {cols[i + 1]}")
-        for g in set(gates):
-            if gates.count(g) != DEVICES[g][6]:
-                raise ValueError(f"{g}: {gates.count(g)} fingers drawn")
+    drawn = NMOS_GATES + PMOS_GATES
+    for g in DEVICES:
+        if drawn.count(g) != DEVICES[g][6]:
+            raise ValueError(f"{g}: {drawn.count(g)} fingers drawn")
+
+
+class Rows:
+    """Columns, fingers and GatPoly spans of both device rows."""
+
+    def __init__(self):
+        self.nx = columns([finger(g)[2] for g in NMOS_GATES], T.ACTIV_SIDE + ENC)
+        first = columns([finger(g)[2] for g in PMOS_ISLANDS[0][1]], T.ACTIV_SIDE + ENC)
+        x0 = r(first[-1] + CONT + 2 * ENC + ACT_SPACE)
+        self.px = [first, columns([finger(g)[2] for g in PMOS_ISLANDS[1][1]], x0)]
+        self.py0 = r(T.PMOS_Y1 - max(finger(g)[1] for g in PMOS_GATES))
+
+    def ngate(self, name: str, k: int = 0) -> tuple[float, float]:
+        """x0, x1 of the k-th NMOS finger of `name`."""
+        i = [j for j, g in enumerate(NMOS_GATES) if g == name][k]
+        x = gate_x(self.nx, i)
+        return x, r(x + finger(name)[2])
+
+    def pgate(self, name: str, k: int = 0) -> tuple[float, float]:
+        for xs, (_, gates) in zip(self.px, PMOS_ISLANDS):
+            hits = [j for j, g in enumerate(gates) if g == name]
+            if hits:
+                x = gate_x(xs, hits[k])
+                return x, r(x + finger(name)[2])
+        raise KeyError(name)
+
+    def ncol(self, net: str) -> float:
+        return self.nx[NMOS_COLS.index(net)]
+
+    def pcol(self, island: int, net: str) -> float:
+        return self.px[island][PMOS_ISLANDS[island][0].index(net)]
+
+    @property
+    def pmos_x1(self) -> float:
+        return r(self.px[-1][-1] + CONT + ENC)
+
+    @property
+    def nmos_x1(self) -> float:
+        return r(self.nx[-1] + CONT + ENC)
+
+    def nbot(self, name: str) -> float:
+        return r(T.NMOS_Y1 - finger(name)[1] - ENDCAP)
+
+    def ptop(self, name: str) -> float:
+        return r(self.py0 + finger(name)[1] + ENDCAP)
 
 
 def draw() -> str:
     check_rows()
-    h = T.ROW_H
+    rw = Rows()
+    if rw.pmos_x1 + NW_ENC > NWELL_X1 + 1e-9:
+        raise ValueError("the PMOS end within NW.c1 of the NWell's cut")
+    if max(finger(g)[1] for g in NMOS_GATES) > T.NMOS_Y1 - T.NMOS_Y0:
+        raise ValueError("an NMOS finger is taller than the NMOS band")
+    if rw.py0 < T.PMOS_Y0 or rw.py0 - ENDCAP < LANE["g"][1] + 0.18:
+        raise ValueError("the PMOS row reaches into the channel")
     q1 = Npn("Q1", Q1_X0, TRANS_TOP)
     q2 = Npn("Q2", Q2_X0, TRANS_TOP)
-    nx = columns([finger(g)[2] for g in NMOS_GATES], T.ACTIV_SIDE + ENC)
-    px = columns([finger(g)[2] for g in PMOS_GATES], T.ACTIV_SIDE + ENC, shared=nx[:SHARED + 1])
-    if px[-1] + CONT + ENC + 0.62 > NWELL_X1 + 1e-9:
-        raise ValueError("the PMOS row ends within NW.c1 of the NWell's cut")
     s = Script("jc_bibuf_x4", __name__)
     s.read_gds_readonly(npn.KIT_GDS)
-    skeleton_bibuf(s, [q1, q2], r(nx[-1] + CONT + ENC))
-    ny1 = T.NMOS_Y1
-    if max(finger(g)[1] for g in NMOS_GATES) > ny1 - T.NMOS_Y0:
-        raise ValueError("an NMOS finger is taller than the NMOS band")
-    if PMOS_Y0 + max(finger(g)[1] for g in PMOS_GATES) > X_TRACK[0] - 0.23:
-        raise ValueError("a PMOS finger reaches the X track")
+    skeleton_bibuf(s, [q1, q2], rw.nmos_x1)
 
     s.comment("sg13_hv_nmos row, tops at the top of the NMOS band")
-    ns = mos_row(s, "hvndiff", "hvndc", nx, [finger(g)[1] for g in NMOS_GATES], ny1, True)
-    s.comment("sg13_hv_pmos row")
-    ps = mos_row(s, "hvpdiff", "hvpdc", px, [finger(g)[1] for g in PMOS_GATES], PMOS_Y0, False)
+    ns = mos_row(s, "hvndiff", "hvndc", rw.nx, [finger(g)[1] for g in NMOS_GATES],
+                 T.NMOS_Y1, True)
+    s.comment("sg13_hv_pmos, two islands, bottoms 4 um under the top of the PMOS band")
+    ps = [mos_row(s, "hvpdiff", "hvpdc", xs, [finger(g)[1] for g in gates], rw.py0, False)
+          for xs, (_, gates) in zip(rw.px, PMOS_ISLANDS)]
 
-    def nbot(i):
-        return r(ny1 - finger(NMOS_GATES[i])[1] - ENDCAP)
+    gates(s, rw)
+    rails(s, rw, ns, ps)
+    net_an(s, rw)
+    net_b1(s, rw, q1)
+    net_x(s, rw, q1, q2)
+    net_b2(s, rw, q2)
+    net_g(s, rw)
+    mm4_gate_to_vdd(s, rw)
+    mm5_gate_to_vss(s, rw)
+    npn_rails(s, q1, q2)
+    for q in (q1, q2):
+        npn.place(s, q)
+    return s.finish(WIDTH, T.ROW_H)
 
-    def ptop(i):
-        return r(PMOS_Y0 + finger(PMOS_GATES[i])[1] + ENDCAP)
 
-    s.comment("GatPoly: shared columns through the channel (NMOS L, then PMOS L)")
-    split = A_PIN[1]
+def gates(s: Script, rw: Rows) -> None:
+    ptop0 = r(rw.py0 - ENDCAP)
+    s.comment("GatPoly: NMOS fingers and their end caps")
+    for i, g in enumerate(NMOS_GATES):
+        x = gate_x(rw.nx, i)
+        s.paint("poly", x, rw.nbot(g), r(x + finger(g)[2]), COMB[0])
+    s.comment("GatPoly: PMOS fingers and their end caps")
+    for xs, (_, names) in zip(rw.px, PMOS_ISLANDS):
+        for i, g in enumerate(names):
+            x = gate_x(xs, i)
+            s.paint("poly", x, ptop0, r(x + finger(g)[2]), rw.ptop(g))
+
+    s.comment("GatPoly: A, and the an comb, one column each through the channel")
     for i in range(SHARED):
-        g = gate_x(nx, i)
-        ln, lp = finger(NMOS_GATES[i])[2], finger(PMOS_GATES[i])[2]
-        s.paint("poly", g, nbot(i), r(g + ln), split)
-        gp = r(g + (ln - lp) / 2)
-        s.paint("poly", gp, split, r(gp + lp), ptop(i))
-    an_bar = (3.34, 3.64)
-    b1_bar = (4.55, 4.85)
-    s.comment("GatPoly: NMOS-only gates up into the channel")
-    for i in range(SHARED, len(NMOS_GATES)):
-        g = gate_x(nx, i)
-        s.paint("poly", g, nbot(i), r(g + finger(NMOS_GATES[i])[2]), an_bar[1])
-    s.comment("GatPoly: PMOS-only gates down into the channel")
-    for i in range(SHARED, len(PMOS_GATES)):
-        g = gate_x(px, i)
-        y0 = b1_bar[0] if DEVICES[PMOS_GATES[i]][2] == "b1" else an_bar[0]
-        s.paint("poly", g, y0, r(g + finger(PMOS_GATES[i])[2]), ptop(i))
+        n0 = gate_x(rw.nx, i)
+        p0 = gate_x(rw.px[0], i)
+        x0 = min(n0, p0)
+        x1 = max(r(n0 + finger(NMOS_GATES[i])[2]), r(p0 + finger(PMOS_GATES[i])[2]))
+        s.paint("poly", x0, COMB[0], x1, ptop0)
+    s.paint("poly", min(rw.ngate("MM2")[0], rw.pgate("MM1")[0]), COMB[0],
+            rw.ngate("MM3")[1], COMB[1])
 
-    mm3 = NMOS_GATES.index("MM3")
-    mm6 = [i for i, g in enumerate(PMOS_GATES) if g == "MM6"]
-    mm5 = PMOS_GATES.index("MM5")
-    mm4 = NMOS_GATES.index("MM4")
-    s.comment("an: gate bar over g1 to MM3, its contact, and the drains of MI0 and MI1")
-    bar_x0 = r(gate_x(nx, 0) + finger(NMOS_GATES[0])[2] + 0.18)      # Gat.b from A's gate
-    s.paint("poly", bar_x0, an_bar[0], r(gate_x(nx, mm3) + finger("MM3")[2]), an_bar[1])
-    an_c = (r(bar_x0 + 0.15), r(sum(an_bar) / 2))
-    polycont(s, *an_c)
-    s.paint("metal1", nx[0], r(an_c[1] - 0.13), r(an_c[0] + 0.13), r(an_c[1] + 0.13))
-    s.paint("metal1", nx[0], ns[0][0], r(nx[0] + CONT), ps[0][1])
+    s.comment("GatPoly: NMOS gates up to their lanes, PMOS gates down to theirs")
+    for name, net in (("MM3", "an"), ("MG4", "X"), ("MG3", "an")):
+        x0, x1 = rw.ngate(name)
+        s.paint("poly", x0, COMB[0], x1, LANE[net][1])
+    for name, net in (("MM6", "g"), ("MG2", "X"), ("MG1", "an")):
+        x0, x1 = rw.pgate(name)
+        s.paint("poly", x0, LANE[net][0], x1, ptop0)
 
-    s.comment("A: contact on its gate column, and pin A")
+
+def rails(s: Script, rw: Rows, ns: dict, ps: list[dict]) -> None:
+    h = T.ROW_H
+    s.comment("sources to the rails")
+    for k, net in enumerate(NMOS_COLS):
+        if net == "VSS":
+            s.paint("metal1", rw.nx[k], 0, r(rw.nx[k] + CONT), ns[k][1])
+    for xs, spans, (cols, _) in zip(rw.px, ps, PMOS_ISLANDS):
+        for k, net in enumerate(cols):
+            if net == "VDD":
+                s.paint("metal1", xs[k], spans[k][0], r(xs[k] + CONT), h)
+
+
+def lane(s: Script, net: str, x0: float, x1: float) -> None:
+    s.paint("metal1", x0, LANE[net][0], x1, LANE[net][1])
+
+
+def net_an(s: Script, rw: Rows) -> None:
+    s.comment("an: MI0 and MI1 drains joined, to the comb; the comb to the an lane")
+    x = rw.ncol("an")
+    s.paint("metal1", x, N_TOP, r(x + CONT), r(rw.py0 + ENC))
+    c = (r(rw.ngate("MM2")[0] + 0.10), mid(COMB))
+    polycont(s, *c)
+    s.paint("metal1", x, r(c[1] - 0.13), r(c[0] + 0.13), r(c[1] + 0.13))
+    ends = [polycont_on(s, rw.ngate(g), "an") for g in ("MM3", "MG3")]
+    ends.append(polycont_on(s, rw.pgate("MG1"), "an"))
+    lane(s, "an", r(min(ends) - 0.13), r(max(ends) + 0.13))
+
+    s.comment("A: contact on its GatPoly column, and pin A")
     polycont(s, *A_PIN)
     s.port("A", "metal1", r(A_PIN[0] - T.PIN_HALF), r(A_PIN[1] - T.PIN_HALF),
            r(A_PIN[0] + T.PIN_HALF), r(A_PIN[1] + T.PIN_HALF), 1, "input", "signal")
 
-    s.comment("sources to the rails")
-    for k, net in enumerate(NMOS_COLS):
-        if net == "VSS" and k < len(NMOS_COLS) - 1:
-            s.paint("metal1", nx[k], 0, r(nx[k] + CONT), ns[k][1])
-    for k, net in enumerate(PMOS_COLS):
-        if net == "VDD":
-            s.paint("metal1", px[k], ps[k][0], r(px[k] + CONT), h)
 
-    s.comment("b1: MM1 and MM2 drains, MM6 gates, MM5 source, out to Q1's base")
-    b1k = NMOS_COLS.index("b1")
-    s.paint("metal1", nx[b1k], ns[b1k][0], r(nx[b1k] + CONT), ps[b1k][1])
-    g6 = [gate_x(px, i) for i in mm6]
-    s.paint("poly", g6[0], b1_bar[0], r(g6[-1] + finger("MM6")[2]), b1_bar[1])
-    b1_c = (r(g6[0] + 0.20), r(sum(b1_bar) / 2))
-    polycont(s, *b1_c)
-    jog = (7.90, 8.14)
-    b1_y = (r(b1_c[1] - 0.13), r(b1_c[1] + 0.13))
-    s.paint("metal1", nx[b1k], b1_y[0], jog[1], b1_y[1])
-    k9 = len(PMOS_COLS) - 1
-    s.paint("metal1", px[k9], b1_y[0], r(px[k9] + CONT), ps[k9][1])
+def polycont_on(s: Script, gate: tuple[float, float], net: str) -> float:
+    """A contact on a gate's GatPoly in the lane of `net`; returns its x."""
+    x = mid(gate)
+    polycont(s, x, mid(LANE[net]))
+    return x
+
+
+def net_b1(s: Script, rw: Rows, q1: Npn) -> None:
+    s.comment("b1: MM2 and MM1 drains joined, MM5's source on Metal2, the lane into Q1's base")
+    nx, px = rw.ncol("b1"), rw.pcol(0, "b1")
+    s.paint("metal1", min(nx, px), N_TOP, r(max(nx, px) + CONT), r(rw.py0 + ENC))
+    x = M2["b1"]
+    metal2(s, x, mid(LANE["b1"]), P_VIA_Y)
     base = q1.at(npn.BASE_M1)
-    s.paint("metal1", jog[0], base[1], jog[1], b1_y[1])
-    s.paint("metal1", jog[0], base[1], r(base[0] + 0.20), base[3])
+    drop = r(base[0] + LANDING)
+    lane(s, "b1", min(nx, px), drop)
+    s.paint("metal1", base[0], base[1], drop, LANE["b1"][1])
 
-    s.comment("X: NMOS drains up to the PMOS row on Metal2, PMOS drains to the X track")
-    xk = NMOS_COLS.index("X")
-    m2_x = track(8)
-    metal2(s, m2_x, r(ns[xk][1] - 0.23), 5.80)
-    for k, net in enumerate(PMOS_COLS):
-        if net == "X":
-            s.paint("metal1", px[k], ps[k][0], r(px[k] + CONT), X_TRACK[1])
-    em2 = q1.at(npn.EMITTER_M2)
-    x_via = track(27)                               # over Q1's emitter
-    s.paint("metal1", px[xk], X_TRACK[0], r(x_via + 0.15), X_TRACK[1])
-    via1(s, x_via, X_PIN[1])
-    s.paint("metal2", r(x_via - 0.10), em2[1], r(x_via + 0.10), X_PIN[1])
-    s.port("X", "metal1", r(X_PIN[0] - T.PIN_HALF), X_TRACK[0],
-           r(X_PIN[0] + T.PIN_HALF), X_TRACK[1], 2, "output", "signal")
-    s.comment("X: Q1's emitter to Q2's collector")
+
+def net_x(s: Script, rw: Rows, q1: Npn, q2: Npn) -> None:
+    s.comment("X: NMOS and PMOS drains on Metal2, the lane through Q1's emitter to Q2's collector")
     e1 = q1.at(npn.EMITTER_M1)
+    if not (e1[1] <= LANE["X"][0] and LANE["X"][1] <= e1[3]):
+        raise ValueError("the X lane misses Q1's emitter")
+    x = M2["X"]
+    metal2(s, x, N_VIA_Y, P_VIA_Y)
+    via1(s, x, mid(LANE["X"]))
+    k = NMOS_COLS.index("X")
+    s.paint("metal1", r(x - 0.145), r(N_VIA_Y - 0.145), r(rw.nx[k] + CONT), r(N_VIA_Y + 0.145))
+    polycont_on(s, rw.ngate("MG4"), "X")
+    polycont_on(s, rw.pgate("MG2"), "X")
     c2 = q2.at(npn.COLLECTOR_M1)
-    xr = (r(base[3] + 0.85), r(base[3] + 1.15))         # between Q1's base and collector bars
-    up = (r(c2[0] - 0.585), r(c2[0] - 0.285))
-    s.paint("metal1", e1[2], xr[0], up[1], xr[1])
-    s.paint("metal1", up[0], xr[0], up[1], c2[3])
-    s.paint("metal1", up[0], c2[1], r(c2[0] + 0.20), c2[3])
+    up = r(c2[0] + LANDING)
+    lane(s, "X", r(x - 0.145), up)
+    s.paint("metal1", c2[0], LANE["X"][0], up, c2[3])
+    s.port("X", "metal1", r(X_PIN[0] - T.PIN_HALF), LANE["X"][0],
+           r(X_PIN[0] + T.PIN_HALF), LANE["X"][1], 2, "output", "signal")
 
-    s.comment("b2: MM3 and MM4 up to the MM6 drains on Metal2, out to Q2's base")
-    b2k = NMOS_COLS.index("b2")
-    metal2(s, track(9), r(ns[b2k][1] - 0.13), 6.20)
-    pb2 = [k for k, net in enumerate(PMOS_COLS) if net == "b2"]
-    b2_y = (5.10, 5.34)
-    for k in pb2:
-        s.paint("metal1", px[k], b2_y[0], r(px[k] + CONT), ps[k][1])
-    s.paint("metal1", px[pb2[0]], b2_y[0], r(px[pb2[-1]] + CONT), b2_y[1])
-    base2 = q2.at(npn.BASE_M1)
-    b2_low = (r(base2[1] - 0.81), r(base2[1] - 0.57))   # under Q1's base bar
-    s.paint("metal1", nx[b2k], b2_low[0], r(nx[b2k] + CONT), ns[b2k][1])
-    s.paint("metal1", nx[b2k], b2_low[0], r(base2[0] + 0.265), b2_low[1])
-    s.paint("metal1", base2[0], b2_low[0], r(base2[0] + 0.265), base2[3])
 
-    s.comment("MM4's gate to VDD on Metal2")
-    g4 = gate_x(nx, mm4)
-    vdd_c = (r(g4 + 0.57), r(sum(an_bar) / 2))
-    polycont(s, *vdd_c)
-    s.paint("metal1", r(vdd_c[0] - 0.13), r(vdd_c[1] - 0.145), 5.905, r(vdd_c[1] + 0.145))
-    metal2(s, track(12), vdd_c[1], h)
+def net_b2(s: Script, rw: Rows, q2: Npn) -> None:
+    s.comment("b2: MM3 and MM4 into the lane, MM6's drain on Metal2, under Q1's base to Q2's")
+    x = rw.ncol("b2")
+    s.paint("metal1", x, N_TOP, r(x + CONT), LANE["b2"][1])
+    metal2(s, M2["b2"], mid(LANE["b2"]), P_VIA_Y)
+    base = q2.at(npn.BASE_M1)
+    under = (2.40, 2.64)                             # 0.32 under Q1's base bar
+    drop = (9.00, 9.30)                              # between the NMOS row and Q1's ring
+    lane(s, "b2", x, drop[1])
+    s.paint("metal1", drop[0], under[0], drop[1], LANE["b2"][1])
+    s.paint("metal1", drop[0], under[0], r(base[0] + LANDING), under[1])
+    s.paint("metal1", base[0], under[0], r(base[0] + LANDING), base[3])
 
-    s.comment("MM5's gate and MM4's source to VSS on Metal2")
-    g5 = gate_x(px, mm5)
-    vss_c = (r(g5 + 0.15), r(sum(an_bar) / 2))
-    polycont(s, *vss_c)
-    k6 = len(NMOS_COLS) - 1
-    s.paint("metal1", nx[k6], ns[k6][0], r(nx[k6] + CONT), r(vss_c[1] + 0.13))
-    s.paint("metal1", 6.575, r(vss_c[1] - 0.145), r(vss_c[0] + 0.13), r(vss_c[1] + 0.145))
-    metal2(s, track(14), 0, vss_c[1])
 
+def net_g(s: Script, rw: Rows) -> None:
+    s.comment("g: MG3's drain on Metal2 to the g lane, MG1 and MG2 drains down to it, MM6's gate")
+    x = M2["g"]
+    metal2(s, x, N_VIA_Y, mid(LANE["g"]))
+    c = polycont_on(s, rw.pgate("MM6"), "g")
+    px = rw.pcol(1, "g")
+    s.paint("metal1", px, LANE["g"][0], r(px + CONT), r(rw.py0 + ENC))
+    lane(s, "g", r(c - 0.13), r(x + 0.145))
+
+
+def mm4_gate_to_vdd(s: Script, rw: Rows) -> None:
+    s.comment("MM4's gate to VDD: GatPoly down under its Activ, Metal2 up to the rail")
+    v = M2["VDD"]
+    c = r(v - 0.42)                                 # beside the Via1, not under it
+    x0, x1 = rw.ngate("MM4")
+    if not x0 + 0.15 <= c <= x1 - 0.15:
+        raise ValueError("MM4's gate contact is not under its gate")
+    s.paint("poly", r(c - 0.15), r(VDD_GATE_Y - 0.15), r(c + 0.15), rw.nbot("MM4"))
+    polycont(s, c, VDD_GATE_Y)
+    s.paint("metal1", r(c - 0.13), r(VDD_GATE_Y - 0.13), v, r(VDD_GATE_Y + 0.13))
+    metal2(s, v, VDD_GATE_Y, T.ROW_H)
+
+
+def mm5_gate_to_vss(s: Script, rw: Rows) -> None:
+    s.comment("MM5's gate to VSS: GatPoly up over its Activ, Metal2 down to the rail")
+    x0, x1 = rw.pgate("MM5")
+    c = mid((x0, x1))
+    v = M2["VSS"]
+    s.paint("poly", x0, rw.ptop("MM5"), x1, r(VSS_GATE_Y + 0.15))
+    polycont(s, c, VSS_GATE_Y)
+    top = r(VSS_GATE_Y + 0.45)                      # the Via1 above the contact
+    s.paint("metal1", r(v - 0.145), r(VSS_GATE_Y - 0.13), r(c + 0.13), top)
+    metal2(s, v, 0, top)
+
+
+def npn_rails(s: Script, q1: Npn, q2: Npn) -> None:
     s.comment("Q1's collector to VDD")
     c1 = q1.at(npn.COLLECTOR_M1)
-    s.paint("metal1", 13.40, c1[1], c1[2], h)
+    cx = mid((c1[0], c1[2]))
+    s.paint("metal1", r(cx - 0.25), c1[1], r(cx + 0.25), T.ROW_H)
     s.comment("Q2's emitter to VSS on Metal2")
-    em2b = q2.at(npn.EMITTER_M2)
-    e2 = track(44)                                  # over Q2's emitter
-    via1(s, e2, 0)
-    s.paint("metal2", r(e2 - 0.10), -0.145, r(e2 + 0.10), r(em2b[1] + 0.20))
-    for q in (q1, q2):
-        npn.place(s, q)
-    return s.finish(WIDTH, h)
+    e2 = q2.at(npn.EMITTER_M2)
+    x = M2["Q2_E"]
+    via1(s, x, 0)
+    s.paint("metal2", r(x - 0.10), -0.145, r(x + 0.10), r(e2[1] + 0.20))
 
 
 def skeleton_bibuf(s: Script, npns: list[Npn], nactiv_x1: float) -> None:
     """The row skeleton with the NWell, ThickGateOx and pSD cut for the npn13G2."""
     h = T.ROW_H
     g = T.TGO_GROW
-    nwell = [(0, T.NWELL_Y0, NWELL_X1, h), (NWELL_EDGE_X0, T.NWELL_Y0, WIDTH, h)]
+    band = r(h - T.NPN_NWELL_BAND)
+    nwell = [(0, T.NWELL_Y0, NWELL_X1, h), (NWELL_EDGE_X0, T.NWELL_Y0, WIDTH, h),
+             (0, band, WIDTH, h)]
     npn.check(npns, WIDTH, nwell, [(T.ACTIV_SIDE, T.NMOS_Y0, nactiv_x1, T.NMOS_Y1)])
-    if WIDTH - NWELL_EDGE_X0 < 0.62 - 1e-9:
+    if WIDTH - NWELL_EDGE_X0 < NW_ENC - 1e-9:
         raise ValueError("the NWell along the right edge is narrower than NW.a")
-    s.comment("NWell: the MOS part, and along the right edge; none within 2.20 of a TRANS")
+    s.comment("NWell: the MOS part, along the right edge, and along the VDD edge;"
+              " 2.20 from each TRANS")
     for b in nwell:
         s.paint("nwell", *b)
     x0, x1, top = npn.oxide_cut(npns)
+    ring = r(min(q.trans[1] for q in npns) - T.NPN_RING_ACTIV - T.NPN_TGO_SPACE)
+    if ring < T.TGO_STRIP_TOP - 1e-9:
+        raise ValueError("the ThickGateOx strip along the VSS edge is within TGO.b of a ring")
     s.hint("THKOX", -g, -g, x0, h + g)
     s.hint("THKOX", x1, -g, WIDTH + g, h + g)
     s.hint("THKOX", x0, top, x1, h + g)
+    s.hint("THKOX", x0, -g, x1, T.TGO_STRIP_TOP)
     s.hint("PSD", 0, 0, WIDTH, T.PSD_EDGE)
     edges = [0.0] + [v for q in npns for v in (q.trans[0], q.trans[2])] + [WIDTH]
     for a, b in zip(edges[::2], edges[1::2]):
