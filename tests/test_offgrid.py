@@ -197,7 +197,7 @@ def test_cell_without_tables(stub_root):
 def test_bad_ngspice_output(stub_root, make_bin, monkeypatch, script, says):
     monkeypatch.setenv("PATH", str(make_bin(ngspice=script)))
     with pytest.raises(ToolError, match=says):
-        offgrid.check("typ", n=2, root=stub_root)
+        offgrid.check("typ", ["jc_inv_x2"], n=2, root=stub_root)
 
 
 def test_command_exits_non_zero_on_an_error(tmp_path, capsys):
@@ -250,5 +250,5 @@ def test_each_run_has_a_folder_of_its_own(stub_root, monkeypatch):
         return {("A", "Y"): [{k: 0.1 for k in lookup.KINDS} for _ in pts]}
     monkeypatch.setattr(offgrid, "simulate", fake_simulate)
     for _ in range(2):
-        offgrid.check("typ", n=2, root=stub_root)
+        offgrid.check("typ", ["jc_inv_x2"], n=2, root=stub_root)
     assert len(set(seen)) == 2 and all(d.is_dir() for d in seen)

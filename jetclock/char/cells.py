@@ -85,6 +85,9 @@ CELLS = {
     "jc_inv_x2": CharCell("jc_inv_x2", "comb", ("A", "Y", "VDD", "VSS"),
                           outputs={"Y": "!A"}, footprint="inv",
                           r_kohm=40.0, rating_bracket_pf=(0.02, 0.2)),
+    "jc_bibuf_x4": CharCell("jc_bibuf_x4", "comb", ("A", "X", "VDD", "VSS"),
+                            outputs={"X": "A"}, footprint="buf",
+                            r_kohm=40.0, rating_bracket_pf=(0.005, 0.5)),
     "jc_fill1": CharCell("jc_fill1", "filler", ("VDD", "VSS"), footprint="fill"),
 }
 

@@ -2,12 +2,12 @@
 
 from importlib import import_module
 
-CELLS = ["jc_tap", "jc_inv_x2", "jc_fill1"]
+CELLS = ["jc_tap", "jc_inv_x2", "jc_fill1", "jc_bibuf_x4"]
 # Built first, and the build stops when one of them fails (architecture, section 13).
 CENTRAL = ["jc_tap", "jc_inv_x2"]
-# Drawn, not yet in the library: built only by name, with signoff/drafts.toml
+# Drawn, not yet in the library: built only by name, with a signoff configuration
 # (signoff/pending, plan:cell rows).
-DRAFTS = ["jc_bibuf_x4"]
+DRAFTS: list[str] = []
 
 
 def module(cell: str):
