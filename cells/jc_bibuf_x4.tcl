@@ -135,6 +135,27 @@ box 7.04um 6.37um 7.2um 7.23um
 paint hvpdc
 box 7.04um 6.32um 7.2um 7.28um
 paint metal1
+# MI2 under MM3 and MM4, MI3 in the channel under MI1
+box 3.98um 0.93um 5.11um 1.23um
+paint hvndiff
+box 4.05um 1um 4.21um 1.16um
+paint hvndc
+box 4.05um 0.95um 4.21um 1.21um
+paint metal1
+box 4.88um 1um 5.04um 1.16um
+paint hvndc
+box 4.88um 0.95um 5.04um 1.21um
+paint metal1
+box 0.22um 5.5um 1.3um 6um
+paint hvpdiff
+box 0.29um 5.57um 0.45um 5.93um
+paint hvpdc
+box 0.29um 5.52um 0.45um 5.98um
+paint metal1
+box 1.07um 5.57um 1.23um 5.93um
+paint hvpdc
+box 1.07um 5.52um 1.23um 5.98um
+paint metal1
 # GatPoly: NMOS fingers and their end caps
 box 0.56um 0.98um 1.01um 3.34um
 paint poly
@@ -169,20 +190,26 @@ box 5.75um 6.12um 6.15um 7.48um
 paint poly
 box 6.53um 6.12um 6.93um 7.48um
 paint poly
-# GatPoly: A, and the an comb, one column each through the channel
-box 0.56um 3.34um 1.01um 6.12um
+# GatPoly: MI2's finger, down into the A bar
+box 4.32um 0.45um 4.77um 1.41um
 paint poly
-box 1.34um 3.34um 1.84um 6.12um
+# GatPoly: A, an, an and an2, one column each through the channel, as wide as the NMOS finger up to the PMOS one
+box 0.56um 3.34um 1.01um 5.32um
 paint poly
-box 2.12um 3.34um 2.67um 6.12um
+box 1.39um 3.34um 1.84um 6.12um
 paint poly
-box 2.9um 3.34um 3.5um 6.12um
+box 2.22um 3.34um 2.67um 6.12um
 paint poly
-box 1.34um 3.34um 4.33um 3.64um
+box 3.05um 3.34um 3.5um 6.12um
+paint poly
+box 0.56um 5.32um 0.96um 6.12um
+paint poly
+# GatPoly: the an comb over the MM2 fingers, the an2 bar from MM8 to MM3
+box 1.39um 3.34um 2.67um 3.64um
+paint poly
+box 3.05um 3.34um 4.33um 3.64um
 paint poly
 # GatPoly: NMOS gates up to their lanes, PMOS gates down to theirs
-box 3.88um 3.34um 4.33um 5.25um
-paint poly
 box 7.09um 3.34um 7.54um 4.77um
 paint poly
 box 7.92um 3.34um 8.37um 5.25um
@@ -200,6 +227,8 @@ box 2.78um 0um 2.94um 3.14um
 paint metal1
 box 6.82um 0um 6.98um 3.14um
 paint metal1
+box 4.88um 0um 5.04um 1.21um
+paint metal1
 box 1.07um 6.32um 1.23um 10.92um
 paint metal1
 box 2.63um 6.32um 2.79um 10.92um
@@ -208,22 +237,59 @@ box 5.48um 6.32um 5.64um 10.92um
 paint metal1
 box 7.04um 6.32um 7.2um 10.92um
 paint metal1
-# an: MI0 and MI1 drains joined, to the comb; the comb to the an lane
-box 0.29um 3.09um 0.45um 6.37um
+box 1.07um 5.52um 1.23um 10.92um
 paint metal1
+# A: contact and pin A on its column; MI0's finger down to the A bar, the bar to MI2
+box 0.81um 4.47um 1.11um 4.77um
+paint poly
+box 0.88um 4.54um 1.04um 4.7um
+paint polycont
+box 0.83um 4.49um 1.09um 4.75um
+paint metal1
+box 0.81um 4.47um 1.11um 4.77um
+paint metal1
+label A c metal1
+port make 1
+port class input
+port use signal
+box 0.56um 0.45um 1.01um 0.98um
+paint poly
+box 0.56um 0.45um 4.77um 0.75um
+paint poly
+# an: MI0's drain to the comb, Metal2 up to MI1's drain; the comb over an2's contact down to the an lane
 box 1.34um 3.34um 1.64um 3.64um
 paint poly
 box 1.41um 3.41um 1.57um 3.57um
 paint polycont
 box 1.36um 3.36um 1.62um 3.62um
 paint metal1
+box 0.29um 3.09um 0.45um 3.62um
+paint metal1
 box 0.29um 3.36um 1.62um 3.62um
 paint metal1
-box 3.955um 4.95um 4.255um 5.25um
+box 0.335um 3.345um 0.625um 3.635um
+paint metal1
+box 0.38um 3.345um 0.58um 3.635um
+paint metal2
+box 0.38um 3.39um 0.58um 3.59um
+paint via1
+box 0.335um 6.405um 0.625um 6.695um
+paint metal1
+box 0.38um 6.405um 0.58um 6.695um
+paint metal2
+box 0.38um 6.45um 0.58um 6.65um
+paint via1
+box 0.38um 3.345um 0.58um 6.695um
+paint metal2
+box 2.295um 5.43um 2.595um 5.73um
 paint poly
-box 4.025um 5.02um 4.185um 5.18um
+box 2.365um 5.5um 2.525um 5.66um
 paint polycont
-box 3.975um 4.97um 4.235um 5.23um
+box 2.315um 5.45um 2.575um 5.71um
+paint metal1
+box 2.315um 5.43um 3.885um 5.73um
+paint metal1
+box 3.585um 4.95um 3.885um 5.73um
 paint metal1
 box 7.995um 4.95um 8.295um 5.25um
 paint poly
@@ -237,24 +303,46 @@ box 6.65um 5.02um 6.81um 5.18um
 paint polycont
 box 6.6um 4.97um 6.86um 5.23um
 paint metal1
-box 3.975um 4.95um 8.275um 5.25um
+box 3.585um 4.95um 8.275um 5.25um
 paint metal1
-# A: contact on its GatPoly column, and pin A
-box 0.81um 4.47um 1.11um 4.77um
+# an2: MI3's drain along the lane to MM8's column; MM3's gate down to MI2's drain
+box 0.29um 4.95um 0.45um 5.98um
+paint metal1
+box 3.125um 4.95um 3.425um 5.25um
 paint poly
-box 0.88um 4.54um 1.04um 4.7um
+box 3.195um 5.02um 3.355um 5.18um
 paint polycont
-box 0.83um 4.49um 1.09um 4.75um
+box 3.145um 4.97um 3.405um 5.23um
 paint metal1
-box 0.81um 4.47um 1.11um 4.77um
+box 0.29um 4.95um 3.405um 5.25um
 paint metal1
-label A c metal1
-port make 1
-port class input
-port use signal
-# b1: MM2 and MM1 drains joined, MM5's source on Metal2, the lane into Q1's base
-box 1.85um 3.09um 2.11um 6.37um
+box 3.88um 1.8um 4.33um 1.98um
+paint poly
+box 3.955um 1.65um 4.255um 1.95um
+paint poly
+box 4.025um 1.72um 4.185um 1.88um
+paint polycont
+box 3.975um 1.67um 4.235um 1.93um
 paint metal1
+box 4.05um 0.95um 4.21um 1.8um
+paint metal1
+# b1: MM2's drain up to the lane, MM1's drain and MM5's source on Metal2, the lane into Q1's base
+box 1.95um 3.09um 2.11um 4.1um
+paint metal1
+box 1.775um 3.805um 2.065um 4.095um
+paint metal1
+box 1.82um 3.805um 2.02um 4.095um
+paint metal2
+box 1.82um 3.85um 2.02um 4.05um
+paint via1
+box 1.775um 6.405um 2.065um 6.695um
+paint metal1
+box 1.82um 6.405um 2.02um 6.695um
+paint metal2
+box 1.82um 6.45um 2.02um 6.65um
+paint via1
+box 1.82um 3.805um 2.02um 6.695um
+paint metal2
 box 4.175um 3.805um 4.465um 4.095um
 paint metal1
 box 4.22um 3.805um 4.42um 4.095um
@@ -269,7 +357,7 @@ box 4.22um 6.45um 4.42um 6.65um
 paint via1
 box 4.22um 3.805um 4.42um 6.695um
 paint metal2
-box 1.85um 3.8um 11.85um 4.1um
+box 1.775um 3.8um 11.85um 4.1um
 paint metal1
 box 11.565um 2.96um 11.85um 4.1um
 paint metal1

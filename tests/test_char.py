@@ -165,6 +165,14 @@ def test_windows_grow_with_load():
     assert all(p.t1_ns < p.t2_ns < p.tstop_ns for p in ps)
 
 
+def test_inner_settling_lengthens_both_windows():
+    slow = replace(INV, inner_ns=5.0)
+    a = points(INV, arcs(INV)[0])[0]
+    b = points(slow, arcs(slow)[0])[0]
+    assert b.t2_ns - a.t2_ns == pytest.approx(5.0)
+    assert b.tstop_ns - a.tstop_ns == pytest.approx(10.0)
+
+
 # --- parser ---------------------------------------------------------------------------
 NAMES = ["jc_x.a_ps", "jc_x.b_v"]
 

@@ -49,6 +49,7 @@ class CharCell:
     footprint: str = ""
     max_cap_pf: float = 0.0         # rated load: set from the rating, never by hand
     r_kohm: float = 0.0             # worst drive resistance (slow corner), sets windows
+    inner_ns: float = 0.0           # settling of inner nodes that no load slows, added to windows
     rating_bracket_pf: tuple[float, float] = (0.0, 0.0)    # where the rated load is sought
     # rated half periods: input pin -> (min_pulse_width_high, _low) in ns,
     # set from the rule, never by hand
@@ -87,7 +88,9 @@ CELLS = {
                           r_kohm=40.0, rating_bracket_pf=(0.02, 0.2)),
     "jc_bibuf_x4": CharCell("jc_bibuf_x4", "comb", ("A", "X", "VDD", "VSS"),
                             outputs={"X": "A"}, footprint="buf",
-                            r_kohm=40.0, rating_bracket_pf=(0.005, 0.5)),
+                            r_kohm=40.0, rating_bracket_pf=(0.005, 0.5),
+                            # an2, the shunts' small input inverter, finishes the last 2 %
+                            inner_ns=5.0),
     "jc_fill1": CharCell("jc_fill1", "filler", ("VDD", "VSS"), footprint="fill"),
 }
 

@@ -56,9 +56,10 @@ class Point:
 def point(cell: CharCell, arc: Arc, slew_ns: float, load_pf: float,
           i: int = -1, j: int = -1, tag: str = "") -> Point:
     """A point with its windows: each edge is followed by SETTLE_TAU time
-    constants of the cell's worst drive into the load."""
+    constants of the cell's worst drive into the load, and by the settling
+    of its inner nodes."""
     tr = ramp_ns(slew_ns)
-    settle = SETTLE_TAU * cell.r_kohm * (load_pf + C_PAR_PF) + SETTLE_FIXED_NS
+    settle = SETTLE_TAU * cell.r_kohm * (load_pf + C_PAR_PF) + SETTLE_FIXED_NS + cell.inner_ns
     t1 = T_START_NS
     t2 = round(t1 + tr + settle, 4)
     return Point(cell.name, arc, i, j, slew_ns, load_pf, t1, t2, round(t2 + tr + settle, 4), tag)
@@ -107,6 +108,10 @@ def header(corner: Corner, kit: Path, title: str) -> list[str]:
             f"* corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C, "
             f"res {corner.res}, cap {corner.cap}, hbt {corner.hbt}",
             *corner.model_lines(kit),
+            # as signoff's decks: gear with a tight truncation error; the
+            # defaults stall on npn13G2 ("timestep too small") when Q2 empties
+            # a heavy load in tens of ps (ff, 1.32 V)
+            ".option method=gear trtol=0.15",
             f".temp {corner.temp}",
             f".param vdd={corner.vdd}"]
 
