@@ -3,7 +3,8 @@
 `python -m jetclock study bibuf_temp --corner C --temp T` for C in slow, typ,
 fast and T in -40, 25, 125, and `--corner typ --vdd V` for V in 1.0 to 1.4 V
 at 25 C: the extracted jc_bibuf_x4 (build/extracted, `signoff extract`, wells
-on the rails) into 50 fF, 100 ps input slew.  Commit 86abe45, 2026-12-22, one
+on the rails) into 50 fF, 100 ps input slew.  Code of commit 86abe45, the deck
+as committed with this report, 2026-12-22, one
 ngspice run each.  doc/supply.md, section 7, tabulates them.  As printed:
 
 ```
