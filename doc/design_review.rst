@@ -1,8 +1,9 @@
 Design review of jetclock
 =========================
 
-One row for each finding of the plan's design review (R1 to R12) and one for
-each case of the second review of the plan (S1 to S4). Severity: *high*, the
+One row for each finding of the plan's design review (R1 to R12), one for
+each case of the second review of the plan (S1 to S4), and one for each
+finding of unit 3 that changed the design or its flow (U3-1 to U3-4). Severity: *high*, the
 library would be wrong in use; *medium*, a check or figure would be wrong;
 *low*, cost or schedule. The last column names the test or run that covers the
 row now, or the unit that will and its row on signoff/pending. Runs are
@@ -30,12 +31,14 @@ described under runs/.
      - A Q2 base feed from VDD holds the BiCMOS output's low level at 0.12 V and
        draws 62 µA standing current.
      - high
-     - No DC path in either output state: Q2's base is fed from the output
-       through a PMOS gated by the input inverter; the cell's bench bounds the
-       static current with the output high and low.
-     - The port's schematic: 0.003 to 1.5 nA in either state at the three
-       corners (doc/supply.md, run u3-study-a); the drawn cell's bench, unit 3
-       (pending ``plan:cell:jc_bibuf_x4``).
+     - No DC path in either output state.  The plan's feed from the output
+       stopped above 50 % (doc/study.md, run u3-study-c); jc_bibuf_x4 feeds
+       Q2's base from VDD through M6, gated by NAND(input, output), which opens
+       only while the output is still high (doc/supply.md, section 5).
+     - jc_bibuf_x4's Liberty leakage, which signoff's arcs simulate again (run
+       u3-ci): 5.61 and 4.57 pA at typ with the output high and low; the
+       schematic's 5.53 and 4.54 pA (run u3-study-d) agree (doc/supply.md,
+       section 7).
    * - R3
      - The rebuilt check compared committed views with themselves, so a stale
        view landed.
@@ -58,8 +61,9 @@ described under runs/.
      - medium
      - Each layout fault patches the module and the CDL alike; its build is
        ``python -m jetclock build CELL``; ``fails`` names one check or row.
-     - Unit 3 (``plan:fault:bibuf_shunt_deleted``), unit 4
-       (``plan:fault:dlat_d_gate_swap``).
+     - Run u3-ci: the fault bibuf_shunt_deleted (MM7 gone from the layout
+       module and the CDL, LVS clean) fails spec:swing_high (0.39 of VDD at
+       slow); unit 4 (``plan:fault:dlat_d_gate_swap``).
    * - R6
      - The Vce row missed the worst transient: an unloaded totem pole with a
        fast edge kicks Vce(Q2) to 1.63 V at 1.32 V.
@@ -67,7 +71,9 @@ described under runs/.
      - benches/vce.sp sweeps no load and the Liberty's least and greatest load,
        at its least and greatest input slew, at −40 and 125 °C and 1.32 V; the
        port must bound the kick.
-     - Unit 3 (``jetclock:spec:vce_max``, ``plan:fault:supply_1v41``).
+     - Run u3-ci: benches/vce.sp on the extracted jc_bibuf_x4, 1.372 V at
+       most; the fault supply_1v41 fails spec:vce_max.  The port needed a
+       second input inverter for it (row U3-2).
    * - R7
      - MOS process corners are not the library's extremes: npn13G2 and
        thick-oxide rises are slowest cold.
@@ -77,16 +83,18 @@ described under runs/.
        finds each arc's worst temperature.
      - ``lock`` passes in run u2-ci; jc_inv_x2's worst temperatures in run
        u2-s3-inverter and the port's schematic's in doc/supply.md (run
-       u3-study-a): the locked corners are not the extremes of every arc
-       (pending ``plan:corner:not_extreme``); the drawn cell's, unit 3;
-       ``make corners`` unit 10 (``plan:make:corners``).
+       u3-study-a), the extracted jc_bibuf_x4's in doc/supply.md, section 7
+       (run u3-study-f): the locked corners are not the extremes of every arc
+       (pending ``plan:corner:not_extreme``); ``make corners`` unit 10
+       (``plan:make:corners``).
    * - R8
      - The routed block lagged the cells, and its pending row hid routed
        regressions of the first cells.
      - medium
      - Every row cell enters the block in the landing that draws it; a unit
        ends only when no pending row names its cells or ``routed``.
-     - Run u2-ci: ``routed`` passes with jc_tap, jc_inv_x2 and jc_fill1.
+     - Run u3-ci: ``routed`` passes with jc_tap, jc_inv_x2, jc_fill1 and the
+       jc_bibuf_x4 that drives the block's output (row U3-3).
    * - R9
      - Characterisation of all cells would overrun CI's 60 minutes.
      - low
@@ -147,5 +155,42 @@ described under runs/.
      - Rated load is the output's max_capacitance, derived by a stated rule;
        the rated half period is the input pins' min_pulse_width; swing.sp
        uses both.
-     - max_capacitance rule: jetclock/char (unit 2 repair, run u2-offgrid);
-       swing.sp unit 3 (``plan:review2:swing_rating``).
+     - Rules in jetclock/char/cells.py, tests/test_pulse.py; run u3-ci:
+       swing.sp at jc_bibuf_x4's 68.2 fF and 8.259/7.332 ns reads 0.017 and
+       0.980 of VDD at slow.  The block's timing of both waits for a clock
+       (``plan:review2:swing_rating``).
+   * - U3-1
+     - The 21-track row fails abutment where jc_bibuf_x4 meets itself in the
+       next row at another x: TGO.e across the VSS edge, NW.b1 across the
+       VDD edge (run u3-bibuf-layout).
+     - high
+     - 26 tracks: NWell band along the VDD edge, ThickGateOx strip along the
+       VSS edge, the project's NBL.c and NBL.d margins kept (doc/template.md).
+     - Run u3-ci: drc and abutment pass with jc_bibuf_x4; tests/test_template.py
+       holds the window either side of each bound.
+   * - U3-2
+     - With no load and the fastest input edge the shunts' gate charge kicks
+       the output past the rails: Q1's Vce 1.54 V at 1.32 V on the schematic
+       (run u3-study-e).
+     - high
+     - M3, M7 and M8 take their gate from a small input inverter of their
+       own (0.5/0.4 and 0.3/0.45 µm); the rise at 50 fF slows by 40 %.
+     - Run u3-ci: vce_max 1.372 V on the extracted cell; doc/supply.md,
+       section 6.
+   * - U3-3
+     - ORFS's floorplan runs remove_buffers, which took jc_bibuf_x4 out of the
+       block, and ``routed`` failed: "jc_chain has no instance of it".
+     - medium
+     - flow/no_buffer.tcl, now also PRE_FLOORPLAN_TCL, turns remove_buffers
+       into a note.
+     - Run u3-ci: ``routed`` passes and the block holds jc_bibuf_x4;
+       tests/test_block.py follows the path from a through it to y.
+   * - U3-4
+     - ngspice's default integration stalls on npn13G2 ("timestep too small")
+       when Q2 empties the rated load in tens of ps at the fast corner; the
+       characterisation stopped on a missing figure.
+     - medium
+     - The characteriser's circuits integrate with gear and trtol 0.15, as
+       signoff's decks do.
+     - Run u3-ci: the three corners characterise, and ``arcs`` passes within
+       5 %.

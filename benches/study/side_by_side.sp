@@ -1,16 +1,16 @@
 * side_by_side: jc_bibuf_x4, the kit's sg13g2_buf_16 and a thick-oxide CMOS buffer, each into cload
 * One input drives all three; each has a supply of its own, so that its energy
 * is read apart.  The CMOS buffer (cmos) is a schematic sized to what jc_bibuf_x4's
-* 55 sites hold: 24 gate columns of 3.8 um PMOS over 2.4 um NMOS, 4 of them in
-* the first stage and 20 in the second.
+* 54 sites hold in the 26-track row: 24 gate columns of 5.5 um PMOS over 2.4 um
+* NMOS, 4 of them in the first stage and 20 in the second.
 .param vsup = {vdd}
 .param cload = 0.1p
 .param slew = 100p
 .param tedge = {slew / 0.6}
 .param thalf = 100n
-.param wp1 = 15.2u
+.param wp1 = 22u
 .param wn1 = 9.6u
-.param wp2 = 76u
+.param wp2 = 110u
 .param wn2 = 48u
 .param lhvn = 0.45u
 .param lhvp = 0.4u

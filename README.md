@@ -13,7 +13,8 @@ On a fresh machine, in a clone of this repository:
     make          # builds the library: cells/*.tcl; under build/ the GDS,
                   # LEF and extracted netlist of every cell; then
                   # liberty/jc_{typ,slow,fast}.lib (three ngspice sessions
-                  # side by side) and verilog/ from the typ Liberty
+                  # side by side), verilog/ from the typ Liberty, and
+                  # benches/vce.sp and swing.sp from the slow one
     make test     # the project's test: pytest, every cell built with
                   # --out build, the Liberty, the routed block, then
                   # `signoff run signoff/jetclock.toml`
@@ -43,7 +44,7 @@ yet.
 | jc_tap | NWell tie to VDD, substrate tie to VSS | drawn |
 | jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty at typ, slow, fast |
 | jc_fill1 | one site of filler | drawn |
-| jc_bibuf_x4 | X = A, the BCD-5 port with two npn13G2 | drawn as a draft, not in the library: abutment fails at 21 tracks (doc/template.md); studies in doc/supply.md |
+| jc_bibuf_x4 | X = A, the BCD-5 port with two npn13G2 | drawn; Liberty at typ, slow, fast; doc/supply.md, doc/study.md |
 
 The plan's other cells (jc_dlat_x1, jc_bibuf_n_x4, jc_buf_x4,
 jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
@@ -63,11 +64,16 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
                                             #   exit 1 on a miss past 5 % and 2 ps (make offgrid: typ, slow)
     python -m jetclock study inv_temp --corner slow --temp 125
                                             # a deck of benches/study/ on the extracted cells
+    python -m jetclock benches              # benches/vce.sp and swing.sp from liberty/jc_slow.lib
     make views                              # copies build/lef into lef/ (never run by CI)
 
 Each output's max_capacitance is derived, not set: the greatest load whose
 output slew at the slow corner, driven by the greatest input slew, stays
 within that slew (jetclock/char/cells.py); the table loads are shares of it.
+Each input's min_pulse_width_high and _low, the rated half periods, are
+derived likewise: the shortest pulse after which every output it drives,
+at its max_capacitance and the slow corner, is within 2 % of its new rail.
+benches/swing.sp judges the BiCMOS outputs' levels at both.
 
 ## Documents
 
@@ -76,5 +82,6 @@ within that slew (jetclock/char/cells.py); the table loads are shares of it.
   reviews, its severity, its fix and the test or run that covers it.
 - doc/budget.md: CI's stage times and the projection to every cell.
 - doc/supply.md: BCD-5 at the locked supply: the literal circuit, the port,
-  supply and temperature.
+  supply and temperature, the kick past the rails, the drawn cell.
+- doc/study.md: jc_bibuf_x4 beside sg13g2_buf_16 and a CMOS buffer.
 - runs/: short reports of the runs that the documents cite.

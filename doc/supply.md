@@ -6,9 +6,8 @@ kit's sg13_hv_nmos, sg13_hv_pmos and npn13G2 (Nx = 1) at VDD = 1.20 V
 (1.08 V to 1.32 V).  Every figure here is from run u3-study-a
 (runs/u3-study-a.md): schematic decks benches/study/bcd5_literal.sp and
 bcd5_port.sp, 200 fF load, 50 ps input edges, 10 ns half periods, delays at
-50 % of VDD, levels 10 ps before the next edge.  These are studies of the
-schematic; jc_bibuf_x4 is not drawn yet (signoff/pending:
-plan:cell:jc_bibuf_x4), and its extracted figures will replace them.
+50 % of VDD, levels 10 ps before the next edge.  Sections 1 to 6 study the
+schematic; section 7 holds the drawn and extracted jc_bibuf_x4.
 
 ## 1. The literal circuit fails
 
@@ -162,8 +161,64 @@ and the corner's own supply: typ rise 966 against 693 ps, fall 897 against
 1/0.5 µm Q2 keeps only 1 mV, too little for the extracted cell.  These are
 schematic figures; benches/vce.sp judges the drawn cell.
 
+## 7. The drawn cell
+
+jc_bibuf_x4 as the library draws it (the port of section 5 with the shunts'
+inverter of section 6), extracted by `signoff extract` with its wells on the
+rails, into 50 fF with a 100 ps input slew (benches/study/bibuf_temp.sp, run
+u3-study-f); the literal circuit of section 1 at the same load and edge beside
+it (run u3-study-h).
+
+| corner | drawn cell: rise, fall | drawn cell: levels | literal: rise, fall | literal: high level |
+|---|---|---|---|---|
+| typ | 937, 978 ps | 0.000, 1.000 VDD | 1596, 1467 ps | 0.967 VDD |
+| slow | 2046, 2039 ps | 0.000, 1.000 VDD | 7109, 2628 ps | 0.594 VDD |
+| fast | 490, 649 ps | 0.000, 1.000 VDD | 334, 1081 ps | 0.997 VDD |
+
+Q2's base in the literal circuit stays at or under 0.47 V at every corner:
+its fall is M3 and M4's alone, and at the slow corner its output never rises
+past 0.64 V.
+
+Temperature at each corner's process, HBT, R, C and supply (run u3-study-f):
+
+| corner | rise −40 / 25 / 125 °C | fall −40 / 25 / 125 °C |
+|---|---|---|
+| typ | 929 / 937 / 810 ps | 961 / 978 / 977 ps |
+| slow | **2046** / 1924 / 1554 ps | **2039** / 1890 / 1672 ps |
+| fast | 549 / 562 / **490** ps | **571** / 608 / 649 ps |
+
+At the slow corner −40 °C, as locked, is the slowest for both arcs.  At the
+fast corner the rise is fastest at the locked 125 °C, but the fall at
+−40 °C (571 ps against 649 ps at 125 °C, 12 % faster): the locked fast corner
+is not the drawn cell's fastest fall (signoff/pending:
+plan:corner:not_extreme).
+
+Supply at typ, 25 °C (run u3-study-f):
+
+| VDD | 1.00 V | 1.10 V | 1.20 V | 1.30 V | 1.40 V |
+|---|---|---|---|---|---|
+| rise | 1892 ps | 1284 ps | 937 ps | 716 ps | 561 ps |
+| fall | 1803 ps | 1280 ps | 978 ps | 785 ps | 654 ps |
+
+From 1.2 to 1.4 V the drawn cell is 1.5 to 1.7 times faster; the Vce limit
+(1.40 V at the highest rated supply, 1.32 V) forbids it.
+
+Rated use and the locked rows, on the extracted cell (run u3-ci): the rated
+load is 68.2 fF (max_capacitance, the slew rule at the slow corner), the
+rated half periods 8.259 ns high and 7.332 ns low (min_pulse_width on A:
+within 2 % of the rail at the slow corner, rated load, greatest input slew).
+benches/swing.sp then reads 0.017 and 0.980 of VDD at the slow corner
+(swing_low ≤ 0.05, swing_high ≥ 0.95), and benches/vce.sp 1.372 V at most
+(vce_max ≤ 1.40).  Second simulation of the rated half period: swing.sp, a
+deck apart from the rule's, reads the high level at 0.97996 of VDD where the
+rule put 0.98.
+
+Static current against the schematic (design review R2): the Liberty's
+leakage at typ, which signoff's arcs simulate again, is 6.73 pW with A high
+and 5.49 pW with A low, 5.61 and 4.57 pA at 1.2 V; the schematic of section 5
+drew 5.53 and 4.54 pA (run u3-study-d).  No state has a DC path.
+
 ## Not done yet
 
-The drawn and extracted jc_bibuf_x4 with its input inverter, the vce and swing
-benches, the faults, and the side-by-side comparison with sg13g2_buf_16 stand
-on signoff/pending (unit 3).
+The slow_hot and fast_cold corners that would bound the arcs above come with
+`make corners` (signoff/pending: plan:make:corners).

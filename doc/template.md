@@ -124,17 +124,19 @@ taps.
 
 ## What has been run on it
 
-Run u1-signoff (runs/u1-signoff.md): signoff's drc, abutment, lvs, pex, lef
-and original pass for jc_tap, jc_inv_x2 and jc_fill1.  Run u3-bibuf-layout
-(runs/u3-bibuf-layout.md): jc_bibuf_x4 passes drc, lvs, pex, lef and
-original at 21 tracks, and fails abutment with itself (above).
+Run u3-ci (runs/u3-ci.md), at 26 tracks: signoff's drc, abutment, lvs, pex,
+lef, original and routed pass for jc_tap, jc_inv_x2, jc_fill1 and
+jc_bibuf_x4.  Abutment reports no violation on 36 side-by-side junctions in
+7 rows (its limit is 500 a run); its array has jc_bibuf_x4 meeting itself
+across both rails at several offsets and flips.  Run u3-bibuf-layout
+(runs/u3-bibuf-layout.md) holds the 21-track draft and the trials E0 to E3.
 
 | cell | sites | width | area |
 |---|---|---|---|
-| jc_tap | 4 | 1.92 | 16.93 µm² |
-| jc_inv_x2 | 5 | 2.40 | 21.17 µm² |
-| jc_fill1 | 1 | 0.48 | 4.23 µm² |
-| jc_bibuf_x4 | 55 | 26.40 | 232.85 µm² |
+| jc_tap | 4 | 1.92 | 20.97 µm² |
+| jc_inv_x2 | 5 | 2.40 | 26.21 µm² |
+| jc_fill1 | 1 | 0.48 | 5.24 µm² |
+| jc_bibuf_x4 | 54 | 25.92 | 283.05 µm² |
 
 For scale: the kit's sg13g2_inv_2 (thin oxide, tapped) is 1.92 × 3.78 =
 7.26 µm².  jc_inv_x2 is NMOS 2 × 1.20/0.45 and PMOS 2 × 2.00/0.40.
