@@ -213,10 +213,16 @@ benches/swing.sp then reads 0.017 and 0.980 of VDD at the slow corner
 deck apart from the rule's, reads the high level at 0.97996 of VDD where the
 rule put 0.98.
 
-Static current against the schematic (design review R2): the Liberty's
-leakage at typ, which signoff's arcs simulate again, is 6.73 pW with A high
-and 5.49 pW with A low, 5.61 and 4.57 pA at 1.2 V; the schematic of section 5
-drew 5.53 and 4.54 pA (run u3-study-d).  No state has a DC path.
+Static current (design review R2): benches/bibuf_static.sp holds the output
+high, then low, and its rows bibuf_idd_high and bibuf_idd_low bound the
+supply current to 100 nA at every corner.  `signoff sim signoff/jetclock.toml
+bibuf_static` on the extracted cell: 5.61 and 4.57 pA at typ, 4.33 and
+3.25 pA at slow, 1.92 and 2.24 nA at fast.  The Liberty's leakage, which
+signoff's arcs simulate again, gives the same (6.73 pW / 1.2 V = 5.61 pA at
+typ with A high; 2956.8 pW / 1.32 V = 2.24 nA at fast with A low), and the
+schematic of section 5 drew 5.53 and 4.54 pA at typ (run u3-study-d).  No
+state has a DC path; the fault bibuf_feed_held_on, which ties MM6's gate to
+VSS, draws 123 µA with the output low and fails the row.
 
 ## Not done yet
 
