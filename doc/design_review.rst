@@ -35,9 +35,10 @@ described under runs/.
        stopped above 50 % (doc/study.md, run u3-study-c); jc_bibuf_x4 feeds
        Q2's base from VDD through M6, gated by NAND(input, output), which opens
        only while the output is still high (doc/supply.md, section 5).
-     - jc_bibuf_x4's Liberty leakage, which signoff's arcs simulate again (run
-       u3-ci): 5.61 and 4.57 pA at typ with the output high and low; the
-       schematic's 5.53 and 4.54 pA (run u3-study-d) agree (doc/supply.md,
+     - benches/bibuf_static.sp and the rows bibuf_idd_high and bibuf_idd_low
+       (at most 100 nA; 2.24 nA at fast on the extracted cell); the fault
+       bibuf_feed_held_on (MM6's gate on VSS) fails bibuf_idd_low.  The
+       Liberty's leakage and the schematic's figures agree (doc/supply.md,
        section 7).
    * - R3
      - The rebuilt check compared committed views with themselves, so a stale
