@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..tools import ToolError
-from .cells import Arc, CharCell, arcs, evaluate
+from .cells import Arc, CharCell, arcs
 from .corners import Corner
 
 T_START_NS = 0.02       # input edge starts here
@@ -278,6 +278,23 @@ def write_session(cells: list[CharCell], corner: Corner, kit: Path,
         ctl += control(cell, corner, files, pts, leakage)
         names += expected(cell, pts, leakage)
     return finish(rundir, f"{title}, corner {corner.name}", ctl, circuits), names
+
+
+def arc_session(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
+                rundir: Path, title: str, control) -> tuple[Path, list[str]]:
+    """A session over every arc of the cells: control(cell, arc, k, file)
+    gives each arc's control lines and printed names."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    ctl = ["set num_threads=1", "set numdgt=10"]
+    circuits, names = {}, []
+    for cell in cells:
+        for k, arc in enumerate(arcs(cell)):
+            f = f"{cell.name}.arc{k}.cir"
+            circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
+            c, n = control(cell, arc, k, f)
+            ctl += c
+            names += n
+    return finish(rundir, title, ctl, circuits), names
 
 
 def finish(rundir: Path, title: str, ctl: list[str], circuits: dict[str, str]) -> Path:

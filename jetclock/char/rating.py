@@ -11,7 +11,7 @@ from pathlib import Path
 from ..tools import ToolError
 from .cells import RATED_SLEW_NS, CharCell, arcs
 from .corners import Corner
-from .deck import Point, arc_circuit, finish, measures, point, point_lines, state_name
+from .deck import Point, arc_session, measures, point, point_lines, state_name
 from .session import run_session
 from .tables import edge_figures
 
@@ -110,17 +110,9 @@ def control(cell: CharCell, corner: Corner, k: int, arc, file: str) -> tuple[lis
 def write(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
           rundir: Path) -> tuple[Path, list[str]]:
     """The rating session of the cells with logic: its deck and printed names."""
-    rundir.mkdir(parents=True, exist_ok=True)
-    ctl = ["set num_threads=1", "set numdgt=10"]
-    circuits, names = {}, []
-    for cell in cells:
-        for k, arc in enumerate(arcs(cell)):
-            f = f"{cell.name}.arc{k}.cir"
-            circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
-            c, n = control(cell, corner, k, arc, f)
-            ctl += c
-            names += n
-    return finish(rundir, f"jetclock rating session, corner {corner.name}", ctl, circuits), names
+    return arc_session(cells, corner, kit, netlists, rundir,
+                       f"jetclock rating session, corner {corner.name}",
+                       lambda cell, arc, k, f: control(cell, corner, k, arc, f))
 
 
 def rate(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
