@@ -430,3 +430,10 @@ def test_run_fails_on_a_non_zero_exit(tmp_path):
     from jetclock.tools import run
     with pytest.raises(ToolError, match="exited 3"):
         run(["sh", "-c", "echo last words; exit 3"], tmp_path, tmp_path / "x.log", "sh")
+
+
+def test_run_folder_follows_out(tmp_path):
+    from jetclock.char import run_folder
+    assert run_folder(tmp_path, None, "typ") == tmp_path / "build" / "char" / "typ"
+    assert run_folder(tmp_path, tmp_path / "a", "typ") == tmp_path / "a" / "char" / "typ"
+    assert run_folder(tmp_path, tmp_path / "a", "typ") != run_folder(tmp_path, tmp_path / "b", "typ")

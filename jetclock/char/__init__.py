@@ -18,6 +18,12 @@ from .tables import cell_data
 TYP = "typ"
 
 
+def run_folder(root: Path, out: Path | None, tag: str) -> Path:
+    """The sessions' folder: under OUT when given, so that runs into
+    different folders never share a deck or a log."""
+    return (out if out is not None else root / "build") / "char" / tag
+
+
 def characterise(corner_name: str, cell_names: list[str] | None = None,
                  out: Path | None = None, root: Path = ROOT) -> Path:
     corners = read_corners(root / "signoff" / "jetclock.limits.toml")
@@ -34,7 +40,7 @@ def characterise(corner_name: str, cell_names: list[str] | None = None,
     kit = pdk_root()
     need("ngspice")
     tag = corner.name if not cell_names else f"{corner.name}-{'-'.join(names)}"
-    rundir = root / "build" / "char" / tag
+    rundir = run_folder(root, out, tag)
     # every corner rates its cells at the same corner, so that each Liberty
     # states the same max_capacitance, load index and min_pulse_width
     rated = rate(cells, corners[RATING_CORNER], kit, nets, rundir / "rating")
