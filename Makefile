@@ -37,18 +37,18 @@ $(CORNERS:%=char-%): char-%: $(SETUP)
 benches: char
 	$(PYTHON) -m jetclock benches
 
-# build/block/6_final.{odb,gds}: jc_chain on the project's platform (flow/);
+# build/block/6_final.{odb,gds}: jc_johnson on the project's platform (flow/);
 # needs build/lef and build/gds (make cells, or build/cells as CI)
 ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	NUM_CORES=$(JOBS) OPENROAD_EXE=$$(command -v openroad) YOSYS_EXE=$$(command -v yosys)
-BLOCK_RESULTS := build/block/results/jetclock/jc_chain/base
+BLOCK_RESULTS := build/block/results/jetclock/jc_johnson/base
 block: $(SETUP)
 	@for t in yosys openroad klayout; do \
 	  command -v $$t >/dev/null || { echo "block: $$t not found on PATH"; exit 1; }; done
 	rm -rf build/block
 	$(PYTHON) -m jetclock platform
 	mkdir -p build/block
-	JC_LIB=liberty/jc_typ.lib JC_NETLIST=build/block/jc_chain.v TMPDIR=/tmp \
+	JC_LIB=liberty/jc_typ.lib JC_NETLIST=build/block/jc_johnson.v TMPDIR=/tmp \
 	  yosys -q -l build/block/synth.log -c flow/synth.tcl
 	TMPDIR=/tmp $(ORFS) finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/

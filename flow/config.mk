@@ -1,4 +1,4 @@
-# ORFS design configuration of jc_chain, the routed block of units 2 and 3
+# ORFS design configuration of jc_johnson, the routed block of unit 4
 # (architecture, section 12).  make block runs it with
 # DESIGN_CONFIG=flow/config.mk after python -m jetclock platform and flow/synth.tcl.
 JC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
@@ -7,26 +7,35 @@ export PLATFORM     = jetclock
 export PLATFORM_DIR = $(JC_ROOT)/build/platform
 export WORK_HOME    = $(JC_ROOT)/build/block
 
-export DESIGN_NAME         = jc_chain
-export VERILOG_FILES       = $(JC_ROOT)/flow/jc_chain.v
-export SYNTH_NETLIST_FILES = $(JC_ROOT)/build/block/jc_chain.v
-export SDC_FILE            = $(JC_ROOT)/flow/jc_chain.sdc
+export DESIGN_NAME         = jc_johnson
+export VERILOG_FILES       = $(JC_ROOT)/flow/jc_johnson.v
+export SYNTH_NETLIST_FILES = $(JC_ROOT)/build/block/jc_johnson.v
+export SDC_FILE            = $(JC_ROOT)/flow/jc_johnson.sdc
 
 # Die and core on the template's grid: the core's corner on a track crossing
 # (10 x 0.48; one row, since initialize_floorplan snaps the core to whole rows),
-# its width 120 sites, its height 4 rows.
-export DIE_AREA  = 0 0 67.2 65.52
-export CORE_AREA = 4.8 10.92 62.4 54.6
+# its width 128 sites, its height 10 rows.  128 sites put flow/tapcell.tcl's
+# taps 62 sites apart, leaving 58 free between them: the widest cell that
+# taps 30 um apart let in (jc_bibuf_x4 is 54).  Ten rows hold 20 such spans
+# for the 9 wide cells (8 jc_dlat_x1 and clock_driver) and 5 jc_inv_x2.
+export DIE_AREA  = 0 0 71.04 131.04
+export CORE_AREA = 4.8 10.92 66.24 120.12
 export PLACE_DENSITY = 0.60
 
 export OR_SEED = 17
 
-# The library has no buffer for the resizer, tie cell, diode or clock buffer,
-# and the chain has no constant and no register: every step that would insert
-# one is off.  With a buffer wanted and none found, each stops at RSZ-0022
-# (RSZ-0110 for clock buffers); repair_design and clock_tree_synthesis have no
-# switch and are turned into a note by flow/no_buffer.tcl, as is
-# remove_buffers, which would take out the jc_bibuf_x4 that drives y.
+# No step may insert a cell: the library has no tie cell or diode, and its one
+# buffer, jc_bibuf_x4, is a BiCMOS port whose every instance is a design
+# decision (rated load, rated half period, Vce).  The resizer and TritonCTS
+# find jc_bibuf_x4 by themselves: repair_design would insert it, and
+# clock_tree_synthesis takes it as root and sink buffer and builds an H-tree of
+# it below clock_driver.  Neither has a switch; flow/no_buffer.tcl turns both
+# into a note.  The clock needs no tree: its driver is clock_driver, the
+# jc_bibuf_x4 instantiated by hand in flow/jc_johnson.v, and its 8 loads (the
+# slaves' GATE, the masters' jc_inv_x2) are the whole net.
+# repair_clock_inverters (before CTS) still runs: it gives each clock inverter
+# one latch, as flow/techmap.v already does.  remove_buffers is a note too: it
+# takes clock_driver out (RSZ-0026).
 export REMOVE_ABC_BUFFERS      = 1
 export DONT_BUFFER_PORTS       = 1
 export GPL_TIMING_DRIVEN       = 0

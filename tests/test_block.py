@@ -1,13 +1,15 @@
 """The block's own code, without ORFS: the platform that python -m jetclock
-platform assembles, the chain that flow/synth.tcl links, the floorplan of
-flow/config.mk, and flow/tapcell.tcl in OpenROAD on bare rows.  Yosys and
-OpenROAD are the project's tools: missing, they fail these tests."""
+platform assembles, the counter that flow/synth.tcl maps with flow/techmap.v,
+the floorplan of flow/config.mk, and flow/tapcell.tcl in OpenROAD on bare rows.
+Yosys and OpenROAD are the project's tools: missing, they fail these tests."""
 
 import os
 import re
 import shutil
 import subprocess
+from collections import defaultdict
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
 
@@ -15,6 +17,8 @@ from jetclock import platform as P
 from jetclock import template as T
 from jetclock.layout import CELLS
 from jetclock.tools import ROOT, ToolError
+
+from conftest import CASES
 
 
 def exports(text: str) -> dict[str, str]:
@@ -123,53 +127,267 @@ def test_orfs_platform_file_missing_fails(kit, views):
         P.assemble(views)
 
 
-# --- the chain ---------------------------------------------------------------------
-def synthesise(tmp_path: Path, rtl: str | None = None) -> str:
-    netlist = tmp_path / "jc_chain.v"
+# --- the counter -------------------------------------------------------------------
+# Two Liberty files feed flow/synth.tcl here, named in each test:
+#   REAL_LIB     liberty/jc_typ.lib as committed;
+#   fixture_lib  REAL_LIB's cells with tests/cases/jc_dlat_x1.cell.lib spliced in
+#                (pins, latch group and function only) until jc_dlat_x1's Liberty lands.
+REAL_LIB = ROOT / "liberty" / "jc_typ.lib"
+DLAT_CELL = CASES / "jc_dlat_x1.cell.lib"
+BITS = int(re.search(r"parameter BITS = (\d+)", (ROOT / "flow" / "jc_johnson.v").read_text())[1])
+
+
+def without_cell(lib: str, name: str) -> str:
+    start = re.search(rf"^[ \t]*cell \({name}\) \{{", lib, re.M)
+    if not start:
+        return lib
+    depth, i = 0, start.end() - 1
+    while True:
+        depth += {"{": 1, "}": -1}.get(lib[i], 0)
+        i += 1
+        if depth == 0:
+            return lib[:start.start()] + lib[i:].removeprefix("\n")
+
+
+def fixture_lib(folder: Path) -> Path:
+    real = without_cell(REAL_LIB.read_text(), "jc_dlat_x1")
+    end = real.rstrip().rfind("}")
+    lib = folder / "jc_typ_dlat_fixture.lib"
+    lib.write_text(real[:end] + DLAT_CELL.read_text() + real[end:])
+    return lib
+
+
+def synthesise(folder: Path, lib: Path, rtl: str | None = None) -> tuple[subprocess.CompletedProcess, str]:
+    """flow/synth.tcl on `lib` (and on `rtl` in place of flow/jc_johnson.v)."""
+    netlist = folder / "jc_johnson.v"
     script = (ROOT / "flow" / "synth.tcl").read_text()
     if rtl is not None:
-        (tmp_path / "rtl.v").write_text(rtl)
-        script = script.replace("flow/jc_chain.v", str(tmp_path / "rtl.v"))
-    (tmp_path / "synth.tcl").write_text(script)
+        (folder / "rtl.v").write_text(rtl)
+        script = script.replace("flow/jc_johnson.v", str(folder / "rtl.v"))
+    (folder / "synth.tcl").write_text(script)
     yosys = shutil.which("yosys")
     assert yosys, "yosys is not on PATH"
     # a long TMPDIR hangs Yosys's abc
-    env = dict(os.environ, JC_LIB=str(ROOT / "liberty" / "jc_typ.lib"), JC_NETLIST=str(netlist),
-               TMPDIR="/tmp")
-    p = subprocess.run([yosys, "-q", "-c", str(tmp_path / "synth.tcl")], cwd=ROOT, env=env,
+    env = dict(os.environ, JC_LIB=str(lib), JC_NETLIST=str(netlist), TMPDIR="/tmp")
+    p = subprocess.run([yosys, "-q", "-c", str(folder / "synth.tcl")], cwd=ROOT, env=env,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert p.returncode == 0 or rtl is not None, p.stdout + p.stderr
-    return netlist.read_text() if p.returncode == 0 else ""
+    return p, (netlist.read_text() if p.returncode == 0 else "")
 
 
-def instances(netlist: str) -> list[tuple[str, str, str]]:
-    """(cell, A net, output net) of each instance in Yosys's output."""
-    return re.findall(r"^\s*(\w+) \S+\s*\(\s*\.A\((\S+?)\s*\),\s*\.[XY]\((\S+?)\s*\)\s*\);",
-                      netlist, re.M)
+class Cell(NamedTuple):
+    type: str
+    name: str
+    pins: dict[str, str]
 
 
-def test_chain_is_32_jc_inv_x2_then_jc_bibuf_x4_from_a_to_y(tmp_path):
-    insts = instances(synthesise(tmp_path))
-    assert sorted({c for c, _, _ in insts}) == ["jc_bibuf_x4", "jc_inv_x2"]
-    assert len(insts) >= 33
-    drives = {a: (c, y) for c, a, y in insts}
-    net, path = "a", []
-    while net in drives:
-        cell, net = drives[net]
-        path.append(cell)
-    assert net == "y" and len(path) == len(insts)
-    assert path[-1] == "jc_bibuf_x4" and set(path[:-1]) == {"jc_inv_x2"}
+def cells(netlist: str) -> list[Cell]:
+    """Each instance of Yosys's write_verilog output, its nets without escapes."""
+    found = re.findall(r"^\s+(\w+)\s+(\\\S+|\w+)\s+\(\n(.*?)\n\s+\);", netlist, re.M | re.S)
+    return [Cell(t, n.lstrip("\\"),
+                 {p: net.lstrip("\\") for p, net in re.findall(r"\.(\w+)\(\s*(.*?)\s*\)", body)})
+            for t, n, body in found]
 
 
-def test_synth_refuses_a_cell_outside_the_library(tmp_path):
-    rtl = ("module jc_chain (input a, output y);\n"
-           "  sg13g2_inv_1 u (.A(a), .Y(y));\nendmodule\n")
-    assert synthesise(tmp_path, rtl) == ""
+def driver(insts: list[Cell], net: str) -> Cell:
+    out = [c for c in insts for p in ("Q", "X", "Y") if c.pins.get(p) == net]
+    assert len(out) == 1, f"{net}: drivers {out}"
+    return out[0]
 
 
-def test_synth_refuses_logic_left_unmapped(tmp_path):
-    rtl = "module jc_chain (input a, output y);\n  assign y = ~a;\nendmodule\n"
-    assert synthesise(tmp_path, rtl) == ""
+def loads(insts: list[Cell], net: str) -> list[Cell]:
+    return [c for c in insts for p in ("A", "D", "GATE") if c.pins.get(p) == net]
+
+
+@pytest.fixture(scope="module")
+def counter(tmp_path_factory) -> list[Cell]:
+    """flow/jc_johnson.v through flow/synth.tcl. Liberty: fixture_lib."""
+    folder = tmp_path_factory.mktemp("counter")
+    p, netlist = synthesise(folder, fixture_lib(folder))
+    assert p.returncode == 0, p.stdout + p.stderr
+    return cells(netlist)
+
+
+def clock(insts: list[Cell]) -> str:
+    return next(c.pins["X"] for c in insts if c.type == "jc_bibuf_x4" and c.pins["A"] == "clk")
+
+
+def slaves(insts: list[Cell]) -> list[Cell]:
+    return [c for c in insts if c.type == "jc_dlat_x1" and c.pins["GATE"] == clock(insts)]
+
+
+# Liberty: REAL_LIB.  Fails until jc_dlat_x1's Liberty is in liberty/jc_typ.lib.
+def test_synth_on_jc_typ_lib_uses_only_its_cells(tmp_path):
+    p, netlist = synthesise(tmp_path, REAL_LIB)
+    assert p.returncode == 0, p.stdout + p.stderr
+    library = set(re.findall(r"^\s*cell \((\w+)\)", REAL_LIB.read_text(), re.M))
+    used = {c.type for c in cells(netlist)}
+    assert used and used <= library, used - library
+
+
+# Liberty: fixture_lib (the counter fixture).
+def test_counter_cells(counter):
+    count = {t: sum(c.type == t for c in counter) for t in {c.type for c in counter}}
+    assert count == {"jc_dlat_x1": 2 * BITS, "jc_inv_x2": BITS + 1, "jc_bibuf_x4": 1}
+
+
+def test_clock_driven_by_jc_bibuf_x4_from_port_clk(counter):
+    drivers = [c for c in counter if c.type == "jc_bibuf_x4"]
+    assert [c.pins["A"] for c in drivers] == ["clk"]
+    assert all(c.type in ("jc_dlat_x1", "jc_inv_x2") for c in loads(counter, clock(counter)))
+
+
+def test_each_flip_flop_is_a_latch_pair_with_jc_inv_x2_on_the_master_gate(counter):
+    pairs = slaves(counter)
+    assert len(pairs) == BITS
+    for slave in pairs:
+        master = driver(counter, slave.pins["D"])
+        assert master.type == "jc_dlat_x1"
+        assert loads(counter, master.pins["Q"]) == [slave]
+        gate = driver(counter, master.pins["GATE"])
+        assert gate.type == "jc_inv_x2" and gate.pins["A"] == clock(counter)
+        assert loads(counter, gate.pins["Y"]) == [master]
+
+
+def test_ring_closes_through_one_inverter(counter):
+    first = slaves(counter)[0]
+    slave, inversions, seen = first, 0, []
+    while True:
+        seen.append(slave)
+        (step,) = loads(counter, slave.pins["Q"])
+        if step.type == "jc_inv_x2":
+            inversions += 1
+            (step,) = loads(counter, step.pins["Y"])
+        assert step.type == "jc_dlat_x1" and step.pins["GATE"] != clock(counter)
+        (slave,) = loads(counter, step.pins["Q"])
+        if slave == first:
+            break
+        assert slave not in seen
+    assert len(seen) == BITS and inversions == 1
+
+
+def test_outputs_are_the_slaves(counter):
+    assert sorted(c.pins["Q"] for c in slaves(counter)) == [f"q[{i}]" for i in range(BITS)]
+
+
+# zero-delay cell functions; jc_dlat_x1 in settle()
+LOGIC = {"jc_inv_x2": ("Y", lambda pins, v: 1 - v[pins["A"]]),
+         "jc_bibuf_x4": ("X", lambda pins, v: v[pins["A"]])}
+
+
+def settle_logic(insts: list[Cell], v: dict[str, int]) -> None:
+    for _ in range(len(insts) + 1):
+        moved = False
+        for c in insts:
+            if c.type in LOGIC:
+                out, f = LOGIC[c.type]
+                new = f(c.pins, v)
+                moved |= v[c.pins[out]] != new
+                v[c.pins[out]] = new
+        if not moved:
+            return
+    raise AssertionError("the buffers and inverters loop")
+
+
+def settle(insts: list[Cell], v: dict[str, int]) -> None:
+    """Buffers and inverters first, then every open latch at once, until nothing moves.
+    More rounds than cells: the netlist oscillates (a ring whose latches are all open)."""
+    for _ in range(len(insts) + 1):
+        settle_logic(insts, v)
+        new = {c.pins["Q"]: v[c.pins["D"]] for c in insts
+               if c.type == "jc_dlat_x1" and v[c.pins["GATE"]]}
+        if all(v[n] == x for n, x in new.items()):
+            return
+        v.update(new)
+    raise AssertionError("the netlist does not settle")
+
+
+def simulate(insts: list[Cell], edges: int) -> tuple[list[str], list[str]]:
+    """q (q[BITS-1] first) just before and just after each rising edge of clk, every
+    net starting at 0 (the counter has no reset)."""
+    v: dict[str, int] = defaultdict(int)
+    q = lambda: "".join(str(v[f"q[{i}]"]) for i in reversed(range(BITS)))
+    before, after = [], []
+    settle(insts, v)
+    for _ in range(edges):
+        before.append(q())
+        v["clk"] = 1
+        settle(insts, v)
+        after.append(q())
+        v["clk"] = 0
+        settle(insts, v)
+    return before, after
+
+
+def johnson(bits: int, n: int) -> list[str]:
+    state, out = "0" * bits, []
+    for _ in range(n):
+        state = state[1:] + ("1" if state[0] == "0" else "0")
+        out.append(state)
+    return out
+
+
+# Liberty: fixture_lib (the counter fixture)
+def test_counter_counts_the_johnson_sequence_on_rising_edges(counter):
+    edges = 2 * BITS + 2
+    before, after = simulate(counter, edges)
+    assert after == johnson(BITS, edges)
+    assert before == ["0" * BITS] + after[:-1], "q moved between rising edges"
+
+
+def test_simulate_fails_on_a_ring_of_open_latches():
+    ring = [Cell("jc_dlat_x1", "a", {"D": "n0", "GATE": "clk", "Q": "n1"}),
+            Cell("jc_inv_x2", "b", {"A": "n1", "Y": "n0"})]
+    with pytest.raises(AssertionError, match="does not settle"):
+        simulate(ring, 1)
+
+
+@pytest.mark.parametrize("bits, expected", [(2, ["01", "11", "10", "00"]),
+                                            (3, ["001", "011", "111", "110", "100", "000"])])
+def test_johnson(bits, expected):
+    assert johnson(bits, 2 * bits) == expected
+
+
+# Liberty: fixture_lib.  Each refused for its own reason, not for a cell the Liberty lacks.
+@pytest.mark.parametrize("rtl, reason", [
+    ("module jc_johnson (input a, output y);\n  sg13g2_inv_1 u (.A(a), .Y(y));\nendmodule\n",
+     r"Module `\\sg13g2_inv_1' referenced"),
+    ("module jc_johnson (input a, b, output y);\n  assign y = a & b;\nendmodule\n",
+     r"unmapped internal cell of type \$_AND_"),
+    ("module jc_johnson (input clk, d, output reg q);\n  always @(negedge clk) q <= d;\nendmodule\n",
+     r"unmapped internal cell of type \$_DFF_N_"),
+    ("module jc_johnson (input clk, d, en, output reg q);\n"
+     "  always @(posedge clk) if (en) q <= d;\nendmodule\n",
+     r"unmapped internal cell of type \$_MUX_"),
+    ("module jc_johnson (input clk, d, output reg q = 1'b0);\n"
+     "  always @(posedge clk) q <= d;\nendmodule\n",
+     r"Assertion failed: selection is not empty: a:init"),
+], ids=["kit_cell", "and", "negedge_flop", "enable_flop", "initial_value"])
+def test_synth_refuses(tmp_path, rtl, reason):
+    p, netlist = synthesise(tmp_path, fixture_lib(tmp_path), rtl)
+    assert p.returncode != 0 and netlist == ""
+    assert re.search(reason, p.stdout + p.stderr), p.stdout + p.stderr
+
+
+def test_synth_maps_a_bare_inverter(tmp_path):
+    rtl = "module jc_johnson (input a, output y);\n  assign y = ~a;\nendmodule\n"
+    p, netlist = synthesise(tmp_path, fixture_lib(tmp_path), rtl)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert [(c.type, c.pins) for c in cells(netlist)] == [("jc_inv_x2", {"A": "a", "Y": "y"})]
+
+
+# Liberty: REAL_LIB with jc_dlat_x1 taken out (a no-op today).
+def test_synth_refuses_a_liberty_without_jc_dlat_x1(tmp_path):
+    lib = tmp_path / "no_dlat.lib"
+    lib.write_text(without_cell(REAL_LIB.read_text(), "jc_dlat_x1"))
+    p, netlist = synthesise(tmp_path, lib)
+    assert p.returncode != 0 and netlist == ""
+    assert "Module `\\jc_dlat_x1' referenced" in p.stdout + p.stderr
+
+
+def test_without_cell():
+    lib = "library (l) {\n  cell (a) {\n    pin (A) { x : 1; }\n  }\n  cell (b) {\n  }\n}\n"
+    assert without_cell(lib, "a") == "library (l) {\n  cell (b) {\n  }\n}\n"
+    assert without_cell(lib, "c") == lib
 
 
 # --- floorplan ---------------------------------------------------------------------
@@ -177,9 +395,13 @@ def on(v: float, pitch: float) -> bool:
     return abs(v / pitch - round(v / pitch)) < 1e-6
 
 
+def core_area() -> tuple[float, ...]:
+    return tuple(map(float, exports((ROOT / "flow" / "config.mk").read_text())["CORE_AREA"].split()))
+
+
 def test_core_on_sites_rows_and_tracks():
     mk = exports((ROOT / "flow" / "config.mk").read_text())
-    x0, y0, x1, y1 = map(float, mk["CORE_AREA"].split())
+    x0, y0, x1, y1 = core_area()
     for v in (x0, x1 - x0):
         assert on(v, T.SITE_W) and on(v, T.TRACK_X), v
     for v in (y0, y1 - y0):
@@ -240,12 +462,13 @@ def taps(tmp_path, monkeypatch, sites: int) -> dict[int, list[float]]:
 
 TAP_W = float(re.search(r"SIZE (\S+) BY", (ROOT / "lef" / "jc_tap.lef").read_text())[1])
 PITCH_SITES = int(T.TAP_PITCH_MAX // T.SITE_W)           # 62 sites, 29.76 um
+CORE_SITES = round((core_area()[2] - core_area()[0]) / T.SITE_W)
 
 
 @pytest.mark.parametrize("sites, count", [
     (int(TAP_W / T.SITE_W) + PITCH_SITES, 2),              # the ends exactly one pitch apart
     (int(TAP_W / T.SITE_W) + PITCH_SITES + 1, 3),          # one site more: a tap between
-    (120, 3),                                              # the block's rows
+    (CORE_SITES, 3),                                       # the block's rows
 ])
 def test_taps_at_both_ends_and_within_pitch(tmp_path, monkeypatch, sites, count):
     rows = taps(tmp_path, monkeypatch, sites)
@@ -257,3 +480,10 @@ def test_taps_at_both_ends_and_within_pitch(tmp_path, monkeypatch, sites, count)
         assert xs[0] == 4.8 and round(xs[-1], 3) == right
         assert max(b - a for a, b in zip(xs, xs[1:])) <= T.TAP_PITCH_MAX
         assert all(on(x, T.SITE_W) for x in xs)
+
+
+def test_block_rows_hold_the_widest_cell_between_taps(tmp_path, monkeypatch):
+    widest = round((PITCH_SITES * T.SITE_W - TAP_W), 3)
+    for xs in taps(tmp_path, monkeypatch, CORE_SITES).values():
+        xs.sort()
+        assert min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:])) == widest
