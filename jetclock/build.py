@@ -30,6 +30,16 @@ def site_lef() -> str:
     )
 
 
+def with_subcells(cells: list[str]) -> list[str]:
+    """The cells whose Tcl a build writes: each cell after the cells its Tcl sources."""
+    out: list[str] = []
+    for c in cells:
+        for d in [*getattr(module(c), "SUBCELLS", []), c]:
+            if d not in out:
+                out.append(d)
+    return out
+
+
 def write_tcl(cell: str, out: Path | None) -> Path:
     path = tcl_path(cell, out)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -77,7 +87,7 @@ def build(cells: list[str], out: Path | None, jobs: int, config: str = CONFIG) -
     for d in ("gds", "lef", "run"):
         (BUILD / d).mkdir(parents=True, exist_ok=True)
     (BUILD / "lef" / "jc_site.lef").write_text(site_lef())
-    tcls = {c: write_tcl(c, out) for c in cells}
+    tcls = {c: write_tcl(c, out) for c in with_subcells(cells)}
     first = [c for c in cells if c in CENTRAL]
     rest = [c for c in cells if c not in CENTRAL]
     for group in (first, rest):
@@ -107,9 +117,21 @@ def _magic_all(cells: list[str], tcls: dict[str, Path], jobs: int) -> None:
 
 
 def merge_gds(cells: list[str]) -> None:
-    """build/gds/jetclock.gds: every cell in one library (KLayout)."""
+    """build/gds/jetclock.gds: every cell in one library (KLayout).  A structure
+    that several cells' GDS hold (a subcell, a kit device) is taken once, and
+    must be the same in each."""
     import klayout.db as db
     lib = db.Layout()
+    first = db.LoadLayoutOptions()
+    first.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.SkipNewCell
     for c in cells:
-        lib.read(str(BUILD / "gds" / f"{c}.gds"))
+        path = str(BUILD / "gds" / f"{c}.gds")
+        one = db.Layout()
+        one.read(path)
+        for cell in one.each_cell():
+            held = lib.cell(cell.name)
+            if held is not None and not db.LayoutDiff().compare(held, cell):
+                raise ToolError(f"{c}.gds: structure {cell.name} differs from the one"
+                                " another cell's GDS holds")
+        lib.read(path, first)
     lib.write(str(BUILD / "gds" / "jetclock.gds"))

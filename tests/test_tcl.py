@@ -165,3 +165,15 @@ def test_inv_x2_pmos_gate_length():
     assert len({(a, b) for a, b, _ in runs}) == 2        # two fingers
     for x0, x1, length in runs:
         assert length >= T.HV_PMOS_LMIN - 1e-9, (x0, x1, length)
+
+
+@pytest.mark.parametrize("diff, kind", [({"hvndiff", "hvndc"}, "nmos"),
+                                        ({"hvpdiff", "hvpdc"}, "pmos")])
+def test_dlat_x1_gate_lengths(diff, kind):
+    dlat = module("jc_dlat_x1")
+    runs = gate_runs(dlat.draw(), diff)
+    want = {dlat.gate_span(g) for g, dev in dlat.DEVICES.items() if dev[0] == kind}
+    assert {(a, b) for a, b, _ in runs} == want
+    lmin = T.HV_NMOS_LMIN if kind == "nmos" else T.HV_PMOS_LMIN
+    for x0, x1, length in runs:
+        assert length >= lmin - 1e-9, (x0, x1, length)

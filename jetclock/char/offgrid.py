@@ -165,7 +165,9 @@ def check(corner_name: str, cell_names: list[str] | None = None, n: int = POINTS
             raise ToolError(f"unknown cell {name}; cells are {', '.join(ORDER)}")
         if CELLS[name].kind != "comb":
             raise ToolError(f"{name} has no delay tables ({CELLS[name].kind})")
-    cells = [CELLS[c] for c in ORDER if (c in cell_names if cell_names else CELLS[c].kind == "comb")]
+    # a drawn cell has tables once CELLS describes it, as in characterise
+    cells = [CELLS[c] for c in ORDER
+             if (c in cell_names if cell_names else c in CELLS and CELLS[c].kind == "comb")]
     lib = load(lib_path or root / "liberty" / f"jc_{corner.name}.lib")
     tables = {(c.name, a.related, a.output): arc_tables(lib, c.name, a.related, a.output)
               for c in cells for a in arcs(c)}

@@ -25,8 +25,10 @@ def gate_x(xs: list[float], i: int) -> float:
 
 
 def row(s: Script, layer: str, cont: str, xs: list[float], widths: list[float],
-        y_edge: float, top_aligned: bool) -> dict[int, tuple[float, float]]:
+        y_edge: float, top_aligned: bool,
+        bare: frozenset[int] = frozenset()) -> dict[int, tuple[float, float]]:
     """Activ of each finger, with contacts; returns each column's Metal1 span.
+    The columns in `bare` (a node between two fingers in series) have none.
 
     Where neighbouring fingers differ in W, the taller one's Activ stops at the
     far side of their shared column (Act.c: 0.27 past its gate) and the
@@ -43,6 +45,8 @@ def row(s: Script, layer: str, cont: str, xs: list[float], widths: list[float],
         s.paint(layer, x0, span(w)[0], x1, span(w)[1])
     spans = {}
     for k, x in enumerate(xs):
+        if k in bare:
+            continue
         y0, y1 = span(min(widths[j] for j in (k - 1, k) if 0 <= j < len(widths)))
         contact_column(s, cont, x, r(y0 + ENC), r(y1 - ENC))
         spans[k] = (r(y0 + ENC - 0.05), r(y1 - ENC + 0.05))

@@ -30,6 +30,11 @@ class Script:
         i = self.lines.index(f"load {self.cell} -silent")
         self.lines[i:i] = ["gds readonly true", f"gds read {path}"]
 
+    def source_sibling(self, cell: str) -> None:
+        """Draw `cell` first, from its Tcl beside this one; read before the cell is loaded."""
+        i = self.lines.index(f"load {self.cell} -silent")
+        self.lines.insert(i, f"source [file join [file dirname [info script]] {cell}.tcl]")
+
     def getcell(self, cell: str, x: float, y: float) -> None:
         """An instance of `cell` with its origin at (x, y)."""
         self.lines.append(f"box {_um(x)}um {_um(y)}um {_um(x)}um {_um(y)}um")
@@ -59,13 +64,29 @@ class Script:
         self.lines.append(f"port class {cls}")
         self.lines.append(f"port use {use}")
 
-    def finish(self, width: float, height: float) -> str:
+    def draw_first(self, sub: "Script") -> None:
+        """Draw `sub`, a cell this one instances, before this cell is loaded."""
+        i = self.lines.index(f"load {self.cell} -silent")
+        self.lines[i:i] = sub.subcell_lines()
+
+    def subcell_lines(self) -> list[str]:
+        """This cell's lines from its load on, with its mask hints, and save; no
+        abutment box (it is part of a cell, not one of the library)."""
+        self._mask_hints()
+        self.lines.append(f"save {self.cell}")
+        return self.lines[self.lines.index(f"load {self.cell} -silent"):]
+
+    def _mask_hints(self) -> None:
         for mask, boxes in self.hints.items():
             self.lines.append(f"set hint {{}}")
             for b in boxes:
                 self.box(*b)
                 self.lines.append("set hint [concat $hint [box values]]")
             self.lines.append(f"property MASKHINTS_{mask} $hint")
+        self.hints = {}
+
+    def finish(self, width: float, height: float) -> str:
+        self._mask_hints()
         self.box(0, 0, width, height)
         self.lines += [
             "property FIXED_BBOX [box values]",
