@@ -17,7 +17,7 @@ export SDC_FILE            = $(JC_ROOT)/flow/jc_johnson.sdc
 # its width 128 sites, its height 10 rows.  128 sites put flow/tapcell.tcl's
 # taps 62 sites apart, leaving 58 free between them: the widest cell that
 # taps 30 um apart let in (jc_bibuf_x4 is 54).  Ten rows hold 20 such spans
-# for the 9 wide cells (8 jc_dlat_x1 and clock_driver) and 5 jc_inv_x2.
+# for the 10 wide cells (8 jc_dlat_x1, two jc_bibuf_x4) and 5 jc_inv_x2.
 export DIE_AREA  = 0 0 71.04 131.04
 export CORE_AREA = 4.8 10.92 66.24 120.12
 export PLACE_DENSITY = 0.60
@@ -29,13 +29,13 @@ export OR_SEED = 17
 # decision (rated load, rated half period, Vce).  The resizer and TritonCTS
 # find jc_bibuf_x4 by themselves: repair_design would insert it, and
 # clock_tree_synthesis takes it as root and sink buffer and builds an H-tree of
-# it below clock_driver.  Neither has a switch; flow/no_buffer.tcl turns both
-# into a note.  The clock needs no tree: its driver is clock_driver, the
-# jc_bibuf_x4 instantiated by hand in flow/jc_johnson.v, and its 8 loads (the
-# slaves' GATE, the masters' jc_inv_x2) are the whole net.
+# it.  Neither has a switch; flow/no_buffer.tcl turns both into a note.  The
+# clock's tree is drawn by hand in flow/jc_johnson.v: two jc_bibuf_x4
+# (clock_driver_a, clock_driver_b), each driving half the latch pairs (the
+# slaves' GATE, the masters' jc_inv_x2) within its rated load.
 # repair_clock_inverters (before CTS) still runs: it gives each clock inverter
 # one latch, as flow/techmap.v already does.  remove_buffers is a note too: it
-# takes clock_driver out (RSZ-0026).
+# takes the clock drivers out (RSZ-0026).
 export REMOVE_ABC_BUFFERS      = 1
 export DONT_BUFFER_PORTS       = 1
 export GPL_TIMING_DRIVEN       = 0

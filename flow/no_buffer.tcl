@@ -2,7 +2,7 @@
 # switch for these steps (flow/config.mk gives the reasons).  The library's
 # one buffer, jc_bibuf_x4, is placed by design: repair_design and
 # clock_tree_synthesis would insert more of it, and remove_buffers would take
-# out clock_driver, the hand-placed jc_bibuf_x4 that drives the clock.
+# out the clock drivers, the hand-placed jc_bibuf_x4 of flow/jc_johnson.v.
 proc remove_buffers { args } {
   utl::info FLW 903 "jetclock: the netlist's buffers are placed on purpose, remove_buffers not run"
 }

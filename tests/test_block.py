@@ -207,12 +207,12 @@ def counter(tmp_path_factory) -> list[Cell]:
     return cells(netlist)
 
 
-def clock(insts: list[Cell]) -> str:
-    return next(c.pins["X"] for c in insts if c.type == "jc_bibuf_x4" and c.pins["A"] == "clk")
+def clocks(insts: list[Cell]) -> set[str]:
+    return {c.pins["X"] for c in insts if c.type == "jc_bibuf_x4" and c.pins["A"] == "clk"}
 
 
 def slaves(insts: list[Cell]) -> list[Cell]:
-    return [c for c in insts if c.type == "jc_dlat_x1" and c.pins["GATE"] == clock(insts)]
+    return [c for c in insts if c.type == "jc_dlat_x1" and c.pins["GATE"] in clocks(insts)]
 
 
 # Liberty: REAL_LIB.  Fails until jc_dlat_x1's Liberty is in liberty/jc_typ.lib.
@@ -227,13 +227,16 @@ def test_synth_on_jc_typ_lib_uses_only_its_cells(tmp_path):
 # Liberty: fixture_lib (the counter fixture).
 def test_counter_cells(counter):
     count = {t: sum(c.type == t for c in counter) for t in {c.type for c in counter}}
-    assert count == {"jc_dlat_x1": 2 * BITS, "jc_inv_x2": BITS + 1, "jc_bibuf_x4": 1}
+    assert count == {"jc_dlat_x1": 2 * BITS, "jc_inv_x2": BITS + 1, "jc_bibuf_x4": 2}
 
 
-def test_clock_driven_by_jc_bibuf_x4_from_port_clk(counter):
+def test_clock_driven_by_two_jc_bibuf_x4_from_port_clk_each_with_half_the_pairs(counter):
     drivers = [c for c in counter if c.type == "jc_bibuf_x4"]
-    assert [c.pins["A"] for c in drivers] == ["clk"]
-    assert all(c.type in ("jc_dlat_x1", "jc_inv_x2") for c in loads(counter, clock(counter)))
+    assert [c.pins["A"] for c in drivers] == ["clk", "clk"]
+    assert len(clocks(counter)) == 2
+    for net in clocks(counter):
+        assert all(c.type in ("jc_dlat_x1", "jc_inv_x2") for c in loads(counter, net))
+        assert len(loads(counter, net)) == BITS
 
 
 def test_each_flip_flop_is_a_latch_pair_with_jc_inv_x2_on_the_master_gate(counter):
@@ -244,7 +247,7 @@ def test_each_flip_flop_is_a_latch_pair_with_jc_inv_x2_on_the_master_gate(counte
         assert master.type == "jc_dlat_x1"
         assert loads(counter, master.pins["Q"]) == [slave]
         gate = driver(counter, master.pins["GATE"])
-        assert gate.type == "jc_inv_x2" and gate.pins["A"] == clock(counter)
+        assert gate.type == "jc_inv_x2" and gate.pins["A"] == slave.pins["GATE"]
         assert loads(counter, gate.pins["Y"]) == [master]
 
 
@@ -257,7 +260,7 @@ def test_ring_closes_through_one_inverter(counter):
         if step.type == "jc_inv_x2":
             inversions += 1
             (step,) = loads(counter, step.pins["Y"])
-        assert step.type == "jc_dlat_x1" and step.pins["GATE"] != clock(counter)
+        assert step.type == "jc_dlat_x1" and step.pins["GATE"] not in clocks(counter)
         (slave,) = loads(counter, step.pins["Q"])
         if slave == first:
             break
