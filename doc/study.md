@@ -61,3 +61,36 @@ buffer's own capacitance and, for the CMOS buffer, its crowbar current.
 Run u3-study-c compared the first draft at 21 tracks, whose Q2 feed turned
 off above 50 %: 15 ns fall into 2 pF.  Its figures stand in
 runs/u3-study-c.md.
+
+# jc_dlat_x1 beside the kit's latch
+
+Run u4-study-a (runs/u4-study-a.md): benches/study/dlat_side.sp at typ, the
+extracted jc_dlat_x1 and sg13g2_dlhq_1 (the kit's thin-oxide latch,
+`signoff extract`) driven by the same D and GATE, 100 ps (20–80 %) ramps,
+20 fF each, each from its own supply.  Setup and hold of D against GATE
+falling by bisection to 1 ps in the deck, with one criterion for both cells:
+a setup passes if Q keeps the new D after GATE falls and D to Q stays within
+5 % of its relaxed value (second review, case 1), a hold if Q never leaves
+10 % of its level after D changes.  Setup for D rising and hold for D falling
+only.  Energy: the supply over the whole 60 ns pattern (D up and down, GATE
+down and up, Q up and down once).
+
+| figure | jc_dlat_x1 | sg13g2_dlhq_1 |
+|---|---|---|
+| D to Q (GATE high, D rising) | 1284 ps | 265 ps |
+| GATE to Q (GATE rising, Q falling) | 1321 ps | 254 ps |
+| setup, D rising | 487 ps | 123 ps |
+| hold, D falling | −322 ps | −27 ps |
+| energy over the pattern | 0.195 pJ | 0.085 pJ |
+| area | 319.74 µm² (61 sites × 10.92) | 30.84 µm² |
+
+Hand check of the energy: the 20 fF load alone takes C·VDD² = 0.029 pJ for
+one rise and one fall; the rest is each cell's own capacitance.
+
+- jc_dlat_x1 is five times slower than the kit's latch into 20 fF: its D to
+  Q is the latch core (about 0.35 ns) and jc_bibuf_x4 (about 0.94 ns at typ
+  into 50 fF, run u3-study-f), whose worth lies in heavy loads (doc/study.md
+  above: 1.2 ns fall into 2 pF).
+- Its hold is far negative: a change of D 0.3 ns before GATE falls upsets the
+  latch node m only briefly, and the slow output stage never shows it.
+- Ten times the area: the output stage is 54 of its 61 sites.
