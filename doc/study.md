@@ -88,9 +88,9 @@ Hand check of the energy: the 20 fF load alone takes C·VDD² = 0.029 pJ for
 one rise and one fall; the rest is each cell's own capacitance.
 
 - jc_dlat_x1 is five times slower than the kit's latch into 20 fF: its D to
-  Q is the latch core (about 0.35 ns) and jc_bibuf_x4 (about 0.94 ns at typ
-  into 50 fF, run u3-study-f), whose worth lies in heavy loads (doc/study.md
-  above: 1.2 ns fall into 2 pF).
+  Q is the latch core's delay and jc_bibuf_x4's in series (jc_bibuf_x4 alone:
+  937 ps rising into 50 fF at typ, run u3-study-f), and the output stage earns
+  its place only with heavy loads (above: a 1.2 ns fall into 2 pF).
 - Its hold is far negative: a change of D 0.3 ns before GATE falls upsets the
   latch node m only briefly, and the slow output stage never shows it.
 - Ten times the area: the output stage is 54 of its 61 sites.
