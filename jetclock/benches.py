@@ -4,8 +4,10 @@ Liberty's loads, slews and half periods.
 vce's loads are the Liberty's least and greatest (max_capacitance, which the
 rating derives) and its slews the table's least and greatest; swing runs
 each cell at its rated use, max_capacitance and the input's min_pulse_width
-(architecture, section 10).  The decks are written from the slow Liberty,
-never by hand, and [[rebuilt]] holds the committed decks to fresh ones.
+(architecture, section 10).  Each BiCMOS cell of the library is in both: a
+latch with its enable held at 1 and its data toggled.  The decks are written
+from the slow Liberty, never by hand, and [[rebuilt]] holds the committed
+decks to fresh ones.
 """
 
 from dataclasses import dataclass
@@ -13,7 +15,9 @@ from pathlib import Path
 
 from .char.cells import evaluate
 from .char.deck import ramp_ns
+from .char.liberty import Group
 from .char.lookup import arc_tables, load
+from .layout import CELLS as LIBRARY
 from .tools import ROOT, ToolError
 
 LIBERTY = Path("liberty") / "jc_slow.lib"
@@ -23,10 +27,33 @@ LEAD_NS = 1.0               # swing: the input's first ramp starts here
 PERIODS = 3                 # swing: periods read after the settled start
 
 
-def bicmos_cells(root: Path = ROOT) -> list[str]:
-    """Cells whose hand-written schematic holds an npn13G2."""
-    return sorted(p.stem for p in (root / "netlists").glob("*.cdl")
-                  if "npn13g2" in p.read_text().lower())
+def _instances(cdl: Path) -> list[list[str]]:
+    """The words of each device and instance line of a schematic."""
+    try:
+        text = cdl.read_text()
+    except OSError as e:
+        raise ToolError(f"{cdl}: cannot read the schematic: {e}") from None
+    return [ln.split() for ln in text.splitlines()
+            if ln.strip() and ln.lstrip()[0] not in "*." and ln.split()[0][0].upper() in "XMQ"]
+
+
+def holds_npn(root: Path, cell: str, seen: tuple[str, ...] = ()) -> bool:
+    """Whether the cell's schematic holds an npn13G2, itself or in a cell of
+    netlists/ that it instantiates."""
+    if cell in seen:
+        raise ToolError(f"{cell}: its schematic instantiates itself ({' > '.join(seen + (cell,))})")
+    for words in _instances(root / "netlists" / f"{cell}.cdl"):
+        if any(w.lower() == "npn13g2" for w in words):
+            return True
+        sub = [w for w in words[1:] if "=" not in w][-1:]
+        if sub and (root / "netlists" / f"{sub[0]}.cdl").is_file() and holds_npn(root, sub[0], seen + (cell,)):
+            return True
+    return False
+
+
+def bicmos_cells(root: Path = ROOT, library: list[str] | None = None) -> list[str]:
+    """The library's cells (default: every drawn cell) with an npn13G2."""
+    return [c for c in (LIBRARY if library is None else library) if holds_npn(root, c)]
 
 
 def _ports(cdl: Path) -> list[str]:
@@ -35,6 +62,13 @@ def _ports(cdl: Path) -> list[str]:
         if words and words[0].upper() == ".SUBCKT":
             return words[2:]
     raise ToolError(f"{cdl}: no .SUBCKT line")
+
+
+def _cell(lib_path: Path, cell: str) -> Group:
+    found = load(lib_path).find("cell", cell)
+    if len(found) != 1:
+        raise ToolError(f"{lib_path}: cell {cell} is {'missing' if not found else 'repeated'}")
+    return found[0]
 
 
 def rated(lib_path: Path, cell: str, related: str) -> tuple[list[float], list[float], str]:
@@ -58,13 +92,45 @@ def rated(lib_path: Path, cell: str, related: str) -> tuple[list[float], list[fl
     return [slews[0], slews[-1]], [loads[0], cmax], out_pin
 
 
-def _signals(root: Path, cell: str) -> tuple[list[str], list[str]]:
-    """The CDL's port order and its one input and one output."""
+@dataclass(frozen=True)
+class Drive:
+    """How the benches run a cell: one input toggled, the others held."""
+    ports: list[str]            # the CDL's order
+    toggled: str
+    held: dict[str, int]        # a latch's enable at 1
+    output: str
+
+
+def drive(root: Path, lib_path: Path, cell: str) -> Drive:
+    """The toggled input: the one input, or a latch's data with its enable
+    held at 1; the pins as the schematic and the Liberty both give them."""
     ports = _ports(root / "netlists" / f"{cell}.cdl")
+    group = _cell(lib_path, cell)
+    pins = {p.args[0]: p.attrs.get("direction") for p in group.find("pin")}
     signals = [p for p in ports if p not in ("VDD", "VSS")]
-    if len(signals) != 2:
+    if sorted(signals) != sorted(pins):
+        raise ToolError(f"{cell}: the schematic's pins {signals} are not the Liberty's {sorted(pins)}")
+    ins = [p for p in signals if pins[p] == "input"]
+    outs = [p for p in signals if pins[p] == "output"]
+    if len(outs) != 1:
+        raise ToolError(f"{cell}: the bench takes one output, not {outs}")
+    latches = group.find("latch")
+    if latches:
+        data, enable = (str(latches[0].attrs.get(k, "")) for k in ("data_in", "enable"))
+        if sorted((data, enable)) != sorted(ins):
+            raise ToolError(f"{lib_path}: {cell}: its latch's data_in {data!r} and enable {enable!r} "
+                            f"are not its inputs {ins}")
+        return Drive(ports, data, {enable: 1}, outs[0])
+    if len(ins) != 1:
         raise ToolError(f"{cell}: the bench takes one input and one output, not {signals}")
-    return ports, signals
+    return Drive(ports, ins[0], {}, outs[0])
+
+
+def _nodes(d: Drive, n: str) -> str:
+    """The instance's nodes: the toggled input a_n, the output x_n."""
+    nodes = {d.toggled: f"a_{n}", d.output: f"x_{n}", "VDD": "vdd", "VSS": "0",
+             **{p: "vdd" if lv else "0" for p, lv in d.held.items()}}
+    return " ".join(nodes[p] for p in d.ports)
 
 
 def _cells(root: Path) -> list[str]:
@@ -80,26 +146,26 @@ def vce_deck(root: Path = ROOT, views: Path | None = None) -> str:
     lines = ["* vce: highest Vce of every npn13G2 of every BiCMOS cell; generated by "
              "python -m jetclock benches from liberty/jc_slow.lib, do not edit",
              "* Each cell toggles with no load and with the Liberty's least and greatest",
-             "* load, each at the least and greatest input slew.  Q1 has its collector on",
+             "* load, each at the least and greatest input slew; a latch toggles its data",
+             "* with its enable held at 1.  Q1 has its collector on",
              "* VDD and its emitter on the output, Q2 its collector on the output and its",
              "* emitter on VSS, so Vce is VDD - V(out) or V(out).",
              ".param vsup = {vdd}",
              f".param thalf = {HALF_PERIOD_NS:g}n",
              "Vdd vdd 0 {vsup}"]
     outs = []
+    lib = (views or root) / LIBERTY
     for cell in cells:
-        ports, signals = _signals(root, cell)
-        (s_lo, s_hi), (c_lo, c_hi), out_pin = rated((views or root) / LIBERTY, cell, signals[0])
-        ins = [p for p in signals if p != out_pin]
+        d = drive(root, lib, cell)
+        (s_lo, s_hi), (c_lo, c_hi), _ = rated(lib, cell, d.toggled)
         k = 0
         for slew in (s_lo, s_hi):
             for load_pf in (None, c_lo, c_hi):
                 k += 1
                 n = f"{cell}_{k}"
-                nodes = {ins[0]: f"a_{n}", out_pin: f"x_{n}", "VDD": "vdd", "VSS": "0"}
                 ramp = f"{slew / 0.6:.6g}n"
                 lines.append(f"Va_{n} a_{n} 0 pulse(0 {{vsup}} 1n {ramp} {ramp} {{thalf}} {{2 * thalf}})")
-                lines.append(f"X{n} {' '.join(nodes[p] for p in ports)} {cell}")
+                lines.append(f"X{n} {_nodes(d, n)} {cell}")
                 if load_pf is not None:
                     lines.append(f"C_{n} x_{n} 0 {load_pf:.6g}p")
                 outs.append(n)
@@ -118,7 +184,7 @@ def vce_deck(root: Path = ROOT, views: Path | None = None) -> str:
 @dataclass(frozen=True)
 class RatedUse:
     cell: str
-    ports: list[str]        # the CDL's order
+    drive: Drive
     input: str
     output: str
     follows: bool           # the output follows the input (else it inverts it)
@@ -150,9 +216,13 @@ def _half_periods(lib_path: Path, cell: str, pin: str) -> tuple[float, float]:
 
 
 def _follows(lib_path: Path, cell: str, pin: str, out_pin: str) -> bool:
-    """Whether the output's function follows the input or inverts it."""
+    """Whether the output's function follows the input or inverts it; a
+    latch's output follows its data when it is the latch's state."""
     (group,) = load(lib_path).find("cell", cell)
     fn = str(group.find("pin", out_pin)[0].attrs.get("function", ""))
+    for latch in group.find("latch"):
+        if pin == latch.attrs.get("data_in") and fn.strip() in latch.args:
+            return fn.strip() == latch.args[0]
     try:
         levels = (evaluate(fn, {pin: 0}), evaluate(fn, {pin: 1}))
     except ValueError as e:
@@ -165,11 +235,11 @@ def _follows(lib_path: Path, cell: str, pin: str, out_pin: str) -> bool:
 def rated_use(root: Path, views: Path, cell: str) -> RatedUse:
     """A cell's rated use, from the Liberty under views."""
     lib = views / LIBERTY
-    ports, signals = _signals(root, cell)
-    (_, slew), (_, cmax), out_pin = rated(lib, cell, signals[0])
-    pin = next(p for p in signals if p != out_pin)
+    d = drive(root, lib, cell)
+    pin = d.toggled
+    (_, slew), (_, cmax), out_pin = rated(lib, cell, pin)
     high, low = _half_periods(lib, cell, pin)
-    use = RatedUse(cell, ports, pin, out_pin, _follows(lib, cell, pin, out_pin), slew, cmax, high, low)
+    use = RatedUse(cell, d, pin, out_pin, _follows(lib, cell, pin, out_pin), slew, cmax, high, low)
     for k, w in (("high", high), ("low", low)):
         if w < use.ramp_ns:
             raise ToolError(f"{lib}: {cell}.{pin}: min_pulse_width_{k} {w:g} ns is shorter than "
@@ -196,9 +266,11 @@ def swing_deck(root: Path = ROOT, views: Path | None = None) -> str:
              "from liberty/jc_slow.lib, do not edit",
              "* Rated use (architecture, section 10): each output drives its max_capacitance,",
              "* and its input, straight ramps of the tables' greatest slew, is high for the",
-             "* pin's min_pulse_width_high and low for its min_pulse_width_low, 50 % to 50 %:"]
+             "* pin's min_pulse_width_high and low for its min_pulse_width_low, 50 % to 50 %;",
+             "* a latch's data is that input, with its enable held at 1:"]
     lines += [f"*   {u.cell}: {u.output} {u.load_pf:g} pF; {u.input} high {u.high_ns:g} ns, "
-              f"low {u.low_ns:g} ns, slew {u.slew_ns:g} ns" for u in uses]
+              f"low {u.low_ns:g} ns, slew {u.slew_ns:g} ns"
+              + "".join(f"; {p} held at {lv}" for p, lv in u.drive.held.items()) for u in uses]
     lines += ["* Each input starts low at the operating point and first rises at tlead; each",
               "* output level is read where the next input ramp starts, over nper periods.",
               "* vol_frac is the highest low level and voh_frac the lowest high level, of VDD.",
@@ -221,10 +293,9 @@ def swing_deck(root: Path = ROOT, views: Path | None = None) -> str:
     lines.append("Vdd vdd 0 {vsup}")
     for u in uses:
         n = u.cell
-        nodes = {u.input: f"a_{n}", u.output: f"x_{n}", "VDD": "vdd", "VSS": "0"}
         lines += [f"Va_{n} a_{n} 0 pulse(0 {{vsup}} {{tlead}} {{tramp_{n}}} {{tramp_{n}}} "
                   f"{{thi_{n} - tramp_{n}}} {{thi_{n} + tlo_{n}}})",
-                  f"X{n} {' '.join(nodes[p] for p in u.ports)} {n}",
+                  f"X{n} {_nodes(u.drive, n)} {n}",
                   f"C_{n} x_{n} 0 {{cl_{n}}}"]
     lines += [".save " + " ".join(f"v(x_{u.cell})" for u in uses),
               ".control",

@@ -8,6 +8,7 @@ import subprocess
 
 import pytest
 
+from jetclock import benches
 from jetclock.benches import LEAD_NS, PERIODS, bicmos_cells, swing_deck, vce_deck, write
 from jetclock.tools import ToolError
 
@@ -32,9 +33,11 @@ def with_widths(block: str, high: float, low: float) -> str:
 
 
 @pytest.fixture
-def project(tmp_path):
+def project(tmp_path, monkeypatch):
     """A root whose jc_bi (an npn13G2 in its schematic) has jc_inv_x2's tables,
-    X = A, and half periods of 9.5 ns high and 7.25 ns low."""
+    X = A, and half periods of 9.5 ns high and 7.25 ns low; the library is
+    jc_inv_x2 and jc_bi."""
+    monkeypatch.setattr(benches, "LIBRARY", ["jc_inv_x2", "jc_bi"])
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "jc_bi.cdl").write_text(CDL)
     shutil.copy(ROOT / "netlists" / "jc_inv_x2.cdl", tmp_path / "netlists")
@@ -49,6 +52,7 @@ def project(tmp_path):
 
 def add_bj(project, high=8.0, low=6.5):
     """jc_bj beside jc_bi: Y = !A, jc_inv_x2's tables, its own half periods."""
+    benches.LIBRARY.append("jc_bj")
     (project / "netlists" / "jc_bj.cdl").write_text(CDL_BJ)
     lib = project / "liberty" / "jc_slow.lib"
     text = lib.read_text()
@@ -72,9 +76,42 @@ def test_loads_and_slews_are_the_liberty_s(project):
 
 
 def test_no_bicmos_cell_fails(project):
-    (project / "netlists" / "jc_bi.cdl").unlink()
+    benches.LIBRARY.remove("jc_bi")
     with pytest.raises(ToolError, match="no cell's schematic holds an npn13G2"):
         vce_deck(project)
+
+
+def test_a_library_cell_without_a_schematic_fails(project):
+    (project / "netlists" / "jc_bi.cdl").unlink()
+    with pytest.raises(ToolError, match="jc_bi.cdl: cannot read the schematic"):
+        vce_deck(project)
+
+
+def test_only_the_library_s_cells(project):
+    """A BiCMOS schematic of a cell not drawn yet (not in the library) is left out."""
+    (project / "netlists" / "jc_other.cdl").write_text(CDL.replace("jc_bi", "jc_other"))
+    assert bicmos_cells(project) == ["jc_bi"]
+
+
+@pytest.mark.parametrize("depth", [1, 2])
+def test_an_npn13g2_in_an_instantiated_cell_counts(project, depth):
+    """jc_top holds jc_bi (depth 1), or a jc_mid that holds jc_bi (depth 2)."""
+    inner = "jc_bi" if depth == 1 else "jc_mid"
+    if depth == 2:
+        (project / "netlists" / "jc_mid.cdl").write_text(
+            ".SUBCKT jc_mid A X VDD VSS\nX1 A X VDD VSS jc_bi\n.ENDS\n")
+    (project / "netlists" / "jc_top.cdl").write_text(
+        f".SUBCKT jc_top A X VDD VSS\n* npn13G2 named in a comment only\nXB A X VDD VSS {inner}\n.ENDS\n")
+    (project / "netlists" / "jc_cmos.cdl").write_text(
+        ".SUBCKT jc_cmos A X VDD VSS\n* npn13G2 named in a comment only\n"
+        "XI A X VDD VSS jc_inv_x2\n.ENDS\n")
+    assert bicmos_cells(project, ["jc_top", "jc_cmos", "jc_inv_x2"]) == ["jc_top"]
+
+
+def test_a_schematic_that_instantiates_itself_fails(project):
+    (project / "netlists" / "jc_loop.cdl").write_text(".SUBCKT jc_loop A X VDD VSS\nX1 A X VDD VSS jc_loop\n.ENDS\n")
+    with pytest.raises(ToolError, match="instantiates itself"):
+        bicmos_cells(project, ["jc_loop"])
 
 
 def test_missing_liberty_fails(project):
@@ -84,6 +121,7 @@ def test_missing_liberty_fails(project):
 
 
 def test_cell_missing_from_the_liberty_fails(project):
+    benches.LIBRARY.append("jc_other")
     (project / "netlists" / "jc_other.cdl").write_text(CDL.replace("jc_bi", "jc_other"))
     with pytest.raises(ToolError, match="cell jc_other is missing"):
         vce_deck(project)
@@ -223,7 +261,7 @@ def test_swing_refuses_a_pulse_shorter_than_its_ramp(project, width, ok):
 
 
 def test_swing_no_bicmos_cell_fails(project):
-    (project / "netlists" / "jc_bi.cdl").unlink()
+    benches.LIBRARY.remove("jc_bi")
     with pytest.raises(ToolError, match="no cell's schematic holds an npn13G2"):
         swing_deck(project)
 
@@ -292,7 +330,7 @@ def test_swing_a_reading_it_cannot_make_fails_the_spec(project):
     assert run_swing(project, cell, short) == (1.0, 0.0)
 
 
-def test_swing_on_the_extracted_inverter_ends_at_the_band(tmp_path):
+def test_swing_on_the_extracted_inverter_ends_at_the_band(tmp_path, monkeypatch):
     """The committed slow Liberty's jc_inv_x2, taken as a BiCMOS cell, run by
     its swing deck on the extracted cell at slow: at its rated load and half
     periods Y ends each half period at the rule's band, 2 % of VDD from its
@@ -304,9 +342,10 @@ def test_swing_on_the_extracted_inverter_ends_at_the_band(tmp_path):
     if not net.is_file():
         from jetclock.build import build
         build(["jc_inv_x2"], tmp_path / "built", 1)
+    monkeypatch.setattr(benches, "LIBRARY", ["jc_inv_x2"])
+    monkeypatch.setattr(benches, "holds_npn", lambda root, cell, seen=(): True)    # stands in for one
     (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists" / "jc_inv_x2.cdl").write_text(
-        (ROOT / "netlists" / "jc_inv_x2.cdl").read_text() + "* stands in for an npn13G2 cell\n")
+    shutil.copy(ROOT / "netlists" / "jc_inv_x2.cdl", tmp_path / "netlists")
     (tmp_path / "liberty").mkdir()
     shutil.copy(ROOT / "liberty" / "jc_slow.lib", tmp_path / "liberty")
     slow, kit = read_corners()["slow"], pdk_root()
@@ -324,3 +363,68 @@ def test_swing_on_the_extracted_inverter_ends_at_the_band(tmp_path):
     assert p.returncode == 0 and len(got) == 2, p.stdout[-2000:] + p.stderr[-2000:]
     assert float(got["vol_frac"]) == pytest.approx(0.02, abs=0.002)
     assert float(got["voh_frac"]) == pytest.approx(0.98, abs=0.002)
+
+
+# --- a latch: its data toggled, its enable held at 1 ------------------------------------------------
+CDL_LT = ".SUBCKT jc_lt D GATE Q VDD VSS\nXB m Q VDD VSS jc_bi\n.ENDS\n"
+
+
+def add_latch(project, high=6.0, low=5.5):
+    """jc_lt: a latch whose schematic holds jc_bi (so an npn13G2), with jc_bi's
+    tables on D to Q, a latch group and its own half periods on D."""
+    benches.LIBRARY.append("jc_lt")
+    (project / "netlists" / "jc_lt.cdl").write_text(CDL_LT)
+    lib = project / "liberty" / "jc_slow.lib"
+    text = lib.read_text()
+    block = inverter_block(text)
+    lt = with_widths(block, high, low).replace("cell (jc_inv_x2)", "cell (jc_lt)") \
+        .replace("pin (Y)", "pin (Q)").replace('function : "!A"', 'function : "IQ"') \
+        .replace("negative_unate", "positive_unate").replace("pin (A)", "pin (D)") \
+        .replace('related_pin : "A"', 'related_pin : "D"')
+    head, tail = lt.split("    pin (Q) {", 1)
+    lt = (head + '    latch (IQ,IQN) {\n      enable : "GATE";\n      data_in : "D";\n    }\n'
+          + "    pin (Q) {" + tail[:-4]
+          + '    pin (GATE) {\n      clock : true;\n      direction : "input";\n'
+          + "      capacitance : 0.002;\n    }\n  }\n")
+    lib.write_text(text.replace(block, block + lt))
+
+
+def test_a_latch_toggles_its_data_with_its_enable_high(project):
+    add_latch(project)
+    assert bicmos_cells(project) == ["jc_bi", "jc_lt"]
+    vce = vce_deck(project)
+    assert len(re.findall(r"^Xjc_lt_\d a_jc_lt_\d vdd x_jc_lt_\d vdd 0 jc_lt$", vce, re.M)) == 6
+    swing = swing_deck(project)
+    assert "Xjc_lt a_jc_lt vdd x_jc_lt vdd 0 jc_lt" in swing
+    assert "*   jc_lt: Q 0.0917 pF; D high 6 ns, low 5.5 ns, slew 2.5074 ns; GATE held at 1" in swing
+    assert params(swing)["thi_jc_lt"] == "6n" and "* jc_lt: Q follows D" in swing
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace('data_in : "D";', 'data_in : "E";'), "not its inputs"),
+    (lambda t: t.replace('    pin (GATE) {', '    pin (GATE2) {'), "are not the Liberty's"),
+])
+def test_a_latch_the_bench_cannot_drive_fails(project, edit, says):
+    add_latch(project)
+    lib = project / "liberty" / "jc_slow.lib"
+    lib.write_text(edit(lib.read_text()))
+    with pytest.raises(ToolError, match=says):
+        swing_deck(project)
+
+
+def test_swing_levels_of_a_latch_by_hand(project):
+    """A stand-in latch that passes D only while GATE is above half: held at
+    1, its output swings rail to rail; with GATE held at 0 it would stay low
+    and the high level would read 0."""
+    add_latch(project)
+    cells = (".subckt jc_bi A X VDD VSS\nB1 X VSS v = V(A)\n.ends\n"
+             ".subckt jc_lt D GATE Q VDD VSS\nB1 Q VSS v = V(GATE) > 0.6 ? V(D) : 0\n.ends\n")
+    assert run_swing(project, cells) == pytest.approx((0.0, 1.0), abs=1e-6)
+    held_low = run_swing_again(project, cells, lambda d: d.replace("a_jc_lt vdd x_jc_lt", "a_jc_lt 0 x_jc_lt"))
+    assert held_low[1] == pytest.approx(0.0, abs=1e-6)
+
+
+def run_swing_again(project, cells, edit):
+    import shutil as sh
+    sh.rmtree(project / "run")
+    return run_swing(project, cells, edit)

@@ -19,7 +19,8 @@ LOAD_SHARES = (None, 0.04, 0.1, 0.2, 0.35, 0.6, 1.0)
 LOAD_MIN_PF = 0.001
 
 # Rated load.  An output's max_capacitance is the greatest load at which its
-# 20-80 % slew stays within RATED_SLEW_NS, the worse of rise and fall, at the
+# 20-80 % slew stays within RATED_SLEW_NS, the worse of rise and fall over
+# every arc that drives it (a latch's opening edge too), at the
 # RATING_CORNER, with a straight-ramp input of the greatest input slew of the
 # table (also the input pins' max_transition).  jetclock.char.rating finds it
 # by bisection on the extracted cell within the cell's rating_bracket_pf;
@@ -38,12 +39,54 @@ RATED_SLEW_NS = SLEW_NS[-1]
 # corner's Liberty states it.
 SETTLE = 0.02                   # of VDD
 PULSE_RESOLUTION_NS = 0.001
+# A latch's data pin takes the rule on its transparent arc (the enable held
+# at 1), so that swing.sp toggles it so; its enable pin has no rated half
+# period: its min_pulse_width is a constraint (below).
+
+# Constraints of a latch (architecture, section 10), each at every corner on
+# its own extracted cell, found by bisection to CONSTRAINT_RESOLUTION_PS with
+# both ends of the bracket simulated, over the slews CONSTRAINT_SLEWS_NS of
+# the constrained pin (index_1) and the related pin (index_2), the output at
+# the tables' least load.  A point passes when (second review, case 1):
+#   setup of D to GATE falling: Q ends within CAPTURE_BAND of D's new level
+#     and its delay from D's 50 % crossing to its own last one stays within
+#     PUSH_OUT of its relaxed value, the D->Q table's figure at that D slew
+#     and the least load (GATE held at 1);
+#   hold of D to GATE falling: Q stays within CAPTURE_BAND of the level held
+#     from before, throughout (no delay: Q does not switch);
+#   min_pulse_width of GATE high, 50 % to 50 %, from a GATE = 0 state with D
+#     at the other level from Q: Q ends within CAPTURE_BAND of D's level and
+#     its delay from GATE's rising 50 % crossing stays within PUSH_OUT of the
+#     GATE->Q table's figure at that GATE slew and the least load; the greater
+#     over both levels of D.  The shortest pulse tried is full-swing (its two
+#     ramps and 1 ps); when that one passes, it is the figure.
+# The stated figure is the passing end of the final bracket, as measured.
+CONSTRAINT_SLEWS_NS = (SLEW_NS[0], SLEW_NS[4], SLEW_NS[6])
+CONSTRAINT_RESOLUTION_PS = 1
+CAPTURE_BAND = 0.10             # of VDD, as a disabled GCLK's (section 10)
+PUSH_OUT = 0.05
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A latch's pins and the margins of its constraint brackets (ns): the
+    bracket's open end leaves open_ns between the data's ramp and the
+    enable's, its closed end closed_ns; each trial runs tail_ns past the
+    later of the enable's ramp and the output's latest passing crossing."""
+    data: str
+    enable: str                     # transparent while 1
+    state: str = "IQ"
+    # jc_dlat_x1 at slow, fastest slews: 1.0 ns left Q's rise 10 % late,
+    # 1.2 ns within 3 % (run u4-dlat-char)
+    open_ns: float = 2.0
+    closed_ns: float = 0.5
+    tail_ns: float = 1.5
 
 
 @dataclass(frozen=True)
 class CharCell:
     name: str
-    kind: str                       # "comb", "tap" or "filler"
+    kind: str                       # "comb", "latch", "tap" or "filler"
     ports: tuple[str, ...]          # subcircuit order, as the CDL
     outputs: dict[str, str] = field(default_factory=dict)   # pin -> Liberty function
     footprint: str = ""
@@ -54,6 +97,12 @@ class CharCell:
     # rated half periods: input pin -> (min_pulse_width_high, _low) in ns,
     # set from the rule, never by hand
     pulse_ns: dict[str, tuple[float, float]] = field(default_factory=dict)
+    latch: Latch | None = None      # kind "latch" only
+
+    @property
+    def timed(self) -> bool:
+        """Whether the cell has arcs and tables."""
+        return self.kind in ("comb", "latch")
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -92,6 +141,10 @@ CELLS = {
                             # an2, the shunts' small input inverter, finishes the last 2 %
                             inner_ns=5.0),
     "jc_fill1": CharCell("jc_fill1", "filler", ("VDD", "VSS"), footprint="fill"),
+    "jc_dlat_x1": CharCell("jc_dlat_x1", "latch", ("D", "GATE", "Q", "VDD", "VSS"),
+                           outputs={"Q": "IQ"}, footprint="dlat",
+                           r_kohm=40.0, rating_bracket_pf=(0.005, 0.5), inner_ns=5.0,
+                           latch=Latch("D", "GATE")),
 }
 
 
@@ -182,8 +235,34 @@ def evaluate(function: str, values: dict[str, int]) -> int:
 class Arc:
     related: str
     output: str
-    sense: str                      # positive_unate or negative_unate
+    sense: str                      # positive_unate, negative_unate; non_unate for an edge
     side: tuple[tuple[str, int], ...]   # other inputs held at these levels
+    timing: str = "combinational"   # or rising_edge: a latch's enable opening
+
+    @property
+    def edge(self) -> bool:
+        return self.timing != "combinational"
+
+
+def latch_arcs(cell: CharCell) -> list[Arc]:
+    """The transparent arc (the enable held at 1) and the enable's opening
+    edge, with the data at the other level from the output."""
+    lt = cell.latch
+    (out,) = cell.outputs
+    if cell.outputs[out] != lt.state:
+        raise ValueError(f"{cell.name}: {out} is {cell.outputs[out]!r}, not the latch's {lt.state}")
+    return [Arc(lt.data, out, "positive_unate", ((lt.enable, 1),)),
+            Arc(lt.enable, out, "non_unate", (), "rising_edge")]
+
+
+def combinational(cell: CharCell) -> list[Arc]:
+    """The arcs that the rated half period rule takes: input to output."""
+    return [a for a in arcs(cell) if not a.edge]
+
+
+def rated_pins(cell: CharCell) -> tuple[str, ...]:
+    """The inputs that state a rated half period: a latch's data only."""
+    return (cell.latch.data,) if cell.kind == "latch" else cell.inputs
 
 
 def arcs(cell: CharCell) -> list[Arc]:
@@ -191,6 +270,8 @@ def arcs(cell: CharCell) -> list[Arc]:
 
     A non-unate arc (a mux's select) is refused for now; it comes with the
     cells that need it."""
+    if cell.kind == "latch":
+        return latch_arcs(cell)
     out = []
     for o, fn in cell.outputs.items():
         for a in cell.inputs:

@@ -5,14 +5,15 @@ sources one small circuit per arc (the extracted cell, a straight-ramp driver
 on the related pin, the side pins held, a load), then walks the table points
 with alterparam and reset, measures, prints `name = value` lines and runs
 `destroy all` after every point.  Each circuit .saves only the nodes that are
-measured.  Leakage: one circuit a cell, `op` in each input state.
+measured.  Leakage: one circuit a cell, `op` in each input state; a latch's
+constraints, quiet edges and held states come from jetclock.char.latch.
 """
 
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..tools import ToolError
-from .cells import Arc, CharCell, arcs
+from .cells import SLEW_NS, Arc, CharCell, arcs
 from .corners import Corner
 
 T_START_NS = 0.02       # input edge starts here
@@ -22,6 +23,10 @@ C_PAR_PF = 0.01         # output capacitance of the cell itself, for windows onl
 STEPS_PER_WINDOW = 2000  # bounds the step in the flat parts (0.2 % on the slowest table point); LTE cuts edges finer
 END_BEFORE_NS = 0.001  # the settled level is read this long before a window ends
 CAP_POINT = (3, 3)      # slew and load index where pin capacitance is taken
+# An opening edge's point first stores the other level: the enable falls, the
+# data moves once the latch is closed (Latch.closed_ns), and the enable rises
+# SETUP_GAP_NS after the data's ramp; these ramps are the tables' fastest.
+SETUP_GAP_NS = 0.1
 
 
 def ramp_ns(slew_ns: float) -> float:
@@ -45,6 +50,12 @@ class Point:
     t2_ns: float        # second input edge starts
     tstop_ns: float
     tag: str = ""       # names a point off the grid (i and j are then -1)
+    ta_end_ns: float | None = None  # the first window ends here, not at t2
+
+    @property
+    def windows(self) -> tuple[tuple[float, float], tuple[float, float]]:
+        """(start, end) in ns of the first edge's window and the second's."""
+        return (self.t1_ns, self.ta_end_ns or self.t2_ns), (self.t2_ns, self.tstop_ns)
 
     @property
     def key(self) -> str:
@@ -53,13 +64,26 @@ class Point:
         return f"{self.cell}.{self.arc.related}.{self.arc.output}{side}.{where}"
 
 
+def prep_ns(cell: CharCell) -> float:
+    """An opening edge's lead: the enable's fall, the data's move, the gap."""
+    fast = ramp_ns(SLEW_NS[0])
+    return 2 * fast + cell.latch.closed_ns + SETUP_GAP_NS
+
+
 def point(cell: CharCell, arc: Arc, slew_ns: float, load_pf: float,
           i: int = -1, j: int = -1, tag: str = "") -> Point:
     """A point with its windows: each edge is followed by SETTLE_TAU time
     constants of the cell's worst drive into the load, and by the settling
-    of its inner nodes."""
+    of its inner nodes; an opening edge is led by its preparation."""
     tr = ramp_ns(slew_ns)
     settle = SETTLE_TAU * cell.r_kohm * (load_pf + C_PAR_PF) + SETTLE_FIXED_NS + cell.inner_ns
+    if arc.edge:
+        lead = prep_ns(cell)
+        t1 = round(T_START_NS + lead, 4)
+        ta_end = round(t1 + tr + settle, 4)
+        t2 = round(ta_end + lead, 4)
+        return Point(cell.name, arc, i, j, slew_ns, load_pf, t1, t2, round(t2 + tr + settle, 4),
+                     tag, ta_end)
     t1 = T_START_NS
     t2 = round(t1 + tr + settle, 4)
     return Point(cell.name, arc, i, j, slew_ns, load_pf, t1, t2, round(t2 + tr + settle, 4), tag)
@@ -72,34 +96,68 @@ def points(cell: CharCell, arc: Arc) -> list[Point]:
 
 def expected(cell: CharCell, pts=points, leakage: bool = True) -> list[str]:
     """Every name the session prints for this cell."""
+    from . import latch
     names = []
-    if cell.kind == "comb":
+    if cell.timed:
         for arc in arcs(cell):
             for p in pts(cell, arc):
                 names += [f"{p.key}.{m}" for m in measures(cell, p)]
+    if cell.kind == "latch":
+        names += latch.expected(cell)
     if leakage:
         for st in leak_states(cell):
-            names.append(f"{cell.name}.leak.{state_name(st)}.power_pw")
+            names += [f"{cell.name}.leak.{state_name(st)}.{m}" for m in leak_figures(cell)]
     return names
 
 
 def leak_states(cell: CharCell) -> list[dict[str, int]]:
+    """Each input state; a latch's closed states also with each level held."""
     from itertools import product
     ins = cell.inputs
-    return [dict(zip(ins, v)) for v in product((0, 1), repeat=len(ins))] or [{}]
+    states = [dict(zip(ins, v)) for v in product((0, 1), repeat=len(ins))] or [{}]
+    if cell.kind != "latch":
+        return states
+    lt, (out,) = cell.latch, cell.outputs
+    return [{**st, out: q} for st in states for q in (0, 1)
+            if not st[lt.enable] or q == st[lt.data]]
+
+
+def leak_figures(cell: CharCell) -> list[str]:
+    """A latch's held state is also shown by its output's level."""
+    return ["power_pw", "out_v"] if cell.kind == "latch" else ["power_pw"]
 
 
 def _edges(arc: Arc) -> tuple[str, str]:
     """Output edges (first, second): the related input rises first."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    return ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Window:
+    out_edge: str
+    in_edge: str        # the related input's edge, and its count in the run
+    count: int
+    start_ns: float
+    end_ns: float
+    tag: str
+
+
+def windows(p: Point) -> list[Window]:
+    """The two measured edges of a point: an input rise and fall, or two
+    opening edges of a latch's enable (the first stores a 1, the second a 0)."""
+    first, second = _edges(p.arc)
+    (a0, a1), (b0, b1) = p.windows
+    second_in = ("rise", 2) if p.arc.edge else ("fall", 1)
+    return [Window(first, "rise", 1, a0, a1, "a"), Window(second, *second_in, b0, b1, "b")]
 
 
 def measures(cell: CharCell, p: Point) -> list[str]:
-    first, second = _edges(p.arc)
-    m = [f"cell_{first}_ps", f"{first}_transition_ps", f"end_{first}_v", f"q_{first}_fc",
-         f"cell_{second}_ps", f"{second}_transition_ps", f"end_{second}_v", f"q_{second}_fc"]
+    m = []
+    for w in windows(p):
+        e = w.out_edge
+        m += [f"cell_{e}_ps", f"{e}_transition_ps", f"end_{e}_v", f"q_{e}_fc"]
     if (p.i, p.j) == CAP_POINT:
-        m += ["qin_rise_fc", "qin_fall_fc"]
+        m += [f"qin_{e}_fc" for e in dict.fromkeys(w.in_edge for w in windows(p))]
     return m
 
 
@@ -117,6 +175,8 @@ def header(corner: Corner, kit: Path, title: str) -> list[str]:
 
 
 def arc_circuit(cell: CharCell, arc: Arc, corner: Corner, kit: Path, netlist: Path) -> str:
+    if arc.edge:
+        return opening_circuit(cell, arc, corner, kit, netlist)
     side = dict(arc.side)
     lines = header(corner, kit, f"jetclock characterisation: {cell.name}, {arc.related} to {arc.output}")
     lines += [f".include {netlist}",
@@ -136,6 +196,37 @@ def arc_circuit(cell: CharCell, arc: Arc, corner: Corner, kit: Path, netlist: Pa
                      f"Cl_{o.lower()} {o.lower()} 0 1f")
     rel, out = arc.related.lower(), arc.output.lower()
     lines += [f".save v({rel}) v({out}) i(vdd) i(v{rel})", ".end", ""]
+    return "\n".join(lines)
+
+
+def dut_lines(cell: CharCell) -> list[str]:
+    """The cell on nodes named as its pins, its output loaded by {cl}."""
+    nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p.lower()) for p in cell.ports)
+    return [f"Xdut {nodes} {cell.name}",
+            *(f"Cl_{o.lower()} {o.lower()} 0 {{cl}}" for o in cell.outputs)]
+
+
+def opening_circuit(cell: CharCell, arc: Arc, corner: Corner, kit: Path, netlist: Path) -> str:
+    """A latch's enable opening twice, on the other level each time: the
+    enable falls (tf), the data moves (thold after), the enable rises with
+    the point's ramp at t1 (Q rises); then again from tm, and at t2 Q falls."""
+    lt = cell.latch
+    en, dn, out = lt.enable.lower(), lt.data.lower(), arc.output.lower()
+    fast = ramp_ns(SLEW_NS[0])
+    lines = header(corner, kit, f"jetclock characterisation: {cell.name}, {arc.related} "
+                                f"opening to {arc.output}")
+    lines += [f".include {netlist}",
+              ".param tr=1e-10 t1=2e-9 tm=6e-9 t2=8e-9 cl=1e-15",
+              f".param tf={_fmt(fast)}n thold={_fmt(lt.closed_ns)}n tsetup={_fmt(SETUP_GAP_NS)}n",
+              ".param tlead = {2 * tf + thold + tsetup}",
+              "Vdd vdd 0 {vdd}",
+              "Vss vss 0 0",
+              f"V{en} {en} 0 pwl(0 {{vdd}} {{t1 - tlead}} {{vdd}} {{t1 - tlead + tf}} 0 "
+              "{t1} 0 {t1 + tr} {vdd} {tm} {vdd} {tm + tf} 0 {t2} 0 {t2 + tr} {vdd})",
+              f"V{dn} {dn} 0 pwl(0 0 {{t1 - tsetup - tf}} 0 {{t1 - tsetup}} {{vdd}} "
+              "{t2 - tsetup - tf} {vdd} {t2 - tsetup} 0)",
+              *dut_lines(cell),
+              f".save v({en}) v({out}) i(vdd) i(v{en})", ".end", ""]
     return "\n".join(lines)
 
 
@@ -166,21 +257,21 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
     v = corner.vdd
     arc = p.arc
     rel, out = arc.related.lower(), arc.output.lower()
-    first, second = _edges(arc)
     tr = ramp_ns(p.slew_ns)
     step = p.tstop_ns / STEPS_PER_WINDOW
     c = [f"alterparam tr={_fmt(tr)}n",
          f"alterparam t1={_fmt(p.t1_ns)}n",
          f"alterparam t2={_fmt(p.t2_ns)}n",
+         *([f"alterparam tm={_fmt(p.windows[0][1])}n"] if arc.edge else []),
          f"alterparam cl={load if load is not None else _fmt(p.load_pf) + 'p'}",
          "reset",
          f"tran {_fmt(step)}n {_fmt(p.tstop_ns)}n 0 {_fmt(step)}n"]
-    for edge, in_edge, t_from, t_to, tag in (
-            (first, "rise", p.t1_ns, p.t2_ns, "a"),
-            (second, "fall", p.t2_ns, p.tstop_ns, "b")):
+    charged = set()
+    for w in windows(p):
+        edge, in_edge, t_from, t_to, tag = w.out_edge, w.in_edge, w.start_ns, w.end_ns, w.tag
         hi, lo = 0.8 * v, 0.2 * v
         s0, s1 = (lo, hi) if edge == "rise" else (hi, lo)
-        c += [f"meas tran d{tag} trig v({rel}) val={_fmt(v / 2)} {in_edge}=1 "
+        c += [f"meas tran d{tag} trig v({rel}) val={_fmt(v / 2)} {in_edge}={w.count} "
               f"targ v({out}) val={_fmt(v / 2)} {edge}=1",
               f"meas tran s{tag} trig v({out}) val={_fmt(s0)} {edge}=1 "
               f"targ v({out}) val={_fmt(s1)} {edge}=1",
@@ -193,7 +284,8 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
               f'echo "{p.key}.{edge}_transition_ps = $&vs{tag}"',
               f'echo "{p.key}.end_{edge}_v = $&e{tag}"',
               f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
-        if (p.i, p.j) == CAP_POINT:
+        if (p.i, p.j) == CAP_POINT and in_edge not in charged:
+            charged.add(in_edge)
             c += [f"meas tran qi{tag} integ i(v{rel}) from={_fmt(t_from)}n to={_fmt(t_to)}n",
                   # charge into the pin on its rise, out of it on its fall
                   f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
@@ -206,15 +298,20 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
 def control(cell: CharCell, corner: Corner, files: dict[str, str], pts=points,
             leakage: bool = True) -> list[str]:
     """Control lines for one cell; files maps circuit role to its file name."""
+    from . import latch
     c = []
-    if cell.kind == "comb":
+    if cell.timed:
         for k, arc in enumerate(arcs(cell)):
             c += [f"* {cell.name}: {arc.related} to {arc.output}, side {state_name(dict(arc.side))}",
                   f"source {files[f'arc{k}']}"]
             for p in pts(cell, arc):
-                c += point_lines(corner, p)
+                c += point_lines(corner, p, then=latch.keep_relaxed(cell, p))
+    if cell.kind == "latch":
+        c += latch.control(cell, corner, files)
     if not leakage:
         return c
+    if cell.kind == "latch":
+        return c + latch.leak_control(cell, corner, files["leak"])
     c += [f"* {cell.name}: leakage", f"source {files['leak']}"]
     for st in leak_states(cell):
         for pin, lv in st.items():
@@ -264,16 +361,24 @@ def write_session(cells: list[CharCell], corner: Corner, kit: Path,
     ctl = ["set num_threads=1", "set numdgt=10"]
     names = []
     circuits: dict[str, str] = {}
+    from . import latch     # which imports this module
     for cell in cells:
         files = {}
-        if cell.kind == "comb":
+        if cell.timed:
             for k, arc in enumerate(arcs(cell)):
                 f = f"{cell.name}.arc{k}.cir"
                 circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
                 files[f"arc{k}"] = f
+        if cell.kind == "latch":
+            for role, body in latch.circuits(cell, corner, kit, netlists[cell.name]).items():
+                f = f"{cell.name}.{role}.cir"
+                circuits[f] = body
+                files[role] = f
         if leakage:
             f = f"{cell.name}.leak.cir"
-            circuits[f] = leak_circuit(cell, corner, kit, netlists[cell.name])
+            circuits[f] = (latch.leak_circuit(cell, corner, kit, netlists[cell.name])
+                           if cell.kind == "latch" else
+                           leak_circuit(cell, corner, kit, netlists[cell.name]))
             files["leak"] = f
         ctl += control(cell, corner, files, pts, leakage)
         names += expected(cell, pts, leakage)
@@ -281,14 +386,14 @@ def write_session(cells: list[CharCell], corner: Corner, kit: Path,
 
 
 def arc_session(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
-                rundir: Path, title: str, control) -> tuple[Path, list[str]]:
-    """A session over every arc of the cells: control(cell, arc, k, file)
-    gives each arc's control lines and printed names."""
+                rundir: Path, title: str, control, arcs_of=arcs) -> tuple[Path, list[str]]:
+    """A session over every arc (arcs_of) of the cells: control(cell, arc,
+    k, file) gives each arc's control lines and printed names."""
     rundir.mkdir(parents=True, exist_ok=True)
     ctl = ["set num_threads=1", "set numdgt=10"]
     circuits, names = {}, []
     for cell in cells:
-        for k, arc in enumerate(arcs(cell)):
+        for k, arc in enumerate(arcs_of(cell)):
             f = f"{cell.name}.arc{k}.cir"
             circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
             c, n = control(cell, arc, k, f)

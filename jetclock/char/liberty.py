@@ -1,14 +1,16 @@
 """Liberty of one corner, in the kit's conventions (sg13g2_stdcell): delay at
 50 %, slew 20-80 %, 7 x 7 tables over input slew and output load, pin
 capacitance, leakage in each input state, internal energy per arc, and the
-rated use (max_capacitance, min_pulse_width)."""
+rated use (max_capacitance, min_pulse_width); a latch as the kit's
+sg13g2_dlhq_1: its latch group, the enable's opening arc, setup and hold of
+the data, the enable's min_pulse_width, and the inputs' own energy."""
 
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tools import ToolError
-from .cells import SLEW_NS
+from .cells import CONSTRAINT_SLEWS_NS, SLEW_NS, rated_pins
 from .corners import Corner
 from .tables import CellData
 
@@ -73,19 +75,106 @@ library ({lib}) {{
     index_1 ("{_row(SLEW_NS)}");
     index_2 ("{generic_load}");
   }}
+  power_lut_template (passive_energy_7) {{
+    variable_1 : input_transition_time;
+    index_1 ("{_row(SLEW_NS)}");
+  }}
+  lu_table_template (constraint_3x3) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{_row(CONSTRAINT_SLEWS_NS)}");
+    index_2 ("{_row(CONSTRAINT_SLEWS_NS)}");
+  }}
+  lu_table_template (pulse_3) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{_row(CONSTRAINT_SLEWS_NS)}");
+  }}
 """
 
 
 def _table(kind: str, template: str, d: CellData, values) -> list[str]:
     c = d.cell
-    out = [f"        {kind} ({template}) {{",
-           f'          index_1 ("{_row(c.slew_ns)}");',
-           f'          index_2 ("{_row(c.load_pf)}");',
-           "          values ( \\"]
-    rows = [f'            "{_row(r)}"' for r in values]
+    return _values(kind, template, [c.slew_ns, c.load_pf], values)
+
+
+def _values(kind: str, template: str, indices: list, values, indent: str = "        ") -> list[str]:
+    """A table group: its indices, then its rows (a 1-D table is one row)."""
+    out = [f"{indent}{kind} ({template}) {{",
+           *(f'{indent}  index_{k} ("{_row(ix)}");' for k, ix in enumerate(indices, 1)),
+           f"{indent}  values ( \\"]
+    rows = [f'{indent}    "{_row(r)}"' for r in values]
     out += [r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
-    out += ["          );", "        }"]
+    out += [f"{indent}  );", f"{indent}}}"]
     return out
+
+
+def _timing(a) -> list[str]:
+    return ["      timing () {", f'        related_pin : "{a.related}";',
+            f"        timing_sense : {a.sense};", f"        timing_type : {a.timing};"]
+
+
+def output_pin(d: CellData, o: str, fn: str) -> list[str]:
+    c = d.cell
+    L = [f"    pin ({o}) {{", '      direction : "output";', f'      function : "{fn}";',
+         f"      min_capacitance : {_f(c.load_pf[0])};",
+         f"      max_capacitance : {_f(c.max_cap_pf)};"]
+    for a in (a for a in d.arcs if a.output == o):
+        L += _timing(a)
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(k, "delay_7x7", d, a.tables[k])
+        L.append("      }")
+    for a in (a for a in d.arcs if a.output == o):
+        L += ["      internal_power () {", f'        related_pin : "{a.related}";']
+        for k in ("rise_power", "fall_power"):
+            L += _table(k, "energy_7x7", d, a.tables[k])
+        L.append("      }")
+    return L + ["    }"]
+
+
+def _constraint_groups(d: CellData, pin: str) -> list[str]:
+    """A latch's setup and hold on its data pin, min_pulse_width on its enable."""
+    lt = d.cell.latch
+    if lt is None or pin not in (lt.data, lt.enable):
+        return []
+    L = []
+    for k in d.constraints:
+        if (k.kind == "pulse") != (pin == lt.enable):
+            continue
+        kind = "min_pulse_width" if k.kind == "pulse" else f"{k.kind}_falling"
+        L += ["      timing () {", f'        related_pin : "{lt.enable}";', f"        timing_type : {kind};"]
+        if k.kind == "pulse":
+            L += _values("rise_constraint", "pulse_3", [CONSTRAINT_SLEWS_NS], [k.rise])
+        else:
+            for g, rows in (("rise_constraint", k.rise), ("fall_constraint", k.fall)):
+                L += _values(g, "constraint_3x3", [CONSTRAINT_SLEWS_NS] * 2, rows)
+        L.append("      }")
+    return L
+
+
+def _passive(d: CellData, pin: str) -> list[str]:
+    if pin not in d.passive:
+        return []
+    rise, fall, when = d.passive[pin]
+    L = ["      internal_power () {", *([f'        when : "{when}";'] if when else [])]
+    for g, row in (("rise_power", rise), ("fall_power", fall)):
+        L += _values(g, "passive_energy_7", [SLEW_NS], [row])
+    return L + ["      }"]
+
+
+def input_pin(d: CellData, pin: str, rated: bool) -> list[str]:
+    c = d.cell
+    r, f = d.cap_pf[pin]
+    L = [f"    pin ({pin}) {{"]
+    if c.latch is not None and pin == c.latch.enable:
+        L.append("      clock : true;")
+    L += ['      direction : "input";', f"      max_transition : {_f(c.slew_ns[-1])};"]
+    if rated:
+        high, low = c.pulse(pin)
+        L += [f"      min_pulse_width_high : {_f(high)};", f"      min_pulse_width_low : {_f(low)};"]
+    L += [f"      capacitance : {_f((r + f) / 2)};",
+          f"      rise_capacitance : {_f(r)};",
+          f"      fall_capacitance : {_f(f)};"]
+    return L + _constraint_groups(d, pin) + _passive(d, pin) + ["    }"]
 
 
 def cell_block(d: CellData) -> str:
@@ -100,32 +189,14 @@ def cell_block(d: CellData) -> str:
     for st, w in d.when.items():
         L += ["    leakage_power () {", f"      value : {_f(d.leakage[st])};",
               f'      when : "{w}";', "    }"]
+    if c.latch is not None:
+        lt = c.latch
+        L += [f"    latch ({lt.state},{lt.state}N) {{", f'      enable : "{lt.enable}";',
+              f'      data_in : "{lt.data}";', "    }"]
     for o, fn in c.outputs.items():
-        L += [f"    pin ({o}) {{", '      direction : "output";', f'      function : "{fn}";',
-              f"      min_capacitance : {_f(c.load_pf[0])};",
-              f"      max_capacitance : {_f(c.max_cap_pf)};"]
-        for a in (a for a in d.arcs if a.output == o):
-            L += ["      timing () {", f'        related_pin : "{a.related}";',
-                  f"        timing_sense : {a.sense};", "        timing_type : combinational;"]
-            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(k, "delay_7x7", d, a.tables[k])
-            L.append("      }")
-        for a in (a for a in d.arcs if a.output == o):
-            L += ["      internal_power () {", f'        related_pin : "{a.related}";']
-            for k in ("rise_power", "fall_power"):
-                L += _table(k, "energy_7x7", d, a.tables[k])
-            L.append("      }")
-        L.append("    }")
+        L += output_pin(d, o, fn)
     for pin in c.inputs:
-        r, f = d.cap_pf[pin]
-        high, low = c.pulse(pin)
-        L += [f"    pin ({pin}) {{", '      direction : "input";',
-              f"      max_transition : {_f(c.slew_ns[-1])};",
-              f"      min_pulse_width_high : {_f(high)};",
-              f"      min_pulse_width_low : {_f(low)};",
-              f"      capacitance : {_f((r + f) / 2)};",
-              f"      rise_capacitance : {_f(r)};",
-              f"      fall_capacitance : {_f(f)};", "    }"]
+        L += input_pin(d, pin, pin in rated_pins(c))
     L.append("  }")
     return "\n".join(L) + "\n"
 

@@ -8,7 +8,7 @@ import math
 from pathlib import Path
 
 from ..tools import ToolError
-from .cells import PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE, CharCell, arcs
+from .cells import PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE, CharCell, combinational, rated_pins
 from .corners import Corner
 from .deck import Point, arc_session, measures, point, point_lines, ramp_ns, state_name
 from .session import run_session
@@ -77,7 +77,7 @@ def write(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, 
     """The session of the cells with logic: its deck and printed names."""
     return arc_session(cells, corner, kit, netlists, rundir,
                        f"jetclock rated half period session, corner {corner.name}",
-                       lambda cell, arc, k, f: control(cell, corner, arc, f))
+                       lambda cell, arc, k, f: control(cell, corner, arc, f), combinational)
 
 
 def settle_ns(p: Point, in_edge: str, vdd: float, v: dict[str, float]) -> float:
@@ -111,22 +111,22 @@ def width_ns(settle: float, slew_ns: float) -> float:
 
 
 def pin_widths(cell: CharCell, corner: Corner, v: dict[str, float]) -> dict[str, tuple[float, float]]:
-    """Each input's (high, low): the greatest over the arcs it drives."""
+    """Each rated input's (high, low): the greatest over the arcs it drives."""
     got: dict[str, list[tuple[float, float]]] = {}
-    for arc in arcs(cell):
+    for arc in combinational(cell):
         p = pulse_point(cell, arc)
         high, low = (width_ns(settle_ns(p, e, corner.vdd, v), p.slew_ns) for e, _ in WINDOWS)
         got.setdefault(arc.related, []).append((high, low))
-    missing = [pin for pin in cell.inputs if pin not in got]
+    missing = [pin for pin in rated_pins(cell) if pin not in got]
     if missing:
         raise ToolError(f"{cell.name}: {', '.join(missing)} switch no output, so no rated half period")
-    return {pin: (max(h for h, _ in got[pin]), max(lo for _, lo in got[pin])) for pin in cell.inputs}
+    return {pin: (max(h for h, _ in got[pin]), max(lo for _, lo in got[pin])) for pin in rated_pins(cell)}
 
 
 def widths(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
            rundir: Path) -> dict[str, dict[str, tuple[float, float]]]:
     """The rated half periods of every cell with logic, from one session."""
-    comb = [c for c in cells if c.kind == "comb"]
+    comb = [c for c in cells if c.timed]
     if not comb:
         return {}
     deck, names = write(comb, corner, kit, netlists, rundir)

@@ -117,8 +117,9 @@ def write(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, 
 
 def rate(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
          rundir: Path) -> dict[str, float]:
-    """The rated load (pF) of each cell with logic: the least over its arcs."""
-    comb = [c for c in cells if c.kind == "comb"]
+    """The rated load (pF) of each cell with logic: the least over its arcs
+    (a latch's opening edge among them)."""
+    comb = [c for c in cells if c.timed]
     if not comb:
         return {}
     deck, names = write(comb, corner, kit, netlists, rundir)

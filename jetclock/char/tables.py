@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ..tools import ToolError
 from .cells import CharCell, arcs
 from .corners import Corner
-from .deck import CAP_POINT, leak_states, points, state_name
+from .deck import CAP_POINT, leak_states, points, state_name, windows
 
 SETTLED = 0.02      # an output is settled within 2 % of VDD of its rail
 
@@ -17,6 +17,7 @@ class ArcData:
     sense: str
     tables: dict[str, list[list[float]]]    # cell_rise, cell_fall, rise_transition,
                                             # fall_transition (ns); rise_power, fall_power (pJ)
+    timing: str = "combinational"
 
 
 @dataclass
@@ -26,6 +27,10 @@ class CellData:
     when: dict[str, str]                    # state name -> Liberty when
     cap_pf: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall)
     arcs: list[ArcData] = field(default_factory=list)
+    constraints: list = field(default_factory=list)          # latch.Constraint
+    # an input's own energy (pJ) over the slew index, on edges that move no
+    # output: pin -> (rise_power, fall_power, when)
+    passive: dict[str, tuple[list[float], list[float], str]] = field(default_factory=dict)
 
     @property
     def cell_leakage(self) -> float:
@@ -52,7 +57,6 @@ def edge_figures(key: str, edge: str, v: dict[str, float], vdd: float) -> tuple[
 
 
 def cell_data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
-    vdd = corner.vdd
     leak = {}
     when = {}
     for st in leak_states(cell):
@@ -61,49 +65,82 @@ def cell_data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
         if st:
             when[name] = _when(st)
     d = CellData(cell, leak, when)
-    if cell.kind != "comb":
+    if not cell.timed:
         return d
-    mean_leak_w = d.cell_leakage * 1e-12
+    charges: dict[str, dict[str, list[float]]] = {}     # pin -> edge -> fC into it
     by_pair: dict[tuple[str, str], list] = {}
     for arc in arcs(cell):
         by_pair.setdefault((arc.related, arc.output), []).append(arc)
-    for (rel, out), group in by_pair.items():
-        n, m = len(cell.slew_ns), len(cell.load_pf)
-        kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                 "rise_power", "fall_power")
-        per_state = []
-        qin = {"rise": [], "fall": []}
-        for arc in group:
-            t = {k: [[0.0] * m for _ in range(n)] for k in kinds}
-            for p in points(cell, arc):
-                for edge in ("rise", "fall"):
-                    key = p.key
-                    delay, slew = edge_figures(key, edge, v, vdd)
-                    window_s = ((p.t2_ns - p.t1_ns) if (edge == "fall") == (arc.sense == "negative_unate")
-                                else (p.tstop_ns - p.t2_ns)) * 1e-9
-                    e_fj = vdd * v[f"{key}.q_{edge}_fc"] - mean_leak_w * window_s * 1e15
-                    if edge == "rise":           # the supply charged the load
-                        e_fj -= p.load_pf * 1e3 * vdd * vdd
-                    t[f"cell_{edge}"][p.i][p.j] = delay
-                    t[f"{edge}_transition"][p.i][p.j] = slew
-                    t[f"{edge}_power"][p.i][p.j] = e_fj * 1e-3
-                if (p.i, p.j) == CAP_POINT:
-                    for e in ("rise", "fall"):
-                        qin[e].append(v[f"{key}.qin_{e}_fc"] / vdd * 1e-3)
-            per_state.append(t)
-        tables = {}
-        for k in kinds:
-            if k.endswith("power"):      # energy: the mean over side states
-                tables[k] = [[sum(s[k][i][j] for s in per_state) / len(per_state)
-                              for j in range(m)] for i in range(n)]
-            else:                        # timing: the slowest side state at each point
-                tables[k] = [[max(s[k][i][j] for s in per_state) for j in range(m)]
-                             for i in range(n)]
-        d.arcs.append(ArcData(rel, out, group[0].sense, tables))
-        c_r = max(qin["rise"])
-        c_f = max(qin["fall"])
+    for group in by_pair.values():
+        d.arcs.append(arc_data(cell, corner, v, group, d.cell_leakage * 1e-12, charges))
+    if cell.kind == "latch":
+        latch_data(d, corner, v, charges)
+    for pin, got in charges.items():
+        c_r, c_f = (max(got.get(e, [0.0])) / corner.vdd * 1e-3 for e in ("rise", "fall"))
         if c_r <= 0 or c_f <= 0:
-            raise ToolError(f"{cell.name}.{rel}: input capacitance {c_r}, {c_f} pF: not positive")
-        old = d.cap_pf.get(rel, (0.0, 0.0))
-        d.cap_pf[rel] = (max(old[0], c_r), max(old[1], c_f))
+            raise ToolError(f"{cell.name}.{pin}: input capacitance {c_r}, {c_f} pF: not positive")
+        d.cap_pf[pin] = (c_r, c_f)
     return d
+
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def arc_data(cell: CharCell, corner: Corner, v: dict[str, float], group: list, leak_w: float,
+             charges: dict[str, dict[str, list[float]]]) -> ArcData:
+    """The tables of one related pin to one output over its side states:
+    timing the slowest state's, energy the mean; each edge's charge into the
+    related pin at CAP_POINT goes into charges."""
+    vdd = corner.vdd
+    n, m = len(cell.slew_ns), len(cell.load_pf)
+    rel = group[0].related
+    per_state = []
+    for arc in group:
+        t = {k: [[0.0] * m for _ in range(n)] for k in KINDS}
+        for p in points(cell, arc):
+            for w in windows(p):
+                edge = w.out_edge
+                delay, slew = edge_figures(p.key, edge, v, vdd)
+                window_s = (w.end_ns - w.start_ns) * 1e-9
+                e_fj = vdd * v[f"{p.key}.q_{edge}_fc"] - leak_w * window_s * 1e15
+                if edge == "rise":           # the supply charged the load
+                    e_fj -= p.load_pf * 1e3 * vdd * vdd
+                t[f"cell_{edge}"][p.i][p.j] = delay
+                t[f"{edge}_transition"][p.i][p.j] = slew
+                t[f"{edge}_power"][p.i][p.j] = e_fj * 1e-3
+            if (p.i, p.j) == CAP_POINT:
+                for e in dict.fromkeys(w.in_edge for w in windows(p)):
+                    charges.setdefault(rel, {}).setdefault(e, []).append(v[f"{p.key}.qin_{e}_fc"])
+        per_state.append(t)
+    tables = {}
+    for k in KINDS:
+        if k.endswith("power"):      # energy: the mean over side states
+            tables[k] = [[sum(s[k][i][j] for s in per_state) / len(per_state)
+                          for j in range(m)] for i in range(n)]
+        else:                        # timing: the slowest side state at each point
+            tables[k] = [[max(s[k][i][j] for s in per_state) for j in range(m)]
+                         for i in range(n)]
+    return ArcData(rel, group[0].output, group[0].sense, tables, group[0].timing)
+
+
+def latch_data(d: CellData, corner: Corner, v: dict[str, float],
+               charges: dict[str, dict[str, list[float]]]) -> None:
+    """Constraints, the quiet edges' own energy and charge, and the enable's
+    own energy taken out of its arc (the enable pin states it, on every
+    edge); the held states checked."""
+    from . import latch
+    cell, vdd = d.cell, corner.vdd
+    lt = cell.latch
+    latch.held_levels(cell, v, vdd)
+    d.constraints = latch.constraints(cell, v, vdd)
+    quiet = latch.quiet_figures(cell, v, vdd, d.cell_leakage * 1e-12)
+    for pin, when in ((lt.data, f"!{lt.enable}"), (lt.enable, "")):
+        d.passive[pin] = (quiet[pin, "rise"][0], quiet[pin, "fall"][0], when)
+        for edge in ("rise", "fall"):
+            charges.setdefault(pin, {}).setdefault(edge, []).append(
+                quiet[pin, edge][1][CAP_POINT[0]])
+    own = quiet[lt.enable, "rise"][0]
+    for a in d.arcs:
+        if a.related == lt.enable:
+            for k in ("rise_power", "fall_power"):
+                a.tables[k] = [[e - own[i] for e in row] for i, row in enumerate(a.tables[k])]
