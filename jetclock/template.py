@@ -76,10 +76,11 @@ NPN_NWELL_BAND = 1.50
 TGO_STRIP_TOP = 0.76
 PSD_SPACE = 0.31                # pSD.b
 
-# Taps: one jc_tap every TAP_PITCH_MAX um of row or less (LU.a, LU.b: 20 um
-# from any diffusion to its tie; a cell between two taps 30 um apart is at most
-# 15 um from one).
-TAP_PITCH_MAX = 30.0
+# Taps: one jc_tap every TAP_PITCH_MAX um of row or less, left edge to left
+# edge.  66 sites: the widest row cell, jc_dlat_x1 (61 sites), fits between two
+# taps (4 sites), and a diffusion midway between them lies 15.84 um from one,
+# within LU.a and LU.b's 20 um from any diffusion to its tie.
+TAP_PITCH_MAX = 31.68
 
 # Pins: Metal1, covering a crossing of a vertical track (x = k * TRACK_X) and a
 # horizontal one (y = j * TRACK_Y), large enough for a Via1 from Metal2.

@@ -15,7 +15,7 @@ import pytest
 
 from jetclock import platform as P
 from jetclock import template as T
-from jetclock.layout import CELLS
+from jetclock.layout import CELLS, module
 from jetclock.tools import ROOT, ToolError
 
 from conftest import CASES
@@ -464,7 +464,7 @@ def taps(tmp_path, monkeypatch, sites: int) -> dict[int, list[float]]:
 
 
 TAP_W = float(re.search(r"SIZE (\S+) BY", (ROOT / "lef" / "jc_tap.lef").read_text())[1])
-PITCH_SITES = int(T.TAP_PITCH_MAX // T.SITE_W)           # 62 sites, 29.76 um
+PITCH_SITES = int(T.TAP_PITCH_MAX // T.SITE_W + 1e-9)    # 66 sites, 31.68 um
 CORE_SITES = round((core_area()[2] - core_area()[0]) / T.SITE_W)
 
 
@@ -486,7 +486,7 @@ def test_taps_at_both_ends_and_within_pitch(tmp_path, monkeypatch, sites, count)
 
 
 def test_block_rows_hold_the_widest_cell_between_taps(tmp_path, monkeypatch):
-    widest = round((PITCH_SITES * T.SITE_W - TAP_W), 3)
+    widest = max(module(c).WIDTH for c in CELLS)
     for xs in taps(tmp_path, monkeypatch, CORE_SITES).values():
         xs.sort()
-        assert min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:])) == widest
+        assert min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:])) >= widest

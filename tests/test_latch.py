@@ -639,3 +639,76 @@ def test_one_figure_of_each_kind_against_a_second_simulation(tmp_path, standin_n
         if e == which:
             assert not (stored("p_bad", level) and in_time("p_bad", e, starts[e], rel))
         assert gq[e] == pytest.approx(delay(f"gq6_{e}", e, starts[f"6{e}"]) * 1e3, rel=0.02)
+
+
+HELD = {"!D&!GATE&Q": (0, 1), "D&!GATE&Q": (1, 1)}      # when: (D, stored level)
+
+
+@pytest.fixture
+def extracted_dlat(tmp_path) -> Path:
+    """The drawn jc_dlat_x1 as signoff extracts it; built apart when build/ lacks it."""
+    from conftest import ROOT
+    net = ROOT / "build" / "extracted" / "jc_dlat_x1.spice"
+    if net.is_file():
+        return net
+    from jetclock.build import build
+    build(["jc_dlat_x1"], tmp_path / "built", 1)
+    return tmp_path / "built" / "extracted" / "jc_dlat_x1.spice"
+
+
+HELD_WRITE_NS = (5, 10)     # GATE closes, then D takes its held value
+HELD_STOP_US = 20           # the keeper's nodes settle within microseconds
+
+
+def held_leakage_deck(fast, kit, netlist) -> str:
+    """One transient: an instance a held state, each from its own supply;
+    GATE is open while D writes the stored level, closes, then D moves to its
+    held value; the supply current is averaged over the last microsecond."""
+    v = fast.vdd
+    close, move = HELD_WRITE_NS
+    stop = HELD_STOP_US
+    lines = [f"* held leakage of jc_dlat_x1 at {fast.name}", *fast.model_lines(kit),
+             ".option method=gear", f".temp {fast.temp}", f".include {netlist}",
+             f"Vg g 0 pwl(0 {v} {close}n {v} {close + 0.1}n 0)"]
+    for k, (d, level) in enumerate(HELD.values()):
+        lines += [f"Vdd{k} vdd{k} 0 {v}",
+                  f"Vd{k} d{k} 0 pwl(0 {v * level} {move}n {v * level} {move + 0.1}n {v * d})",
+                  f"X{k} d{k} g q{k} vdd{k} 0 jc_dlat_x1"]
+    lines += [".control", "set num_threads=1", f"tran 0.1n {stop}u 0 200n"]
+    for k in range(len(HELD)):
+        lines += [f"meas tran i{k} avg i(vdd{k}) from={stop - 1}u to={stop}u",
+                  f"meas tran q{k}e find v(q{k}) at={stop}u",
+                  f"let p{k} = -i{k} * {v} * 1e12", f'echo "held{k}_pw = $&p{k}"',
+                  f'echo "held{k}_q = $&q{k}e"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def test_held_leakage_against_a_second_simulation(tmp_path, extracted_dlat):
+    """signoff's arcs leave out the latch's held states (its DC operating point
+    loses them): each is checked here at fast, where leakage is greatest,
+    against a long transient that writes and holds each state instead of the
+    characteriser's DC sweep, within 10 %; the two states differ by more."""
+    import re
+    import shutil
+    import subprocess
+    from conftest import ROOT
+    from jetclock.char.corners import read_corners
+    from jetclock.char.deck import spiceinit
+    from jetclock.tools import pdk_root
+    fast, kit = read_corners()["fast"], pdk_root()
+    lib = liberty.read((ROOT / "liberty" / "jc_fast.lib").read_text())
+    (cell,) = lib.find("cell", "jc_dlat_x1")
+    table = {g.attrs["when"].strip('"'): float(g.attrs["value"]) for g in cell.find("leakage_power")}
+    want = [table[w] for w in HELD]
+    assert abs(want[0] / want[1] - 1) > 0.10
+    (tmp_path / "held.sp").write_text(held_leakage_deck(fast, kit, extracted_dlat))
+    (tmp_path / ".spiceinit").write_text(spiceinit(kit))
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    p = subprocess.run([ngspice, "-b", "held.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    got = dict(re.findall(r"^(held\d_(?:pw|q)) = (\S+)$", p.stdout, re.M))
+    assert p.returncode == 0 and len(got) == 2 * len(HELD), p.stdout[-2000:] + p.stderr[-1000:]
+    for k, ((d, level), pw) in enumerate(zip(HELD.values(), want)):
+        assert abs(float(got[f"held{k}_q"]) - fast.vdd * level) < 0.1 * fast.vdd
+        assert float(got[f"held{k}_pw"]) == pytest.approx(pw, rel=0.10)

@@ -115,9 +115,13 @@ Further rules for a cell that holds an npn13G2, as jc_bibuf_x4 draws them
 Row cells carry no well or substrate tie.  jc_tap (4 sites, 1.92) carries
 both inside ThickGateOx: an N+ NWell tie 0.68 × 3.80 that keeps NW.e1 (0.62)
 from every NWell edge of its own cell, and a P+ substrate tie along the VSS
-rail.  The block places a jc_tap every 30 or less: with LU.a and LU.b
-(20 from any P+Activ in NWell, or N+Activ in PWell, to its tie) a cell between
-two taps 30 apart is at most 15 from one.  Every row begins and ends with a
+rail.  The block places a jc_tap every 31.68 or less (66 sites, left edge to
+left edge): with LU.a and LU.b (20 from any P+Activ in NWell, or N+Activ in
+PWell, to its tie) a diffusion midway between two taps is 15.84 from one.
+The plan's 30 (architecture, section 4: at most 15 from a tie) left 58 free
+sites between taps, and jc_dlat_x1 is 61 wide: the drawn latch set the
+pitch, as the drawn buffer set the row height.  The kit's deck judges LU.b
+on the routed block.  Every row begins and ends with a
 jc_tap; a row cell's PMOS keeps NW.c1 only from the NWell that its
 neighbours continue, which is why signoff's drc judges each row cell between
 taps.
