@@ -45,8 +45,9 @@ yet.
 | jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty at typ, slow, fast |
 | jc_fill1 | one site of filler | drawn |
 | jc_bibuf_x4 | X = A, the BCD-5 port with two npn13G2 | drawn; Liberty at typ, slow, fast; doc/supply.md, doc/study.md |
+| jc_dlat_x1 | Q follows D while GATE = 1: a latch core before jc_bibuf_x4 | drawn; Liberty at typ, slow, fast (setup, hold, pulse width); doc/study.md |
 
-The plan's other cells (jc_dlat_x1, jc_bibuf_n_x4, jc_buf_x4,
+The plan's other cells (jc_bibuf_n_x4, jc_buf_x4,
 jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
 
 ## Commands
@@ -56,7 +57,7 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
     python -m jetclock build --all --out build   # as CI: the Tcl goes to build/cells/
     python -m jetclock check drc --all      # signoff run ... --only drc,abutment
     python -m jetclock lvs jc_inv_x2        # signoff extract ... jc_inv_x2
-    make block                              # jc_chain (flow/) on the project's own ORFS platform
+    make block                              # jc_johnson (flow/) on the project's own ORFS platform
                                             #   -> build/block/6_final.{odb,gds}
     python -m jetclock platform             # that platform alone, under build/platform
     python -m jetclock char --corner slow   # liberty/jc_slow.lib (typ also writes verilog/)
