@@ -1,13 +1,13 @@
 Design review of jetclock
 =========================
 
-One row for each finding of the plan's design review (R1 to R12), one for
-each case of the second review of the plan (S1 to S4), and one for each
-finding of unit 3 that changed the design or its flow (U3-1 to U3-4). Severity: *high*, the
-library would be wrong in use; *medium*, a check or figure would be wrong;
-*low*, cost or schedule. The last column names the test or run that covers the
-row now, or the unit that will and its row on signoff/pending. Runs are
-described under runs/.
+One row for each finding of the plan's design review (R1 to R12), one for each
+case of the second review of the plan (S1 to S4), and one for each finding of
+units 3 and 4 that changed the design or its flow (U3-1 to U3-4, U4-1 to U4-3).
+Severity: *high*, the library would be wrong in use; *medium*, a check or
+figure would be wrong; *low*, cost or schedule. The last column names the test
+or run that covers the row now, or the unit that will and its row on
+signoff/pending. Runs are described under runs/.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,10 @@ described under runs/.
      - The counter's logic is mapped to generic MUX and NOT gates and techmapped
        onto jc_clkmux2_x4, jc_inv_x2 and jc_tiehilo; a pytest runs the block's
        Yosys script on the current Liberty.
-     - Unit 4 (pending ``plan:block:johnson``) and unit 9
+     - Unit 4, run u4-ci: the Johnson counter's flip-flops become jc_dlat_x1
+       pairs through flow/techmap.v with no ABC, and
+       tests/test_block.py runs flow/synth.tcl on liberty/jc_typ.lib, failing
+       on any cell that is not the project's; the mux-based counter, unit 9
        (``plan:block:counter``).
    * - R2
      - A Q2 base feed from VDD holds the BiCMOS output's low level at 0.12 V and
@@ -102,7 +105,8 @@ described under runs/.
      - 3 × 3 constraint tables, short windows, coarse steps; doc/budget.md
        measures each stage and projects to 13 row cells × 3 corners on 2
        cores.
-     - doc/budget.md (runs u2-ci and u2-ci-2core).
+     - doc/budget.md (runs u2-ci, u2-ci-2core, u3-ci and u4-ci): the latch's
+       constraints cost more than projected (section "Characterisation").
    * - R10
      - ngspice sessions kept every plot and ran out of memory.
      - low
@@ -131,7 +135,11 @@ described under runs/.
      - A constraint point passes only if the value is captured, the output
        delay stays within 5 % of its relaxed value and a disabled GCLK stays
        within 0.10·VDD (architecture, section 10).
-     - Unit 4 and unit 7 (pending ``plan:review2:setup_criterion``).
+     - jc_dlat_x1 (unit 4): the rule in jetclock/char/cells.py, its bounds
+       (exactly 5 % passes, just over fails) in tests/test_latch.py; signoff's
+       arcs find the cell working at each stated setup, hold and pulse width
+       and disturbed 30 % short (run u4-ci).  jc_icg_x4's GCLK, unit 7
+       (``plan:review2:setup_criterion``).
    * - S2
      - With one fast CLK edge the glitch bench misses the latch-reopening race
        of a slow CLK fall; a large load hides the pulse.
@@ -195,3 +203,29 @@ described under runs/.
        signoff's decks do.
      - Run u3-ci: the three corners characterise, and ``arcs`` passes within
        5 %.
+   * - U4-1
+     - jc_dlat_x1 is 61 sites wide, and taps 30 µm apart leave 58 free sites
+       between them: detailed placement fails on every latch.
+     - high
+     - template.TAP_PITCH_MAX is 31.68 µm (66 sites): a diffusion midway between
+       two taps lies 15.84 µm from one, within LU.a and LU.b's 20 µm
+       (doc/template.md, "Taps").
+     - Run u4-ci: ``routed`` passes with the Johnson counter; the kit's deck
+       judges LU.b on the block; tests/test_block.py checks that the widest
+       cell fits between the block's taps.
+   * - U4-2
+     - One jc_bibuf_x4 clocking all eight latches and four GATE inverters
+       carries about 0.10 pF, past its rated load of 68.2 fF.
+     - medium
+     - Two hand-placed jc_bibuf_x4, each clocking half the latch pairs
+       (flow/jc_johnson.v); CTS stays off, with its reason in flow/config.mk.
+     - Run u4-ci: the routed block's report has no max_capacitance violation
+       (worst slack 17.8 fF at typ); tests/test_block.py checks the split.
+   * - U4-3
+     - signoff's arcs do not compare jc_dlat_x1's leakage in the states that
+       its DC operating point loses (the held ones).
+     - low
+     - The characteriser carries the stored level through a DC sweep; a
+       second simulation writes and holds each state in a 20 µs transient.
+     - tests/test_latch.py, test_held_leakage_against_a_second_simulation:
+       within 0.1 % at fast for two held states.
