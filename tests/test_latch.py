@@ -646,14 +646,14 @@ HELD = {"!D&!GATE&Q": (0, 1), "D&!GATE&Q": (1, 1)}      # when: (D, stored level
 
 @pytest.fixture
 def extracted_dlat(tmp_path) -> Path:
-    """The drawn jc_dlat_x1 as signoff extracts it; built apart when build/ lacks it."""
+    """The drawn jc_dlat_x1 as signoff extracts it into build/extracted; built
+    first when build/ lacks it (the build's Tcl goes under tmp_path)."""
     from conftest import ROOT
     net = ROOT / "build" / "extracted" / "jc_dlat_x1.spice"
-    if net.is_file():
-        return net
-    from jetclock.build import build
-    build(["jc_dlat_x1"], tmp_path / "built", 1)
-    return tmp_path / "built" / "extracted" / "jc_dlat_x1.spice"
+    if not net.is_file():
+        from jetclock.build import build
+        build(["jc_dlat_x1"], tmp_path / "built", 1)
+    return net
 
 
 HELD_WRITE_NS = (5, 10)     # GATE closes, then D takes its held value
