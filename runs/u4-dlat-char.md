@@ -16,7 +16,7 @@ committed.
 
 ## Commands and times
 
-    PYTHONPATH=. python -m jetclock char --corner C --out /tmp/dlatchar-out
+    PYTHONPATH=. python -m jetclock char --corner C --out OUT      # OUT: a scratch folder
 
 | corner | whole command (wall, s) | jc_dlat_x1 in the session (s) |
 |---|---|---|
@@ -95,7 +95,7 @@ level is checked.
 
 ## signoff
 
-`signoff run /tmp/dl/jetclock.toml --only liberty,logic,arcs`, a scratch
+`signoff run CONFIG --only liberty,logic,arcs`, CONFIG a scratch
 copy of signoff/jetclock.toml with jc_dlat_x1 in [library] cells and the
 libraries and models of this run: liberty PASS (75 of 75, OpenSTA and Yosys
 read all three corners; jc_dlat_x1's pins, senses, completeness and specify
@@ -104,7 +104,7 @@ no file build/gds/jc_dlat_x1.gds" (3 items each; the other cells pass).
 
 ## Benches on the development netlist
 
-`python -m jetclock benches --out /tmp/dlatchar-out`, then each deck by
+`python -m jetclock benches --out OUT`, then each deck by
 hand with the slow models: swing.sp vol_frac 0.0174, voh_frac 0.980;
 vce.sp at 1.32 V, vce_max_v 1.370 V (−40 °C) and 1.369 V (125 °C); both
 decks hold jc_bibuf_x4 and jc_dlat_x1.
