@@ -35,3 +35,19 @@ Verdict: SIGNOFF OPEN (the one failure stands on signoff/pending).
 The routed block's final report (build/block/reports/.../6_finish.rpt):
 max_capacitance worst slack 17.8 fF of 68.2 fF, max_slew worst slack 1.59 ns
 of 2.51 ns, setup worst slack 7.58 ns at typ.
+
+## Run u4-ci-2core
+
+The same, in another fresh clone of 180b2f5, under `taskset -c 0,1` (two
+cores for the whole of .ci/run).  Exit status 0, the same verdict and items.
+
+| stage | time |
+|---|---|
+| install | 0.08 min (5 s) |
+| pytest | 1.10 min (66 s) |
+| build | 0.05 min (3 s) |
+| char | 8.27 min (496 s); jc_dlat_x1 367 to 460 s of each session |
+| benches | 0.00 min (0 s) |
+| block | 0.72 min (43 s) |
+| signoff run | 10.87 min (652 s): logic 209 s, spec 227 s, arcs 279 s, faults 372 s, partly side by side |
+| total | 21.17 min (1270 s) |
