@@ -56,12 +56,12 @@ taken as 10 steps a point, for setup and hold; 13 for each rating.
 | jc_inv_x2, jc_buf_x4 | 2 × (49 + 13) | 0.11 (measured) | 0.2 |
 | jc_bibuf_x4, jc_bibuf_n_x4, jc_bibuf_x2, jc_bibuf_x8 | 4 × (49 + 13) | 0.46 (measured on jc_bibuf_x4) | 1.9 |
 | jc_dlat_x1: D→Q, GATE→Q, setup, hold, pulse width | (measured, run u4-ci) | | 4.5 |
-| jc_icg_x4: CLK→GCLK, GATE setup and hold, as the latch's | 49 + 600 + 13 | 0.40 | 4.4 |
+| jc_icg_x4: CLK→GCLK, GATE setup and hold, as the latch's | 49 + 600 + 13 | 0.36 | 4.0 |
 | jc_clkmux2_x4: A0, A1 with two side states each, S | 4 × 49 + 2 × 49 + 13 | 0.46 | 2.4 |
 | jc_tap, jc_fill1, jc_fill2, jc_tiehilo | leakage | — | 0.0 |
-| all | | | 13.4 |
+| all | | | 13.0 |
 
-Three corners are 40 CPU-minutes; on 2 cores the three sessions share two
+Three corners are 39 CPU-minutes; on 2 cores the three sessions share two
 cores, about 20 minutes of wall time, against 8.3 minutes measured with
 jc_dlat_x1 the only sequential cell (u4-ci-2core).  With signoff growing in
 proportion (10.9 minutes today on 2 cores) the whole run would come to about
@@ -70,5 +70,5 @@ bisections (600 trials a cell) are where it can be cut, e.g. a narrower
 first bracket from the delay tables.  signoff's arcs re-simulation grows in
 proportion (16 s in run u3-ci for two cells with tables), and the block of unit 9 takes
 minutes more; the total stays well inside the 60 minutes.  The clock
-gate's 0.40 s a trial is the latch's measured mean, an assumption until unit
+gate's 0.36 s a trial is the latch's measured mean, an assumption until unit
 7 measures jc_icg_x4.
