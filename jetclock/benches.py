@@ -75,10 +75,7 @@ def rated(lib_path: Path, cell: str, related: str) -> tuple[list[float], list[fl
     """Least and greatest input slew (ns) and load (pF: the first load of the
     tables, and max_capacitance) of a one-output cell, and the output pin."""
     lib = load(lib_path)
-    found = lib.find("cell", cell)
-    if len(found) != 1:
-        raise ToolError(f"{lib_path}: cell {cell} is {'missing' if not found else 'repeated'}")
-    outs = [p for p in found[0].find("pin") if p.attrs.get("direction") == "output"]
+    outs = [p for p in _cell(lib_path, cell).find("pin") if p.attrs.get("direction") == "output"]
     if len(outs) != 1:
         raise ToolError(f"{lib_path}: {cell} has {len(outs)} outputs; the bench takes one")
     out_pin = outs[0].args[0]
