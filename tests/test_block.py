@@ -490,3 +490,42 @@ def test_block_rows_hold_the_widest_cell_between_taps(tmp_path, monkeypatch):
     for xs in taps(tmp_path, monkeypatch, CORE_SITES).values():
         xs.sort()
         assert min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:])) >= widest
+
+
+# --- the clock against the rated half periods (second review, case 4) ---------------
+def clock_widths_ns(lib) -> dict[str, float]:
+    """The least pulse, high or low, that each cell on the block's clock net
+    takes (liberty): the drivers' and inverters' A, the latches' GATE high."""
+    out = {}
+    for cell in ("jc_bibuf_x4", "jc_inv_x2"):
+        (pin,) = lib.find("cell", cell)[0].find("pin", "A")
+        out[f"{cell}.A"] = max(float(pin.attrs[k]) for k in ("min_pulse_width_high",
+                                                             "min_pulse_width_low"))
+    (gate,) = lib.find("cell", "jc_dlat_x1")[0].find("pin", "GATE")
+    (t,) = [t for t in gate.find("timing") if t.attrs.get("timing_type") == "min_pulse_width"]
+    (c,) = t.find("rise_constraint")
+    out["jc_dlat_x1.GATE"] = max(float(x) for x in c.attrs["values"][0][0].split(","))
+    return out
+
+
+def half_period_ns(sdc: str) -> float:
+    return float(re.search(r"^set period_ns (\S+)$", sdc, re.M)[1]) / 2
+
+
+def test_clock_half_period_meets_every_rated_half_period_at_slow():
+    from jetclock.char import liberty
+    lib = liberty.read((ROOT / "liberty" / "jc_slow.lib").read_text())
+    half = half_period_ns((ROOT / "flow" / "jc_johnson.sdc").read_text())
+    widths = clock_widths_ns(lib)
+    assert set(widths) == {"jc_bibuf_x4.A", "jc_inv_x2.A", "jc_dlat_x1.GATE"}
+    assert all(half >= w for w in widths.values()), (half, widths)
+
+
+@pytest.mark.parametrize("past_ns, ok", [(0.0, True), (-0.001, False)])
+def test_half_period_at_and_just_past_the_greatest_width(past_ns, ok):
+    from jetclock.char import liberty
+    lib = liberty.read((ROOT / "liberty" / "jc_slow.lib").read_text())
+    widths = clock_widths_ns(lib)
+    period = round(2 * (max(widths.values()) + past_ns), 6)
+    half = half_period_ns(f"set period_ns {period}\n")
+    assert all(half >= w for w in widths.values()) is ok
