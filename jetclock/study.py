@@ -73,13 +73,15 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
 
 
 def study(bench_name: str, corner_name: str, temp: float | None, root: Path = ROOT,
-          vdd: float | None = None, params: dict[str, str] | None = None) -> dict[str, float]:
-    bench = root / "benches" / "study" / f"{bench_name}.sp"
+          vdd: float | None = None, params: dict[str, str] | None = None,
+          folder: str = "study") -> dict[str, float]:
+    """The figures of benches/FOLDER/BENCH.sp, run in build/FOLDER/BENCH/TAG."""
+    bench = root / "benches" / folder / f"{bench_name}.sp"
     text, names = deck(bench, corner_name, temp, root, vdd, params)
     tag = "_".join([corner_name] + ([f"{temp:g}C"] if temp is not None else [])
                    + ([f"{vdd:g}V"] if vdd is not None else [])
                    + [f"{k}{v}" for k, v in (params or {}).items()])
-    rundir = root / "build" / "study" / bench_name / tag
+    rundir = root / "build" / folder / bench_name / tag
     rundir.mkdir(parents=True, exist_ok=True)
     run_sp = rundir / "run.sp"
     run_sp.write_text(text)
