@@ -12,7 +12,7 @@ stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 
 CORNERS := typ slow fast
 
-.PHONY: all cells char benches block views pytest signoff test clean offgrid FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
+.PHONY: all cells char benches block kirk views pytest signoff test clean offgrid FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
 all: cells char benches
 
 # the package and pytest, once on a fresh machine
@@ -53,6 +53,10 @@ block: $(SETUP)
 	TMPDIR=/tmp $(ORFS) finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
+# doc/kirk-model.md: make kirk RUN=u5-kirk-a
+kirk: cells
+	$(PYTHON) -m jetclock kirk --run $(RUN) -j $(JOBS)
+
 # the check between grid points at typ and slow: a score, never run by CI
 offgrid: cells
 	$(PYTHON) -m jetclock offgrid --corner typ
@@ -82,7 +86,11 @@ build/benches: build/char FORCE
 build/block: build/char FORCE
 	$(call stage,block,$(MAKE) --no-print-directory block)
 
-signoff: build/benches build/block
+# as CI: the Kirk table on the cells just built, into build/ (doc/ holds a named run's)
+build/kirk: build/cells FORCE
+	$(call stage,kirk,$(PYTHON) -m jetclock kirk --run ci --out build/kirk-model.md -j $(JOBS))
+
+signoff: build/benches build/block build/kirk
 	$(call stage,signoff,signoff run $(CONFIG))
 
 test:

@@ -77,10 +77,15 @@ def tau_star(p: Params, c_l: float) -> float:
     return beta_star(p, c_l) * tau_f_prime(p)
 
 
+def i_c_gp(p: Params) -> float:
+    """(4.12): the static collector current under high injection"""
+    return math.sqrt(p.i_kf * p.beta_f * p.i_ds)
+
+
 def tau_0(p: Params, c_l: float, v_s: float) -> float:
     """(4.18): the load charged by the static high-injection current (4.12)"""
     _load(c_l, v_s)
-    return 0.5 * v_s * (p.c_cs + c_l) / math.sqrt(p.i_kf * p.beta_f * p.i_ds)
+    return 0.5 * v_s * (p.c_cs + c_l) / i_c_gp(p)
 
 
 def criterion(p: Params, c_l: float, v_s: float) -> float:
@@ -114,4 +119,4 @@ def tau_d(p: Params, c_l: float, v_s: float) -> float:
 def tau_d_empirical(p: Params, c_l: float, v_s: float, a: float = A_EMPIRICAL) -> float:
     """(4.1)"""
     _load(c_l, v_s)
-    return turn_on(p) + a * c_l * v_s / math.sqrt(p.i_kf * p.beta_f * p.i_ds)
+    return turn_on(p) + a * c_l * v_s / i_c_gp(p)

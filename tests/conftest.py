@@ -37,3 +37,16 @@ def stub_pdk(tmp_path) -> Path:
     rc.parent.mkdir(parents=True)
     shutil.copyfile(CASES / "stub.magicrc", rc)
     return root
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    """extracted("jc_bibuf_x4") -> build/extracted/jc_bibuf_x4.spice, the cell
+    built first when build/ lacks it (its Tcl goes under tmp_path)."""
+    def get(cell: str) -> Path:
+        net = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not net.is_file():
+            from jetclock.build import build
+            build([cell], tmp_path / "built", 1)
+        return net
+    return get

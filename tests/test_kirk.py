@@ -34,6 +34,11 @@ def test_beta_star_and_tau_star():
     assert close(kirk.tau_star(P, CL), 254.79e-12)
 
 
+def test_i_c_gp():
+    # sqrt(4 mA * 100 * 1 mA)
+    assert close(kirk.i_c_gp(P), 20e-3)
+
+
 def test_tau_0():
     # 0.5 * 4 V * 11 pF / sqrt(4 mA * 100 * 1 mA) = 22 pC / 20 mA
     assert close(kirk.tau_0(P, CL, VS), 1.1e-9)

@@ -1,0 +1,177 @@
+"""python -m jetclock kirk: the model of jetclock.kirk, fed by benches/kirk/,
+against the extracted jc_bibuf_x4's rise (architecture, section 11)."""
+
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kirk
+from .study import study
+from .tools import ROOT, ToolError
+
+CORNERS = ("typ", "slow")
+# pF; 0.068 is the cell's max_capacitance, the rest spans tau_0/tau* past 3
+LOADS_PF = (0.068, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
+MISS_PCT = 10.0         # the thesis's accuracy, section 4.3
+# bench -> the figures it gives the model; ids biases the base at gummel's vbe_on_v
+PARAM_BENCHES = {
+    "gummel": ("beta_f", "ikf_ma", "vbe_on_v"),
+    "ft": ("tau_f_ps",),
+    "caps": ("c_c_ff", "c_cs_ff"),
+    "rc": ("r_c_ohm",),
+    "ids": ("i_ds_ma", "c_1_ff"),
+}
+
+
+def window_ns(load_pf: float) -> float:
+    """The rise bench's transient: Q1 cuts off within about 0.35 ns a pF at slow."""
+    return 4.0 + 1.0 * load_pf
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    load_pf: float
+    v_s: float          # V
+    ic_peak_ma: float
+    ic_gp_ma: float     # (4.12), the static current the model charges with
+    ratio: float        # tau_0 / tau*
+    model_ps: float
+    sim_ps: float
+    empirical_ps: float
+
+    @property
+    def regime(self) -> str:
+        return "high" if self.ratio > 1.0 else "low"
+
+    @property
+    def model_err_pct(self) -> float:
+        return error_pct(self.model_ps, self.sim_ps)
+
+    @property
+    def empirical_err_pct(self) -> float:
+        return error_pct(self.empirical_ps, self.sim_ps)
+
+
+def error_pct(model: float, sim: float) -> float:
+    if not sim > 0:
+        raise ToolError(f"Kirk table: simulated delay {sim!r} ps is not positive")
+    return 100.0 * (model - sim) / sim
+
+
+def parameters(corner: str, run=study) -> dict[str, float]:
+    """Every figure of the parameter benches at this corner."""
+    figures: dict[str, float] = {}
+    for bench in ("gummel", "ft", "caps", "rc"):
+        figures.update(run(bench, corner, None, folder="kirk"))
+    if "vbe_on_v" not in figures:
+        raise ToolError("Kirk table: gummel printed no vbe_on_v")
+    figures.update(run("ids", corner, None, params={"vb1": f"{figures['vbe_on_v']:.4f}"},
+                       folder="kirk"))
+    for bench, names in PARAM_BENCHES.items():
+        for name in names:
+            if name not in figures:
+                raise ToolError(f"Kirk table: bench {bench} printed no {name}")
+    return figures
+
+
+def rise(corner: str, load_pf: float, run=study) -> dict[str, float]:
+    return run("rise", corner, None,
+               params={"cl": f"{load_pf:g}p", "tstop": f"{window_ns(load_pf):g}n"}, folder="kirk")
+
+
+def row(corner: str, load_pf: float, p: kirk.Params, sim: dict[str, float]) -> Row:
+    try:
+        v_s, tpd, peak = sim["v_s_v"], sim["tpd_rise_ps"], sim["ic_peak_ma"]
+    except KeyError as e:
+        raise ToolError(f"Kirk table: the rise bench printed no {e.args[0]}") from e
+    c_l = load_pf * 1e-12
+    return Row(corner, load_pf, v_s, peak, kirk.i_c_gp(p) * 1e3, kirk.criterion(p, c_l, v_s),
+               kirk.tau_d(p, c_l, v_s) * 1e12, tpd, kirk.tau_d_empirical(p, c_l, v_s) * 1e12)
+
+
+def measure(jobs: int, run=study) -> tuple[dict[str, dict[str, float]], list[Row]]:
+    """Each corner's parameter figures, and a row for each corner and load."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        figs = dict(zip(CORNERS, pool.map(lambda c: parameters(c, run), CORNERS)))
+        points = [(c, l) for c in CORNERS for l in LOADS_PF]
+        sims = list(pool.map(lambda cl: rise(*cl, run=run), points))
+    rows = [row(c, l, kirk.from_figures(figs[c]), s) for (c, l), s in zip(points, sims)]
+    return figs, rows
+
+
+def misses(rows: list[Row]) -> list[str]:
+    """Each row whose model or empirical delay is off by more than MISS_PCT."""
+    out = []
+    for r in rows:
+        for what, err in (("model", r.model_err_pct), ("empirical (4.1)", r.empirical_err_pct)):
+            if abs(err) > MISS_PCT:
+                out.append(f"{r.corner}, {r.load_pf:g} pF: {what} {err:+.1f} %")
+    return out
+
+
+PARAM_ROWS = (
+    ("beta_f", "β_F", "", "peak I_C/I_B, Gummel at V_CB = 0"),
+    ("ikf_ma", "I_KF", "mA", "high-injection asymptote, I_C ∝ exp(V_BE/2V_T)"),
+    ("tau_f_ps", "τ_F", "ps", "f_T at low current"),
+    ("c_c_ff", "C_C", "fF", "collector-base, small signal"),
+    ("c_cs_ff", "C_CS", "fF", "collector-substrate, small signal"),
+    ("r_c_ohm", "R_C", "Ω", "saturation slope"),
+    ("i_ds_ma", "I_DS", "mA", "MM1 of the extracted cell, base at V_BE(on)"),
+    ("vbe_on_v", "V_BE(on)", "V", "V_BE at I_C = 100 µA"),
+    ("c_1_ff", "C_1", "fF", "node b1 of the extracted cell"),
+)
+
+
+def markdown(run_name: str, commit: str, figs: dict[str, dict[str, float]], rows: list[Row]) -> str:
+    out = [f"<!-- Generated by `python -m jetclock kirk --run {run_name}` (jetclock/kirktable.py); "
+           "edit the generator, not this file. -->",
+           "# The Kirk-effect delay model against the extracted jc_bibuf_x4", "",
+           f"Run {run_name} (runs/{run_name}.md), code of commit {commit}.  The model is that of",
+           "*New BiCMOS Driver Circuit with Improved Analytical Delay Model*, chapter 4:",
+           "(4.22) where τ0/τ* > 1, else (4.23), each with the turn-on term V_BE(on)·C_1/I_DS;",
+           "beside it the empirical model (4.1) with A = 0.5.  Parameters are measured in",
+           "ngspice by benches/kirk/ at each corner; npn13G2 self-heating is off there (isothermal).",
+           "", "## Parameters", "",
+           "| parameter | " + " | ".join(CORNERS) + " | measured as |",
+           "|---|" + "---|" * len(CORNERS) + "---|"]
+    for key, sym, unit, how in PARAM_ROWS:
+        vals = " | ".join(f"{figs[c][key]:.4g} {unit}".strip() for c in CORNERS)
+        out.append(f"| {sym} | {vals} | {how} |")
+    out += ["", "## Rise delay, 0 to 50 % of V_S", "",
+            "The simulation is benches/kirk/rise.sp on the extracted jc_bibuf_x4 (self-heating",
+            "on, as drawn), a 20 ps input edge.  The delay runs from the pre-driver's gate (an)",
+            "falling through VDD/2 to X rising through half of V_S.  V_S, the swing the",
+            "bipolar delivers (section 2.4.3 of the thesis), is V(X) when Q1's collector current",
+            "falls back through 100 µA after its peak; the model is given the same V_S.",
+            "Loads above 0.068 pF are past the cell's max_capacitance: a study of the model only.",
+            "",
+            "I_C peak is Q1's simulated collector current at its greatest; I_C,GP is (4.12),",
+            "the static current the model's τ0 charges the load with.",
+            "",
+            "| corner | C_L | V_S | I_C peak | I_C,GP | τ0/τ* | regime | simulated | model | error | (4.1) | error |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        out.append(f"| {r.corner} | {r.load_pf:g} pF | {r.v_s:.3f} V | {r.ic_peak_ma:.2f} mA | {r.ic_gp_ma:.2f} mA | "
+                   f"{r.ratio:.2f} | {r.regime} | {r.sim_ps:.0f} ps | {r.model_ps:.0f} ps | "
+                   f"{r.model_err_pct:+.1f} % | {r.empirical_ps:.0f} ps | {r.empirical_err_pct:+.1f} % |")
+    miss = misses(rows)
+    out += ["", f"## Misses (more than {MISS_PCT:g} %, the thesis's figure)", ""]
+    out += [f"- {m}" for m in miss] if miss else ["None."]
+    return "\n".join(out) + "\n"
+
+
+def commit_id() -> str:
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                              capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise ToolError(f"Kirk table: cannot read the commit: {e}") from e
+
+
+def write(run_name: str, out: Path, jobs: int) -> tuple[Path, list[Row]]:
+    figs, rows = measure(jobs)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(markdown(run_name, commit_id(), figs, rows))
+    return out, rows
