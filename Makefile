@@ -55,6 +55,7 @@ block: $(SETUP)
 
 # doc/kirk-model.md: make kirk RUN=u5-kirk-a
 kirk: cells
+	@[ -n "$(RUN)" ] || { echo "kirk: name the run, make kirk RUN=..."; exit 1; }
 	$(PYTHON) -m jetclock kirk --run $(RUN) -j $(JOBS)
 
 # the check between grid points at typ and slow: a score, never run by CI
