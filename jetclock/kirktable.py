@@ -40,6 +40,7 @@ class Row:
     model_ps: float
     sim_ps: float
     empirical_ps: float
+    a_fit: float        # the A of (4.1) that gives the simulated delay
 
     @property
     def regime(self) -> str:
@@ -87,8 +88,10 @@ def row(corner: str, load_pf: float, p: kirk.Params, sim: dict[str, float]) -> R
     except KeyError as e:
         raise ToolError(f"Kirk table: the rise bench printed no {e.args[0]}") from e
     c_l = load_pf * 1e-12
+    a_fit = (tpd * 1e-12 - kirk.turn_on(p)) / (c_l * v_s / kirk.i_c_gp(p))
     return Row(corner, load_pf, v_s, peak, kirk.i_c_gp(p) * 1e3, kirk.criterion(p, c_l, v_s),
-               kirk.tau_d(p, c_l, v_s) * 1e12, tpd, kirk.tau_d_empirical(p, c_l, v_s) * 1e12)
+               kirk.tau_d(p, c_l, v_s) * 1e12, tpd, kirk.tau_d_empirical(p, c_l, v_s) * 1e12,
+               a_fit)
 
 
 def measure(jobs: int, run=study) -> tuple[dict[str, dict[str, float]], list[Row]]:
@@ -102,13 +105,11 @@ def measure(jobs: int, run=study) -> tuple[dict[str, dict[str, float]], list[Row
 
 
 def misses(rows: list[Row]) -> list[str]:
-    """Each row whose model or empirical delay is off by more than MISS_PCT."""
-    out = []
-    for r in rows:
-        for what, err in (("model", r.model_err_pct), ("empirical (4.1)", r.empirical_err_pct)):
-            if abs(err) > MISS_PCT:
-                out.append(f"{r.corner}, {r.load_pf:g} pF: {what} {err:+.1f} %")
-    return out
+    """A line for each row whose model or empirical delay is off by more than MISS_PCT."""
+    return [f"{r.corner}, {r.load_pf:g} pF: model {r.model_err_pct:+.1f} %, "
+            f"(4.1) {r.empirical_err_pct:+.1f} %"
+            for r in rows
+            if abs(r.model_err_pct) > MISS_PCT or abs(r.empirical_err_pct) > MISS_PCT]
 
 
 PARAM_ROWS = (
@@ -149,14 +150,16 @@ def markdown(run_name: str, commit: str, figs: dict[str, dict[str, float]], rows
             "Loads above 0.068 pF are past the cell's max_capacitance: a study of the model only.",
             "",
             "I_C peak is Q1's simulated collector current at its greatest; I_C,GP is (4.12),",
-            "the static current the model's τ0 charges the load with.",
+            "the static current the model's τ0 charges the load with.  A is the constant",
+            "of (4.1) that would give the simulated delay.",
             "",
-            "| corner | C_L | V_S | I_C peak | I_C,GP | τ0/τ* | regime | simulated | model | error | (4.1) | error |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| corner | C_L | V_S | I_C peak | I_C,GP | τ0/τ* | regime | simulated | model | error | (4.1) | error | A |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r.corner} | {r.load_pf:g} pF | {r.v_s:.3f} V | {r.ic_peak_ma:.2f} mA | {r.ic_gp_ma:.2f} mA | "
                    f"{r.ratio:.2f} | {r.regime} | {r.sim_ps:.0f} ps | {r.model_ps:.0f} ps | "
-                   f"{r.model_err_pct:+.1f} % | {r.empirical_ps:.0f} ps | {r.empirical_err_pct:+.1f} % |")
+                   f"{r.model_err_pct:+.1f} % | {r.empirical_ps:.0f} ps | {r.empirical_err_pct:+.1f} % | "
+                   f"{r.a_fit:.2f} |")
     miss = misses(rows)
     out += ["", f"## Misses (more than {MISS_PCT:g} %, the thesis's figure)", ""]
     out += [f"- {m}" for m in miss] if miss else ["None."]

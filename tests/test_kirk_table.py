@@ -62,6 +62,8 @@ def test_row_carries_the_model_at_the_measured_swing():
     assert r.empirical_ps == pytest.approx(kirk.tau_d_empirical(p, 10e-12, 0.4) * 1e12)
     assert r.ratio == pytest.approx(kirk.criterion(p, 10e-12, 0.4))
     assert r.sim_ps == 400.0 and r.v_s == 0.4
+    # A that makes (4.1) give the simulated delay gives it back
+    assert kirk.tau_d_empirical(p, 10e-12, 0.4, a=r.a_fit) * 1e12 == pytest.approx(400.0)
 
 
 def test_row_without_a_rise_figure_fails():
@@ -82,13 +84,13 @@ def test_error_of_a_garbled_simulation_fails(sim):
 
 
 def _row(model, empirical, sim=100.0):
-    return kirktable.Row("typ", 1.0, 0.4, 3.0, 10.0, 2.0, model, sim, empirical)
+    return kirktable.Row("typ", 1.0, 0.4, 3.0, 10.0, 2.0, model, sim, empirical, 0.5)
 
 
 def test_misses_just_either_side_of_ten_percent():
     assert kirktable.misses([_row(110.0, 90.0)]) == []
-    got = kirktable.misses([_row(110.01, 89.99)])
-    assert got == ["typ, 1 pF: model +10.0 %", "typ, 1 pF: empirical (4.1) -10.0 %"]
+    assert kirktable.misses([_row(110.01, 100.0)]) == ["typ, 1 pF: model +10.0 %, (4.1) +0.0 %"]
+    assert kirktable.misses([_row(100.0, 89.99)]) == ["typ, 1 pF: model +0.0 %, (4.1) -10.0 %"]
 
 
 def test_markdown_names_the_run_and_every_row():
