@@ -39,14 +39,17 @@ def stub_pdk(tmp_path) -> Path:
     return root
 
 
+def built(cell: str, work: Path) -> Path:
+    """build/extracted/CELL.spice, the cell built first when build/ lacks it
+    (its Tcl goes under work)."""
+    net = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not net.is_file():
+        from jetclock.build import build
+        build([cell], work / "built", 1)
+    return net
+
+
 @pytest.fixture
 def extracted(tmp_path):
-    """extracted("jc_bibuf_x4") -> build/extracted/jc_bibuf_x4.spice, the cell
-    built first when build/ lacks it (its Tcl goes under tmp_path)."""
-    def get(cell: str) -> Path:
-        net = ROOT / "build" / "extracted" / f"{cell}.spice"
-        if not net.is_file():
-            from jetclock.build import build
-            build([cell], tmp_path / "built", 1)
-        return net
-    return get
+    """extracted("jc_bibuf_x4") -> build/extracted/jc_bibuf_x4.spice, built if missing."""
+    return lambda cell: built(cell, tmp_path)

@@ -12,7 +12,7 @@ from jetclock.char.session import run_session
 from jetclock.study import deck, figures, study
 from jetclock.tools import ToolError, pdk_root
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, built
 
 BENCHES = ("gummel", "ft", "caps", "rc", "ids")
 T = 25.0                        # typ
@@ -120,7 +120,8 @@ def run_case(name: str, tmp_path: Path) -> dict[str, float]:
 
 
 @pytest.fixture(scope="module")
-def typ() -> dict[str, dict[str, float]]:
+def typ(tmp_path_factory) -> dict[str, dict[str, float]]:
+    built("jc_bibuf_x4", tmp_path_factory.mktemp("kirk"))
     return {b: study(b, "typ", None, folder="kirk") for b in BENCHES}
 
 
@@ -210,7 +211,7 @@ def test_c_1_against_a_charge_ramp(typ, tmp_path):
     assert typ["ids"]["c_1_ff"] == pytest.approx(run_case("c1_ramp", tmp_path)["c_1_ff"], rel=0.05)
 
 
-def test_every_bench_runs_at_slow():
+def test_every_bench_runs_at_slow(typ):
     for b in BENCHES:
         got = study(b, "slow", None, folder="kirk")
         assert set(got) == set(figures((ROOT / "benches" / "kirk" / f"{b}.sp").read_text()))
