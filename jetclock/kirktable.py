@@ -41,6 +41,9 @@ class Row:
     sim_ps: float
     empirical_ps: float
     a_fit: float        # the A of (4.1) that gives the simulated delay
+    body_ps: float      # the model without its turn-on term, (4.19) or (4.20)
+    fig41_ps: float     # the model's own circuit simulated, turn-on left out
+    fig41_peak_ma: float
 
     @property
     def regime(self) -> str:
@@ -53,6 +56,10 @@ class Row:
     @property
     def empirical_err_pct(self) -> float:
         return error_pct(self.empirical_ps, self.sim_ps)
+
+    @property
+    def body_err_pct(self) -> float:
+        return error_pct(self.body_ps, self.fig41_ps)
 
 
 def error_pct(model: float, sim: float) -> float:
@@ -82,34 +89,55 @@ def rise(corner: str, load_pf: float, run=study) -> dict[str, float]:
                params={"cl": f"{load_pf:g}p", "tstop": f"{window_ns(load_pf):g}n"}, folder="kirk")
 
 
-def row(corner: str, load_pf: float, p: kirk.Params, sim: dict[str, float]) -> Row:
-    try:
-        v_s, tpd, peak = sim["v_s_v"], sim["tpd_rise_ps"], sim["ic_peak_ma"]
-    except KeyError as e:
-        raise ToolError(f"Kirk table: the rise bench printed no {e.args[0]}") from e
+def fig41(corner: str, load_pf: float, p: kirk.Params, v_s: float, run=study) -> dict[str, float]:
+    return run("fig41", corner, None,
+               params={"cl": f"{load_pf:g}p", "tstop": f"{window_ns(load_pf):g}n",
+                       "ids": f"{p.i_ds:.5g}", "vs": f"{v_s:.5g}", "vbe_on": f"{p.vbe_on:.5g}"},
+               folder="kirk")
+
+
+def _get(sim: dict[str, float], bench: str, *names: str) -> list[float]:
+    missing = [n for n in names if n not in sim]
+    if missing:
+        raise ToolError(f"Kirk table: the {bench} bench printed no {', '.join(missing)}")
+    return [sim[n] for n in names]
+
+
+def row(corner: str, load_pf: float, p: kirk.Params, sim: dict[str, float],
+        ideal: dict[str, float]) -> Row:
+    """sim: the cell's rise; ideal: fig41's, at the cell's V_S."""
+    v_s, tpd, peak = _get(sim, "rise", "v_s_v", "tpd_rise_ps", "ic_peak_ma")
+    body, ideal_peak = _get(ideal, "fig41", "tpd_body_ps", "ic_peak_ma")
     c_l = load_pf * 1e-12
     a_fit = (tpd * 1e-12 - kirk.turn_on(p)) / (c_l * v_s / kirk.i_c_gp(p))
+    tau_d = kirk.tau_d(p, c_l, v_s)
     return Row(corner, load_pf, v_s, peak, kirk.i_c_gp(p) * 1e3, kirk.criterion(p, c_l, v_s),
-               kirk.tau_d(p, c_l, v_s) * 1e12, tpd, kirk.tau_d_empirical(p, c_l, v_s) * 1e12,
-               a_fit)
+               tau_d * 1e12, tpd, kirk.tau_d_empirical(p, c_l, v_s) * 1e12, a_fit,
+               (tau_d - kirk.turn_on(p)) * 1e12, body, ideal_peak)
 
 
 def measure(jobs: int, run=study) -> tuple[dict[str, dict[str, float]], list[Row]]:
     """Each corner's parameter figures, and a row for each corner and load."""
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         figs = dict(zip(CORNERS, pool.map(lambda c: parameters(c, run), CORNERS)))
+        params = {c: kirk.from_figures(figs[c]) for c in CORNERS}
         points = [(c, l) for c in CORNERS for l in LOADS_PF]
         sims = list(pool.map(lambda cl: rise(*cl, run=run), points))
-    rows = [row(c, l, kirk.from_figures(figs[c]), s) for (c, l), s in zip(points, sims)]
+        for s in sims:
+            _get(s, "rise", "v_s_v")
+        ideals = list(pool.map(lambda a: fig41(a[0][0], a[0][1], params[a[0][0]], a[1]["v_s_v"], run),
+                               zip(points, sims)))
+    rows = [row(c, l, params[c], s, i) for (c, l), s, i in zip(points, sims, ideals)]
     return figs, rows
 
 
 def misses(rows: list[Row]) -> list[str]:
-    """A line for each row whose model or empirical delay is off by more than MISS_PCT."""
+    """A line for each row where the model against the cell, (4.1) against the
+    cell, or the model against its own circuit is off by more than MISS_PCT."""
     return [f"{r.corner}, {r.load_pf:g} pF: model {r.model_err_pct:+.1f} %, "
-            f"(4.1) {r.empirical_err_pct:+.1f} %"
+            f"(4.1) {r.empirical_err_pct:+.1f} %, model against figure 4.1 {r.body_err_pct:+.1f} %"
             for r in rows
-            if abs(r.model_err_pct) > MISS_PCT or abs(r.empirical_err_pct) > MISS_PCT]
+            if max(abs(r.model_err_pct), abs(r.empirical_err_pct), abs(r.body_err_pct)) > MISS_PCT]
 
 
 PARAM_ROWS = (
@@ -160,6 +188,19 @@ def markdown(run_name: str, commit: str, figs: dict[str, dict[str, float]], rows
                    f"{r.ratio:.2f} | {r.regime} | {r.sim_ps:.0f} ps | {r.model_ps:.0f} ps | "
                    f"{r.model_err_pct:+.1f} % | {r.empirical_ps:.0f} ps | {r.empirical_err_pct:+.1f} % | "
                    f"{r.a_fit:.2f} |")
+    out += ["", "## The model against its own circuit", "",
+            "benches/kirk/fig41.sp: the circuit of the thesis's figure 4.1 on npn13G2 (Q1 of",
+            "the cell, self-heating on), its base fed by a constant I_DS with no limit on its",
+            "voltage, into the same load, to the same V_S.  As in the thesis's section 4.3 the",
+            "turn-on time is left out on both sides: the simulated delay runs from V_BE",
+            "reaching V_BE(on), and the model is (4.19) or (4.20).  In the cell the base cannot",
+            "rise above VDD; here it can.",
+            "",
+            "| corner | C_L | I_C peak | I_C,GP | simulated | model | error |",
+            "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        out.append(f"| {r.corner} | {r.load_pf:g} pF | {r.fig41_peak_ma:.2f} mA | {r.ic_gp_ma:.2f} mA | "
+                   f"{r.fig41_ps:.0f} ps | {r.body_ps:.0f} ps | {r.body_err_pct:+.1f} % |")
     miss = misses(rows)
     out += ["", f"## Misses (more than {MISS_PCT:g} %, the thesis's figure)", ""]
     out += [f"- {m}" for m in miss] if miss else ["None."]
