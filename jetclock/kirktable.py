@@ -44,8 +44,8 @@ class Row:
     body_ps: float      # the model without its turn-on term, (4.19) or (4.20)
     fig41_ps: float     # the model's own circuit simulated, turn-on left out
     fig41_peak_ma: float
-    base_peak_v: float      # Q1's base at its highest, in the cell
-    fig41_base_peak_v: float
+    base_half_v: float      # Q1's base at half the swing, in the cell
+    fig41_base_half_v: float
 
     @property
     def regime(self) -> str:
@@ -108,8 +108,8 @@ def _get(sim: dict[str, float], bench: str, *names: str) -> list[float]:
 def row(corner: str, load_pf: float, p: kirk.Params, sim: dict[str, float],
         ideal: dict[str, float]) -> Row:
     """sim: the cell's rise; ideal: fig41's, at the cell's V_S."""
-    v_s, tpd, peak, base = _get(sim, "rise", "v_s_v", "tpd_rise_ps", "ic_peak_ma", "vb1_peak_v")
-    body, ideal_peak, ideal_base = _get(ideal, "fig41", "tpd_body_ps", "ic_peak_ma", "vb_peak_v")
+    v_s, tpd, peak, base = _get(sim, "rise", "v_s_v", "tpd_rise_ps", "ic_peak_ma", "vb1_half_v")
+    body, ideal_peak, ideal_base = _get(ideal, "fig41", "tpd_body_ps", "ic_peak_ma", "vb_half_v")
     c_l = load_pf * 1e-12
     a_fit = (tpd * 1e-12 - kirk.turn_on(p)) / (c_l * v_s / kirk.i_c_gp(p))
     tau_d = kirk.tau_d(p, c_l, v_s)
@@ -198,13 +198,13 @@ def markdown(run_name: str, commit: str, figs: dict[str, dict[str, float]], rows
             "reaching V_BE(on), and the model is (4.19) or (4.20).  In the cell the base cannot",
             "rise above VDD; here it can.",
             "",
-            "Base peak is Q1's base voltage at its highest, here and in the cell.",
+            "Base is Q1's base voltage when X passes half of V_S, here and in the cell.",
             "",
-            "| corner | C_L | I_C peak | I_C,GP | base peak | in the cell | simulated | model | error |",
+            "| corner | C_L | I_C peak | I_C,GP | base | in the cell | simulated | model | error |",
             "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r.corner} | {r.load_pf:g} pF | {r.fig41_peak_ma:.2f} mA | {r.ic_gp_ma:.2f} mA | "
-                   f"{r.fig41_base_peak_v:.3f} V | {r.base_peak_v:.3f} V | "
+                   f"{r.fig41_base_half_v:.3f} V | {r.base_half_v:.3f} V | "
                    f"{r.fig41_ps:.0f} ps | {r.body_ps:.0f} ps | {r.body_err_pct:+.1f} % |")
     miss = misses(rows)
     out += ["", f"## Misses (more than {MISS_PCT:g} %, the thesis's figure)", ""]

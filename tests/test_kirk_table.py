@@ -9,8 +9,8 @@ from jetclock.tools import ToolError
 FIGS = {"beta_f": 800.0, "ikf_ma": 2.0, "vbe_on_v": 0.8, "tau_f_ps": 0.5, "c_c_ff": 2.0,
         "c_cs_ff": 1.5, "r_c_ohm": 100.0, "i_ds_ma": 0.1, "c_1_ff": 15.0}
 RISE = {"tpd_rise_ps": 400.0, "v_s_v": 0.4, "ic_peak_ma": 3.0, "x0_v": 0.0, "t_off_ps": 900.0,
-        "vb1_peak_v": 1.19}
-IDEAL = {"tpd_body_ps": 250.0, "t_on_ps": 30.0, "ic_peak_ma": 8.0, "vb_peak_v": 1.35}
+        "vb1_half_v": 1.19}
+IDEAL = {"tpd_body_ps": 250.0, "t_on_ps": 30.0, "ic_peak_ma": 8.0, "vb_half_v": 1.35}
 
 
 def stand_in(calls):
@@ -75,14 +75,14 @@ def test_row_carries_the_model_at_the_measured_swing():
     assert kirk.tau_d_empirical(p, 10e-12, 0.4, a=r.a_fit) * 1e12 == pytest.approx(400.0)
     assert r.body_ps == pytest.approx(r.model_ps - kirk.turn_on(p) * 1e12)
     assert r.fig41_ps == 250.0 and r.fig41_peak_ma == 8.0
-    assert r.base_peak_v == 1.19 and r.fig41_base_peak_v == 1.35
+    assert r.base_half_v == 1.19 and r.fig41_base_half_v == 1.35
 
 def test_row_without_a_rise_figure_fails():
     p = kirk.from_figures(FIGS)
     with pytest.raises(ToolError, match="v_s_v"):
         kirktable.row("typ", 1.0, p, {"tpd_rise_ps": 400.0, "ic_peak_ma": 3.0}, IDEAL)
     with pytest.raises(ToolError, match="fig41 bench printed no tpd_body_ps"):
-        kirktable.row("typ", 1.0, p, RISE, {"ic_peak_ma": 8.0, "vb_peak_v": 1.35})
+        kirktable.row("typ", 1.0, p, RISE, {"ic_peak_ma": 8.0, "vb_half_v": 1.35})
 
 
 def test_error_sign_in_both_orders():

@@ -31,15 +31,15 @@ let icq1 = @q.xq1.qnpn13g2[ic]
 let vhalf = 0.5 * vs
 meas tran t_on when vbe=$&vbe_on rise=1
 meas tran t_half when v(x)=$&vhalf rise=1
+meas tran vb_half find v(b) when v(x)=$&vhalf rise=1
+let vb_half_v = vb_half
 meas tran ic_peak max icq1
-meas tran vb_peak max v(b)
-let vb_peak_v = vb_peak
 let tpd_body_ps = (t_half - t_on) * 1e12
 let t_on_ps = (t_on - t1) * 1e12
 let ic_peak_ma = ic_peak * 1e3
 echo "tpd_body_ps = $&tpd_body_ps"
 echo "t_on_ps = $&t_on_ps"
 echo "ic_peak_ma = $&ic_peak_ma"
-echo "vb_peak_v = $&vb_peak_v"
+echo "vb_half_v = $&vb_half_v"
 .endc
 .end

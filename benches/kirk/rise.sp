@@ -24,13 +24,13 @@ let vh = 0.5 * v(vdd)[0]
 let icq1 = @q.xdut.xq1.qnpn13g2[ic]
 meas tran x0 find v(x) at=$&t1
 meas tran ic_peak max icq1
-meas tran vb1_peak max v(xdut.b1)
-let vb1_peak_v = vb1_peak
 meas tran t_an when v(xdut.an)=vh fall=1
 meas tran t_off when icq1=$&ion fall=1
 meas tran v_s find v(x) when icq1=$&ion fall=1
 let vs_half = x0 + 0.5 * (v_s - x0)
 meas tran t_half when v(x)=vs_half rise=1
+meas tran vb1_half find v(xdut.b1) when v(x)=vs_half rise=1
+let vb1_half_v = vb1_half
 let tpd_rise_ps = (t_half - t_an) * 1e12
 let v_s_v = v_s - x0
 let x0_v = x0
@@ -41,6 +41,6 @@ echo "v_s_v = $&v_s_v"
 echo "x0_v = $&x0_v"
 echo "ic_peak_ma = $&ic_peak_ma"
 echo "t_off_ps = $&t_off_ps"
-echo "vb1_peak_v = $&vb1_peak_v"
+echo "vb1_half_v = $&vb1_half_v"
 .endc
 .end
