@@ -24,5 +24,4 @@ kirk slow 3 pF: simulated 761 ps, model 452 ps (-40.6 %), (4.1) 413 ps (-45.7 %)
 kirk slow 10 pF: simulated 1147 ps, model 591 ps (-48.5 %), (4.1) 518 ps (-54.9 %)
 kirk slow 30 pF: simulated 2250 ps, model 914 ps (-59.4 %), (4.1) 819 ps (-63.6 %)
 kirk slow 100 pF: simulated 5976 ps, model 1967 ps (-67.1 %), (4.1) 1869 ps (-68.7 %)
-jetclock: wrote /work/main/doc/kirk-model.md
 ```
