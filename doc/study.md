@@ -94,3 +94,41 @@ one rise and one fall; the rest is each cell's own capacitance.
 - Its hold is far negative: a change of D 0.3 ns before GATE falls upsets the
   latch node m only briefly, and the slow output stage never shows it.
 - Ten times the area: the output stage is 54 of its 61 sites.
+
+# The thesis's delay model on npn13G2
+
+Run u5-kirk-a (runs/u5-kirk-a.md) made every figure here; doc/kirk-model.md
+holds them all, with the parameters and how each was measured.  The model is
+that of *New BiCMOS Driver Circuit with Improved Analytical Delay Model*,
+chapter 4, which reports under 10 % against SPICE at 5 V and 5 to 20 pF.
+
+- Against its own circuit (the thesis's figure 4.1 on npn13G2: a constant base
+  current with no bound on the base's voltage), (4.19) and (4.20) are within
+  10 % at slow from 10 to 100 pF (+1.4 to −5.4 %), and 14.5 to 18.3 % short
+  at typ from 3 to 100 pF.  Below τ0/τ* of about 0.5 (0.068 to 1 pF) they are
+  25 to 57 % short, on rises of 11 to 56 ps.
+- Against the extracted jc_bibuf_x4, the model and (4.1) are short at every
+  load, by 51 to 59 % at typ and 32 to 69 % at slow.  At 100 pF, Q1's base
+  stands at 1.173 V when X passes half its swing at typ (1.066 V at slow).  In
+  the model's circuit it stands at 1.411 V (1.335 V).  The cell feeds the base
+  from VDD through MM1, so it cannot rise past VDD, and Q1 peaks at 6.80 mA
+  (2.75 mA).  The model's circuit reaches 9.14 mA (6.52 mA), and (4.12) gives
+  11.26 mA (7.08 mA).  The model has no such bound; at 5 V the thesis's driver
+  did not meet it.
+- To give the cell's delay at 100 pF, the constant A of (4.1) would have to
+  be 1.20 at typ and 1.87 at slow, not 0.5.  At small loads the turn-on and
+  the cell's own capacitances dominate, and no A fits.
+- Parameters that differ from the card, each with its test in
+  tests/test_kirk_params.py:
+  - I_KF is 1.41 mA against the card's ikf of 2.25 mA.  The half-slope
+    asymptote is reached only near 9 mA, past the card's stated range of
+    3 mA at Nx = 1, so the line is drawn through 3 mA.  The test computes the
+    same point from the card's equations.
+  - τ_F is 0.43 ps against the card's tf of 0.21 ps.  The f_T intercept also
+    holds the capacitances times the resistances their charge sees.
+  - R_C is 55 Ω, the card's rcx alone.  The card's rci, another 52 Ω, does
+    not show in the saturation slope.  This is kept as a listed miss (strict
+    xfail).
+- The library is timed by its characterised Liberty, not by this model.  The
+  table grows with jc_bibuf_n_x4 in unit 6 and with the x2 and x8 drives in
+  unit 10.
