@@ -113,8 +113,7 @@ chapter 4, which reports under 10 % against SPICE at 5 V and 5 to 20 pF.
   the model's circuit it stands at 1.411 V (1.335 V).  The cell feeds the base
   from VDD through MM1, so it cannot rise past VDD, and Q1 peaks at 6.80 mA
   (2.75 mA).  The model's circuit reaches 9.14 mA (6.52 mA), and (4.12) gives
-  11.26 mA (7.08 mA).  The model has no such bound; at 5 V the thesis's driver
-  did not meet it.
+  11.26 mA (7.08 mA).  The model has no such bound.
 - To give the cell's delay at 100 pF, the constant A of (4.1) would have to
   be 1.20 at typ and 1.87 at slow, not 0.5.  At small loads the turn-on and
   the cell's own capacitances dominate, and no A fits.
