@@ -3,7 +3,8 @@ Design review of jetclock
 
 One row for each finding of the plan's design review (R1 to R12), one for each
 case of the second review of the plan (S1 to S4), and one for each finding of
-units 3 and 4 that changed the design or its flow (U3-1 to U3-4, U4-1 to U4-3).
+units 3 to 5 that changed the design, its flow or its study (U3-1 to U3-4,
+U4-1 to U4-3, U5-1 to U5-4).
 Severity: *high*, the library would be wrong in use; *medium*, a check or
 figure would be wrong; *low*, cost or schedule. The last column names the test
 or run that covers the row now, or the unit that will and its row on
@@ -229,3 +230,39 @@ signoff/pending. Runs are described under runs/.
        second simulation writes and holds each state in a 20 µs transient.
      - tests/test_latch.py, test_held_leakage_against_a_second_simulation:
        within 0.1 % at fast for two held states.
+   * - U5-1
+     - Equation (4.22) of the thesis is printed with a turn-on term of
+       V_BE(on)/I_DS, which is not a time.
+     - low
+     - jetclock/kirk.py takes the term of (4.1) and (4.23), V_BE(on)·C_1/I_DS,
+       as the text says, and doc/kirk-model.md states this reading.
+     - tests/test_kirk.py: the turn-on term and (4.22) by hand at one point.
+   * - U5-2
+     - The thesis's model and (4.1) are 32 to 69 % short of the extracted
+       jc_bibuf_x4's rise at every load and both corners.  The cell's base is
+       fed from VDD and stays below it, while the model's current source
+       lifts the base to 1.41 V at typ.
+     - medium
+     - None to the cell.  The library is timed by its characterised Liberty,
+       not by the model.  The table lists every miss, and it also sets the
+       model against its own circuit (figure 4.1), where it is within 10 % at
+       slow from 10 pF up and 15 to 18 % short at typ from 3 pF up.
+     - Run u5-kirk-a (doc/kirk-model.md, doc/study.md); CI writes the table
+       into build/ on every run; tests/test_kirk_table.py holds both rises
+       to a hand calculation at 100 pF.
+   * - U5-3
+     - npn13G2's high-injection asymptote (half the low-current slope) is
+       reached only near 9 mA, past the card's stated range of 3 mA at
+       Nx = 1.
+     - low
+     - benches/kirk/gummel.sp draws the asymptote through I_C = 3 mA, the top
+       of the stated range: I_KF is 1.41 mA, against the card's ikf of 2.25 mA.
+     - tests/test_kirk_params.py: the same point computed from the card's
+       equations, within 3 %; a sweep that stops just short of 3 mA fails.
+   * - U5-4
+     - The saturation slope gives R_C = 55 Ω, the card's rcx alone.  The
+       card's rci, another 52 Ω, does not show in deep saturation.
+     - low
+     - Kept as measured; R_C·C_C adds 0.10 ps to τ_F's 0.43 ps in (4.6).
+     - tests/test_kirk_params.py: against rcx within 10 %, and a listed
+       miss (strict xfail) against rcx + rci.
