@@ -39,6 +39,20 @@ def stub_pdk(tmp_path) -> Path:
     return root
 
 
+@pytest.fixture
+def bench_project(tmp_path, stub_pdk, monkeypatch):
+    """bench_project("study", "inv_temp") -> a project root under tmp_path with
+    the locked corners and benches/study/inv_temp.sp; PDK_ROOT a stand-in kit."""
+    def make(folder: str, bench: str) -> Path:
+        (tmp_path / "signoff").mkdir(exist_ok=True)
+        shutil.copy(ROOT / "signoff" / "jetclock.limits.toml", tmp_path / "signoff")
+        (tmp_path / "benches" / folder).mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "benches" / folder / f"{bench}.sp", tmp_path / "benches" / folder)
+        monkeypatch.setenv("PDK_ROOT", str(stub_pdk))
+        return tmp_path
+    return make
+
+
 def built(cell: str, work: Path) -> Path:
     """build/extracted/CELL.spice, the cell built first when build/ lacks it
     (its Tcl goes under work)."""

@@ -3,7 +3,6 @@ npn13G2 card (sg13g2_hbt_mod.lib) by hand or against a second simulation."""
 
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -231,13 +230,8 @@ def test_gummel_sweep_just_short_fails(stop, lost, kept):
 
 
 @pytest.fixture
-def project(tmp_path, stub_pdk, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "jetclock.limits.toml", tmp_path / "signoff")
-    (tmp_path / "benches" / "kirk").mkdir(parents=True)
-    shutil.copy(ROOT / "benches" / "kirk" / "gummel.sp", tmp_path / "benches" / "kirk")
-    monkeypatch.setenv("PDK_ROOT", str(stub_pdk))
-    return tmp_path
+def project(bench_project):
+    return bench_project("kirk", "gummel")
 
 
 @pytest.mark.parametrize("script, says", [("ngspice_kirk_garbled.sh", "garbled: 'nf = "),

@@ -1,6 +1,5 @@
 """python -m jetclock study: the deck it runs and every way it fails."""
 
-import shutil
 
 import pytest
 
@@ -13,16 +12,12 @@ INV_NET = ".subckt jc_inv_x2 A Y VDD VSS\n.ends\n"
 
 
 @pytest.fixture
-def project(tmp_path, stub_pdk, monkeypatch):
+def project(bench_project):
     """A project root with the locked corners, the inv_temp bench and an extracted inverter."""
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "jetclock.limits.toml", tmp_path / "signoff")
-    (tmp_path / "benches" / "study").mkdir(parents=True)
-    shutil.copy(ROOT / "benches" / "study" / "inv_temp.sp", tmp_path / "benches" / "study")
-    (tmp_path / "build" / "extracted").mkdir(parents=True)
-    (tmp_path / "build" / "extracted" / "jc_inv_x2.spice").write_text(INV_NET)
-    monkeypatch.setenv("PDK_ROOT", str(stub_pdk))
-    return tmp_path
+    root = bench_project("study", "inv_temp")
+    (root / "build" / "extracted").mkdir(parents=True)
+    (root / "build" / "extracted" / "jc_inv_x2.spice").write_text(INV_NET)
+    return root
 
 
 def test_figures_and_cells_of_the_bench():
