@@ -73,16 +73,14 @@ def error_pct(model: float, sim: float) -> float:
 def parameters(corner: str, run=study) -> dict[str, float]:
     """Every figure of the parameter benches at this corner."""
     figures: dict[str, float] = {}
-    for bench in ("gummel", "ft", "caps", "rc"):
-        figures.update(run(bench, corner, None, folder="kirk"))
-    if "vbe_on_v" not in figures:
-        raise ToolError("Kirk table: gummel printed no vbe_on_v")
-    figures.update(run("ids", corner, None, params={"vb1": f"{figures['vbe_on_v']:.4f}"},
-                       folder="kirk"))
     for bench, names in PARAM_BENCHES.items():
-        for name in names:
-            if name not in figures:
-                raise ToolError(f"Kirk table: bench {bench} printed no {name}")
+        # gummel, first, is checked for vbe_on_v before ids
+        params = {"vb1": f"{figures['vbe_on_v']:.4f}"} if bench == "ids" else None
+        got = run(bench, corner, None, params=params, folder="kirk")
+        missing = [n for n in names if n not in got]
+        if missing:
+            raise ToolError(f"Kirk table: bench {bench} printed no {', '.join(missing)}")
+        figures.update(got)
     return figures
 
 
