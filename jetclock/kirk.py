@@ -82,6 +82,16 @@ def i_c_gp(p: Params) -> float:
     return math.sqrt(p.i_kf * p.beta_f * p.i_ds)
 
 
+def i_c_high(p: Params, c_l: float, t: float) -> float:
+    """(4.13): the collector current t after the base current steps to I_DS"""
+    return beta_star(p, c_l) * p.i_ds * (1.0 - math.exp(-t / tau_star(p, c_l)))
+
+
+def dv_dt(p: Params, c_l: float, t: float) -> float:
+    """(4.16): the output's slope at t"""
+    return i_c_high(p, c_l, t) / (p.c_cs + c_l)
+
+
 def tau_0(p: Params, c_l: float, v_s: float) -> float:
     """(4.18): the load charged by the static high-injection current (4.12)"""
     _load(c_l, v_s)
@@ -97,6 +107,20 @@ def turn_on(p: Params) -> float:
     """V_BE(on) C_1 / I_DS, the first term of (4.1) and (4.23).  (4.22) is
     printed without C_1; the text calls it the same term as in (4.1)."""
     return p.vbe_on * p.c_1 / p.i_ds
+
+
+def tau_d_exact(p: Params, c_l: float, v_s: float) -> float:
+    """(4.17) solved for tau_d, without the turn-on term: the delay that (4.19)
+    and (4.20) approximate.  Its right side grows with tau_d from 0."""
+    t0, ts = tau_0(p, c_l, v_s), tau_star(p, c_l)
+    lo, hi = 0.0, t0 + ts
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if mid - ts * (1.0 - math.exp(-mid / ts)) < t0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
 
 
 def tau_d_high(p: Params, c_l: float, v_s: float) -> float:

@@ -46,6 +46,7 @@ class Row:
     fig41_peak_ma: float
     base_half_v: float      # Q1's base at half the swing, in the cell
     fig41_base_half_v: float
+    exact_ps: float         # (4.17) solved, without the turn-on term
 
     @property
     def regime(self) -> str:
@@ -62,6 +63,10 @@ class Row:
     @property
     def body_err_pct(self) -> float:
         return error_pct(self.body_ps, self.fig41_ps)
+
+    @property
+    def exact_err_pct(self) -> float:
+        return error_pct(self.exact_ps, self.fig41_ps)
 
 
 def error_pct(model: float, sim: float) -> float:
@@ -113,7 +118,8 @@ def row(corner: str, load_pf: float, p: kirk.Params, sim: dict[str, float],
     tau_d = kirk.tau_d(p, c_l, v_s)
     return Row(corner, load_pf, v_s, peak, kirk.i_c_gp(p) * 1e3, kirk.criterion(p, c_l, v_s),
                tau_d * 1e12, tpd, kirk.tau_d_empirical(p, c_l, v_s) * 1e12, a_fit,
-               (tau_d - kirk.turn_on(p)) * 1e12, body, ideal_peak, base, ideal_base)
+               (tau_d - kirk.turn_on(p)) * 1e12, body, ideal_peak, base, ideal_base,
+               kirk.tau_d_exact(p, c_l, v_s) * 1e12)
 
 
 def measure(jobs: int, run=study) -> tuple[dict[str, dict[str, float]], list[Row]]:
@@ -193,17 +199,19 @@ def markdown(run_name: str, commit: str, figs: dict[str, dict[str, float]], rows
             "the cell, self-heating on), its base fed by a constant I_DS with no limit on its",
             "voltage, into the same load, to the same V_S.  As in the thesis's section 4.3 the",
             "turn-on time is left out on both sides: the simulated delay runs from V_BE",
-            "reaching V_BE(on), and the model is (4.19) or (4.20).  In the cell the base cannot",
-            "rise above VDD; here it can.",
+            "reaching V_BE(on), and the model is (4.19) or (4.20); (4.17), which they",
+            "approximate, is solved beside them.  In the cell the base cannot rise above VDD;",
+            "here it can.",
             "",
             "Base is Q1's base voltage when X passes half of V_S, here and in the cell.",
             "",
-            "| corner | C_L | I_C peak | I_C,GP | base | in the cell | simulated | model | error |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "| corner | C_L | I_C peak | I_C,GP | base | in the cell | simulated | model | error | (4.17) | error |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r.corner} | {r.load_pf:g} pF | {r.fig41_peak_ma:.2f} mA | {r.ic_gp_ma:.2f} mA | "
                    f"{r.fig41_base_half_v:.3f} V | {r.base_half_v:.3f} V | "
-                   f"{r.fig41_ps:.0f} ps | {r.body_ps:.0f} ps | {r.body_err_pct:+.1f} % |")
+                   f"{r.fig41_ps:.0f} ps | {r.body_ps:.0f} ps | {r.body_err_pct:+.1f} % | "
+                   f"{r.exact_ps:.0f} ps | {r.exact_err_pct:+.1f} % |")
     miss = misses(rows)
     out += ["", f"## Misses (more than {MISS_PCT:g} %, the thesis's figure)", ""]
     out += [f"- {m}" for m in miss] if miss else ["None."]

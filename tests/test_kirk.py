@@ -39,6 +39,17 @@ def test_i_c_gp():
     assert close(kirk.i_c_gp(P), 20e-3)
 
 
+def test_collector_current_and_slope():
+    # (4.13) at t = tau*: 8.4930 * 1 mA * (1 - 1/e) = 5.3685 mA; (4.16) over 11 pF
+    ts = 254.79e-12
+    assert close(kirk.i_c_high(P, CL, ts), 5.3685e-3)
+    assert close(kirk.dv_dt(P, CL, ts), 5.3685e-3 / 11e-12)
+    # its slope at t = 0 is I_DS / tau_F' (4.8), and it ends at beta* I_DS (4.14)
+    h = 1e-15
+    assert kirk.i_c_high(P, CL, h) / h == pytest.approx(1e-3 / 30e-12, rel=1e-3)
+    assert close(kirk.i_c_high(P, CL, 1e-6), 8.4930e-3)
+
+
 def test_tau_0():
     # 0.5 * 4 V * 11 pF / sqrt(4 mA * 100 * 1 mA) = 22 pC / 20 mA
     assert close(kirk.tau_0(P, CL, VS), 1.1e-9)
@@ -52,6 +63,19 @@ def test_tau_d_high_and_low():
     # 1100 + 254.79 (1 - exp(-4.3173)) = 1351.39 ps; sqrt(2 * 254.79 * 1100) = 748.69 ps
     assert close(kirk.tau_d_high(P, CL, VS), 1351.39e-12)
     assert close(kirk.tau_d_low(P, CL, VS), 748.69e-12)
+
+
+def test_exact_delay_of_4_17():
+    # tau_d = 2 tau* gives tau_0 = tau* (2 - (1 - exp(-2))) = 1.135335 tau*; at
+    # V_S = 4 V tau_0 is 1100 ps, so V_S = 4 * 1.135335 * 254.79 / 1100 puts it there
+    v_s = VS * 1.135335 * 254.79 / 1100
+    assert kirk.tau_d_exact(P, CL, v_s) == pytest.approx(2 * 254.79e-12, rel=1e-5)
+
+
+def test_approximations_meet_the_exact_delay_at_their_ends():
+    # (4.19) far above tau_0 / tau* = 1, (4.20) far below
+    assert kirk.tau_d_high(P, CL, VS * 30) == pytest.approx(kirk.tau_d_exact(P, CL, VS * 30), rel=0.01)
+    assert kirk.tau_d_low(P, CL, VS / 1e4) == pytest.approx(kirk.tau_d_exact(P, CL, VS / 1e4), rel=0.01)
 
 
 def test_turn_on():

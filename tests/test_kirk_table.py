@@ -76,6 +76,7 @@ def test_row_carries_the_model_at_the_measured_swing():
     assert r.body_ps == pytest.approx(r.model_ps - kirk.turn_on(p) * 1e12)
     assert r.fig41_ps == 250.0 and r.fig41_peak_ma == 8.0
     assert r.base_half_v == 1.19 and r.fig41_base_half_v == 1.35
+    assert r.exact_ps == pytest.approx(kirk.tau_d_exact(p, 10e-12, 0.4) * 1e12)
 
 def test_row_without_a_rise_figure_fails():
     p = kirk.from_figures(FIGS)
@@ -98,7 +99,7 @@ def test_error_of_a_garbled_simulation_fails(sim):
 
 def _row(model, empirical, body=50.0, sim=100.0):
     return kirktable.Row("typ", 1.0, 0.4, 3.0, 10.0, 2.0, model, sim, empirical, 0.5, body, 50.0, 8.0,
-                         1.19, 1.35)
+                         1.19, 1.35, 50.0)
 
 
 def test_misses_just_either_side_of_ten_percent():
