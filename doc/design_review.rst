@@ -247,7 +247,7 @@ signoff/pending. Runs are described under runs/.
        not by the model.  The table lists every miss, and it also sets the
        model against its own circuit (figure 4.1), where it is within 10 % at
        slow from 10 pF up and 15 to 18 % short at typ from 3 pF up.
-     - Run u5-kirk-a (doc/kirk-model.md, doc/study.md); CI writes the table
+     - Run u5-kirk-b (doc/kirk-model.md, doc/study.md); CI writes the table
        into build/ on every run; tests/test_kirk_table.py holds both rises
        to a hand calculation at 100 pF.
    * - U5-3

@@ -66,7 +66,7 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
     python -m jetclock study inv_temp --corner slow --temp 125
                                             # a deck of benches/study/ on the extracted cells
     python -m jetclock benches              # benches/vce.sp and swing.sp from liberty/jc_slow.lib
-    make kirk RUN=u5-kirk-a                 # python -m jetclock kirk: npn13G2's parameters (benches/kirk/),
+    make kirk RUN=u5-kirk-b                 # python -m jetclock kirk: npn13G2's parameters (benches/kirk/),
                                             #   the thesis's delay model against jc_bibuf_x4 -> doc/kirk-model.md
     make views                              # copies build/lef into lef/ (never run by CI)
 

@@ -97,7 +97,7 @@ one rise and one fall; the rest is each cell's own capacitance.
 
 # The thesis's delay model on npn13G2
 
-Run u5-kirk-a (runs/u5-kirk-a.md) made every figure here; doc/kirk-model.md
+Run u5-kirk-b (runs/u5-kirk-b.md) made every figure here; doc/kirk-model.md
 holds them all, with the parameters and how each was measured.  The model is
 that of *New BiCMOS Driver Circuit with Improved Analytical Delay Model*,
 chapter 4, which reports under 10 % against SPICE at 5 V and 5 to 20 pF.
@@ -106,7 +106,10 @@ chapter 4, which reports under 10 % against SPICE at 5 V and 5 to 20 pF.
   current with no bound on the base's voltage), (4.19) and (4.20) are within
   10 % at slow from 10 to 100 pF (+1.4 to −5.4 %), and 14.5 to 18.3 % short
   at typ from 3 to 100 pF.  Below τ0/τ* of about 0.5 (0.068 to 1 pF) they are
-  25 to 57 % short, on rises of 11 to 56 ps.
+  25 to 57 % short, on rises of 11 to 56 ps.  (4.17), which they approximate,
+  is 10 to 54 % short there.  From 30 pF up it gives the same delays as
+  (4.19).  Near τ0/τ* = 1 (3 and 10 pF) it differs from them by up to 18
+  points (slow, 3 pF: +3.7 % against −14.6 %).
 - Against the extracted jc_bibuf_x4, the model and (4.1) are short at every
   load, by 51 to 59 % at typ and 32 to 69 % at slow.  At 100 pF, Q1's base
   stands at 1.173 V when X passes half its swing at typ (1.066 V at slow).  In
