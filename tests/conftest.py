@@ -67,3 +67,13 @@ def built(cell: str, work: Path) -> Path:
 def extracted(tmp_path):
     """extracted("jc_bibuf_x4") -> build/extracted/jc_bibuf_x4.spice, built if missing."""
     return lambda cell: built(cell, tmp_path)
+
+
+def cli(argv, capsys):
+    """(exit status, stderr) of jetclock.cli.main(argv)."""
+    from jetclock.cli import main
+    try:
+        rc = main(argv)
+    except SystemExit as e:
+        rc = e.code
+    return rc, capsys.readouterr().err

@@ -13,7 +13,8 @@ from pathlib import Path
 import pytest
 
 from jetclock import build as build_mod
-from jetclock.cli import main
+
+from conftest import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,15 +25,6 @@ def scratch(tmp_path, monkeypatch):
     d = tmp_path / "build"
     monkeypatch.setattr(build_mod, "BUILD", d)
     return d
-
-
-def cli(argv, capsys):
-    """(exit status, stderr) of jetclock.cli.main(argv)."""
-    try:
-        rc = main(argv)
-    except SystemExit as e:
-        rc = e.code
-    return rc, capsys.readouterr().err
 
 
 def test_build_unknown_cell(make_bin, monkeypatch, capsys):

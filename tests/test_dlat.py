@@ -13,8 +13,9 @@ from jetclock import template as T
 from jetclock.layout import fingers
 from jetclock.layout import jc_bibuf_x4 as B
 from jetclock.layout import jc_dlat_x1 as D
-from jetclock.cli import main
 from jetclock.layout.tcl import Script
+
+from conftest import cli
 from jetclock.tools import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,15 +26,6 @@ LINES = TCL.splitlines()
 def painted(tcl: str, layer: str) -> list[tuple[float, ...]]:
     boxes = re.findall(r"box (\S+)um (\S+)um (\S+)um (\S+)um\npaint " + layer + r"\n", tcl)
     return [tuple(float(v) for v in b) for b in boxes]
-
-
-def cli(argv, capsys):
-    """(exit status, stderr) of jetclock.cli.main(argv)."""
-    try:
-        rc = main(argv)
-    except SystemExit as e:
-        rc = e.code
-    return rc, capsys.readouterr().err
 
 
 def cdl() -> tuple[dict[str, tuple], dict[str, tuple]]:
