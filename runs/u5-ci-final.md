@@ -23,3 +23,8 @@ u5-kirk-a and u5-kirk-b.  signoff 1.6c: lock, lef, original, rebuilt,
 liberty, lvs, pex, drc, routed, abutment, logic, arcs and faults (5 of 5)
 PASS; goals N/A; spec OPEN, 7 of 8 (icg_glitch has no bench before unit 7).
 Verdict: SIGNOFF OPEN, the one failure on signoff/pending.
+
+Run again as u5-ci-final-2 on commit 54f13f1 (tests only: one cli() helper in
+tests/conftest.py): exit 0, 16.73 min (pytest 560 passed, 1 xfailed, 1.30 min;
+char 5.90 min; kirk 0.05 min; signoff 8.55 min, faults 424 s); the same
+verdict, SIGNOFF OPEN on icg_glitch alone, faults 5 of 5.
