@@ -58,6 +58,10 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--run", required=True, help="the run's name, written into the table")
     k.add_argument("--out", type=Path, default=Path("doc/kirk-model.md"))
     k.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    pu = sub.add_parser("pullup", help="the pull-up candidates of benches/pullup/ at the Vce row's points")
+    pu.add_argument("cands", nargs="*", help="candidates (default: every schematic there)")
+    pu.add_argument("--run", required=True, help="the run's name: runs/RUN.md")
+    pu.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     a = p.parse_args(argv)
     try:
         if a.cmd == "build":
@@ -113,6 +117,11 @@ def main(argv: list[str] | None = None) -> int:
                       f"{r.model_ps:.0f} ps ({r.model_err_pct:+.1f} %), (4.1) {r.empirical_ps:.0f} ps "
                       f"({r.empirical_err_pct:+.1f} %)")
             print(f"jetclock: wrote {out}")
+            return 0
+        if a.cmd == "pullup":
+            from .pullup import write
+            out, chosen = write(a.cands, a.run, a.jobs)
+            print(f"jetclock: wrote {out}; chosen: {chosen or 'none'}")
             return 0
         if a.cmd == "platform":
             from .platform import assemble

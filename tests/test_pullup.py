@@ -1,0 +1,273 @@
+"""python -m jetclock pullup: the candidates' schematics, the Vce generator on
+a schematic, the rated-load bisection, the judge and the choice; the decks
+against hand figures on an ideal RC stand-in (tests/cases/pullup/rc.sp)."""
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jetclock import pullup
+from jetclock.benches import schematic_vce_deck, subckt, vce_points
+from jetclock.char.corners import read_corners
+from jetclock.pullup import Summary, bisect_load, choose, flip_flops_within, half_period_ns, worst
+from jetclock.tools import ToolError
+
+from conftest import CASES, ROOT
+
+RC = CASES / "pullup" / "rc.sp"
+LIMIT = 1.40
+
+
+def summary(**kw) -> Summary:
+    base = dict(name="a", vce_v=1.35, vce_at="", margin_v=0.03, vbe_rev_v=1.2, vbe_rev_at="",
+                well_fwd_v=None, rated_pf=0.6, rise_typ_ns=0.9, fall_typ_ns=0.9, rise_slow_ns=2.0,
+                fall_slow_ns=2.0, slew_half_pf_ns=2.0, idd_na=1.0, vol_frac=0.0, voh_frac=1.0,
+                flip_flops=1, area_um2=300.0, added_sites=0)
+    return Summary(**{**base, **kw})
+
+
+# --- the Vce margin and the other bars ------------------------------------------------------
+@pytest.mark.parametrize("new_nodes, allowance", [(False, 0.012), (True, 0.024)])
+def test_a_vce_just_past_the_limit_fails_and_just_under_passes(new_nodes, allowance):
+    under = LIMIT - allowance - 1e-4
+    past = LIMIT - allowance + 1e-4
+    assert pullup.vce_margin(under, new_nodes, LIMIT) == pytest.approx(1e-4)
+    assert pullup.vce_margin(past, new_nodes, LIMIT) == pytest.approx(-1e-4)
+    assert summary(margin_v=pullup.vce_margin(under, new_nodes, LIMIT)).faults() == []
+    assert "not under the limit" in summary(margin_v=pullup.vce_margin(past, new_nodes, LIMIT)).faults()[0]
+
+
+def test_the_limit_is_the_locked_row_s():
+    assert pullup.vce_limit() == LIMIT
+
+
+@pytest.mark.parametrize("kw, says", [
+    (dict(well_fwd_v=0.4001), "forward-biases"), (dict(idd_na=100.01), "static current"),
+    (dict(vol_frac=0.0501), "swing"), (dict(voh_frac=0.9499), "swing")])
+def test_each_bar_just_past_its_limit_fails(kw, says):
+    assert says in summary(**kw).faults()[0]
+
+
+@pytest.mark.parametrize("kw", [dict(well_fwd_v=0.3999), dict(idd_na=99.99), dict(vol_frac=0.0499),
+                                dict(voh_frac=0.9501), dict(well_fwd_v=None)])
+def test_each_bar_just_within_its_limit_passes(kw):
+    assert summary(**kw).faults() == []
+
+
+# --- the worst point ------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second", [(1.31, 1.37), (1.37, 1.31)])
+def test_the_worst_vce_in_either_order(first, second):
+    runs = {("typ", -40.0): {"p1_q1_vce_v": first, "p1_q1_vbe_rev_v": 9.0},
+            ("fast", 125.0): {"p4_q2_vce_v": second}}
+    v, where = worst(runs, "_vce_v")
+    assert v == 1.37
+    assert where == ("typ -40 C p1_q1_vce_v" if first > second else "fast 125 C p4_q2_vce_v")
+
+
+def test_no_such_figure_fails():
+    with pytest.raises(ToolError, match="no figure ends in _well_fwd_v"):
+        worst({("typ", 25.0): {"p1_q1_vce_v": 1.0}}, "_well_fwd_v")
+
+
+@pytest.mark.parametrize("slews, most", [
+    ({1: 100.0, 2: 149.9, 4: 150.1}, 2), ({1: 150.1, 2: 140.0}, 0), ({2: 149.0, 1: 120.0}, 2),
+    ({1: 10.0, 2: 20.0, 4: 30.0}, 4)])
+def test_flip_flops_within_the_clock_slew(slews, most):
+    assert flip_flops_within(slews) == most
+
+
+# --- the choice -----------------------------------------------------------------------------
+def test_the_rated_load_decides_before_the_delay():
+    a = summary(name="a", rated_pf=0.45, rise_typ_ns=0.8)
+    b = summary(name="b", rated_pf=0.40, rise_typ_ns=0.6, fall_typ_ns=0.6)
+    for order in ([a, b], [b, a]):
+        chosen, why = choose(order)
+        assert chosen.name == "a"
+        assert any(w.startswith("b: eligible, behind a on rated load") for w in why)
+
+
+def test_a_met_target_leaves_the_next_to_decide():
+    a = summary(name="a", rated_pf=0.6, rise_typ_ns=1.3)
+    b = summary(name="b", rated_pf=0.9, rise_typ_ns=1.1)
+    for order in ([a, b], [b, a]):
+        assert choose(order)[0].name == "b"
+
+
+def test_the_margin_decides_when_every_target_is_met():
+    a = summary(name="a", margin_v=0.020)
+    b = summary(name="b", margin_v=0.021)
+    for order in ([a, b], [b, a]):
+        assert choose(order)[0].name == "b"
+
+
+def test_a_barred_candidate_is_never_chosen():
+    fast = summary(name="fast", margin_v=-0.001, rated_pf=2.0)
+    slow = summary(name="slow", rated_pf=0.1, rise_typ_ns=3.0)
+    chosen, why = choose([fast, slow])
+    assert chosen.name == "slow"
+    assert why[0].startswith("fast: not chosen: Vce")
+    assert "misses the rated load, 1 pF delay targets" in why[-1]
+
+
+def test_no_eligible_candidate_chooses_none():
+    chosen, why = choose([summary(idd_na=123.0)])
+    assert chosen is None and why[-1] == "no candidate may be chosen"
+
+
+# --- the rated-load bisection and the half period -------------------------------------------
+@pytest.mark.parametrize("limit", [0.0123, 0.5, 3.9])
+def test_the_bisection_brackets_the_rule_s_edge(limit):
+    lo, hi = bisect_load(lambda c: c <= limit, 0.001, 8.0)
+    assert lo <= limit < hi and hi / lo <= pullup.RATING_RESOLUTION
+
+
+def test_a_rule_failing_at_the_least_load_fails():
+    with pytest.raises(ToolError, match="fails already at 0.001 pF"):
+        bisect_load(lambda c: False, 0.001, 8.0)
+
+
+def test_a_rule_holding_at_the_greatest_load_fails():
+    with pytest.raises(ToolError, match="still holds at 8 pF"):
+        bisect_load(lambda c: True, 0.001, 8.0)
+
+
+def test_the_half_period_adds_half_the_ramp_and_rounds_up():
+    assert half_period_ns(5.0, 0.6) == 5.5
+    assert half_period_ns(5.0001, 0.6) == 5.501
+    with pytest.raises(ToolError, match="not after the input"):
+        half_period_ns(0.0)
+
+
+# --- the candidates' schematics --------------------------------------------------------------
+def test_every_committed_candidate_reads():
+    cands = pullup.candidates()
+    assert "drawn" in [c.name for c in cands]
+    drawn = [c for c in cands if c.name == "drawn"][0]
+    assert (drawn.added_sites, drawn.area_um2, drawn.new_nodes) == (0, 283.05, [])
+
+
+def test_the_stand_in_reads():
+    c = pullup.candidate(RC)
+    assert (c.subckt, c.added_sites, c.new_nodes) == ("pu_rc", 3, ["bt"])
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("* added sites: 3\n", ""), "added sites"),
+    (lambda t: t.replace("pu_rc", "pu_other"), "not pu_rc"),
+    (lambda t: t.replace(".ends\n", ""), "not one .subckt"),
+    (lambda t: t.replace("A X VDD VSS\n", "A Y VDD VSS\n", 1), "not A X VDD VSS"),
+    (lambda t: t.replace("XQ1 ", "QQ1 "), "only X, C, R, V, E and B"),
+    (lambda t: t.replace("XMW VDD VSS VDD bt", "XMW VDD VSS VDD"), "a MOS takes d g s b")])
+def test_a_garbled_schematic_fails(tmp_path, edit, says):
+    p = tmp_path / "rc.sp"
+    p.write_text(edit(RC.read_text()))
+    with pytest.raises(ToolError, match=says):
+        pullup.candidate(p)
+        schematic_vce_deck(p, vce_points([0.0186], [None]))
+
+
+def test_no_candidate_fails(tmp_path):
+    with pytest.raises(ToolError, match="no candidate schematic"):
+        pullup.candidates(tmp_path)
+    with pytest.raises(ToolError, match="no candidate nokit"):
+        pullup.candidates(ROOT, ["nokit"])
+
+
+def test_the_vce_deck_reads_each_npn13g2_at_its_own_nodes():
+    text, names = schematic_vce_deck(RC, vce_points([0.0186, 2.5074], [None, 0.001]))
+    assert "let p1_q3_vce_v = vecmax(v(xp1.ct) - 0)" in text
+    assert "let p2_q1_vce_v = vecmax(v(vdd) - v(x_p2))" in text
+    assert "let p4_q1_vbe_rev_v = vecmax(v(x_p4) - v(x_p4))" in text
+    assert "vecmax(v(vdd) - v(xp3.bt))" in text
+    assert len(names) == 4 * (3 * 2 + 1)
+    assert sum(1 for ln in text.splitlines() if ln.startswith("C_p")) == 2
+
+
+def test_the_vce_deck_without_an_npn13g2_fails(tmp_path):
+    p = tmp_path / "rc.sp"
+    p.write_text("* added sites: 0\n.subckt pu_rc A X VDD VSS\nR1 A X 1k\n.ends\n")
+    with pytest.raises(ToolError, match="no npn13G2"):
+        schematic_vce_deck(p, vce_points([0.0186], [None]))
+
+
+# --- a deck's output that cannot be read ------------------------------------------------------
+@pytest.mark.parametrize("script, says", [("ngspice_pullup_garbled.sh", "garbled"),
+                                          ("ngspice_pullup_missing.sh", "missing from the session's output")])
+def test_a_garbled_or_missing_line_fails(tmp_path, make_bin, stub_pdk, monkeypatch, script, says):
+    monkeypatch.setenv("PATH", str(make_bin(ngspice=script)))
+    monkeypatch.setenv("PDK_ROOT", str(stub_pdk))
+    c = pullup.candidate(RC)
+    corner = read_corners()["slow"]
+    with pytest.raises(ToolError, match=says):
+        pullup.simulate(*pullup.rating_deck(c), corner, tmp_path / "run", "rating")
+
+
+# --- the decks against hand figures on the ideal RC -------------------------------------------
+@pytest.fixture(scope="module")
+def rc_result(tmp_path_factory):
+    """The whole study of the stand-in, one ngspice run at a time."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    cand = pullup.candidate(RC)
+    corners = read_corners()
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        return pullup.study_one(cand, tmp_path_factory.mktemp("pullup"), pool, [0.0186, 2.5074], corners)
+
+
+TAU_NS = 1.0        # 1 kOhm x 1 pF; the stand-in's npn13G2 add a few fF
+
+
+def test_delay_and_slew_of_both_edges_by_hand(rc_result):
+    for corner in ("typ", "slow"):
+        d = rc_result.drive[corner]
+        for edge in ("r", "f"):
+            assert d[f"{edge}1p_tpd_ps"] == pytest.approx(TAU_NS * math.log(2) * 1e3, rel=0.03)
+            assert d[f"{edge}1p_slew_ps"] == pytest.approx(TAU_NS * math.log(4) * 1e3, rel=0.03)
+            assert d[f"{edge}hp_slew_ps"] == pytest.approx(0.5 * TAU_NS * math.log(4) * 1e3, rel=0.03)
+
+
+def test_the_rated_load_by_hand(rc_result):
+    # tau ln 4 = 2.5074 ns at C = 2.5074 ns / (1 kOhm ln 4) = 1.8087 pF
+    assert rc_result.rated_pf == pytest.approx(2.5074 / math.log(4), rel=0.02)
+
+
+def test_the_half_period_by_hand(rc_result):
+    settle = rc_result.rated_pf * math.log(50)
+    for k in ("settle_rise_ns", "settle_fall_ns"):
+        assert rc_result.settle[k] == pytest.approx(settle, rel=0.03)
+    assert rc_result.high_ns == pytest.approx(settle + 2.5074 / 1.2, rel=0.03)
+
+
+def test_swing_at_the_rated_use_is_the_band(rc_result):
+    for k, s in rc_result.swing.items():
+        assert s["voh_frac"] == pytest.approx(0.98, abs=0.002), k
+        assert s["vol_frac"] == pytest.approx(0.02, abs=0.002), k
+
+
+def test_static_current_by_hand(rc_result):
+    corners = read_corners()
+    for k, s in rc_result.static.items():
+        for state in ("idd_low_na", "idd_high_na"):
+            assert s[state] == pytest.approx(corners[k].vdd / 1.2e6 * 1e9, rel=0.01), (k, state)
+
+
+def test_vce_and_well_bias_by_hand(rc_result):
+    for (corner, temp), v in rc_result.vce.items():
+        for p in ("p1", "p4"):
+            assert v[f"{p}_q1_vce_v"] == pytest.approx(1.32, abs=0.005)
+            assert v[f"{p}_q3_vce_v"] == pytest.approx(1.5 * 1.32, abs=0.005)
+            assert v[f"{p}_q1_vbe_rev_v"] == pytest.approx(0.0, abs=1e-6)
+            assert v[f"{p}_well_fwd_v"] == pytest.approx(0.25 * 1.32, abs=0.002)
+
+
+def test_the_clock_slews_grow_by_each_flip_flop_s_load(rc_result):
+    # the stand-in's own capacitance cancels in the difference from one flip-flop
+    c = rc_result.clock
+    cff = pullup.FLIP_FLOP_PF + pullup.WIRE_PF
+    for edge in ("r", "f"):
+        for n in pullup.FLIP_FLOPS[1:]:
+            grown = c[f"{edge}ff{n}_slew_ps"] - c[f"{edge}ff1_slew_ps"]
+            assert grown == pytest.approx((n - 1) * cff * math.log(4) * 1e3, rel=0.05), (edge, n)
