@@ -423,8 +423,9 @@ def _node(net: str, ports: dict[str, str], inst: str) -> str:
 def schematic_vce_deck(schematic: Path, points: list[VcePoint], root: Path = ROOT) -> tuple[str, list[str]]:
     """The Vce row's points on a schematic whose ports are A X VDD VSS: at
     each point each npn13G2's greatest V(collector) - V(emitter) and reverse
-    V(emitter) - V(base), and the greatest forward bias of a diffusion over
-    its body in any NWell not on VDD; the deck and the names it prints."""
+    V(emitter) - V(base), the output's extremes, and the greatest forward
+    bias of a diffusion over its body in any NWell not on VDD; the deck and
+    the names it prints."""
     sub = subckt(schematic)
     if sorted(sub.ports) != ["A", "VDD", "VSS", "X"]:
         raise ToolError(f"{schematic}: ports {sub.ports}, not A X VDD VSS")
@@ -461,6 +462,9 @@ def schematic_vce_deck(schematic: Path, points: list[VcePoint], root: Path = ROO
                               (f"{p.tag}_{n}_vbe_rev_v", f"{v(e)} - {v(b)}")):
                 lines += [f"let {fig} = vecmax({expr})", f'echo "{fig} = ${fig}"'.replace("$", "$&")]
                 names.append(fig)
+        for fig, fn in ((f"{p.tag}_x_min_v", "vecmin"), (f"{p.tag}_x_max_v", "vecmax")):
+            lines += [f"let {fig} = {fn}(v(x_{p.tag}))", f'echo "{fig} = $&{fig}"']
+            names.append(fig)
         if wells:
             fig = f"{p.tag}_well_fwd_v"
             terms = [f"vecmax({v(d)} - {v(body)})" for _, d, s, body in wells] + \

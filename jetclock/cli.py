@@ -61,6 +61,8 @@ def main(argv: list[str] | None = None) -> int:
     pu = sub.add_parser("pullup", help="the pull-up candidates of benches/pullup/ at the Vce row's points")
     pu.add_argument("cands", nargs="*", help="candidates (default: every schematic there)")
     pu.add_argument("--run", required=True, help="the run's name: runs/RUN.md")
+    pu.add_argument("--wiring", action="append", default=[], metavar="CAND",
+                    help="also run CAND with the drawn cell's extracted wiring added")
     pu.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     a = p.parse_args(argv)
     try:
@@ -120,7 +122,7 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if a.cmd == "pullup":
             from .pullup import write
-            out, chosen = write(a.cands, a.run, a.jobs)
+            out, chosen = write(a.cands, a.run, a.jobs, with_wiring=a.wiring)
             print(f"jetclock: wrote {out}; chosen: {chosen or 'none'}")
             return 0
         if a.cmd == "platform":

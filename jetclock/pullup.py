@@ -61,7 +61,10 @@ class Candidate:
     subckt: str
     about: list[str]            # the schematic's leading comment lines
     added_sites: int
-    new_nodes: list[str]        # bodies of PMOS in an NWell not on VDD
+    wells: list[str]            # bodies of PMOS in an NWell not on VDD
+    new_nodes: list[str]        # nets the drawn cell's schematic lacks
+    stand_ins: dict[str, str]   # a new net -> the drawn net whose wiring it takes
+    wired_from: str | None = None   # the candidate this one adds the drawn cell's wiring to
 
     @property
     def area_um2(self) -> float:
@@ -69,9 +72,20 @@ class Candidate:
 
 
 SITES = re.compile(r"^\*\s*added sites:\s*(-?\d+)\b", re.M | re.I)
+STAND_IN = re.compile(r"^\*\s*wiring:\s*(\w+) as (\w+)\s*$", re.M | re.I)
 
 
-def candidate(path: Path) -> Candidate:
+def nets(path: Path) -> set[str]:
+    sub = subckt(path)
+    return set(sub.ports) | {w for d in sub.devices for w in _nets(d)}
+
+
+def _nets(words: list[str]) -> list[str]:
+    plain = [w for w in words[1:] if "=" not in w]
+    return plain[:-1] if words[0][0].upper() == "X" else plain[:2]
+
+
+def candidate(path: Path, root: Path = ROOT) -> Candidate:
     sub = subckt(path)
     if sub.name != f"pu_{path.stem}":
         raise ToolError(f"{path}: its subcircuit is {sub.name}, not pu_{path.stem}")
@@ -86,7 +100,14 @@ def candidate(path: Path) -> Candidate:
         raise ToolError(f"{path}: needs one comment line `* added sites: N` (the sites it adds to "
                         f"jc_bibuf_x4's {DRAWN_SITES}), not {len(m)}")
     wells = sorted({body for _, _, _, body in well_pmos(sub)})
-    return Candidate(path.stem, path, sub.name, about, int(m[0]), wells)
+    drawn = nets(root / BENCHES / "drawn.sp")
+    new = sorted(nets(path) - drawn)
+    stand_ins = dict(STAND_IN.findall(text))
+    bad = [f"{n} as {d}" for n, d in stand_ins.items() if n not in new or d not in drawn]
+    if bad:
+        raise ToolError(f"{path}: wiring {', '.join(bad)}: not a new net as a net of the drawn cell")
+    return Candidate(path.stem, path, sub.name, about, int(m[0]), wells, new, stand_ins)
+
 
 
 def candidates(root: Path = ROOT, names: list[str] | None = None) -> list[Candidate]:
@@ -99,7 +120,55 @@ def candidates(root: Path = ROOT, names: list[str] | None = None) -> list[Candid
         paths = [folder / f"{n}.sp" for n in names]
     if not paths:
         raise ToolError(f"{folder}: no candidate schematic")
-    return [candidate(p) for p in paths]
+    return [candidate(p, root) for p in paths]
+
+
+# --- the drawn cell's wiring on a candidate --------------------------------------------------
+EXTRACTED = Path("build") / "extracted" / f"{DRAWN_CELL}.spice"
+WIRE_CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def wiring(extracted: Path) -> list[tuple[str, str, float]]:
+    """The net-to-net capacitances of the drawn cell's extraction."""
+    try:
+        text = extracted.read_text()
+    except OSError as e:
+        raise ToolError(f"{extracted}: cannot read the drawn cell's extraction "
+                        f"(python -m jetclock build {DRAWN_CELL}): {e}") from None
+    caps = []
+    for line in text.splitlines():
+        if line[:1].upper() == "C":
+            m = WIRE_CAP.match(line)
+            if m is None:
+                raise ToolError(f"{extracted}: garbled capacitor line {line!r}")
+            try:
+                caps.append((m.group(1), m.group(2), float(m.group(3))))
+            except ValueError:
+                raise ToolError(f"{extracted}: capacitor value in {line!r} is no number") from None
+    if not caps:
+        raise ToolError(f"{extracted}: no wiring capacitance")
+    return caps
+
+
+def wired(cand: Candidate, caps: list[tuple[str, str, float]], folder: Path) -> Candidate:
+    """The candidate with the drawn cell's wiring added between the nets it
+    shares with it, and each stand-in net's wiring on the net it stands for."""
+    have = nets(cand.path)
+    added, dropped = [], []
+    for a, b, c in caps:
+        pairs = [(a, b)] + [(n, b) for n, s in cand.stand_ins.items() if s == a] \
+            + [(a, n) for n, s in cand.stand_ins.items() if s == b]
+        for x, y in pairs:
+            (added if x in have and y in have else dropped).append((x, y, c))
+    lines = cand.path.read_text().splitlines()
+    end = [k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")][0]
+    body = [f"* the wiring of build/extracted/{DRAWN_CELL}.spice; nets the candidate lacks: "
+            + (", ".join(sorted({f"{x}-{y}" for x, y, _ in dropped})) or "none")]
+    body += [f"Cwire{k} {x} {y} {c:.6g}" for k, (x, y, c) in enumerate(added)]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / cand.path.name
+    path.write_text("\n".join(lines[:end] + body + lines[end:]) + "\n")
+    return dataclasses.replace(cand, name=f"{cand.name}+wiring", path=path, wired_from=cand.name)
 
 
 # --- decks ---------------------------------------------------------------------------------
@@ -339,15 +408,17 @@ def worst(figures: dict[tuple[str, float], dict[str, float]], suffix: str) -> tu
     for (corner, temp), values in figures.items():
         for name, v in values.items():
             if name.endswith(suffix) and (best is None or v > best[0]):
-                best = (v, f"{corner} {temp:g} C {name}")
+                best = (v, f"{corner} {temp:g} °C {name}")
     if best is None:
         raise ToolError(f"no figure ends in {suffix}")
     return best
 
 
-def vce_margin(worst_v: float, new_nodes: bool, limit_v: float) -> float:
-    """The locked limit less the schematic's worst Vce and its allowances."""
-    return limit_v - (worst_v + EXTRACTION_SHIFT_V + (NEW_NODE_ALLOWANCE_V if new_nodes else 0.0))
+def vce_margin(worst_v: float, new_nodes: bool, limit_v: float, wired: bool = False) -> float:
+    """The locked limit less the worst Vce and its allowances: the shift on a
+    schematic, and the new nodes' wiring where it is not in the run."""
+    return limit_v - (worst_v + (0.0 if wired else EXTRACTION_SHIFT_V)
+                      + (NEW_NODE_ALLOWANCE_V if new_nodes else 0.0))
 
 
 def vce_limit(root: Path = ROOT) -> float:
@@ -418,8 +489,18 @@ def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns:
     return r
 
 
-def study(names: list[str] | None, rundir: Path, jobs: int, root: Path = ROOT) -> list[Result]:
+def study(names: list[str] | None, rundir: Path, jobs: int, root: Path = ROOT,
+          with_wiring: list[str] | None = None) -> list[Result]:
+    """Every candidate named (default: all); each of with_wiring also with
+    the drawn cell's wiring."""
     cands = candidates(root, names)
+    if with_wiring:
+        caps = wiring(root / EXTRACTED)
+        known = {c.name: c for c in cands}
+        missing = [n for n in with_wiring if n not in known]
+        if missing:
+            raise ToolError(f"--wiring {', '.join(missing)}: not among the candidates run")
+        cands += [wired(known[n], caps, rundir / "wired") for n in with_wiring]
     corners = read_corners(root / "signoff" / "jetclock.limits.toml")
     (s_lo, s_hi), _, _ = rated(root / LIBERTY, DRAWN_CELL, "A")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool, \
@@ -438,6 +519,7 @@ class Summary:
     vbe_rev_v: float
     vbe_rev_at: str
     well_fwd_v: float | None    # None: no NWell off VDD
+    x_low_v: float              # the output's lowest at the Vce points
     rated_pf: float
     rise_typ_ns: float
     fall_typ_ns: float
@@ -473,16 +555,27 @@ class Summary:
                 min(TARGET_AREA_UM2 / self.area_um2, 1.0))
 
 
+def unwired(c: Candidate) -> bool:
+    """Whether a net the drawn cell lacks has no wiring in the run: any new
+    net on a schematic, one without a stand-in with the drawn cell's wiring."""
+    return bool(c.new_nodes) if not c.wired_from else any(n not in c.stand_ins for n in c.new_nodes)
+
+
 def summarise(r: Result, limit_v: float) -> Summary:
+    """One candidate's figures; with the drawn cell's wiring added, its
+    margin takes no allowance."""
     vce, vce_at = worst(r.vce, "_vce_v")
     vbe, vbe_at = worst(r.vce, "_vbe_rev_v")
-    well = worst(r.vce, "_well_fwd_v")[0] if r.cand.new_nodes else None
+    vce_at, vbe_at = (_where(a, r.points) for a in (vce_at, vbe_at))
+    x_low = -worst({k: {n: -v for n, v in f.items() if n.endswith("_x_min_v")} for k, f in r.vce.items()},
+                   "_x_min_v")[0]
+    well = worst(r.vce, "_well_fwd_v")[0] if r.cand.wells else None
     d = r.drive
     clock = {n: max(r.clock[f"rff{n}_slew_ps"], r.clock[f"fff{n}_slew_ps"]) for n in FLIP_FLOPS}
     return Summary(
         name=r.cand.name, vce_v=vce, vce_at=vce_at,
-        margin_v=vce_margin(vce, bool(r.cand.new_nodes), limit_v),
-        vbe_rev_v=vbe, vbe_rev_at=vbe_at, well_fwd_v=well, rated_pf=r.rated_pf,
+        margin_v=vce_margin(vce, unwired(r.cand), limit_v, bool(r.cand.wired_from)),
+        vbe_rev_v=vbe, vbe_rev_at=vbe_at, well_fwd_v=well, x_low_v=x_low, rated_pf=r.rated_pf,
         rise_typ_ns=d["typ"]["r1p_tpd_ps"] / 1e3, fall_typ_ns=d["typ"]["f1p_tpd_ps"] / 1e3,
         rise_slow_ns=d["slow"]["r1p_tpd_ps"] / 1e3, fall_slow_ns=d["slow"]["f1p_tpd_ps"] / 1e3,
         slew_half_pf_ns=max(d["slow"]["rhp_slew_ps"], d["slow"]["fhp_slew_ps"]) / 1e3,
@@ -490,6 +583,16 @@ def summarise(r: Result, limit_v: float) -> Summary:
         vol_frac=max(s["vol_frac"] for s in r.swing.values()),
         voh_frac=min(s["voh_frac"] for s in r.swing.values()),
         flip_flops=flip_flops_within(clock), area_um2=r.cand.area_um2, added_sites=r.cand.added_sites)
+
+
+def _where(at: str, points: list[VcePoint]) -> str:
+    """'slow -40 °C p1_q2_vce_v' as the point's slew and load, and the device."""
+    head, name = at.rsplit(" ", 1)
+    tag, dev = name.split("_")[:2]
+    found = [p for p in points if p.tag == tag]
+    if len(found) != 1:
+        return at
+    return f"{head}, {found[0].slew_ns * 1e3:.4g} ps, {_load(found[0])}, {dev.upper()}"
 
 
 def choose(summaries: list[Summary]) -> tuple[Summary | None, list[str]]:
@@ -545,22 +648,35 @@ def point_rows(r: Result) -> tuple[list[str], list[list[str]]]:
     devs = sorted({k.split("_", 1)[1].rsplit("_vce_v", 1)[0]
                    for v in r.vce.values() for k in v if k.endswith("_vce_v")})
     head = ["corner", "T", "input slew", "load"] + [f"{q.upper()} Vce" for q in devs] \
-        + [f"{q.upper()} VEB" for q in devs] + (["well forward"] if r.cand.new_nodes else [])
+        + [f"{q.upper()} VEB" for q in devs] + ["X lowest", "X highest"] \
+        + (["well forward"] if r.cand.wells else [])
     rows = []
     for (corner, temp), v in sorted(r.vce.items(), key=lambda kv: (SWING_CORNERS.index(kv[0][0]), kv[0][1])):
         for p in r.points:
             row = [corner, f"{temp:g} °C", f"{p.slew_ns * 1e3:.4g} ps", _load(p)]
             row += [f"{v[f'{p.tag}_{q}_vce_v']:.4f} V" for q in devs]
             row += [f"{v[f'{p.tag}_{q}_vbe_rev_v']:.4f} V" for q in devs]
-            if r.cand.new_nodes:
+            row += [f"{v[f'{p.tag}_x_{k}_v']:.4f} V" for k in ("min", "max")]
+            if r.cand.wells:
                 row.append(f"{v[f'{p.tag}_well_fwd_v']:.4f} V")
             rows.append(row)
     return head, rows
 
 
+def judged(results: list[Result], limit_v: float) -> tuple[list[Summary], list[Summary]]:
+    """The candidates' summaries, each margin the lesser of its own and its
+    wired twin's; and the twins'."""
+    twins = {r.cand.wired_from: summarise(r, limit_v) for r in results if r.cand.wired_from}
+    own = [summarise(r, limit_v) for r in results if not r.cand.wired_from]
+    own = [dataclasses.replace(s, margin_v=min(s.margin_v, twins[s.name].margin_v)) if s.name in twins else s
+           for s in own]
+    return own, list(twins.values())
+
+
 def report(results: list[Result], run_name: str, limit_v: float, command: str) -> str:
-    sums = [summarise(r, limit_v) for r in results]
-    chosen, why = choose(sums)
+    own, twins = judged(results, limit_v)
+    sums = own + twins
+    chosen, why = choose(own)
     out = [f"Generated by `{command}` (jetclock/pullup.py); do not edit.", "",
            f"# Run {run_name}", "",
            f"Schematics under benches/pullup/, the kit's models at the locked corners.  Vce: "
@@ -568,16 +684,21 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
            f"{LOAD_MIN_PF * 1e3:g} fF and the candidate's rated load; 1.32 V; "
            f"{' and '.join(f'{t:g}' for t in VCE_TEMPS)} °C; typ, slow and fast), margin = "
            f"{limit_v:g} V less the worst, less {EXTRACTION_SHIFT_V * 1e3:g} mV (the drawn port's "
-           f"schematic-to-extracted shift) and, with an NWell off VDD, {NEW_NODE_ALLOWANCE_V * 1e3:g} mV more.  "
+           f"schematic-to-extracted shift) and, with a net the drawn cell lacks, {NEW_NODE_ALLOWANCE_V * 1e3:g} mV more; "
+           f"a candidate run also +wiring (the drawn cell's extracted wiring added, "
+           f"each new net taking the drawn net's that its schematic names) takes the lesser of its "
+           f"margin and the +wiring run's, which adds no shift, and the allowance only for a new net "
+           f"without wiring.  "
            f"Delays at 50 %, slews 20-80 %; 1 pF at a {DRIVE_SLEW_NS * 1e3:g} ps input; "
            f"0.5 pF and the rating at {RATED_SLEW_NS:g} ns; flip-flops: each "
            f"{FLIP_FLOP_PF * 1e3:.2f} fF and {WIRE_PF * 1e3:g} fF of wire, at typ, within "
            f"{CLOCK_SLEW_PS:g} ps.", "", "## Summary", ""]
-    head = ["candidate", "worst Vce", "where", "margin", "worst VEB", "well forward", "rated load",
+    head = ["candidate", "worst Vce", "where", "margin", "worst VEB", "well forward", "X lowest", "rated load",
             "1 pF rise, fall typ", "1 pF rise, fall slow", "0.5 pF slew slow", "static", "swing",
             "flip-flops", "sites", "area"]
     rows = [[s.name, f"{s.vce_v:.4f} V", s.vce_at, f"{s.margin_v * 1e3:.1f} mV", f"{s.vbe_rev_v:.3f} V",
-             "—" if s.well_fwd_v is None else f"{s.well_fwd_v:.3f} V", f"{s.rated_pf * 1e3:.4g} fF",
+             "—" if s.well_fwd_v is None else f"{s.well_fwd_v:.3f} V", f"{s.x_low_v:.3f} V",
+             f"{s.rated_pf * 1e3:.4g} fF",
              f"{s.rise_typ_ns:.3f}, {s.fall_typ_ns:.3f} ns", f"{s.rise_slow_ns:.3f}, {s.fall_slow_ns:.3f} ns",
              f"{s.slew_half_pf_ns:.3f} ns", f"{s.idd_na:.3g} nA", f"{s.vol_frac:.4f} to {s.voh_frac:.4f}",
              str(s.flip_flops), f"{DRAWN_SITES} + {s.added_sites}", f"{s.area_um2:.2f} µm²"] for s in sums]
@@ -604,15 +725,17 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
     return "\n".join(out) + "\n"
 
 
-def write(names: list[str], run_name: str, jobs: int, root: Path = ROOT) -> tuple[Path, str | None]:
+def write(names: list[str], run_name: str, jobs: int, root: Path = ROOT,
+          with_wiring: list[str] | None = None) -> tuple[Path, str | None]:
     """runs/RUN.md from a fresh run in build/pullup/RUN; the chosen candidate."""
     if not re.fullmatch(r"[\w.-]+", run_name):
         raise ToolError(f"run name {run_name!r}: letters, digits, '.', '-' and '_' only")
     limit = vce_limit(root)
-    results = study(names or None, root / "build" / "pullup" / run_name, jobs, root)
-    command = "python -m jetclock pullup --run " + run_name + "".join(f" {n}" for n in names)
+    results = study(names or None, root / "build" / "pullup" / run_name, jobs, root, with_wiring)
+    command = ("python -m jetclock pullup --run " + run_name
+               + "".join(f" --wiring {n}" for n in with_wiring or []) + "".join(f" {n}" for n in names))
     text = report(results, run_name, limit, command)
     out = root / "runs" / f"{run_name}.md"
     out.write_text(text)
-    chosen, _ = choose([summarise(r, limit) for r in results])
+    chosen, _ = choose(judged(results, limit)[0])
     return out, chosen.name if chosen else None

@@ -22,7 +22,7 @@ LIMIT = 1.40
 
 def summary(**kw) -> Summary:
     base = dict(name="a", vce_v=1.35, vce_at="", margin_v=0.03, vbe_rev_v=1.2, vbe_rev_at="",
-                well_fwd_v=None, rated_pf=0.6, rise_typ_ns=0.9, fall_typ_ns=0.9, rise_slow_ns=2.0,
+                well_fwd_v=None, x_low_v=-0.05, rated_pf=0.6, rise_typ_ns=0.9, fall_typ_ns=0.9, rise_slow_ns=2.0,
                 fall_slow_ns=2.0, slew_half_pf_ns=2.0, idd_na=1.0, vol_frac=0.0, voh_frac=1.0,
                 flip_flops=1, area_um2=300.0, added_sites=0)
     return Summary(**{**base, **kw})
@@ -63,7 +63,7 @@ def test_the_worst_vce_in_either_order(first, second):
             ("fast", 125.0): {"p4_q2_vce_v": second}}
     v, where = worst(runs, "_vce_v")
     assert v == 1.37
-    assert where == ("typ -40 C p1_q1_vce_v" if first > second else "fast 125 C p4_q2_vce_v")
+    assert where == ("typ -40 °C p1_q1_vce_v" if first > second else "fast 125 °C p4_q2_vce_v")
 
 
 def test_no_such_figure_fails():
@@ -145,12 +145,12 @@ def test_every_committed_candidate_reads():
     cands = pullup.candidates()
     assert "drawn" in [c.name for c in cands]
     drawn = [c for c in cands if c.name == "drawn"][0]
-    assert (drawn.added_sites, drawn.area_um2, drawn.new_nodes) == (0, 283.05, [])
+    assert (drawn.added_sites, drawn.area_um2, drawn.wells, drawn.new_nodes) == (0, 283.05, [], [])
 
 
 def test_the_stand_in_reads():
     c = pullup.candidate(RC)
-    assert (c.subckt, c.added_sites, c.new_nodes) == ("pu_rc", 3, ["bt"])
+    assert (c.subckt, c.added_sites, c.wells, c.new_nodes) == ("pu_rc", 3, ["bt"], ["bt", "ct", "n"])
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -169,6 +169,7 @@ def test_a_garbled_schematic_fails(tmp_path, edit, says):
 
 
 def test_no_candidate_fails(tmp_path):
+    (tmp_path / "benches" / "pullup").mkdir(parents=True)
     with pytest.raises(ToolError, match="no candidate schematic"):
         pullup.candidates(tmp_path)
     with pytest.raises(ToolError, match="no candidate nokit"):
@@ -181,7 +182,7 @@ def test_the_vce_deck_reads_each_npn13g2_at_its_own_nodes():
     assert "let p2_q1_vce_v = vecmax(v(vdd) - v(x_p2))" in text
     assert "let p4_q1_vbe_rev_v = vecmax(v(x_p4) - v(x_p4))" in text
     assert "vecmax(v(vdd) - v(xp3.bt))" in text
-    assert len(names) == 4 * (3 * 2 + 1)
+    assert len(names) == 4 * (3 * 2 + 2 + 1)
     assert sum(1 for ln in text.splitlines() if ln.startswith("C_p")) == 2
 
 
@@ -261,6 +262,8 @@ def test_vce_and_well_bias_by_hand(rc_result):
             assert v[f"{p}_q3_vce_v"] == pytest.approx(1.5 * 1.32, abs=0.005)
             assert v[f"{p}_q1_vbe_rev_v"] == pytest.approx(0.0, abs=1e-6)
             assert v[f"{p}_well_fwd_v"] == pytest.approx(0.25 * 1.32, abs=0.002)
+            assert v[f"{p}_x_min_v"] == pytest.approx(0.0, abs=0.002)
+            assert v[f"{p}_x_max_v"] == pytest.approx(1.32, abs=0.002)
 
 
 def test_the_clock_slews_grow_by_each_flip_flop_s_load(rc_result):
@@ -271,3 +274,70 @@ def test_the_clock_slews_grow_by_each_flip_flop_s_load(rc_result):
         for n in pullup.FLIP_FLOPS[1:]:
             grown = c[f"{edge}ff{n}_slew_ps"] - c[f"{edge}ff1_slew_ps"]
             assert grown == pytest.approx((n - 1) * cff * math.log(4) * 1e3, rel=0.05), (edge, n)
+
+
+# --- the drawn cell's wiring on a candidate ----------------------------------------------------
+EXTRACTION = """* stand-in extraction
+.subckt jc_bibuf_x4 A X VDD VSS
+Cw0 X an 1.5e-15
+Cw1 b1 an 2e-15
+Cw2 ng VSS 1e-16
+.ends
+"""
+
+
+def test_wiring_goes_on_shared_nets_and_the_stand_in_net(tmp_path):
+    ext = tmp_path / "jc_bibuf_x4.spice"
+    ext.write_text(EXTRACTION)
+    sch = tmp_path / "boot.sp"
+    sch.write_text("* added sites: 2\n* wiring: bt as b1\n.subckt pu_boot A X VDD VSS\nXM1 b1 an bt bt sg13_hv_pmos w=1u l=0.4u\n"
+                   "XMI an A VSS VSS sg13_hv_nmos w=1u l=0.45u\nXQ1 VDD b1 X VSS npn13G2\n.ends\n")
+    w = pullup.wired(pullup.candidate(sch), pullup.wiring(ext), tmp_path / "wired")
+    text = w.path.read_text()
+    assert (w.name, w.wired_from) == ("boot+wiring", "boot")
+    assert "Cwire0 X an 1.5e-15" in text and "Cwire1 b1 an 2e-15" in text and "Cwire2 bt an 2e-15" in text
+    assert "nets the candidate lacks: ng-VSS" in text
+    assert text.index("Cwire2") < text.lower().index(".ends")
+    assert len(subckt(w.path).devices) == 3 + 3
+
+
+@pytest.mark.parametrize("text, says", [(None, "cannot read the drawn cell's extraction"),
+                                        ("Cw0 X an\n", "garbled capacitor line"),
+                                        ("Cw0 X an 1.5f\n", "no number"),
+                                        ("* no wiring\n", "no wiring capacitance")])
+def test_a_missing_or_garbled_extraction_fails(tmp_path, text, says):
+    ext = tmp_path / "jc_bibuf_x4.spice"
+    if text is not None:
+        ext.write_text(text)
+    with pytest.raises(ToolError, match=says):
+        pullup.wiring(ext)
+
+
+@pytest.mark.parametrize("own, twin", [(0.020, 0.015), (0.015, 0.020)])
+def test_a_candidate_takes_the_lesser_margin_of_its_wired_twin(own, twin, monkeypatch):
+    a = pullup.Result(pullup.candidate(RC))
+    b = pullup.Result(pullup.dataclasses.replace(a.cand, name="rc+wiring", wired_from="rc"))
+    margins = {"rc": own, "rc+wiring": twin}
+    monkeypatch.setattr(pullup, "summarise", lambda r, limit: summary(name=r.cand.name,
+                                                                       margin_v=margins[r.cand.name]))
+    mine, twins = pullup.judged([a, b], LIMIT)
+    assert [s.name for s in mine] == ["rc"] and [s.name for s in twins] == ["rc+wiring"]
+    assert mine[0].margin_v == min(own, twin)
+
+
+@pytest.mark.parametrize("line", ["* wiring: bt as nokit", "* wiring: b1 as an", "* wiring: zz as b1"])
+def test_a_stand_in_that_is_not_a_new_net_as_a_drawn_one_fails(tmp_path, line):
+    sch = tmp_path / "rc.sp"
+    sch.write_text(RC.read_text().replace("* added sites: 3", f"* added sites: 3\n{line}"))
+    with pytest.raises(ToolError, match="not a new net as a net of the drawn cell"):
+        pullup.candidate(sch)
+
+
+@pytest.mark.parametrize("wired, stand_in, margin", [
+    (False, False, 1.40 - 1.35 - 0.012 - 0.012), (True, False, 1.40 - 1.35 - 0.012),
+    (True, True, 1.40 - 1.35)])
+def test_the_allowances_of_a_new_net(wired, stand_in, margin):
+    c = pullup.candidate(RC)
+    c = pullup.dataclasses.replace(c, stand_ins={"bt": "b1"} if stand_in else {},
+                                   new_nodes=["bt"], wired_from="rc" if wired else None)
+    assert pullup.vce_margin(1.35, pullup.unwired(c), LIMIT, wired) == pytest.approx(margin)
