@@ -373,15 +373,21 @@ def _model(words: list[str]) -> tuple[str, list[str]]:
     return plain[-1].lower(), plain[:-1]
 
 
-def npns(sub: Subckt) -> list[tuple[str, str, str, str]]:
-    """Each npn13G2: its name, collector, base and emitter."""
+def devices(sub: Subckt, model: str) -> list[tuple[str, list[str]]]:
+    """Each device of a model with four nets: its name and nets."""
     out = []
     for w in sub.devices:
-        model, nets = _model(w)
-        if model == "npn13g2":
+        m, nets = _model(w)
+        if m == model.lower():
             if len(nets) != 4:
-                raise ToolError(f"{sub.name}: {w[0]}: an npn13G2 takes c b e and substrate, not {nets}")
-            out.append((w[0], nets[0], nets[1], nets[2]))
+                raise ToolError(f"{sub.name}: {w[0]}: {model} takes four nets, not {nets}")
+            out.append((w[0], nets))
+    return out
+
+
+def npns(sub: Subckt) -> list[tuple[str, str, str, str]]:
+    """Each npn13G2: its name, collector, base and emitter."""
+    out = [(name, c, b, e) for name, (c, b, e, _) in devices(sub, "npn13G2")]
     if not out:
         raise ToolError(f"{sub.name}: no npn13G2")
     return out
@@ -390,15 +396,7 @@ def npns(sub: Subckt) -> list[tuple[str, str, str, str]]:
 def well_pmos(sub: Subckt, supply: str = "VDD") -> list[tuple[str, str, str, str]]:
     """Each sg13_hv_pmos whose body is not the supply (an NWell of its own):
     its name, drain, source and body."""
-    out = []
-    for w in sub.devices:
-        model, nets = _model(w)
-        if model == "sg13_hv_pmos":
-            if len(nets) != 4:
-                raise ToolError(f"{sub.name}: {w[0]}: a MOS takes d g s b, not {nets}")
-            if nets[3] != supply:
-                out.append((w[0], nets[0], nets[2], nets[3]))
-    return out
+    return [(name, d, s, b) for name, (d, _, s, b) in devices(sub, "sg13_hv_pmos") if b != supply]
 
 
 @dataclass(frozen=True)

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
-from .benches import HALF_PERIOD_NS, VcePoint, rated, schematic_vce_deck, subckt, vce_points, well_pmos
+from .benches import VcePoint, _model, rated, schematic_vce_deck, subckt, vce_points, well_pmos
 from .char.cells import LOAD_MIN_PF, PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
 from .char.deck import header
@@ -81,8 +81,9 @@ def nets(path: Path) -> set[str]:
 
 
 def _nets(words: list[str]) -> list[str]:
-    plain = [w for w in words[1:] if "=" not in w]
-    return plain[:-1] if words[0][0].upper() == "X" else plain[:2]
+    """A device's nets: an X line's before its model, another's first two."""
+    _, plain = _model(words)
+    return plain if words[0][0].upper() == "X" else (plain + [_model(words)[0]])[:2]
 
 
 def candidate(path: Path, root: Path = ROOT) -> Candidate:
