@@ -351,11 +351,16 @@ def at(corner: Corner, vdd: float | None = None, temp: float | None = None) -> C
                                **({"temp": temp} if temp is not None else {}))
 
 
+class NotRated(ToolError):
+    """The rated-load rule fails already at the least load: a finding on the
+    candidate, which then has no rated load."""
+
+
 def bisect_load(passes, lo: float, hi: float, ratio: float = RATING_RESOLUTION) -> tuple[float, float]:
     """The rule's bracket (lo passes, hi fails), narrowed geometrically until
     hi / lo <= ratio; both ends are tried first."""
     if not passes(lo):
-        raise ToolError(f"the rated-load rule fails already at {lo:g} pF")
+        raise NotRated(f"the rated-load rule fails already at {lo:g} pF")
     if passes(hi):
         raise ToolError(f"the rated-load rule still holds at {hi:g} pF: raise the bracket")
     while hi / lo > ratio:
@@ -391,7 +396,8 @@ def flip_flops_within(slews_ps: dict[int, float], limit_ps: float = CLOCK_SLEW_P
 @dataclass
 class Result:
     cand: Candidate
-    rated_pf: float = 0.0
+    rated_pf: float = 0.0           # 0: the rule fails at the least load
+    unrated: dict[str, float] | None = None     # the margins there
     drive: dict[str, dict[str, float]] = field(default_factory=dict)     # corner -> figures
     clock: dict[str, float] = field(default_factory=dict)                 # typ
     high_ns: float = 0.0
@@ -445,7 +451,9 @@ class Runner:
         body, names = deck
         return self.pool.submit(simulate, body, names, corner, self.dir / tag, f"{self.c.name} {tag}")
 
-    def rating(self) -> float:
+    def rating(self) -> tuple[float, dict[str, float] | None]:
+        """The rated load (pF), or 0 and the margins at the least load where
+        the rule fails there."""
         body, names = rating_deck(self.c)
         trials: list[tuple[float, dict[str, float]]] = []
 
@@ -454,8 +462,11 @@ class Runner:
             v = self.submit(deck, self.corners["slow"], f"rating{len(trials):02d}").result()
             trials.append((load_pf, v))
             return v["rise_margin_v"] >= 0 and v["fall_margin_v"] >= 0
-        lo, _ = bisect_load(passes, *RATING_BRACKET_PF)
-        return float(f"{lo:.4g}")
+        try:
+            lo, _ = bisect_load(passes, *RATING_BRACKET_PF)
+        except NotRated:
+            return 0.0, trials[0][1]
+        return float(f"{lo:.4g}"), None
 
 
 def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns: list[float],
@@ -467,12 +478,13 @@ def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns:
     drive = {k: run.submit(drive_deck(cand), corners[k], f"drive_{k}") for k in ("typ", "slow")}
     clock = run.submit(clock_deck(cand), corners["typ"], "clock_typ")
     static = {k: run.submit(static_deck(cand), corners[k], f"static_{k}") for k in SWING_CORNERS}
-    r.rated_pf = run.rating()
-    r.points = vce_points(slews_ns, [None, LOAD_MIN_PF, r.rated_pf])
+    r.rated_pf, r.unrated = run.rating()
+    use_pf = r.rated_pf or LOAD_MIN_PF
+    r.points = vce_points(slews_ns, [None, LOAD_MIN_PF] + ([r.rated_pf] if r.rated_pf else []))
     vce_body = schematic_vce_deck(cand.path, r.points)
     vce = {(k, t): run.submit(vce_body, at(corners[k], vdd=1.32, temp=t), f"vce_{k}_{t:g}C")
            for k in SWING_CORNERS for t in VCE_TEMPS}
-    r.settle = run.submit(settle_deck(cand, r.rated_pf), corners["slow"], "settle_slow").result()
+    r.settle = run.submit(settle_deck(cand, use_pf), corners["slow"], "settle_slow").result()
     for edge in ("rise", "fall"):
         end = r.settle[f"end_{edge}_frac"]
         if abs(end - (1.0 if edge == "rise" else 0.0)) > SETTLE:
@@ -480,7 +492,7 @@ def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns:
                             "outside the band: it does not settle within the window")
     r.high_ns = half_period_ns(r.settle["settle_rise_ns"])
     r.low_ns = half_period_ns(r.settle["settle_fall_ns"])
-    swing = {k: run.submit(swing_deck(cand, r.rated_pf, r.high_ns, r.low_ns), corners[k], f"swing_{k}")
+    swing = {k: run.submit(swing_deck(cand, use_pf, r.high_ns, r.low_ns), corners[k], f"swing_{k}")
              for k in SWING_CORNERS}
     r.drive = {k: f.result() for k, f in drive.items()}
     r.clock = clock.result()
@@ -537,6 +549,9 @@ class Summary:
     def faults(self) -> list[str]:
         """What bars the candidate from being chosen."""
         out = []
+        if self.rated_pf <= 0:
+            out.append(f"not rated: the rated-load rule fails already at the least load, "
+                       f"{LOAD_MIN_PF * 1e3:g} fF")
         if self.margin_v <= 0:
             out.append(f"Vce {self.vce_v:.4f} V with its allowances is not under the limit "
                        f"({-self.margin_v * 1e3:.1f} mV over)")
@@ -699,7 +714,7 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
             "flip-flops", "sites", "area"]
     rows = [[s.name, f"{s.vce_v:.4f} V", s.vce_at, f"{s.margin_v * 1e3:.1f} mV", f"{s.vbe_rev_v:.3f} V",
              "—" if s.well_fwd_v is None else f"{s.well_fwd_v:.3f} V", f"{s.x_low_v:.3f} V",
-             f"{s.rated_pf * 1e3:.4g} fF",
+             f"{s.rated_pf * 1e3:.4g} fF" if s.rated_pf else "none",
              f"{s.rise_typ_ns:.3f}, {s.fall_typ_ns:.3f} ns", f"{s.rise_slow_ns:.3f}, {s.fall_slow_ns:.3f} ns",
              f"{s.slew_half_pf_ns:.3f} ns", f"{s.idd_na:.3g} nA", f"{s.vol_frac:.4f} to {s.voh_frac:.4f}",
              str(s.flip_flops), f"{DRAWN_SITES} + {s.added_sites}", f"{s.area_um2:.2f} µm²"] for s in sums]
@@ -707,7 +722,12 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
     for r in results:
         c = r.cand
         out += ["", f"## {c.name}", "", *(f"    {a}" for a in c.about), "",
-                f"Rated load {r.rated_pf * 1e3:.4g} fF; rated half periods {r.high_ns:g} ns high, "
+                (f"Rated load {r.rated_pf * 1e3:.4g} fF" if r.rated_pf else
+                 f"Not rated: at {LOAD_MIN_PF * 1e3:g} fF, {RATED_SLEW_NS:g} ns after X's 20 % (rise) and 80 % "
+                 f"(fall) crossings it is {r.unrated['rise_margin_v']:+.4f} and "
+                 f"{r.unrated['fall_margin_v']:+.4f} V past the other (negative: short); "
+                 f"the rest at {LOAD_MIN_PF * 1e3:g} fF") +
+                f"; rated half periods {r.high_ns:g} ns high, "
                 f"{r.low_ns:g} ns low (settled {r.settle['settle_rise_ns']:.4g} and "
                 f"{r.settle['settle_fall_ns']:.4g} ns after A's 50 %).", ""]
         out += _table(["corner", "1 pF rise", "1 pF fall", "1 pF rise slew", "1 pF fall slew",

@@ -123,9 +123,11 @@ def test_the_bisection_brackets_the_rule_s_edge(limit):
     assert lo <= limit < hi and hi / lo <= pullup.RATING_RESOLUTION
 
 
-def test_a_rule_failing_at_the_least_load_fails():
-    with pytest.raises(ToolError, match="fails already at 0.001 pF"):
+def test_a_rule_failing_at_the_least_load_leaves_no_rated_load():
+    with pytest.raises(pullup.NotRated, match="fails already at 0.001 pF"):
         bisect_load(lambda c: False, 0.001, 8.0)
+    assert "not rated" in summary(rated_pf=0.0).faults()[0]
+    assert summary(rated_pf=0.001).faults() == []
 
 
 def test_a_rule_holding_at_the_greatest_load_fails():
