@@ -418,10 +418,34 @@ def _node(net: str, ports: dict[str, str], inst: str) -> str:
     return "0" if top == "0" else f"v({top})"
 
 
+REBOUND_BAND = 0.10     # of VDD: the edge has arrived once X is this close to its new rail
+
+
+def _rebound(p: VcePoint) -> list[str]:
+    """How far X goes back past the band around its new rail, of VDD, once it
+    has entered it, over the first rise and fall: 0 when it stays inside."""
+    x = f"v(x_{p.tag})"
+    ramp = p.slew_ns / 0.6
+    fall_at = f"{1 + ramp + HALF_PERIOD_NS:.6g}n"          # A's first fall starts
+    next_rise = f"{1 + 2 * HALF_PERIOD_NS:.6g}n"
+    band = REBOUND_BAND
+    t = p.tag
+    fig = f"{t}_x_rebound_frac"
+    return [f"let vh_{t} = {1 - band:g} * v(vdd)[0]", f"let vl_{t} = {band:g} * v(vdd)[0]",
+            f"meas tran tr_{t} when {x}=$&vh_{t} rise=1",
+            f"meas tran lo_{t} min {x} from=$&tr_{t} to={fall_at}",
+            f"meas tran tf_{t} when {x}=$&vl_{t} fall=1",
+            f"meas tran hi_{t} max {x} from=$&tf_{t} to={next_rise}",
+            f"let {fig} = 0",
+            f"if (vh_{t} - lo_{t}) / v(vdd)[0] > {fig}", f"  let {fig} = (vh_{t} - lo_{t}) / v(vdd)[0]", "end",
+            f"if (hi_{t} - vl_{t}) / v(vdd)[0] > {fig}", f"  let {fig} = (hi_{t} - vl_{t}) / v(vdd)[0]", "end",
+            f'echo "{fig} = $&{fig}"']
+
+
 def schematic_vce_deck(schematic: Path, points: list[VcePoint], root: Path = ROOT) -> tuple[str, list[str]]:
     """The Vce row's points on a schematic whose ports are A X VDD VSS: at
     each point each npn13G2's greatest V(collector) - V(emitter) and reverse
-    V(emitter) - V(base), the output's extremes, and the greatest forward
+    V(emitter) - V(base), the output's extremes and rebound, and the greatest forward
     bias of a diffusion over its body in any NWell not on VDD; the deck and
     the names it prints."""
     sub = subckt(schematic)
@@ -463,6 +487,8 @@ def schematic_vce_deck(schematic: Path, points: list[VcePoint], root: Path = ROO
         for fig, fn in ((f"{p.tag}_x_min_v", "vecmin"), (f"{p.tag}_x_max_v", "vecmax")):
             lines += [f"let {fig} = {fn}(v(x_{p.tag}))", f'echo "{fig} = $&{fig}"']
             names.append(fig)
+        lines += _rebound(p)
+        names.append(f"{p.tag}_x_rebound_frac")
         if wells:
             fig = f"{p.tag}_well_fwd_v"
             terms = [f"vecmax({v(d)} - {v(body)})" for _, d, s, body in wells] + \

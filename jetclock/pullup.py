@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
-from .benches import VcePoint, _model, rated, schematic_vce_deck, subckt, vce_points, well_pmos
+from .benches import REBOUND_BAND, VcePoint, _model, rated, schematic_vce_deck, subckt, vce_points, well_pmos
 from .char.cells import LOAD_MIN_PF, PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
 from .char.deck import header
@@ -242,12 +242,17 @@ def drive_deck(c: Candidate) -> tuple[str, list[str]]:
         ".csparam tstop = {tlead + srule / 0.6 + twin}"]
     for tag, edge, s, load in points:
         lines += _edge(c, tag, edge, s, load)
-    lines += [".save " + " ".join(f"v(a{t}) v(x{t})" for t, *_ in points), ".control",
-              "tran 10p $&tstop 0 20p"]
+    lines += [".save " + " ".join(f"v(a{t}) v(x{t})" for t, *_ in points) + " i(var1p) i(vaf1p)",
+              ".control", "tran 10p $&tstop 0 20p"]
     names = []
     for tag, edge, *_ in points:
         lines += _edge_figures(tag, edge)
         names += [f"{tag}_tpd_ps", f"{tag}_slew_ps"]
+    # A's capacitance: the charge its source gives over the edge and 2 ns more, over VDD
+    for tag in ("r1p", "f1p"):
+        lines += [f"meas tran q{tag} integ i(va{tag}) from=1n to={1 + DRIVE_SLEW_NS / 0.6 + 2:.6g}n",
+                  f"let {tag}_cin_ff = abs(q{tag}) / vsup * 1e15", f'echo "{tag}_cin_ff = $&{tag}_cin_ff"']
+        names.append(f"{tag}_cin_ff")
     return "\n".join(lines + [".endc", ".end", ""]), names
 
 
@@ -533,6 +538,8 @@ class Summary:
     vbe_rev_at: str
     well_fwd_v: float | None    # None: no NWell off VDD
     x_low_v: float              # the output's lowest at the Vce points
+    rebound_frac: float         # the furthest X returns toward its old rail, of VDD
+    cin_ff: float               # A's capacitance at typ, the greater edge
     rated_pf: float
     rise_typ_ns: float
     fall_typ_ns: float
@@ -591,7 +598,9 @@ def summarise(r: Result, limit_v: float) -> Summary:
     return Summary(
         name=r.cand.name, vce_v=vce, vce_at=vce_at,
         margin_v=vce_margin(vce, unwired(r.cand), limit_v, bool(r.cand.wired_from)),
-        vbe_rev_v=vbe, vbe_rev_at=vbe_at, well_fwd_v=well, x_low_v=x_low, rated_pf=r.rated_pf,
+        vbe_rev_v=vbe, vbe_rev_at=vbe_at, well_fwd_v=well, x_low_v=x_low,
+        rebound_frac=worst(r.vce, "_x_rebound_frac")[0],
+        cin_ff=max(d["typ"]["r1p_cin_ff"], d["typ"]["f1p_cin_ff"]), rated_pf=r.rated_pf,
         rise_typ_ns=d["typ"]["r1p_tpd_ps"] / 1e3, fall_typ_ns=d["typ"]["f1p_tpd_ps"] / 1e3,
         rise_slow_ns=d["slow"]["r1p_tpd_ps"] / 1e3, fall_slow_ns=d["slow"]["f1p_tpd_ps"] / 1e3,
         slew_half_pf_ns=max(d["slow"]["rhp_slew_ps"], d["slow"]["fhp_slew_ps"]) / 1e3,
@@ -664,7 +673,7 @@ def point_rows(r: Result) -> tuple[list[str], list[list[str]]]:
     devs = sorted({k.split("_", 1)[1].rsplit("_vce_v", 1)[0]
                    for v in r.vce.values() for k in v if k.endswith("_vce_v")})
     head = ["corner", "T", "input slew", "load"] + [f"{q.upper()} Vce" for q in devs] \
-        + [f"{q.upper()} VEB" for q in devs] + ["X lowest", "X highest"] \
+        + [f"{q.upper()} VEB" for q in devs] + ["X lowest", "X highest", "X rebound"] \
         + (["well forward"] if r.cand.wells else [])
     rows = []
     for (corner, temp), v in sorted(r.vce.items(), key=lambda kv: (SWING_CORNERS.index(kv[0][0]), kv[0][1])):
@@ -673,6 +682,7 @@ def point_rows(r: Result) -> tuple[list[str], list[list[str]]]:
             row += [f"{v[f'{p.tag}_{q}_vce_v']:.4f} V" for q in devs]
             row += [f"{v[f'{p.tag}_{q}_vbe_rev_v']:.4f} V" for q in devs]
             row += [f"{v[f'{p.tag}_x_{k}_v']:.4f} V" for k in ("min", "max")]
+            row.append(f"{v[f'{p.tag}_x_rebound_frac']:.3f}")
             if r.cand.wells:
                 row.append(f"{v[f'{p.tag}_well_fwd_v']:.4f} V")
             rows.append(row)
@@ -706,14 +716,19 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
            f"margin and the +wiring run's, which adds no shift, and the allowance only for a new net "
            f"without wiring.  "
            f"Delays at 50 %, slews 20-80 %; 1 pF at a {DRIVE_SLEW_NS * 1e3:g} ps input; "
-           f"0.5 pF and the rating at {RATED_SLEW_NS:g} ns; flip-flops: each "
+           f"0.5 pF and the rating at {RATED_SLEW_NS:g} ns; X rebound: how far X goes back past the "
+           f"band of {REBOUND_BAND:g} VDD around its new rail once it has entered it, of VDD "
+           f"(0 when it stays inside); A's capacitance: the charge of A's source "
+           f"over the 1 pF edge and 2 ns more, over VDD, at typ; flip-flops: each "
            f"{FLIP_FLOP_PF * 1e3:.2f} fF and {WIRE_PF * 1e3:g} fF of wire, at typ, within "
            f"{CLOCK_SLEW_PS:g} ps.", "", "## Summary", ""]
-    head = ["candidate", "worst Vce", "where", "margin", "worst VEB", "well forward", "X lowest", "rated load",
+    head = ["candidate", "worst Vce", "where", "margin", "worst VEB", "well forward", "X lowest",
+            "X rebound", "A's capacitance", "rated load",
             "1 pF rise, fall typ", "1 pF rise, fall slow", "0.5 pF slew slow", "static", "swing",
             "flip-flops", "sites", "area"]
     rows = [[s.name, f"{s.vce_v:.4f} V", s.vce_at, f"{s.margin_v * 1e3:.1f} mV", f"{s.vbe_rev_v:.3f} V",
              "—" if s.well_fwd_v is None else f"{s.well_fwd_v:.3f} V", f"{s.x_low_v:.3f} V",
+             f"{s.rebound_frac:.3f}", f"{s.cin_ff:.1f} fF",
              f"{s.rated_pf * 1e3:.4g} fF" if s.rated_pf else "none",
              f"{s.rise_typ_ns:.3f}, {s.fall_typ_ns:.3f} ns", f"{s.rise_slow_ns:.3f}, {s.fall_slow_ns:.3f} ns",
              f"{s.slew_half_pf_ns:.3f} ns", f"{s.idd_na:.3g} nA", f"{s.vol_frac:.4f} to {s.voh_frac:.4f}",

@@ -22,7 +22,7 @@ LIMIT = 1.40
 
 def summary(**kw) -> Summary:
     base = dict(name="a", vce_v=1.35, vce_at="", margin_v=0.03, vbe_rev_v=1.2, vbe_rev_at="",
-                well_fwd_v=None, x_low_v=-0.05, rated_pf=0.6, rise_typ_ns=0.9, fall_typ_ns=0.9, rise_slow_ns=2.0,
+                well_fwd_v=None, x_low_v=-0.05, rebound_frac=0.0, cin_ff=10.0, rated_pf=0.6, rise_typ_ns=0.9, fall_typ_ns=0.9, rise_slow_ns=2.0,
                 fall_slow_ns=2.0, slew_half_pf_ns=2.0, idd_na=1.0, vol_frac=0.0, voh_frac=1.0,
                 flip_flops=1, area_um2=300.0, added_sites=0)
     return Summary(**{**base, **kw})
@@ -184,7 +184,7 @@ def test_the_vce_deck_reads_each_npn13g2_at_its_own_nodes():
     assert "let p2_q1_vce_v = vecmax(v(vdd) - v(x_p2))" in text
     assert "let p4_q1_vbe_rev_v = vecmax(v(x_p4) - v(x_p4))" in text
     assert "vecmax(v(vdd) - v(xp3.bt))" in text
-    assert len(names) == 4 * (3 * 2 + 2 + 1)
+    assert len(names) == 4 * (3 * 2 + 3 + 1)
     assert sum(1 for ln in text.splitlines() if ln.startswith("C_p")) == 2
 
 
@@ -230,6 +230,7 @@ def test_delay_and_slew_of_both_edges_by_hand(rc_result):
             assert d[f"{edge}1p_tpd_ps"] == pytest.approx(TAU_NS * math.log(2) * 1e3, rel=0.03)
             assert d[f"{edge}1p_slew_ps"] == pytest.approx(TAU_NS * math.log(4) * 1e3, rel=0.03)
             assert d[f"{edge}hp_slew_ps"] == pytest.approx(0.5 * TAU_NS * math.log(4) * 1e3, rel=0.03)
+            assert d[f"{edge}1p_cin_ff"] == pytest.approx(10.0, rel=0.01)
 
 
 def test_the_rated_load_by_hand(rc_result):
@@ -266,6 +267,7 @@ def test_vce_and_well_bias_by_hand(rc_result):
             assert v[f"{p}_well_fwd_v"] == pytest.approx(0.25 * 1.32, abs=0.002)
             assert v[f"{p}_x_min_v"] == pytest.approx(0.0, abs=0.002)
             assert v[f"{p}_x_max_v"] == pytest.approx(1.32, abs=0.002)
+            assert v[f"{p}_x_rebound_frac"] == 0.0
 
 
 def test_the_clock_slews_grow_by_each_flip_flop_s_load(rc_result):
@@ -379,3 +381,12 @@ def test_binmos_rise_slew_into_1pf_by_hand(tmp_path):
     sim = pullup.simulate(*pullup.drive_deck(c), typ, tmp_path / "drive", "binmos drive")
     assert 0.85 < hand_ps / sim["r1p_slew_ps"] < 1.0
     assert sim["f1p_slew_ps"] < 0.6 * sim["r1p_slew_ps"]      # the fall is Q2's, not MP's
+
+
+def test_a_rebound_past_the_band_by_hand(tmp_path):
+    # the bump peaks at 0.3 VDD, 0.2 VDD past the band's edge at 0.1 VDD
+    sch = CASES / "pullup" / "bounce.sp"
+    corner = pullup.at(read_corners()["typ"], vdd=1.32, temp=-40.0)
+    v = pullup.simulate(*schematic_vce_deck(sch, vce_points([0.0186], [None])), corner, tmp_path, "bounce")
+    assert v["p1_x_rebound_frac"] == pytest.approx(0.2, abs=2e-3)
+    assert v["p1_x_max_v"] == pytest.approx(1.32, abs=2e-3)
