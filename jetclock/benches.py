@@ -418,7 +418,19 @@ def _node(net: str, ports: dict[str, str], inst: str) -> str:
     return "0" if top == "0" else f"v({top})"
 
 
-REBOUND_BAND = 0.10     # of VDD: the edge has arrived once X is this close to its new rail
+def extreme_lines(terms: list[str], out: str, greatest: bool = True) -> list[str]:
+    """ngspice lines that set `out` to the greatest (or least) of terms, each
+    step a new vector, so that a term that ngspice cannot make (a failed
+    measure) leaves `out` unset and its echo garbled, never a stale value."""
+    sign = "+" if greatest else "-"
+    lines = [f"let {out}_0 = {terms[0]}"]
+    for k, t in enumerate(terms[1:], 1):
+        a = f"{out}_{k - 1}"
+        lines.append(f"let {out}_{k} = ({a} + ({t}) {sign} abs({a} - ({t}))) / 2")
+    return lines + [f"let {out} = {out}_{len(terms) - 1}"]
+
+
+REBOUND_BAND = 0.10     # of VDD: the icg_glitch row's bound on a clock output's excursion
 
 
 def _rebound(p: VcePoint) -> list[str]:
@@ -436,9 +448,7 @@ def _rebound(p: VcePoint) -> list[str]:
             f"meas tran lo_{t} min {x} from=$&tr_{t} to={fall_at}",
             f"meas tran tf_{t} when {x}=$&vl_{t} fall=1",
             f"meas tran hi_{t} max {x} from=$&tf_{t} to={next_rise}",
-            f"let {fig} = 0",
-            f"if (vh_{t} - lo_{t}) / v(vdd)[0] > {fig}", f"  let {fig} = (vh_{t} - lo_{t}) / v(vdd)[0]", "end",
-            f"if (hi_{t} - vl_{t}) / v(vdd)[0] > {fig}", f"  let {fig} = (hi_{t} - vl_{t}) / v(vdd)[0]", "end",
+            *extreme_lines(["0", f"(vh_{t} - lo_{t}) / v(vdd)[0]", f"(hi_{t} - vl_{t}) / v(vdd)[0]"], fig),
             f'echo "{fig} = $&{fig}"']
 
 
@@ -491,12 +501,8 @@ def schematic_vce_deck(schematic: Path, points: list[VcePoint], root: Path = ROO
         names.append(f"{p.tag}_x_rebound_frac")
         if wells:
             fig = f"{p.tag}_well_fwd_v"
-            terms = [f"vecmax({v(d)} - {v(body)})" for _, d, s, body in wells] + \
-                    [f"vecmax({v(s)} - {v(body)})" for _, d, s, body in wells]
-            lines.append(f"let {fig} = {terms[0]}")
-            for t in terms[1:]:
-                lines += [f"if {t} > {fig}", f"  let {fig} = {t}", "end"]
-            lines.append(f'echo "{fig} = $&{fig}"')
+            terms = [f"vecmax({v(a)} - {v(body)})" for _, d, s, body in wells for a in (d, s)]
+            lines += [*extreme_lines(terms, fig), f'echo "{fig} = $&{fig}"']
             names.append(fig)
     lines += [".endc", ".end", ""]
     return "\n".join(lines), names

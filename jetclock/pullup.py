@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
-from .benches import REBOUND_BAND, VcePoint, _model, rated, schematic_vce_deck, subckt, vce_points, well_pmos
+from .benches import REBOUND_BAND, VcePoint, _model, extreme_lines, rated, schematic_vce_deck, subckt, vce_points, well_pmos
 from .char.cells import LOAD_MIN_PF, PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
 from .char.deck import header
@@ -309,21 +309,16 @@ def swing_deck(c: Candidate, load_pf: float, high_ns: float, low_ns: float) -> t
         ".param tramp = {slew / 0.6}", ".param tlead = 1n",
         f".param thi = {high_ns:.6g}n", f".param tlo = {low_ns:.6g}n", f".param nper = {SWING_PERIODS}",
         ".csparam tlead = {tlead}", ".csparam thi = {thi}", ".csparam tlo = {tlo}",
-        ".csparam nper = {nper}", ".csparam tstop = {tlead + nper * (thi + tlo) + tramp}",
+        ".csparam tstop = {tlead + nper * (thi + tlo) + tramp}",
         "Va a 0 pulse(0 {vsup} {tlead} {tramp} {tramp} {thi - tramp} {thi + tlo})",
         f"X1 a x vdd 0 {c.subckt}", "C1 x 0 {cl}",
-        ".save v(x)", ".control", "tran 10p $&tstop 0 20p",
-        "let vol = 0", "let voh = 1", "let k = 0",
-        "while k < nper",
-        "  let th = tlead + thi + k * (thi + tlo)",
-        "  let tl = tlead + (k + 1) * (thi + tlo)",
-        "  meas tran lh find v(x) at=$&th",
-        "  meas tran ll find v(x) at=$&tl",
-        "  if lh / vsup < voh", "    let voh = lh / vsup", "  end",
-        "  if ll / vsup > vol", "    let vol = ll / vsup", "  end",
-        "  let k = k + 1",
-        "end",
-        'echo "vol_frac = $&vol"', 'echo "voh_frac = $&voh"', ".endc", ".end", ""]
+        ".save v(x)", ".control", "tran 10p $&tstop 0 20p"]
+    for k in range(SWING_PERIODS):
+        lines += [f"let th{k} = tlead + thi + {k} * (thi + tlo)", f"let tl{k} = tlead + {k + 1} * (thi + tlo)",
+                  f"meas tran lh{k} find v(x) at=$&th{k}", f"meas tran ll{k} find v(x) at=$&tl{k}"]
+    lines += extreme_lines([f"ll{k} / vsup" for k in range(SWING_PERIODS)], "vol")
+    lines += extreme_lines([f"lh{k} / vsup" for k in range(SWING_PERIODS)], "voh", greatest=False)
+    lines += ['echo "vol_frac = $&vol"', 'echo "voh_frac = $&voh"', ".endc", ".end", ""]
     return "\n".join(lines), ["vol_frac", "voh_frac"]
 
 
@@ -554,7 +549,9 @@ class Summary:
     added_sites: int
 
     def faults(self) -> list[str]:
-        """What bars the candidate from being chosen."""
+        """What bars the candidate from being chosen.  A clock output that,
+        once within 0.10 VDD of its new rail, leaves that band again exceeds
+        the icg_glitch row's 0.10 VDD, which every clock output is held to here."""
         out = []
         if self.rated_pf <= 0:
             out.append(f"not rated: the rated-load rule fails already at the least load, "
@@ -564,6 +561,9 @@ class Summary:
                        f"({-self.margin_v * 1e3:.1f} mV over)")
         if self.well_fwd_v is not None and self.well_fwd_v > WELL_FWD_LIMIT_V:
             out.append(f"a diffusion forward-biases its well by {self.well_fwd_v:.3f} V, past {WELL_FWD_LIMIT_V:g} V")
+        if self.rebound_frac > 0:
+            out.append(f"X goes back {self.rebound_frac:.3f} of VDD past the band of {REBOUND_BAND:g} VDD "
+                       "around its new rail after entering it")
         if self.idd_na > IDD_LIMIT_NA:
             out.append(f"static current {self.idd_na:.4g} nA, past {IDD_LIMIT_NA:g} nA")
         if self.vol_frac > SWING_LOW or self.voh_frac < SWING_HIGH:
@@ -622,7 +622,7 @@ def _where(at: str, points: list[VcePoint]) -> str:
 
 def choose(summaries: list[Summary]) -> tuple[Summary | None, list[str]]:
     """The candidate chosen in the order Vce margin, rated load, 1 pF delays,
-    area: only one with no fault may be chosen; among those, the greater
+    area: only one with no fault (Summary.faults) may be chosen; among those, the greater
     share of the rated-load target wins, then of the delay target, then of
     the area target, each capped at its target, then the greater margin."""
     why = []

@@ -45,7 +45,7 @@ def test_the_limit_is_the_locked_row_s():
 
 @pytest.mark.parametrize("kw, says", [
     (dict(well_fwd_v=0.4001), "forward-biases"), (dict(idd_na=100.01), "static current"),
-    (dict(vol_frac=0.0501), "swing"), (dict(voh_frac=0.9499), "swing")])
+    (dict(vol_frac=0.0501), "swing"), (dict(voh_frac=0.9499), "swing"), (dict(rebound_frac=1e-4), "goes back")])
 def test_each_bar_just_past_its_limit_fails(kw, says):
     assert says in summary(**kw).faults()[0]
 
@@ -390,3 +390,43 @@ def test_a_rebound_past_the_band_by_hand(tmp_path):
     v = pullup.simulate(*schematic_vce_deck(sch, vce_points([0.0186], [None])), corner, tmp_path, "bounce")
     assert v["p1_x_rebound_frac"] == pytest.approx(0.2, abs=2e-3)
     assert v["p1_x_max_v"] == pytest.approx(1.32, abs=2e-3)
+
+
+def test_an_edge_that_never_comes_fails_the_vce_deck(tmp_path):
+    sch = CASES / "pullup" / "stuck.sp"
+    corner = pullup.at(read_corners()["typ"], vdd=1.32, temp=-40.0)
+    with pytest.raises(ToolError, match="x_rebound_frac"):
+        pullup.simulate(*schematic_vce_deck(sch, vce_points([0.0186], [None])), corner, tmp_path, "stuck")
+
+
+def test_a_swing_reading_ngspice_cannot_make_fails(tmp_path):
+    c = pullup.candidate(RC)
+    body, names = pullup.swing_deck(c, 0.5, 5.0, 5.0)
+    late = body.replace("let tl2 = tlead + 3 * (thi + tlo)", "let tl2 = tlead + 30 * (thi + tlo)")
+    assert late != body
+    with pytest.raises(ToolError, match="vol_frac|voh_frac"):
+        pullup.simulate(late, names, read_corners()["typ"], tmp_path, "swing")
+
+
+def run_control(tmp_path, lines: list[str], names: list[str]) -> dict[str, float]:
+    from jetclock.char.parse import parse
+    import subprocess
+    deck = tmp_path / "x.sp"
+    deck.write_text("* extremes\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + "\n".join(lines)
+                    + "\n" + "\n".join(f'echo "{n} = $&{n}"' for n in names) + "\n.endc\n.end\n")
+    p = subprocess.run([shutil.which("ngspice"), "-b", deck.name], cwd=tmp_path, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    return parse(p.stdout, names)
+
+
+@pytest.mark.parametrize("terms", [["1.5", "-3", "2.5"], ["2.5", "1.5", "-3"], ["-3", "2.5", "1.5"]])
+def test_the_extremes_in_any_order(tmp_path, terms):
+    from jetclock.benches import extreme_lines
+    lines = extreme_lines(terms, "hi") + extreme_lines(terms, "lo", greatest=False)
+    assert run_control(tmp_path, lines, ["hi", "lo"]) == {"hi": 2.5, "lo": -3.0}
+
+
+def test_an_extreme_of_a_term_ngspice_cannot_make_is_unset(tmp_path):
+    from jetclock.benches import extreme_lines
+    with pytest.raises(ToolError, match="garbled|not a number"):
+        run_control(tmp_path, ["let one = 1"] + extreme_lines(["one", "nosuch", "0.5"], "hi"), ["hi"])
