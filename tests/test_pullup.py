@@ -347,8 +347,8 @@ def test_the_allowances_of_a_new_net(wired, stand_in, margin):
     assert pullup.vce_margin(1.35, pullup.unwired(c), LIMIT, wired) == pytest.approx(margin)
 
 
-# --- one figure of the study by hand: binmos's rise into 1 pF ----------------------------------
-LONE_PMOS = """* binmos's pull-up MP alone, its drain held at three levels of X
+# --- one figure of the study by hand: binmos_md1 (the chosen) rises into 1 pF ----------------
+LONE_PMOS = """* binmos_md1's pull-up MP alone, its drain held at three levels of X
 .param vsup = {vdd}
 Vdd vdd 0 {vsup}
 Vx x 0 0.24
@@ -367,17 +367,17 @@ echo "i96_a = $&i96"
 """
 
 
-def test_binmos_rise_slew_into_1pf_by_hand(tmp_path):
+def test_binmos_md1_rise_slew_into_1pf_by_hand(tmp_path):
     """MP, fully on, charges 1 pF from 20 to 80 % of VDD: C times the
     integral of dV / I(V), by Simpson's rule over MP's current at 0.24, 0.60
     and 0.96 V.  X's own capacitance (MP's drain, Q2's collector) is left
     out, so the hand figure is a little short."""
     typ = read_corners()["typ"]
-    assert f"w=93.5u l=0.40u ng=17" in (ROOT / "benches" / "pullup" / "binmos.sp").read_text()
+    assert f"w=93.5u l=0.40u ng=17" in (ROOT / "benches" / "pullup" / "binmos_md1.sp").read_text()
     i = pullup.simulate(LONE_PMOS, ["i24_a", "i60_a", "i96_a"], typ, tmp_path / "lone", "lone MP")
     hand_s = 1e-12 * (0.72 / 6) * (1 / i["i24_a"] + 4 / i["i60_a"] + 1 / i["i96_a"])
     hand_ps = hand_s * 1e12
-    c = pullup.candidate(ROOT / "benches" / "pullup" / "binmos.sp")
+    c = pullup.candidate(ROOT / "benches" / "pullup" / "binmos_md1.sp")
     sim = pullup.simulate(*pullup.drive_deck(c), typ, tmp_path / "drive", "binmos drive")
     assert 0.85 < hand_ps / sim["r1p_slew_ps"] < 1.0
     assert sim["f1p_slew_ps"] < 0.6 * sim["r1p_slew_ps"]      # the fall is Q2's, not MP's
