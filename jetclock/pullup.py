@@ -36,6 +36,7 @@ TARGET_DELAY_NS = 1.0
 TARGET_RATED_PF = 0.5
 TARGET_AREA_UM2 = 325.5
 WELL_FWD_LIMIT_V = 0.4          # a p+ diffusion over the bt well: a vertical PNP past this
+REBOUND_RESOLUTION = 1e-3       # of VDD: ngspice's reltol, under which a return is the integration's
 IDD_LIMIT_NA = 100.0            # the bibuf_idd rows
 SWING_LOW, SWING_HIGH = 0.05, 0.95
 
@@ -547,12 +548,13 @@ class Summary:
     flip_flops: int
     area_um2: float
     added_sites: int
+    twin: tuple[str, ...] = ()  # what bars its +wiring run
 
     def faults(self) -> list[str]:
         """What bars the candidate from being chosen.  A clock output that,
         once within 0.10 VDD of its new rail, leaves that band again exceeds
         the icg_glitch row's 0.10 VDD, which every clock output is held to here."""
-        out = []
+        out = [f"with the drawn wiring, {f}" for f in self.twin]
         if self.rated_pf <= 0:
             out.append(f"not rated: the rated-load rule fails already at the least load, "
                        f"{LOAD_MIN_PF * 1e3:g} fF")
@@ -561,7 +563,7 @@ class Summary:
                        f"({-self.margin_v * 1e3:.1f} mV over)")
         if self.well_fwd_v is not None and self.well_fwd_v > WELL_FWD_LIMIT_V:
             out.append(f"a diffusion forward-biases its well by {self.well_fwd_v:.3f} V, past {WELL_FWD_LIMIT_V:g} V")
-        if self.rebound_frac > 0:
+        if self.rebound_frac > REBOUND_RESOLUTION:
             out.append(f"X goes back {self.rebound_frac:.3f} of VDD past the band of {REBOUND_BAND:g} VDD "
                        "around its new rail after entering it")
         if self.idd_na > IDD_LIMIT_NA:
@@ -691,11 +693,12 @@ def point_rows(r: Result) -> tuple[list[str], list[list[str]]]:
 
 def judged(results: list[Result], limit_v: float) -> tuple[list[Summary], list[Summary]]:
     """The candidates' summaries, each margin the lesser of its own and its
-    wired twin's; and the twins'."""
+    wired twin's, each barred by what bars the twin too; and the twins'."""
     twins = {r.cand.wired_from: summarise(r, limit_v) for r in results if r.cand.wired_from}
     own = [summarise(r, limit_v) for r in results if not r.cand.wired_from]
-    own = [dataclasses.replace(s, margin_v=min(s.margin_v, twins[s.name].margin_v)) if s.name in twins else s
-           for s in own]
+    own = [dataclasses.replace(s, margin_v=min(s.margin_v, twins[s.name].margin_v),
+                               twin=tuple(f for f in twins[s.name].faults() if not f.startswith("Vce")))
+           if s.name in twins else s for s in own]
     return own, list(twins.values())
 
 

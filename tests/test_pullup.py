@@ -45,13 +45,13 @@ def test_the_limit_is_the_locked_row_s():
 
 @pytest.mark.parametrize("kw, says", [
     (dict(well_fwd_v=0.4001), "forward-biases"), (dict(idd_na=100.01), "static current"),
-    (dict(vol_frac=0.0501), "swing"), (dict(voh_frac=0.9499), "swing"), (dict(rebound_frac=1e-4), "goes back")])
+    (dict(vol_frac=0.0501), "swing"), (dict(voh_frac=0.9499), "swing"), (dict(rebound_frac=0.0011), "goes back")])
 def test_each_bar_just_past_its_limit_fails(kw, says):
     assert says in summary(**kw).faults()[0]
 
 
 @pytest.mark.parametrize("kw", [dict(well_fwd_v=0.3999), dict(idd_na=99.99), dict(vol_frac=0.0499),
-                                dict(voh_frac=0.9501), dict(well_fwd_v=None)])
+                                dict(voh_frac=0.9501), dict(well_fwd_v=None), dict(rebound_frac=0.0009)])
 def test_each_bar_just_within_its_limit_passes(kw):
     assert summary(**kw).faults() == []
 
@@ -430,3 +430,15 @@ def test_an_extreme_of_a_term_ngspice_cannot_make_is_unset(tmp_path):
     from jetclock.benches import extreme_lines
     with pytest.raises(ToolError, match="garbled|not a number"):
         run_control(tmp_path, ["let one = 1"] + extreme_lines(["one", "nosuch", "0.5"], "hi"), ["hi"])
+
+
+def test_what_bars_the_wired_twin_bars_the_candidate(monkeypatch):
+    a = pullup.Result(pullup.candidate(RC))
+    b = pullup.Result(pullup.dataclasses.replace(a.cand, name="rc+wiring", wired_from="rc"))
+    kw = {"rc": dict(), "rc+wiring": dict(idd_na=150.0, margin_v=-0.01)}
+    monkeypatch.setattr(pullup, "summarise", lambda r, limit: summary(name=r.cand.name, **kw[r.cand.name]))
+    mine, _ = pullup.judged([a, b], LIMIT)
+    faults = mine[0].faults()
+    assert faults[0] == "with the drawn wiring, static current 150 nA, past 100 nA"
+    assert any(f.startswith("Vce") for f in faults)      # the lesser margin, once
+    assert sum(f.startswith("with the drawn wiring, Vce") for f in faults) == 0
