@@ -7,8 +7,8 @@
 * VDD (Q2's Vce).  MD1 is a single 5.5 um finger against MD0's 16 um, so gp rises
 * slower than it falls and MP lets go while Q2 already pulls X down.  gp's fast
 * fall kicks X below VSS instead; with Q1 dropped, no npn13G2 sees that as Vce.
-* added sites: 6 (23 PMOS fingers, about 18 um, then one npn13G2 with its
-* keep-outs, 9.9 um: 60 sites)
+* added sites: 6 (22 PMOS fingers in two islands, 18.2 um, NW.c1's 0.62 um, then
+* one npn13G2 with its keep-outs, 9.9 um: 60 sites; MI3 off the row)
 * wiring: gp as an
 .subckt pu_binmos A X VDD VSS
 * input inverter, and the shunts' slow second inverter
