@@ -9,9 +9,8 @@
 * (binmos) MP still conducts after the NAND has stopped Q2's feed, and after a slow
 * input X falls and comes back.  gp's fast fall kicks X below VSS instead; with Q1
 * dropped, no npn13G2 sees that as Vce.
-* added sites: 7 (23 PMOS fingers in one island, each with its source on VDD,
-* 18.5 um, NW.c1's 0.62 um, then one npn13G2 with its keep-outs, 9.9 um: 61
-* sites; MI3 off the row)
+* added sites: 8 (23 PMOS fingers in two islands, 19.0 um, NW.c1's 0.62 um, then
+* one npn13G2 with its keep-outs, 9.9 um: 62 sites; MI3 off the row)
 * wiring: gp as an
 .subckt pu_binmos_md1 A X VDD VSS
 * input inverter, and the shunts' slow second inverter
