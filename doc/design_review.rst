@@ -4,7 +4,9 @@ Design review of jetclock
 One row for each finding of the plan's design review (R1 to R12), one for each
 case of the second review of the plan (S1 to S4), and one for each finding of
 units 3 to 5 that changed the design, its flow or its study (U3-1 to U3-4,
-U4-1 to U4-3, U5-1 to U5-4).
+U4-1 to U4-3, U5-1 to U5-4), and the rows of the third review that unit 5a
+answers (T1, T2, T8, T10, T14, T16, T17, T18, T20), with U5a-1, which it
+found.
 Severity: *high*, the library would be wrong in use; *medium*, a check or
 figure would be wrong; *low*, cost or schedule. The last column names the test
 or run that covers the row now, or the unit that will and its row on
@@ -266,3 +268,105 @@ signoff/pending. Runs are described under runs/.
      - Kept as measured; R_C·C_C adds 0.10 ps to τ_F's 0.43 ps in (4.6).
      - tests/test_kirk_params.py: against rcx within 10 %, and a listed
        miss (strict xfail) against rcx + rci.
+   * - T1
+     - jc_bibuf_x4 rises 3.64 ns into 1 pF at typ; its rated load is 68.2 fF,
+       so one cell clocks two flip-flops, and every BiCMOS output stage
+       inherits its pull-up.
+     - high
+     - Unit 5a judged six pull-ups on the schematic (doc/pullup.md) and chose
+       binmos_md1: a PMOS pull-up with the bipolar pull-down kept, 0.722 and
+       0.712 ns into 1 pF at typ, a rated load of 2.017 pF, eight flip-flops
+       within 150 ps.  The redraw is unit 5b.
+     - Run u5a-pullup-e (runs/u5a-pullup-e.md); the redraw stands on
+       signoff/pending as ``plan:cell:jc_bibuf_x4_pullup``.
+   * - T2
+     - A bootstrapped Q1 base overshot an unloaded X to 1.47 to 1.48 V and
+       undershot it to −0.13 V at 1.32 V.
+     - high
+     - The bootstrap candidates gate the precharge PMOS from an inverter on
+       bt and drop MM5; each is judged at the Vce row's own points.  The two
+       with a capacitor on X stay within 1.3617 V but forward-bias the bt
+       well by 0.563 and 0.785 V; boot_driven stays within 1.3384 V and
+       0.154 V but its X rebounds after a slow fall, so it has no rated load.
+     - Run u5a-pullup-e (doc/pullup.md, "What the other candidates show").
+   * - T8
+     - An NWell on bt needs NW.b1's 1.80 µm to every VDD NWell, and the
+       latch has one site to spare between taps.
+     - medium
+     - doc/pullup.md states each candidate's added sites from finger counts:
+       binmos_md1 8 (62 sites, 324.98 µm²), the bootstraps 36 to 69.  With
+       binmos_md1, jc_dlat_x1 is 69 sites; unit 5b takes a tap pitch of 77
+       sites (36.96 µm) within LU.a and LU.b's 83 (39.84 µm).
+     - doc/pullup.md, "Width and the tap pitch"; unit 5b
+       (``plan:cell:jc_bibuf_x4_pullup``).
+   * - T10
+     - A candidate judged at one load and one edge can pass there and fail
+       the Vce row.
+     - high
+     - ``jetclock.benches.schematic_vce_deck`` writes the Vce row's points
+       (both table slews; no load, 1 fF and the rated load; 1.32 V; −40 and
+       125 °C; typ, slow, fast) for a schematic and reads each npn13G2 at its
+       own collector and emitter.
+     - tests/test_pullup.py: the deck's nodes, and Vce, reverse VEB, well bias
+       and rebound by hand on stand-ins; run u5a-pullup-e.
+   * - T14
+     - The block's clock pins want 150 ps at typ; the slave GATEs see 806 to
+       838 ps from jc_bibuf_x4.
+     - medium
+     - The study reports each candidate's slews into N flip-flops' clock
+       load: binmos_md1 holds eight within 150 ps (148 ps), the drawn port
+       none (740 ps at one).
+     - Run u5a-pullup-e; tests/test_pullup.py counts the flip-flops with
+       unequal slews in both orders.
+   * - T16
+     - A variant 16 mV under the limit on the schematic has no room for the
+       extracted cell's shift and bt's coupling.
+     - high
+     - The margin takes off the drawn port's 12 mV shift and 12 mV more for
+       a net the drawn cell lacks; the finalists are run again with the
+       drawn cell's extracted wiring added, and take the lesser margin.  On
+       the drawn port that run reads 1.3697 V where the extracted cell reads
+       1.3716 V.  binmos_md1 keeps 24.9 mV (30.0 mV with the wiring, which
+       moved its worst by 19 mV).
+     - Run u5a-pullup-e; tests/test_pullup.py: a Vce just past and just under
+       the limit with each allowance, and the lesser margin in both orders.
+   * - T17
+     - The 1 pF fall target cannot be met by the pull-up alone: 0.934 ns of
+       the drawn cell's 1.114 ns is intrinsic.
+     - medium
+     - binmos_md1 resizes Q2's feed (MM6 5.5 µm, the NAND's PMOS 2 and 1 µm,
+       NMOS 3 µm): its fall into 1 pF is 0.712 ns at typ, 0.896 ns with the
+       drawn wiring.
+     - Run u5a-pullup-e.
+   * - T18
+     - "Four GATE pins" understated the clock load: a flip-flop is a slave
+       GATE and its master's jc_inv_x2 A, 16.3 fF.
+     - low
+     - The study's clock load is 16.26 fF and 2.5 fF of wire a flip-flop;
+       jc_inv_x4 (unit 8) stays on signoff/pending.
+     - Run u5a-pullup-e; ``plan:cell`` rows.
+   * - T20
+     - When X falls, a bootstrap capacitor pulls bt below VDD, and a p+
+       diffusion at VDD in the bt well becomes a vertical PNP that no model
+       holds.
+     - high
+     - The Vce deck prints the worst forward bias of any diffusion over its
+       body in a well off VDD; above 0.4 V a candidate cannot be chosen
+       (boot_stiff 0.563 V, boot_holder 0.785 V).  binmos_md1 has no such
+       well.
+     - Run u5a-pullup-e; tests/test_pullup.py: the bias by hand on a
+       stand-in, and 0.4001 V fails, 0.3999 V passes.
+   * - U5a-1
+     - After a slow input edge, an unloaded output can fall and come back:
+       binmos's X returns 0.216 of VDD past the 0.10 VDD band (MP still on
+       when the NAND stops Q2's feed), boot_driven's climbs to 0.38 V at
+       1 fF.  No locked row reads an output between its edges.
+     - high
+     - The study reads each output's rebound at every Vce point and bars any
+       return past 0.10 VDD of the new rail, the icg_glitch row's bound; the
+       rated-load rule is applied from 1 fF up, where boot_driven fails it.
+       binmos_md1 doubles MD1, so that MP lets go first: rebound 0 at every
+       point, 20 mV more Vce.
+     - Run u5a-pullup-e; tests/test_pullup.py: a rebound by hand on a
+       stand-in, 0.0011 fails and 0.0009 passes; the redrawn cell's bench in
+       unit 5b (``plan:cell:jc_bibuf_x4_pullup``).

@@ -15,6 +15,7 @@ from .benches import REBOUND_BAND, VcePoint, _model, extreme_lines, rated, schem
 from .char.cells import LOAD_MIN_PF, PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
 from .char.deck import header
+from .char.lookup import load
 from .char.session import run_session
 from .tools import ROOT, ToolError, pdk_root
 
@@ -44,7 +45,8 @@ SWING_LOW, SWING_HIGH = 0.05, 0.95
 DRIVE_SLEW_NS = 0.1             # 20-80 %, as doc/study.md's side by side
 DRIVE_LOAD_PF = 1.0
 SLEW_LOAD_PF = 0.5              # slew at slow with the rule's input slew
-FLIP_FLOP_PF = 0.00734 + 0.00892    # jc_dlat_x1 GATE and its master's jc_inv_x2 A
+FLIP_FLOP_PINS = (("jc_dlat_x1", "GATE"), ("jc_inv_x2", "A"))   # a slave and its master's GATE inverter
+TYP_LIBERTY = Path("liberty") / "jc_typ.lib"
 WIRE_PF = 0.0025                # a flip-flop's share of clock wire
 FLIP_FLOPS = (1, 2, 3, 4, 6, 8)
 CLOCK_SLEW_PS = 150.0           # every clock pin at typ (signoff help timing, clocks)
@@ -257,10 +259,24 @@ def drive_deck(c: Candidate) -> tuple[str, list[str]]:
     return "\n".join(lines + [".endc", ".end", ""]), names
 
 
-def clock_deck(c: Candidate) -> tuple[str, list[str]]:
-    """Rise and fall into N flip-flops' clock load and their wire."""
+def flip_flop_pf(root: Path = ROOT) -> float:
+    """A flip-flop's load on the clock: its pins' capacitance in the typ Liberty."""
+    lib = load(root / TYP_LIBERTY)
+    total = 0.0
+    for cell, pin in FLIP_FLOP_PINS:
+        cells = lib.find("cell", cell)
+        pins = cells[0].find("pin", pin) if len(cells) == 1 else []
+        try:
+            total += float(pins[0].attrs["capacitance"])
+        except (IndexError, KeyError, ValueError):
+            raise ToolError(f"{root / TYP_LIBERTY}: no readable capacitance of {cell}.{pin}") from None
+    return total
+
+
+def clock_deck(c: Candidate, ff_pf: float) -> tuple[str, list[str]]:
+    """Rise and fall into N flip-flops' clock load (ff_pf each) and their wire."""
     lines = _head(c, "clock load") + [
-        f".param sdrv = {DRIVE_SLEW_NS:g}n", f".param cff = {FLIP_FLOP_PF + WIRE_PF:.6g}p",
+        f".param sdrv = {DRIVE_SLEW_NS:g}n", f".param cff = {ff_pf + WIRE_PF:.6g}p",
         ".param tlead = 0.5n", f".param twin = {CLOCK_WINDOW_NS:g}n",
         ".csparam tstop = {tlead + sdrv / 0.6 + twin}"]
     for n in FLIP_FLOPS:
@@ -471,13 +487,13 @@ class Runner:
 
 
 def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns: list[float],
-              corners: dict[str, Corner]) -> Result:
+              corners: dict[str, Corner], ff_pf: float) -> Result:
     """Every figure of one candidate; the runs that do not wait on the rated
     load are queued at once."""
     r = Result(cand)
     run = Runner(cand, rundir, corners, pool)
     drive = {k: run.submit(drive_deck(cand), corners[k], f"drive_{k}") for k in ("typ", "slow")}
-    clock = run.submit(clock_deck(cand), corners["typ"], "clock_typ")
+    clock = run.submit(clock_deck(cand, ff_pf), corners["typ"], "clock_typ")
     static = {k: run.submit(static_deck(cand), corners[k], f"static_{k}") for k in SWING_CORNERS}
     r.rated_pf, r.unrated = run.rating()
     use_pf = r.rated_pf or LOAD_MIN_PF
@@ -517,9 +533,10 @@ def study(names: list[str] | None, rundir: Path, jobs: int, root: Path = ROOT,
         cands += [wired(known[n], caps, rundir / "wired") for n in with_wiring]
     corners = read_corners(root / "signoff" / "jetclock.limits.toml")
     (s_lo, s_hi), _, _ = rated(root / LIBERTY, DRAWN_CELL, "A")
+    ff_pf = flip_flop_pf(root)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool, \
             ThreadPoolExecutor(max_workers=len(cands)) as outer:
-        futures = [outer.submit(study_one, c, rundir, pool, [s_lo, s_hi], corners) for c in cands]
+        futures = [outer.submit(study_one, c, rundir, pool, [s_lo, s_hi], corners, ff_pf) for c in cands]
         return [f.result() for f in futures]
 
 
@@ -723,7 +740,8 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
            f"band of {REBOUND_BAND:g} VDD around its new rail once it has entered it, of VDD "
            f"(0 when it stays inside); A's capacitance: the charge of A's source "
            f"over the 1 pF edge and 2 ns more, over VDD, at typ; flip-flops: each "
-           f"{FLIP_FLOP_PF * 1e3:.2f} fF and {WIRE_PF * 1e3:g} fF of wire, at typ, within "
+           f"{flip_flop_pf(ROOT) * 1e3:.2f} fF (the typ Liberty's jc_dlat_x1 GATE and jc_inv_x2 A) "
+           f"and {WIRE_PF * 1e3:g} fF of wire, at typ, within "
            f"{CLOCK_SLEW_PS:g} ps.", "", "## Summary", ""]
     head = ["candidate", "worst Vce", "where", "margin", "worst VEB", "well forward", "X lowest",
             "X rebound", "A's capacitance", "rated load",

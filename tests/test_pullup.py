@@ -217,7 +217,8 @@ def rc_result(tmp_path_factory):
     corners = read_corners()
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=4) as pool:
-        return pullup.study_one(cand, tmp_path_factory.mktemp("pullup"), pool, [0.0186, 2.5074], corners)
+        return pullup.study_one(cand, tmp_path_factory.mktemp("pullup"), pool, [0.0186, 2.5074], corners,
+                                pullup.flip_flop_pf())
 
 
 TAU_NS = 1.0        # 1 kOhm x 1 pF; the stand-in's npn13G2 add a few fF
@@ -273,7 +274,7 @@ def test_vce_and_well_bias_by_hand(rc_result):
 def test_the_clock_slews_grow_by_each_flip_flop_s_load(rc_result):
     # the stand-in's own capacitance cancels in the difference from one flip-flop
     c = rc_result.clock
-    cff = pullup.FLIP_FLOP_PF + pullup.WIRE_PF
+    cff = pullup.flip_flop_pf() + pullup.WIRE_PF
     for edge in ("r", "f"):
         for n in pullup.FLIP_FLOPS[1:]:
             grown = c[f"{edge}ff{n}_slew_ps"] - c[f"{edge}ff1_slew_ps"]
@@ -442,3 +443,16 @@ def test_what_bars_the_wired_twin_bars_the_candidate(monkeypatch):
     assert faults[0] == "with the drawn wiring, static current 150 nA, past 100 nA"
     assert any(f.startswith("Vce") for f in faults)      # the lesser margin, once
     assert sum(f.startswith("with the drawn wiring, Vce") for f in faults) == 0
+
+
+def test_a_flip_flop_s_clock_load_is_the_typ_liberty_s():
+    assert pullup.flip_flop_pf() == pytest.approx(0.00734 + 0.00892, abs=2e-6)
+
+
+@pytest.mark.parametrize("edit", [lambda t: t.replace("pin (GATE)", "pin (EN)"),
+                                  lambda t: t.replace("cell (jc_inv_x2)", "cell (jc_inv_x9)")])
+def test_a_liberty_without_the_flip_flop_s_pins_fails(tmp_path, edit):
+    (tmp_path / "liberty").mkdir()
+    (tmp_path / "liberty" / "jc_typ.lib").write_text(edit((ROOT / "liberty" / "jc_typ.lib").read_text()))
+    with pytest.raises(ToolError, match="no readable capacitance"):
+        pullup.flip_flop_pf(tmp_path)
