@@ -277,7 +277,7 @@ signoff/pending. Runs are described under runs/.
        binmos_md1: a PMOS pull-up with the bipolar pull-down kept, 0.722 and
        0.712 ns into 1 pF at typ, a rated load of 2.017 pF, eight flip-flops
        within 150 ps.  The redraw is unit 5b.
-     - Run u5a-pullup-e (runs/u5a-pullup-e.md); the redraw stands on
+     - Run u5a-pullup-f (runs/u5a-pullup-f.md); the redraw stands on
        signoff/pending as ``plan:cell:jc_bibuf_x4_pullup``.
    * - T2
      - A bootstrapped Q1 base overshot an unloaded X to 1.47 to 1.48 V and
@@ -288,7 +288,7 @@ signoff/pending. Runs are described under runs/.
        with a capacitor on X stay within 1.3617 V but forward-bias the bt
        well by 0.563 and 0.785 V; boot_driven stays within 1.3384 V and
        0.154 V but its X rebounds after a slow fall, so it has no rated load.
-     - Run u5a-pullup-e (doc/pullup.md, "What the other candidates show").
+     - Run u5a-pullup-f (doc/pullup.md, "What the other candidates show").
    * - T8
      - An NWell on bt needs NW.b1's 1.80 µm to every VDD NWell, and the
        latch has one site to spare between taps.
@@ -308,7 +308,7 @@ signoff/pending. Runs are described under runs/.
        125 °C; typ, slow, fast) for a schematic and reads each npn13G2 at its
        own collector and emitter.
      - tests/test_pullup.py: the deck's nodes, and Vce, reverse VEB, well bias
-       and rebound by hand on stand-ins; run u5a-pullup-e.
+       and rebound by hand on stand-ins; run u5a-pullup-f.
    * - T14
      - The block's clock pins want 150 ps at typ; the slave GATEs see 806 to
        838 ps from jc_bibuf_x4.
@@ -316,7 +316,7 @@ signoff/pending. Runs are described under runs/.
      - The study reports each candidate's slews into N flip-flops' clock
        load: binmos_md1 holds eight within 150 ps (148 ps), the drawn port
        none (740 ps at one).
-     - Run u5a-pullup-e; tests/test_pullup.py counts the flip-flops with
+     - Run u5a-pullup-f; tests/test_pullup.py counts the flip-flops with
        unequal slews in both orders.
    * - T16
      - A variant 16 mV under the limit on the schematic has no room for the
@@ -328,7 +328,7 @@ signoff/pending. Runs are described under runs/.
        the drawn port that run reads 1.3697 V where the extracted cell reads
        1.3716 V.  binmos_md1 keeps 24.9 mV (30.0 mV with the wiring, which
        moved its worst by 19 mV).
-     - Run u5a-pullup-e; tests/test_pullup.py: a Vce just past and just under
+     - Run u5a-pullup-f; tests/test_pullup.py: a Vce just past and just under
        the limit with each allowance, and the lesser margin in both orders.
    * - T17
      - The 1 pF fall target cannot be met by the pull-up alone: 0.934 ns of
@@ -337,14 +337,14 @@ signoff/pending. Runs are described under runs/.
      - binmos_md1 resizes Q2's feed (MM6 5.5 µm, the NAND's PMOS 2 and 1 µm,
        NMOS 3 µm): its fall into 1 pF is 0.712 ns at typ, 0.896 ns with the
        drawn wiring.
-     - Run u5a-pullup-e.
+     - Run u5a-pullup-f.
    * - T18
      - "Four GATE pins" understated the clock load: a flip-flop is a slave
        GATE and its master's jc_inv_x2 A, 16.3 fF.
      - low
      - The study's clock load is 16.26 fF and 2.5 fF of wire a flip-flop;
        jc_inv_x4 (unit 8) stays on signoff/pending.
-     - Run u5a-pullup-e; ``plan:cell`` rows.
+     - Run u5a-pullup-f; ``plan:cell`` rows.
    * - T20
      - When X falls, a bootstrap capacitor pulls bt below VDD, and a p+
        diffusion at VDD in the bt well becomes a vertical PNP that no model
@@ -354,7 +354,7 @@ signoff/pending. Runs are described under runs/.
        body in a well off VDD; above 0.4 V a candidate cannot be chosen
        (boot_stiff 0.563 V, boot_holder 0.785 V).  binmos_md1 has no such
        well.
-     - Run u5a-pullup-e; tests/test_pullup.py: the bias by hand on a
+     - Run u5a-pullup-f; tests/test_pullup.py: the bias by hand on a
        stand-in, and 0.4001 V fails, 0.3999 V passes.
    * - U5a-1
      - After a slow input edge, an unloaded output can fall and come back:
@@ -367,6 +367,6 @@ signoff/pending. Runs are described under runs/.
        rated-load rule is applied from 1 fF up, where boot_driven fails it.
        binmos_md1 doubles MD1, so that MP lets go first: rebound 0 at every
        point, 20 mV more Vce.
-     - Run u5a-pullup-e; tests/test_pullup.py: a rebound by hand on a
+     - Run u5a-pullup-f; tests/test_pullup.py: a rebound by hand on a
        stand-in, 0.0011 fails and 0.0009 passes; the redrawn cell's bench in
        unit 5b (``plan:cell:jc_bibuf_x4_pullup``).
