@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
-from .benches import REBOUND_BAND, VcePoint, _model, extreme_lines, rated, schematic_vce_deck, subckt, vce_points, well_pmos
+from .benches import (REBOUND_BAND, VcePoint, extreme_lines, rated, schematic_vce_deck, subckt,
+                      vce_points, well_pmos)
 from .char.cells import LOAD_MIN_PF, PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
 from .char.deck import header
@@ -24,7 +25,6 @@ LIBERTY = Path("liberty") / "jc_slow.lib"
 DRAWN_CELL = "jc_bibuf_x4"
 DRAWN_SITES = 54
 SWING_CORNERS = ("typ", "slow", "fast")
-VCE_TEMPS = (-40.0, 125.0)
 
 # Vce judged on the schematic: the drawn port read 1.360 V there and 1.3716 V
 # extracted (run u3-ci), so its shift is added to every candidate; a node
@@ -85,8 +85,9 @@ def nets(path: Path) -> set[str]:
 
 def _nets(words: list[str]) -> list[str]:
     """A device's nets: an X line's before its model, another's first two."""
-    _, plain = _model(words)
-    return plain if words[0][0].upper() == "X" else (plain + [_model(words)[0]])[:2]
+    if words[0][0].upper() == "X":
+        return [w for w in words[1:] if "=" not in w][:-1]
+    return words[1:3]
 
 
 def candidate(path: Path, root: Path = ROOT) -> Candidate:
@@ -111,7 +112,6 @@ def candidate(path: Path, root: Path = ROOT) -> Candidate:
     if bad:
         raise ToolError(f"{path}: wiring {', '.join(bad)}: not a new net as a net of the drawn cell")
     return Candidate(path.stem, path, sub.name, about, int(m[0]), wells, new, stand_ins)
-
 
 
 def candidates(root: Path = ROOT, names: list[str] | None = None) -> list[Candidate]:
@@ -445,16 +445,29 @@ def vce_margin(worst_v: float, new_nodes: bool, limit_v: float, wired: bool = Fa
                       + (NEW_NODE_ALLOWANCE_V if new_nodes else 0.0))
 
 
-def vce_limit(root: Path = ROOT) -> float:
+@dataclass(frozen=True)
+class VceRow:
+    limit_v: float
+    vdd: float
+    temps: tuple[float, ...]
+
+
+def vce_row(root: Path = ROOT) -> VceRow:
+    """The locked vce_max row: its bound and its supply and temperatures."""
     path = root / "signoff" / "jetclock.limits.toml"
     try:
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise ToolError(f"{path}: cannot read the spec rows: {e}") from e
     found = [r for r in rows if r.get("name") == "vce_max"]
-    if len(found) != 1 or "max" not in found[0]:
-        raise ToolError(f"{path}: no spec row vce_max with a max")
-    return float(found[0]["max"])
+    try:
+        (row,) = found
+        at_ = row["at"]
+        temps = at_["temp"] if isinstance(at_["temp"], list) else [at_["temp"]]
+        return VceRow(float(row["max"]), float(at_["vdd"]), tuple(float(t) for t in temps))
+    except (ValueError, KeyError, TypeError) as e:
+        raise ToolError(f"{path}: no spec row vce_max with a max, and a vdd and temp to hold it at "
+                        f"({e!r})") from None
 
 
 class Runner:
@@ -487,7 +500,7 @@ class Runner:
 
 
 def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns: list[float],
-              corners: dict[str, Corner], ff_pf: float) -> Result:
+              corners: dict[str, Corner], ff_pf: float, row: VceRow) -> Result:
     """Every figure of one candidate; the runs that do not wait on the rated
     load are queued at once."""
     r = Result(cand)
@@ -499,8 +512,8 @@ def study_one(cand: Candidate, rundir: Path, pool: ThreadPoolExecutor, slews_ns:
     use_pf = r.rated_pf or LOAD_MIN_PF
     r.points = vce_points(slews_ns, [None, LOAD_MIN_PF] + ([r.rated_pf] if r.rated_pf else []))
     vce_body = schematic_vce_deck(cand.path, r.points)
-    vce = {(k, t): run.submit(vce_body, at(corners[k], vdd=1.32, temp=t), f"vce_{k}_{t:g}C")
-           for k in SWING_CORNERS for t in VCE_TEMPS}
+    vce = {(k, t): run.submit(vce_body, at(corners[k], vdd=row.vdd, temp=t), f"vce_{k}_{t:g}C")
+           for k in SWING_CORNERS for t in row.temps}
     r.settle = run.submit(settle_deck(cand, use_pf), corners["slow"], "settle_slow").result()
     for edge in ("rise", "fall"):
         end = r.settle[f"end_{edge}_frac"]
@@ -536,7 +549,8 @@ def study(names: list[str] | None, rundir: Path, jobs: int, root: Path = ROOT,
     ff_pf = flip_flop_pf(root)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool, \
             ThreadPoolExecutor(max_workers=len(cands)) as outer:
-        futures = [outer.submit(study_one, c, rundir, pool, [s_lo, s_hi], corners, ff_pf) for c in cands]
+        futures = [outer.submit(study_one, c, rundir, pool, [s_lo, s_hi], corners, ff_pf, vce_row(root))
+                   for c in cands]
         return [f.result() for f in futures]
 
 
@@ -719,7 +733,8 @@ def judged(results: list[Result], limit_v: float) -> tuple[list[Summary], list[S
     return own, list(twins.values())
 
 
-def report(results: list[Result], run_name: str, limit_v: float, command: str) -> str:
+def report(results: list[Result], run_name: str, row: VceRow, command: str) -> str:
+    limit_v = row.limit_v
     own, twins = judged(results, limit_v)
     sums = own + twins
     chosen, why = choose(own)
@@ -727,10 +742,11 @@ def report(results: list[Result], run_name: str, limit_v: float, command: str) -
            f"# Run {run_name}", "",
            f"Schematics under benches/pullup/, the kit's models at the locked corners.  Vce: "
            f"the Vce row's points (slow Liberty's least and greatest input slew, no load, "
-           f"{LOAD_MIN_PF * 1e3:g} fF and the candidate's rated load; 1.32 V; "
-           f"{' and '.join(f'{t:g}' for t in VCE_TEMPS)} °C; typ, slow and fast), margin = "
+           f"{LOAD_MIN_PF * 1e3:g} fF and the candidate's rated load; {row.vdd:g} V; "
+           f"{' and '.join(f'{t:g}' for t in row.temps)} °C; typ, slow and fast), margin = "
            f"{limit_v:g} V less the worst, less {EXTRACTION_SHIFT_V * 1e3:g} mV (the drawn port's "
-           f"schematic-to-extracted shift) and, with a net the drawn cell lacks, {NEW_NODE_ALLOWANCE_V * 1e3:g} mV more; "
+           f"schematic-to-extracted shift) and, with a net the drawn cell lacks, "
+           f"{NEW_NODE_ALLOWANCE_V * 1e3:g} mV more; "
            f"a candidate run also +wiring (the drawn cell's extracted wiring added, "
            f"each new net taking the drawn net's that its schematic names) takes the lesser of its "
            f"margin and the +wiring run's, which adds no shift, and the allowance only for a new net "
@@ -787,12 +803,12 @@ def write(names: list[str], run_name: str, jobs: int, root: Path = ROOT,
     """runs/RUN.md from a fresh run in build/pullup/RUN; the chosen candidate."""
     if not re.fullmatch(r"[\w.-]+", run_name):
         raise ToolError(f"run name {run_name!r}: letters, digits, '.', '-' and '_' only")
-    limit = vce_limit(root)
+    row = vce_row(root)
     results = study(names or None, root / "build" / "pullup" / run_name, jobs, root, with_wiring)
     command = ("python -m jetclock pullup --run " + run_name
                + "".join(f" --wiring {n}" for n in with_wiring or []) + "".join(f" {n}" for n in names))
-    text = report(results, run_name, limit, command)
+    text = report(results, run_name, row, command)
     out = root / "runs" / f"{run_name}.md"
     out.write_text(text)
-    chosen, _ = choose(judged(results, limit)[0])
+    chosen, _ = choose(judged(results, row.limit_v)[0])
     return out, chosen.name if chosen else None

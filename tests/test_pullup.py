@@ -39,8 +39,19 @@ def test_a_vce_just_past_the_limit_fails_and_just_under_passes(new_nodes, allowa
     assert "not under the limit" in summary(margin_v=pullup.vce_margin(past, new_nodes, LIMIT)).faults()[0]
 
 
-def test_the_limit_is_the_locked_row_s():
-    assert pullup.vce_limit() == LIMIT
+def test_the_limit_and_its_points_are_the_locked_row_s():
+    assert pullup.vce_row() == pullup.VceRow(LIMIT, 1.32, (-40.0, 125.0))
+
+
+@pytest.mark.parametrize("edit", [lambda t: t.replace('name = "vce_max"', 'name = "vce_top"'),
+                                  lambda t: t.replace("at = {vdd = 1.32, temp = [-40, 125]}", ""),
+                                  lambda t: t.replace("max = 1.40", 'max = "high"')])
+def test_a_missing_or_garbled_vce_row_fails(tmp_path, edit):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "jetclock.limits.toml").write_text(
+        edit((ROOT / "signoff" / "jetclock.limits.toml").read_text()))
+    with pytest.raises(ToolError, match="no spec row vce_max"):
+        pullup.vce_row(tmp_path)
 
 
 @pytest.mark.parametrize("kw, says", [
@@ -218,7 +229,7 @@ def rc_result(tmp_path_factory):
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=4) as pool:
         return pullup.study_one(cand, tmp_path_factory.mktemp("pullup"), pool, [0.0186, 2.5074], corners,
-                                pullup.flip_flop_pf())
+                                pullup.flip_flop_pf(), pullup.vce_row())
 
 
 TAU_NS = 1.0        # 1 kOhm x 1 pF; the stand-in's npn13G2 add a few fF
