@@ -467,3 +467,25 @@ def test_a_liberty_without_the_flip_flop_s_pins_fails(tmp_path, edit):
     (tmp_path / "liberty" / "jc_typ.lib").write_text(edit((ROOT / "liberty" / "jc_typ.lib").read_text()))
     with pytest.raises(ToolError, match="no readable capacitance"):
         pullup.flip_flop_pf(tmp_path)
+
+
+def _devices(path: Path, prefix: str) -> dict[str, tuple]:
+    out = {}
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if not w or w[0][0] in "*." or not w[0].upper().startswith(prefix):
+            continue
+        params = dict(x.lower().split("=") for x in w if "=" in x)
+        plain = [x for x in w[1:] if "=" not in x]
+        name = w[0].upper()[len(prefix) - 1:] if prefix == "XM" else w[0].upper()
+        out[name] = (tuple(plain[:-1]), plain[-1].lower(), params.get("w"), params.get("l"),
+                     params.get("ng", "1"), params.get("nx"))
+    return out
+
+
+def test_the_drawn_candidate_is_the_drawn_cell_s_schematic():
+    cdl = ROOT / "netlists" / "jc_bibuf_x4.cdl"
+    sp = ROOT / "benches" / "pullup" / "drawn.sp"
+    mos, npn = _devices(cdl, "M"), _devices(cdl, "XQ")
+    assert (len(mos), len(npn)) == (16, 2)
+    assert _devices(sp, "XM") == mos and _devices(sp, "XQ") == npn
