@@ -158,7 +158,8 @@ binmos_md1, and binmos_md1 meets every target on the schematic.
   with a 2.5074 ns input and no load (0.120 at fast, 125 °C, 18.6 ps): after
   a slow input edge the NAND stops Q2's feed once X is low while gp, on its
   single weak MD1, is still rising and MP still conducts, so X falls and
-  then climbs back (a probe of that point's deck).  Its swing at the rated
+  then climbs back (a probe of that point: the schematic alone, driven by
+  the same input, with gp, g and X printed).  Its swing at the rated
   use is 0.0438 low at fast; binmos_md1's, 0.0200.
 - **drawn**: 28.3 mV of margin, but a rated load of 61.9 fF and a 1 pF rise
   of 3.66 ns: the starting point of T1.
@@ -175,7 +176,7 @@ binmos_md1, and binmos_md1 meets every target on the schematic.
 - **boot_holder**: no rated load (at 1 fF and 2.5074 ns its rise is 0.18 V
   short of 80 % 2.5 ns after 20 %), and X's fall pulls bt 0.785 V below VDD.
 - **boot_stiff**: rated load 3.445 pF and 0.612 and 0.825 ns into 1 pF at
-  typ, the fastest of all, but X's fall pulls bt 0.563 V below VDD, X
+  typ, the fastest rise of all, but X's fall pulls bt 0.563 V below VDD, X
   rebounds 0.335 of VDD, and at its rated use the high level is 0.9416 of
   VDD.
 - The bootstraps bound the unloaded kick (1.3384 to 1.3617 V against the
