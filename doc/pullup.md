@@ -170,15 +170,19 @@ binmos_md1, and binmos_md1 meets every target on the schematic.
   of that trial's deck shows b1 at 0 throughout, b2 left between 0.9 and
   0.5 V for about 4 ns after X has fallen, above X, and an2 under 0.5 V, so
   MM8 is not yet on: X climbs while Q2's base stands above its collector,
-  and falls again once an2 passes about 0.7 V.  Its Q1 also sees 1.334 V
-  reverse across its emitter-base junction (drawn: 1.287 V; npn13G2's model
-  card states vbe_max = 1.6 V), and its bootstrap adds 36 sites.
+  and falls again once an2 passes about 0.7 V.  Its bootstrap adds 36
+  sites.
 - **boot_holder**: no rated load (at 1 fF and 2.5074 ns its rise is 0.18 V
   short of 80 % 2.5 ns after 20 %), and X's fall pulls bt 0.785 V below VDD.
 - **boot_stiff**: rated load 3.445 pF and 0.612 and 0.825 ns into 1 pF at
   typ, the fastest rise of all, but X's fall pulls bt 0.563 V below VDD, X
   rebounds 0.335 of VDD, and at its rated use the high level is 0.9416 of
   VDD.
+- Q1's reverse emitter-base bias, V(X) − V(b1) at its greatest, exceeds the
+  drawn port's 1.287 V in every bootstrap: 1.334 V (boot_driven), 1.322 V
+  (boot_holder), 1.312 V (boot_stiff), against the 1.6 V vbe_max of
+  npn13G2's model card.  The binmos candidates have no Q1; Q2's greatest is
+  0.183 V.
 - The bootstraps bound the unloaded kick (1.3384 to 1.3617 V against the
   plan's spike at 1.47 to 1.48 V), but none of them bounds both the bt well
   and the rebound.
