@@ -333,7 +333,7 @@ def write(out: Path | None = None, root: Path = ROOT) -> list[Path]:
 class Subckt:
     name: str
     ports: list[str]
-    devices: list[list[str]]    # the words of each X line: name, nets..., model, params
+    devices: list[list[str]]    # the words of each element line: name, nets, model, parameters
 
 
 def subckt(path: Path) -> Subckt:
@@ -368,7 +368,7 @@ def subckt(path: Path) -> Subckt:
 
 
 def _model(words: list[str]) -> tuple[str, list[str]]:
-    """A device line's model and nets (the words before the first NAME=VALUE)."""
+    """A device line's model and nets: its last and other words that hold no '='."""
     plain = [w for w in words[1:] if "=" not in w]
     return plain[-1].lower(), plain[:-1]
 
