@@ -437,7 +437,7 @@ def _rebound(p: VcePoint) -> list[str]:
     """How far X goes back past the band around its new rail, of VDD, once it
     has entered it, over the first rise and fall: 0 when it stays inside."""
     x = f"v(x_{p.tag})"
-    ramp = p.slew_ns / 0.6
+    ramp = ramp_ns(p.slew_ns)
     fall_at = f"{1 + ramp + HALF_PERIOD_NS:.6g}n"          # A's first fall starts
     next_rise = f"{1 + 2 * HALF_PERIOD_NS:.6g}n"
     band = REBOUND_BAND
@@ -473,7 +473,7 @@ def schematic_vce_deck(schematic: Path, points: list[VcePoint], root: Path = ROO
              f".param thalf = {HALF_PERIOD_NS:g}n",
              "Vdd vdd 0 {vsup}"]
     for p in points:
-        ramp = f"{p.slew_ns / 0.6:.6g}n"
+        ramp = f"{ramp_ns(p.slew_ns):.6g}n"
         lines.append(f"* {p.tag}: input slew {p.slew_ns:g} ns, "
                      + ("no load" if p.load_pf is None else f"load {p.load_pf:.6g} pF"))
         lines.append(f"Va_{p.tag} a_{p.tag} 0 pulse(0 {{vsup}} 1n {ramp} {ramp} {{thalf}} {{2 * thalf}})")

@@ -11,19 +11,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
+from .layout import jc_bibuf_x4 as drawn_layout
 from .benches import (REBOUND_BAND, VcePoint, extreme_lines, rated, schematic_vce_deck, subckt,
                       vce_points, well_pmos)
-from .char.cells import LOAD_MIN_PF, PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE
+from .char.cells import LOAD_MIN_PF, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
-from .char.deck import header
+from .char.deck import header, ramp_ns
 from .char.lookup import load
+from .char.pulse import width_ns
 from .char.session import run_session
 from .tools import ROOT, ToolError, pdk_root
 
 BENCHES = Path("benches") / "pullup"
 LIBERTY = Path("liberty") / "jc_slow.lib"
 DRAWN_CELL = "jc_bibuf_x4"
-DRAWN_SITES = 54
+DRAWN_SITES = round(drawn_layout.WIDTH / T.SITE_W)
 SWING_CORNERS = ("typ", "slow", "fast")
 
 # Vce judged on the schematic: the drawn port read 1.360 V there and 1.3716 V
@@ -38,8 +40,8 @@ TARGET_RATED_PF = 0.5
 TARGET_AREA_UM2 = 325.5
 WELL_FWD_LIMIT_V = 0.4          # a p+ diffusion over the bt well: a vertical PNP past this
 REBOUND_RESOLUTION = 1e-3       # of VDD: ngspice's reltol, under which a return is the integration's
-IDD_LIMIT_NA = 100.0            # the bibuf_idd rows
-SWING_LOW, SWING_HIGH = 0.05, 0.95
+IDD_LIMIT_NA = 100.0            # the bibuf_idd rows (a test holds both to them)
+SWING_LOW, SWING_HIGH = 0.05, 0.95      # the locked swing rows
 
 # Measurements
 DRIVE_SLEW_NS = 0.1             # 20-80 %, as doc/study.md's side by side
@@ -184,10 +186,10 @@ def _head(c: Candidate, what: str) -> list[str]:
             "Vdd vdd 0 {vsup}"]
 
 
-def _edge(c: Candidate, tag: str, edge: str, slew: str, load: str, lead: str = "tlead") -> list[str]:
-    """One instance driven by one input ramp from a settled state."""
+def _edge(c: Candidate, tag: str, edge: str, slew: str, load: str) -> list[str]:
+    """One instance driven by one input ramp, from a settled state at tlead."""
     lo, hi = ("0", "{vsup}") if edge == "rise" else ("{vsup}", "0")
-    return [f"Va{tag} a{tag} 0 pwl(0 {lo} {{{lead}}} {lo} {{{lead} + {slew} / 0.6}} {hi})",
+    return [f"Va{tag} a{tag} 0 pwl(0 {lo} {{tlead}} {lo} {{tlead + {slew} / 0.6}} {hi})",
             f"X{tag} a{tag} x{tag} vdd 0 {c.subckt}",
             f"C{tag} x{tag} 0 {{{load}}}"]
 
@@ -253,7 +255,7 @@ def drive_deck(c: Candidate) -> tuple[str, list[str]]:
         names += [f"{tag}_tpd_ps", f"{tag}_slew_ps"]
     # A's capacitance: the charge its source gives over the edge and 2 ns more, over VDD
     for tag in ("r1p", "f1p"):
-        lines += [f"meas tran q{tag} integ i(va{tag}) from=1n to={1 + DRIVE_SLEW_NS / 0.6 + 2:.6g}n",
+        lines += [f"meas tran q{tag} integ i(va{tag}) from=1n to={1 + ramp_ns(DRIVE_SLEW_NS) + 2:.6g}n",
                   f"let {tag}_cin_ff = abs(q{tag}) / vsup * 1e15", f'echo "{tag}_cin_ff = $&{tag}_cin_ff"']
         names.append(f"{tag}_cin_ff")
     return "\n".join(lines + [".endc", ".end", ""]), names
@@ -390,13 +392,11 @@ def bisect_load(passes, lo: float, hi: float, ratio: float = RATING_RESOLUTION) 
 
 
 def half_period_ns(settle_ns: float, slew_ns: float = RATED_SLEW_NS) -> float:
-    """The rule's half period: settling from the input's 50 % crossing, plus
-    half the ramp, rounded up to the resolution."""
+    """The rule's half period (jetclock.char.pulse.width_ns) of a settling
+    time, which must come after the input's edge."""
     if settle_ns <= 0:
         raise ToolError(f"a settling time of {settle_ns:g} ns is not after the input's edge")
-    w = settle_ns + slew_ns / 0.6 / 2
-    n = math.ceil(w / PULSE_RESOLUTION_NS - 1e-6)
-    return round(n * PULSE_RESOLUTION_NS, 6)
+    return width_ns(settle_ns, slew_ns)
 
 
 def flip_flops_within(slews_ps: dict[int, float], limit_ps: float = CLOCK_SLEW_PS) -> int:

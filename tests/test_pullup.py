@@ -489,3 +489,12 @@ def test_the_drawn_candidate_is_the_drawn_cell_s_schematic():
     mos, npn = _devices(cdl, "M"), _devices(cdl, "XQ")
     assert (len(mos), len(npn)) == (16, 2)
     assert _devices(sp, "XM") == mos and _devices(sp, "XQ") == npn
+
+
+def test_the_bars_are_the_rows_bounds():
+    import tomllib
+    locked = {r["name"]: r for r in tomllib.loads((ROOT / "signoff" / "jetclock.limits.toml").read_text())["spec"]}
+    own = {r["name"]: r for r in tomllib.loads((ROOT / "signoff" / "jetclock.toml").read_text())["spec"]}
+    assert (pullup.SWING_LOW, pullup.SWING_HIGH) == (locked["swing_low"]["max"], locked["swing_high"]["min"])
+    assert pullup.IDD_LIMIT_NA == own["bibuf_idd_high"]["max"] == own["bibuf_idd_low"]["max"]
+    assert pullup.DRAWN_SITES == 54
