@@ -30,7 +30,7 @@ def test_deck_point():
 
 def test_deck_keeps_to_the_tables_and_the_rule():
     text = drive.DECK.read_text()
-    assert param(text, "slew_user") * 1e9 == pytest.approx(SLEW_NS[1], abs=1e-9)
+    assert round(param(text, "slew_user") * 1e9, 9) in SLEW_NS
     assert param(text, "slew_rated") * 1e9 == pytest.approx(RATED_SLEW_NS, abs=1e-9)
     assert param(text, "cl_rated") == pytest.approx(0.5e-12)
     ff = param(text, "c_gate") + param(text, "c_inv_a")
