@@ -4,6 +4,8 @@ Every generator, the LEF writer, the block's platform and the tests read their
 numbers from here.  Lengths are in um on the kit's 5 nm grid.
 """
 
+import math
+
 # Routing grid, as the kit's technology LEF (sg13g2_tech.lef): horizontal
 # layers Metal1, Metal3, Metal5 at 0.42 um, vertical Metal2, Metal4 at 0.48 um,
 # both with offset 0.
@@ -76,11 +78,23 @@ NPN_NWELL_BAND = 1.50
 TGO_STRIP_TOP = 0.76
 PSD_SPACE = 0.31                # pSD.b
 
-# Taps: one jc_tap every TAP_PITCH_MAX um of row or less, left edge to left
-# edge.  66 sites: the widest row cell, jc_dlat_x1 (61 sites), fits between two
-# taps (4 sites), and a diffusion midway between them lies 15.84 um from one,
-# within LU.a and LU.b's 20 um from any diffusion to its tie.
-TAP_PITCH_MAX = 31.68
+# jc_tap: an N+ NWell tie NW.e1 (0.62 um) from the tap's side edges, over the
+# PMOS band's whole height, and a P+ substrate tie ACTIV_SIDE from them, from
+# the VSS edge up to TAP_PTIE_Y1.
+TAP_SITES = 4
+TAP_W = round(TAP_SITES * SITE_W, 3)            # 1.92
+TAP_NTIE_INSET = 0.62
+TAP_PTIE_Y1 = 0.50
+
+# LU.a, LU.b: from any P+Activ in NWell, or N+Activ in PWell, to its tie.
+LU_MAX = 20.0
+
+# Room between two taps: the widest row cell drawn (jetclock.layout.CELLS; a
+# test holds this to it), and the room kept for jc_icg_x4 and jc_clkmux2_x4
+# (units 7, 8): jc_bibuf_x4's output stage of 62 sites and 11 of latch and
+# gating (doc/pullup.md, "Width and the tap pitch").
+WIDEST_CELL_SITES = 61          # jc_dlat_x1
+ROOM_SITES = 73
 
 # Pins: Metal1, covering a crossing of a vertical track (x = k * TRACK_X) and a
 # horizontal one (y = j * TRACK_Y), large enough for a Via1 from Metal2.
@@ -88,6 +102,41 @@ PIN_LAYER = "Metal1"
 PIN_HALF = 0.15
 
 GRID = 0.005
+
+
+def tie_reach(pitch: float) -> float:
+    """Farthest a MOS diffusion between two jc_tap `pitch` um apart (left edge
+    to left edge) lies from the nearer tie of its kind, in um.
+
+    LU.a: P+Activ of the PMOS band to an NWell tie, which spans the band's
+    height, so only the gap between the ties counts.  LU.b: N+Activ of the
+    NMOS band, whose top corner lies NMOS_Y1 - TAP_PTIE_Y1 above the
+    substrate tie.  The farthest point lies midway between the ties.
+    """
+    ntie_gap = pitch - (TAP_W - 2 * TAP_NTIE_INSET)
+    ptie_gap = pitch - (TAP_W - 2 * ACTIV_SIDE)
+    lu_a = ntie_gap / 2
+    lu_b = math.hypot(ptie_gap / 2, NMOS_Y1 - TAP_PTIE_Y1)
+    return round(max(lu_a, lu_b), 3)
+
+
+def tap_pitch_sites(widest_sites: int, room_sites: int = 0) -> int:
+    """Sites from one jc_tap's left edge to the next's, with the widest row
+    cell or the room kept for cells to come free between them.
+
+    ValueError when a diffusion there lies past LU_MAX from its tie.
+    """
+    sites = TAP_SITES + max(widest_sites, room_sites)
+    reach = tie_reach(round(sites * SITE_W, 3))
+    if reach > LU_MAX:
+        raise ValueError(f"taps {sites} sites apart leave a diffusion {reach} um from "
+                         f"its tie, past LU.a and LU.b's {LU_MAX} um")
+    return sites
+
+
+# One jc_tap every TAP_PITCH_MAX um of row or less, left edge to left edge.
+TAP_PITCH_SITES = tap_pitch_sites(WIDEST_CELL_SITES, ROOM_SITES)      # 77
+TAP_PITCH_MAX = round(TAP_PITCH_SITES * SITE_W, 3)                    # 36.96
 
 
 def on_grid(v: float) -> bool:

@@ -1,4 +1,6 @@
-"""jetclock.template: the row height's npn13G2 window, the 5 nm grid."""
+"""jetclock.template: the row height's npn13G2 window, the 5 nm grid, the tap pitch."""
+
+import re
 
 import pytest
 
@@ -69,3 +71,76 @@ def test_row_height_is_whole_tracks():
     n = T.ROW_H / T.TRACK_Y
     assert abs(n - round(n)) < 1e-9
     assert round(n) == T.ROW_TRACKS
+
+
+# --- tap pitch (LU.a, LU.b) ------------------------------------------------------------
+def test_tie_reach_by_hand():
+    # LU.a: (36.96 - 0.68) / 2; LU.b: hypot((36.96 - 1.48) / 2, 3.16 - 0.50) = 17.94
+    assert T.tie_reach(36.96) == 18.14
+    assert T.tie_reach(40.32) == 19.82
+
+
+def test_nwell_tie_spans_the_pmos_band():
+    """tie_reach counts only the gap between NWell ties: no P+Activ of the
+    band lies above or below them."""
+    assert round(T.NWELL_Y0 + T.TAP_NTIE_INSET, 3) <= T.PMOS_Y0
+    assert round(T.ROW_H - T.TAP_NTIE_INSET, 3) >= T.PMOS_Y1
+
+
+def test_lu_a_binds_before_lu_b():
+    for sites in (60, 77, 84, 90):
+        pitch = round(sites * T.SITE_W, 3)
+        lu_a = (pitch - (T.TAP_W - 2 * T.TAP_NTIE_INSET)) / 2
+        assert T.tie_reach(pitch) == round(lu_a, 3)
+
+
+def test_pitch_just_within_lu():
+    assert T.tap_pitch_sites(80) == 84                      # 40.32 um, 19.82 um from a tie
+    assert T.tap_pitch_sites(61, 80) == 84
+
+
+@pytest.mark.parametrize("widest, room", [(81, 0), (61, 81), (81, 81)])
+def test_pitch_just_past_lu_fails(widest, room):
+    with pytest.raises(ValueError, match="LU.a and LU.b"):   # 85 sites, 20.06 um
+        T.tap_pitch_sites(widest, room)
+
+
+def test_cell_too_wide_for_any_pitch_within_lu_fails():
+    with pytest.raises(ValueError, match="past LU.a and LU.b's 20.0 um"):
+        T.tap_pitch_sites(120, T.ROOM_SITES)
+
+
+@pytest.mark.parametrize("widest, room, sites", [(70, 73, 77), (75, 73, 79), (61, 0, 65)])
+def test_pitch_from_the_wider_of_cell_and_room(widest, room, sites):
+    assert T.tap_pitch_sites(widest, room) == sites
+
+
+def test_tap_pitch_max():
+    assert T.TAP_PITCH_SITES == T.tap_pitch_sites(T.WIDEST_CELL_SITES, T.ROOM_SITES) == 77
+    assert T.TAP_PITCH_MAX == round(T.TAP_PITCH_SITES * T.SITE_W, 3) == 36.96
+    assert T.tie_reach(T.TAP_PITCH_MAX) <= T.LU_MAX
+
+
+def test_widest_cell_sites_is_the_widest_cell_drawn():
+    from jetclock.layout import CELLS, module
+    widths = {c: round(module(c).WIDTH / T.SITE_W) for c in CELLS}
+    widest = max(widths, key=widths.get)
+    assert T.WIDEST_CELL_SITES == widths[widest], (
+        f"template.WIDEST_CELL_SITES is {T.WIDEST_CELL_SITES}; {widest} is {widths[widest]} sites")
+    assert T.TAP_PITCH_SITES - T.TAP_SITES >= widths[widest]
+
+
+def test_jc_tap_draws_its_ties_where_the_template_says():
+    from jetclock.layout import jc_tap
+    tcl = jc_tap.draw()
+
+    def painted(layer):
+        return [tuple(float(v) for v in b) for b in
+                re.findall(rf"^box (\S+)um (\S+)um (\S+)um (\S+)um\npaint {layer}$", tcl, re.M)]
+    assert jc_tap.WIDTH == T.TAP_W
+    assert painted("hvnsd") == [(T.TAP_NTIE_INSET, round(T.NWELL_Y0 + T.TAP_NTIE_INSET, 3),
+                                 round(T.TAP_W - T.TAP_NTIE_INSET, 3),
+                                 round(T.ROW_H - T.TAP_NTIE_INSET, 3))]
+    (ptie,) = painted("hvpsd")
+    assert (ptie[0], ptie[2], ptie[3]) == (T.ACTIV_SIDE, round(T.TAP_W - T.ACTIV_SIDE, 3),
+                                          T.TAP_PTIE_Y1)

@@ -9,8 +9,8 @@ from .. import template as T
 from .row import contact_column
 from .tcl import Script
 
-WIDTH = 4 * T.SITE_W            # 1.92 um: a 0.68 um tie with NW.e1 on both sides
-NW_ENC = 0.62                   # NW.e1
+WIDTH = T.TAP_W                 # 1.92 um: a 0.68 um tie with NW.e1 on both sides
+NW_ENC = T.TAP_NTIE_INSET       # NW.e1
 
 
 def draw() -> str:
@@ -26,7 +26,7 @@ def draw() -> str:
     contact_column(s, "hvnsc", cx, y0 + 0.07, y1 - 0.07)
     s.paint("metal1", cx, y0 + 0.07, cx + 0.16, h)
     s.comment("Substrate tie: P+ Activ along the VSS rail, pSD to both sides")
-    ty0, ty1 = 0.20, 0.50           # TGO.a: 0.27 um inside the grown ThickGateOx
+    ty0, ty1 = 0.20, T.TAP_PTIE_Y1  # TGO.a: 0.27 um inside the grown ThickGateOx
     s.paint("hvpsd", T.ACTIV_SIDE, ty0, round(WIDTH - T.ACTIV_SIDE, 3), ty1)
     s.paint("hvpsc", 0.29, 0.27, round(WIDTH - 0.29, 3), 0.43)
     s.paint("metal1", 0.29, 0, round(WIDTH - 0.29, 3), 0.48)
