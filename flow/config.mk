@@ -14,12 +14,14 @@ export SDC_FILE            = $(JC_ROOT)/flow/jc_johnson.sdc
 
 # Die and core on the template's grid: the core's corner on a track crossing
 # (10 x 0.48; one row, since initialize_floorplan snaps the core to whole rows),
-# its width 136 sites, its height 10 rows.  136 sites put flow/tapcell.tcl's
-# taps 66 sites apart (template.TAP_PITCH_MAX), leaving 62 free between them,
-# room for the widest cell, jc_dlat_x1 (61).  Ten rows hold 20 such spans for
-# the 10 wide cells (8 jc_dlat_x1, two jc_bibuf_x4) and 5 jc_inv_x2.
-export DIE_AREA  = 0 0 74.88 131.04
-export CORE_AREA = 4.8 10.92 70.08 120.12
+# its width 158 sites, its height 10 rows.  158 sites are two tap spans
+# (template.TAP_PITCH_SITES, 77) and a jc_tap, so flow/tapcell.tcl puts its
+# taps exactly one pitch apart, leaving 73 free sites between them: room for the
+# widest cell, jc_dlat_x1 (61), and for the clock gate and clock mux to come.
+# Ten rows hold 20 such spans, one for each of the 10 wide cells (8 jc_dlat_x1,
+# two jc_bibuf_x4) with the 5 jc_inv_x2 beside them.
+export DIE_AREA  = 0 0 85.44 131.04
+export CORE_AREA = 4.8 10.92 80.64 120.12
 export PLACE_DENSITY = 0.60
 
 export OR_SEED = 17

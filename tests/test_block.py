@@ -411,7 +411,28 @@ def test_core_on_sites_rows_and_tracks():
         assert on(v, T.ROW_H) and on(v, T.TRACK_Y), v
     dx0, dy0, dx1, dy1 = map(float, mk["DIE_AREA"].split())
     assert dx0 <= x0 < x1 <= dx1 and dy0 <= y0 < y1 <= dy1
+    for v in (dx0, dx1):
+        assert on(v, T.TRACK_X), v
+    for v in (dy0, dy1):
+        assert on(v, T.TRACK_Y), v
     assert x1 - x0 > T.TAP_PITCH_MAX, "rows this short would never need a tap between the ends"
+
+
+def test_core_is_whole_tap_spans():
+    x0, _, x1, _ = core_area()
+    spans, rest = divmod(round((x1 - x0) / T.SITE_W) - T.TAP_SITES, T.TAP_PITCH_SITES)
+    assert spans >= 1 and rest == 0, (spans, rest)
+
+
+# Liberty: fixture_lib (the counter fixture)
+def test_core_has_a_tap_span_for_every_wide_cell(counter):
+    """Two cells wider than half the free span never share one."""
+    x0, y0, x1, y1 = core_area()
+    rows = round((y1 - y0) / T.ROW_H)
+    spans = rows * ((round((x1 - x0) / T.SITE_W) - T.TAP_SITES) // T.TAP_PITCH_SITES)
+    free = T.TAP_PITCH_SITES - T.TAP_SITES
+    wide = [c for c in counter if module(c.type).WIDTH > free * T.SITE_W / 2]
+    assert wide and spans >= len(wide), (len(wide), spans)
 
 
 @pytest.mark.parametrize("v, pitch, expected", [(4.8, 0.48, True), (4.805, 0.48, False),
@@ -464,13 +485,12 @@ def taps(tmp_path, monkeypatch, sites: int) -> dict[int, list[float]]:
 
 
 TAP_W = float(re.search(r"SIZE (\S+) BY", (ROOT / "lef" / "jc_tap.lef").read_text())[1])
-PITCH_SITES = int(T.TAP_PITCH_MAX // T.SITE_W + 1e-9)    # 66 sites, 31.68 um
 CORE_SITES = round((core_area()[2] - core_area()[0]) / T.SITE_W)
 
 
 @pytest.mark.parametrize("sites, count", [
-    (int(TAP_W / T.SITE_W) + PITCH_SITES, 2),              # the ends exactly one pitch apart
-    (int(TAP_W / T.SITE_W) + PITCH_SITES + 1, 3),          # one site more: a tap between
+    (T.TAP_SITES + T.TAP_PITCH_SITES, 2),              # the ends exactly one pitch apart
+    (T.TAP_SITES + T.TAP_PITCH_SITES + 1, 3),          # one site more: a tap between
     (CORE_SITES, 3),                                       # the block's rows
 ])
 def test_taps_at_both_ends_and_within_pitch(tmp_path, monkeypatch, sites, count):
@@ -485,11 +505,13 @@ def test_taps_at_both_ends_and_within_pitch(tmp_path, monkeypatch, sites, count)
         assert all(on(x, T.SITE_W) for x in xs)
 
 
-def test_block_rows_hold_the_widest_cell_between_taps(tmp_path, monkeypatch):
+def test_block_rows_hold_the_widest_cell_and_the_room_between_taps(tmp_path, monkeypatch):
     widest = max(module(c).WIDTH for c in CELLS)
+    room = round(T.ROOM_SITES * T.SITE_W, 3)
     for xs in taps(tmp_path, monkeypatch, CORE_SITES).values():
         xs.sort()
-        assert min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:])) >= widest
+        free = min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:]))
+        assert free >= widest and free >= room, (free, widest, room)
 
 
 # --- the clock against the rated half periods (second review, case 4) ---------------
