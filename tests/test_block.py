@@ -453,11 +453,24 @@ source {tapcell}
 foreach i [[ord::get_db_block] getInsts] {{
   if {{[[$i getMaster] getName] == "jc_tap"}} {{ puts "tap [lindex [$i getLocation] 0] [lindex [$i getLocation] 1] [$i getOrient]" }}
 }}
+{tail}
+"""
+
+PDN_TAIL = """
+source {pdn}
+pdngen
+foreach net [[ord::get_db_block] getNets] {{
+  foreach sw [$net getSWires] {{
+    foreach w [$sw getWires] {{
+      if {{![$w isVia] && [[$w getTechLayer] getName] == "Metal4"}} {{ puts "stripe [$net getName] [$w xMin] [$w xMax]" }}
+    }}
+  }}
+}}
 """
 
 
-def taps(tmp_path, monkeypatch, sites: int) -> dict[int, list[float]]:
-    """Row y -> tap x (um) on a core of `sites` sites and two rows."""
+def floorplan(tmp_path, monkeypatch, sites: int, tail: str = "") -> subprocess.CompletedProcess:
+    """flow/tapcell.tcl, then `tail`, in OpenROAD on a core of `sites` sites and two rows."""
     kit_lef = P.tech_lef()
     cells = tmp_path / "cells.lef"
     files = {f"lef/{c}.lef": ROOT / "lef" / f"{c}.lef" for c in ["jc_site", *CELLS]}
@@ -470,13 +483,19 @@ def taps(tmp_path, monkeypatch, sites: int) -> dict[int, list[float]]:
     driver.write_text(TAP_DRIVER.format(tech=kit_lef, cells=cells, netlist=netlist,
                                         lib=ROOT / "liberty" / "jc_typ.lib",
                                         die_w=core_x1 + 4.8, core_x1=core_x1,
-                                        tapcell=ROOT / "flow" / "tapcell.tcl"))
+                                        tapcell=ROOT / "flow" / "tapcell.tcl", tail=tail))
     openroad = shutil.which("openroad")
     assert openroad, "openroad is not on PATH"
     monkeypatch.setenv("JC_TAP_CELL", "jc_tap")
     monkeypatch.setenv("JC_TAP_PITCH", str(T.TAP_PITCH_MAX))
-    p = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(driver)], cwd=tmp_path,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    monkeypatch.setenv("JC_RAIL_W", str(T.RAIL_W))
+    return subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(driver)], cwd=tmp_path,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def taps(tmp_path, monkeypatch, sites: int) -> dict[int, list[float]]:
+    """Row y -> tap x (um) on a core of `sites` sites and two rows."""
+    p = floorplan(tmp_path, monkeypatch, sites)
     assert p.returncode == 0 and "FLW-0904" in p.stdout, p.stdout + p.stderr
     rows: dict[int, list[float]] = {}
     for x, y, _ in re.findall(r"^tap (\d+) (\d+) (\S+)$", p.stdout, re.M):
@@ -491,7 +510,7 @@ CORE_SITES = round((core_area()[2] - core_area()[0]) / T.SITE_W)
 @pytest.mark.parametrize("sites, count", [
     (T.TAP_SITES + T.TAP_PITCH_SITES, 2),              # the ends exactly one pitch apart
     (T.TAP_SITES + T.TAP_PITCH_SITES + 1, 3),          # one site more: a tap between
-    (CORE_SITES, 3),                                       # the block's rows
+    (CORE_SITES, 3),                                   # the block's rows
 ])
 def test_taps_at_both_ends_and_within_pitch(tmp_path, monkeypatch, sites, count):
     rows = taps(tmp_path, monkeypatch, sites)
@@ -512,6 +531,27 @@ def test_block_rows_hold_the_widest_cell_and_the_room_between_taps(tmp_path, mon
         xs.sort()
         free = min(round(b - a - TAP_W, 3) for a, b in zip(xs, xs[1:]))
         assert free >= widest and free >= room, (free, widest, room)
+
+
+# --- Metal4 stripes over the taps (run u5b-pitch-a: a PDN Via1 merged with jc_bibuf_x4's) -----
+@pytest.mark.parametrize("sites", [T.TAP_SITES + T.TAP_PITCH_SITES, CORE_SITES,
+                                   T.TAP_SITES + 3 * T.TAP_PITCH_SITES])
+def test_metal4_stripes_over_the_tap_columns(tmp_path, monkeypatch, sites):
+    p = floorplan(tmp_path, monkeypatch, sites, PDN_TAIL.format(pdn=ROOT / "flow" / "pdn.tcl"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    columns = sorted({int(x) for x, _, _ in re.findall(r"^tap (\d+) (\d+) (\S+)$", p.stdout, re.M)})
+    stripes = sorted((int(a), int(b), net) for net, a, b in
+                     re.findall(r"^stripe (\w+) (-?\d+) (\d+)$", p.stdout, re.M))
+    track = round(T.TRACK_X * 1000)
+    expected = [(x + k * track - track // 2, x + k * track + track // 2, net)
+                for x in columns for k, net in ((1, "VDD"), (3, "VSS"))]
+    assert stripes == expected
+
+
+def test_pdn_refuses_taps_not_evenly_spaced(tmp_path, monkeypatch):
+    sites = T.TAP_SITES + T.TAP_PITCH_SITES + 2          # taps 0, 39 and 79 sites from the left
+    p = floorplan(tmp_path, monkeypatch, sites, PDN_TAIL.format(pdn=ROOT / "flow" / "pdn.tcl"))
+    assert p.returncode != 0 and "FLW-0905" in p.stdout + p.stderr, p.stdout + p.stderr
 
 
 # --- the clock against the rated half periods (second review, case 4) ---------------

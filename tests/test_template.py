@@ -77,7 +77,8 @@ def test_row_height_is_whole_tracks():
 def test_tie_reach_by_hand():
     # LU.a: (36.96 - 0.68) / 2; LU.b: hypot((36.96 - 1.48) / 2, 3.16 - 0.50) = 17.94
     assert T.tie_reach(36.96) == 18.14
-    assert T.tie_reach(40.32) == 19.82
+    assert T.tie_reach(40.32) == 19.82                     # 84 sites
+    assert T.tie_reach(40.80) == 20.06                     # 85 sites
 
 
 def test_nwell_tie_spans_the_pmos_band():
