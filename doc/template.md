@@ -113,18 +113,65 @@ Further rules for a cell that holds an npn13G2, as jc_bibuf_x4 draws them
 ## Taps
 
 Row cells carry no well or substrate tie.  jc_tap (4 sites, 1.92) carries
-both inside ThickGateOx: an N+ NWell tie 0.68 × 3.80 that keeps NW.e1 (0.62)
-from every NWell edge of its own cell, and a P+ substrate tie along the VSS
-rail.  The block places a jc_tap every 31.68 or less (66 sites, left edge to
-left edge): with LU.a and LU.b (20 from any P+Activ in NWell, or N+Activ in
-PWell, to its tie) a diffusion midway between two taps is 15.84 from one.
-The plan's 30 (architecture, section 4: at most 15 from a tie) left 58 free
-sites between taps, and jc_dlat_x1 is 61 wide: the drawn latch set the
-pitch, as the drawn buffer set the row height.  The kit's deck judges LU.b
-on the routed block.  Every row begins and ends with a
-jc_tap; a row cell's PMOS keeps NW.c1 only from the NWell that its
+both inside ThickGateOx: an N+ NWell tie 0.68 × 5.90 (x 0.62 to 1.30, y
+4.40 to 10.30) that keeps NW.e1 (0.62) from every NWell edge of its own
+cell and spans the PMOS band's height, and a P+ substrate tie along the VSS
+rail (x 0.22 to 1.70, y 0.20 to 0.50).
+
+### Pitch
+
+Section 7.2 (Latch-up): LU.a, at most 20 from any P+Activ in NWell to an
+nSD-NWell tie; LU.b, at most 20 from any N+Activ in PWell to a pSD-PWell
+tie.  Between two taps P apart (left edge to left edge) the farthest
+diffusion lies midway between their ties, so `template.tie_reach(P)` is
+
+- LU.a: (P − 0.68) / 2, the NWell ties' inner edges P − 0.68 apart and level
+  with the whole PMOS band;
+- LU.b: √(((P − 1.48) / 2)² + 2.66²), the NMOS band's top (3.16) above the
+  substrate tie's (0.50).
+
+LU.a binds: P ≤ 40.68, 84 sites (40.32, a diffusion 19.82 from a tie); 85
+sites leave one 20.06 away (tests/test_template.py holds these figures).
+Taking P / 2 instead of the ties' place gives 83 sites (doc/pullup.md,
+"Width and the tap pitch"), one site short.
+
+`template.tap_pitch_sites(widest, room)` returns 4 sites more than the
+widest row cell or the room kept for cells still to come, whichever is
+wider, and refuses (ValueError) a pitch past 20.  The widest cell drawn is
+`WIDEST_CELL_SITES` (jc_dlat_x1, 61; a test holds it to the layout modules);
+the room, `ROOM_SITES`, is 73: jc_icg_x4 and jc_clkmux2_x4 (units 7 and 8)
+must fit the same span, as jc_bibuf_x4's output stage (62 sites with the
+BiNMOS pull-up of doc/pullup.md) and 11 sites of latch and gating.  So the
+pitch, `TAP_PITCH_MAX`, is 77 sites, 36.96: 73 free, a diffusion at most
+18.14 from a tie (LU.b 17.94), 1.86 within LU.a.  A clock gate or clock mux
+may grow to 80 sites before the template refuses the pitch; jc_dlat_x1 with
+a 62- to 64-site jc_bibuf_x4 is 69 to 71.
+
+The distances are straight lines.  The kit's maximal deck, with its
+latch-up rules on, measures LU.a through NWell, and the NWell cut around an
+npn13G2 (jc_bibuf_x4, jc_dlat_x1) sends the path from a diffusion beyond the
+cut over the 1.50 band along the VDD edge; but such a cell is wider than
+half the span, so a diffusion beyond its cut lies nearer the other tap,
+whose tie it reaches straight.  The deck run on the routed block judges
+LU.b.  The plan's 30 (architecture, section 4) is passed on purpose: the
+widest cell sets the pitch within LU.a and LU.b, as the drawn buffer set
+the row height.
+
+The block places a jc_tap at both ends of every row and between them at
+most 36.96 apart (flow/tapcell.tcl, JC_TAP_PITCH from the template); its core
+is two spans and a tap wide (158 sites), so the taps stand exactly 77 sites
+apart.  A row cell's PMOS keeps NW.c1 only from the NWell that its
 neighbours continue, which is why signoff's drc judges each row cell between
 taps.
+
+The block's Metal4 supply stripes stand over the tap columns, one track
+wide, VDD centred 0.48 and VSS 1.44 into the tap (flow/pdn.tcl), so
+every Via1 of the supply lands on a rail inside a jc_tap.  Stripes at a
+fixed pitch put one over a jc_bibuf_x4, whose own Via1 on a rail then
+merged with the stripe's (V1.a, 3 markers, run u5b-pitch-a).  flow/pdn.tcl
+refuses taps that are not evenly spaced: a block's core is a whole number
+of tap spans.  Run u5b-pitch-b (runs/u5b-pitch-a.md): the counter at this
+pitch and die, routed, passes signoff's routed (DRC and LVS).
 
 ## What has been run on it
 
