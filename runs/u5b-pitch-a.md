@@ -44,8 +44,7 @@ lef/ unchanged.  `make block`: 39 s, exit 0.
 - `python -m pytest -q tests` on the same commit: 666 passed, 1 xfailed (the
   listed miss of tests/test_kirk_params.py), 85 s.
 
-A first version of the stripes over the taps, 1.44 wide with VDD and VSS on
-alternate tap columns, also passed routed on this block, but pdngen refuses
-it on a row of one span (PDN-0185: it counts the offset as the stripe's edge
-while placing the stripe's centre there), so both nets went into every
-column.
+A first version of the stripes over the taps (1.44 wide, VDD and VSS on
+alternate tap columns) was dropped before these runs: on a core of one span
+pdngen refused it (PDN-0185, 38.88 µm of width for 38.4 µm of straps), so
+both nets go into every column.
