@@ -5,42 +5,46 @@ snap internal
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load jc_bibuf_x4 -silent
-# NWell: the MOS part, along the right edge, and along the VDD edge; 2.20 from each TRANS
-box 0um 3.78um 7.89um 10.92um
+# NWell: the MOS part, along the right edge, and along the VDD edge; 2.20 from TRANS
+box 0um 3.78um 19.79um 10.92um
 paint nwell
-box 25.29um 3.78um 25.92um 10.92um
+box 29.09um 3.78um 29.76um 10.92um
 paint nwell
-box 0um 9.42um 25.92um 10.92um
+box 0um 9.42um 29.76um 10.92um
 paint nwell
 # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges
-box 0um 10.68um 25.92um 11.16um
+box 0um 10.68um 29.76um 11.16um
 paint metal1
 label VDD c metal1
 port make 3
 port class inout
 port use power
-box 0um -0.24um 25.92um 0.24um
+box 0um -0.24um 29.76um 0.24um
 paint metal1
 label VSS c metal1
 port make 4
 port class inout
 port use ground
-# sg13_hv_nmos row, tops at the top of the NMOS band
+# sg13_hv_nmos, two islands, tops at the top of the NMOS band
 box 0.22um 1.16um 1.35um 3.16um
 paint hvndiff
 box 1.05um 1.16um 2.18um 3.16um
 paint hvndiff
 box 1.88um 1.16um 3.01um 3.16um
 paint hvndiff
-box 2.71um 1.16um 3.77um 3.16um
+box 2.71um 1.16um 3.84um 3.16um
 paint hvndiff
-box 3.54um 2.16um 4.6um 3.16um
+box 3.54um 1.16um 4.67um 3.16um
 paint hvndiff
-box 4.37um 2.86um 7.05um 3.16um
+box 4.37um 1.16um 5.5um 3.16um
 paint hvndiff
-box 6.82um 1.16um 7.88um 3.16um
+box 5.2um 1.16um 6.33um 3.16um
 paint hvndiff
-box 7.58um 1.16um 8.71um 3.16um
+box 6.03um 1.16um 7.16um 3.16um
+paint hvndiff
+box 6.86um 1.16um 7.92um 3.16um
+paint hvndiff
+box 7.69um 2.86um 8.82um 3.16um
 paint hvndiff
 box 0.29um 1.23um 0.45um 3.09um
 paint hvndc
@@ -58,511 +62,680 @@ box 2.78um 1.23um 2.94um 3.09um
 paint hvndc
 box 2.78um 1.18um 2.94um 3.14um
 paint metal1
-box 3.61um 2.23um 3.77um 3.09um
+box 3.61um 1.23um 3.77um 3.09um
 paint hvndc
-box 3.61um 2.18um 3.77um 3.14um
+box 3.61um 1.18um 3.77um 3.14um
 paint metal1
-box 4.44um 2.93um 4.6um 3.09um
+box 4.44um 1.23um 4.6um 3.09um
 paint hvndc
-box 4.44um 2.88um 4.6um 3.14um
+box 4.44um 1.18um 4.6um 3.14um
 paint metal1
-box 6.82um 2.93um 6.98um 3.09um
+box 5.27um 1.23um 5.43um 3.09um
 paint hvndc
-box 6.82um 2.88um 6.98um 3.14um
+box 5.27um 1.18um 5.43um 3.14um
 paint metal1
-box 7.65um 1.23um 7.81um 3.09um
+box 6.1um 1.23um 6.26um 3.09um
 paint hvndc
-box 7.65um 1.18um 7.81um 3.14um
+box 6.1um 1.18um 6.26um 3.14um
 paint metal1
-box 8.48um 1.23um 8.64um 3.09um
+box 6.93um 1.23um 7.09um 3.09um
 paint hvndc
-box 8.48um 1.18um 8.64um 3.14um
+box 6.93um 1.18um 7.09um 3.14um
 paint metal1
-# sg13_hv_pmos, two islands, bottoms 4 um under the top of the PMOS band
-box 0.22um 6.3um 1.3um 10.3um
-paint hvpdiff
-box 1um 6.3um 2.08um 10.3um
-paint hvpdiff
-box 1.78um 6.3um 2.86um 10.3um
-paint hvpdiff
-box 2.56um 6.3um 3.57um 10.3um
-paint hvpdiff
-box 3.34um 6.3um 4.42um 6.8um
-paint hvpdiff
-box 0.29um 6.37um 0.45um 10.23um
-paint hvpdc
-box 0.29um 6.32um 0.45um 10.28um
+box 7.76um 2.93um 7.92um 3.09um
+paint hvndc
+box 7.76um 2.88um 7.92um 3.14um
 paint metal1
-box 1.07um 6.37um 1.23um 10.23um
-paint hvpdc
-box 1.07um 6.32um 1.23um 10.28um
+box 8.59um 2.93um 8.75um 3.09um
+paint hvndc
+box 8.59um 2.88um 8.75um 3.14um
 paint metal1
-box 1.85um 6.37um 2.01um 10.23um
-paint hvpdc
-box 1.85um 6.32um 2.01um 10.28um
-paint metal1
-box 2.63um 6.37um 2.79um 10.23um
-paint hvpdc
-box 2.63um 6.32um 2.79um 10.28um
-paint metal1
-box 3.41um 6.37um 3.57um 6.73um
-paint hvpdc
-box 3.41um 6.32um 3.57um 6.78um
-paint metal1
-box 4.19um 6.37um 4.35um 6.73um
-paint hvpdc
-box 4.19um 6.32um 4.35um 6.78um
-paint metal1
-box 4.63um 6.3um 5.64um 10.3um
-paint hvpdiff
-box 5.41um 6.3um 6.49um 7.3um
-paint hvpdiff
-box 6.19um 6.3um 7.27um 7.3um
-paint hvpdiff
-box 4.7um 6.37um 4.86um 10.23um
-paint hvpdc
-box 4.7um 6.32um 4.86um 10.28um
-paint metal1
-box 5.48um 6.37um 5.64um 7.23um
-paint hvpdc
-box 5.48um 6.32um 5.64um 7.28um
-paint metal1
-box 6.26um 6.37um 6.42um 7.23um
-paint hvpdc
-box 6.26um 6.32um 6.42um 7.28um
-paint metal1
-box 7.04um 6.37um 7.2um 7.23um
-paint hvpdc
-box 7.04um 6.32um 7.2um 7.28um
-paint metal1
-# MI2 under MM3 and MM4, MI3 in the channel under MI1
-box 3.98um 0.93um 5.11um 1.23um
+box 12.11um 1.16um 13.17um 3.16um
 paint hvndiff
-box 4.05um 1um 4.21um 1.16um
+box 12.94um 1.66um 14.07um 3.16um
+paint hvndiff
+box 13.77um 1.66um 14.9um 3.16um
+paint hvndiff
+box 14.6um 1.66um 15.73um 3.16um
+paint hvndiff
+box 15.43um 1.66um 16.49um 3.16um
+paint hvndiff
+box 16.26um 2.86um 18.94um 3.16um
+paint hvndiff
+box 18.71um 2.16um 19.77um 3.16um
+paint hvndiff
+box 19.54um 1.16um 20.6um 3.16um
+paint hvndiff
+box 12.18um 1.23um 12.34um 3.09um
 paint hvndc
-box 4.05um 0.95um 4.21um 1.21um
+box 12.18um 1.18um 12.34um 3.14um
 paint metal1
-box 4.88um 1um 5.04um 1.16um
+box 13.01um 1.73um 13.17um 3.09um
 paint hvndc
-box 4.88um 0.95um 5.04um 1.21um
+box 13.01um 1.68um 13.17um 3.14um
 paint metal1
-box 0.22um 5.5um 1.3um 6um
+box 14.67um 1.73um 14.83um 3.09um
+paint hvndc
+box 14.67um 1.68um 14.83um 3.14um
+paint metal1
+box 16.33um 2.93um 16.49um 3.09um
+paint hvndc
+box 16.33um 2.88um 16.49um 3.14um
+paint metal1
+box 18.71um 2.93um 18.87um 3.09um
+paint hvndc
+box 18.71um 2.88um 18.87um 3.14um
+paint metal1
+box 19.54um 2.23um 19.7um 3.09um
+paint hvndc
+box 19.54um 2.18um 19.7um 3.14um
+paint metal1
+box 20.37um 1.23um 20.53um 3.09um
+paint hvndc
+box 20.37um 1.18um 20.53um 3.14um
+paint metal1
+# sg13_hv_pmos, two islands, bottoms 5.84 um under the top of the PMOS band
+box 0.22um 4.46um 1.3um 9.96um
 paint hvpdiff
-box 0.29um 5.57um 0.45um 5.93um
+box 0.29um 4.53um 0.45um 9.89um
 paint hvpdc
-box 0.29um 5.52um 0.45um 5.98um
+box 0.29um 4.48um 0.45um 9.94um
 paint metal1
-box 1.07um 5.57um 1.23um 5.93um
+box 1.07um 4.53um 1.23um 9.89um
 paint hvpdc
-box 1.07um 5.52um 1.23um 5.98um
+box 1.07um 4.48um 1.23um 9.94um
 paint metal1
-# GatPoly: NMOS fingers and their end caps
-box 0.56um 0.98um 1.01um 3.34um
-paint poly
-box 1.39um 0.98um 1.84um 3.34um
-paint poly
-box 2.22um 0.98um 2.67um 3.34um
-paint poly
-box 3.05um 0.98um 3.5um 3.34um
-paint poly
-box 3.88um 1.98um 4.33um 3.34um
-paint poly
-box 4.71um 2.68um 6.71um 3.34um
-paint poly
-box 7.09um 0.98um 7.54um 3.34um
-paint poly
-box 7.92um 0.98um 8.37um 3.34um
-paint poly
-# GatPoly: PMOS fingers and their end caps
-box 0.56um 6.12um 0.96um 10.48um
-paint poly
-box 1.34um 6.12um 1.74um 10.48um
-paint poly
-box 2.12um 6.12um 2.52um 10.48um
-paint poly
-box 2.9um 6.12um 3.3um 10.48um
-paint poly
-box 3.68um 6.12um 4.08um 6.98um
-paint poly
-box 4.97um 6.12um 5.37um 10.48um
-paint poly
-box 5.75um 6.12um 6.15um 7.48um
-paint poly
-box 6.53um 6.12um 6.93um 7.48um
-paint poly
-# GatPoly: MI2's finger, down into the A bar
-box 4.32um 0.45um 4.77um 1.41um
-paint poly
-# GatPoly: A, an, an and an2, one column each through the channel, as wide as the NMOS finger up to the PMOS one
-box 0.56um 3.34um 1.01um 5.32um
-paint poly
-box 1.39um 3.34um 1.84um 6.12um
-paint poly
-box 2.22um 3.34um 2.67um 6.12um
-paint poly
-box 3.05um 3.34um 3.5um 6.12um
-paint poly
-box 0.56um 5.32um 0.96um 6.12um
-paint poly
-# GatPoly: the an comb over the MM2 fingers, the an2 bar from MM8 to MM3
-box 1.39um 3.34um 2.67um 3.64um
-paint poly
-box 3.05um 3.34um 4.33um 3.64um
-paint poly
-# GatPoly: NMOS gates up to their lanes, PMOS gates down to theirs
-box 7.09um 3.34um 7.54um 4.77um
-paint poly
-box 7.92um 3.34um 8.37um 5.25um
-paint poly
-box 4.97um 5.43um 5.37um 6.12um
-paint poly
-box 5.75um 4.47um 6.15um 6.12um
-paint poly
-box 6.53um 4.95um 6.93um 6.12um
-paint poly
+box 1.51um 4.46um 2.59um 4.96um
+paint hvpdiff
+box 2.36um 4.46um 3.37um 9.96um
+paint hvpdiff
+box 3.07um 4.46um 4.15um 9.96um
+paint hvpdiff
+box 3.92um 4.46um 4.93um 10.3um
+paint hvpdiff
+box 4.63um 4.46um 5.71um 10.3um
+paint hvpdiff
+box 5.41um 4.46um 6.49um 10.3um
+paint hvpdiff
+box 6.19um 4.46um 7.27um 10.3um
+paint hvpdiff
+box 6.97um 4.46um 8.05um 10.3um
+paint hvpdiff
+box 7.75um 4.46um 8.83um 10.3um
+paint hvpdiff
+box 8.53um 4.46um 9.61um 10.3um
+paint hvpdiff
+box 9.31um 4.46um 10.39um 10.3um
+paint hvpdiff
+box 10.09um 4.46um 11.17um 10.3um
+paint hvpdiff
+box 10.87um 4.46um 11.95um 10.3um
+paint hvpdiff
+box 11.65um 4.46um 12.73um 10.3um
+paint hvpdiff
+box 12.43um 4.46um 13.51um 10.3um
+paint hvpdiff
+box 13.21um 4.46um 14.29um 10.3um
+paint hvpdiff
+box 13.99um 4.46um 15.07um 10.3um
+paint hvpdiff
+box 14.77um 4.46um 15.85um 10.3um
+paint hvpdiff
+box 15.55um 4.46um 16.56um 10.3um
+paint hvpdiff
+box 16.33um 4.46um 17.41um 5.46um
+paint hvpdiff
+box 17.18um 4.46um 18.19um 6.46um
+paint hvpdiff
+box 17.96um 4.46um 18.97um 9.96um
+paint hvpdiff
+box 1.58um 4.53um 1.74um 4.89um
+paint hvpdc
+box 1.58um 4.48um 1.74um 4.94um
+paint metal1
+box 2.36um 4.53um 2.52um 4.89um
+paint hvpdc
+box 2.36um 4.48um 2.52um 4.94um
+paint metal1
+box 3.14um 4.53um 3.3um 9.89um
+paint hvpdc
+box 3.14um 4.48um 3.3um 9.94um
+paint metal1
+box 3.92um 4.53um 4.08um 9.89um
+paint hvpdc
+box 3.92um 4.48um 4.08um 9.94um
+paint metal1
+box 4.7um 4.53um 4.86um 10.23um
+paint hvpdc
+box 4.7um 4.48um 4.86um 10.28um
+paint metal1
+box 5.48um 4.53um 5.64um 10.23um
+paint hvpdc
+box 5.48um 4.48um 5.64um 10.28um
+paint metal1
+box 6.26um 4.53um 6.42um 10.23um
+paint hvpdc
+box 6.26um 4.48um 6.42um 10.28um
+paint metal1
+box 7.04um 4.53um 7.2um 10.23um
+paint hvpdc
+box 7.04um 4.48um 7.2um 10.28um
+paint metal1
+box 7.82um 4.53um 7.98um 10.23um
+paint hvpdc
+box 7.82um 4.48um 7.98um 10.28um
+paint metal1
+box 8.6um 4.53um 8.76um 10.23um
+paint hvpdc
+box 8.6um 4.48um 8.76um 10.28um
+paint metal1
+box 9.38um 4.53um 9.54um 10.23um
+paint hvpdc
+box 9.38um 4.48um 9.54um 10.28um
+paint metal1
+box 10.16um 4.53um 10.32um 10.23um
+paint hvpdc
+box 10.16um 4.48um 10.32um 10.28um
+paint metal1
+box 10.94um 4.53um 11.1um 10.23um
+paint hvpdc
+box 10.94um 4.48um 11.1um 10.28um
+paint metal1
+box 11.72um 4.53um 11.88um 10.23um
+paint hvpdc
+box 11.72um 4.48um 11.88um 10.28um
+paint metal1
+box 12.5um 4.53um 12.66um 10.23um
+paint hvpdc
+box 12.5um 4.48um 12.66um 10.28um
+paint metal1
+box 13.28um 4.53um 13.44um 10.23um
+paint hvpdc
+box 13.28um 4.48um 13.44um 10.28um
+paint metal1
+box 14.06um 4.53um 14.22um 10.23um
+paint hvpdc
+box 14.06um 4.48um 14.22um 10.28um
+paint metal1
+box 14.84um 4.53um 15um 10.23um
+paint hvpdc
+box 14.84um 4.48um 15um 10.28um
+paint metal1
+box 15.62um 4.53um 15.78um 10.23um
+paint hvpdc
+box 15.62um 4.48um 15.78um 10.28um
+paint metal1
+box 16.4um 4.53um 16.56um 5.39um
+paint hvpdc
+box 16.4um 4.48um 16.56um 5.44um
+paint metal1
+box 17.18um 4.53um 17.34um 5.39um
+paint hvpdc
+box 17.18um 4.48um 17.34um 5.44um
+paint metal1
+box 17.96um 4.53um 18.12um 6.39um
+paint hvpdc
+box 17.96um 4.48um 18.12um 6.44um
+paint metal1
+box 18.74um 4.53um 18.9um 9.89um
+paint hvpdc
+box 18.74um 4.48um 18.9um 9.94um
+paint metal1
 # sources to the rails
 box 1.12um 0um 1.28um 3.14um
 paint metal1
 box 2.78um 0um 2.94um 3.14um
 paint metal1
-box 6.82um 0um 6.98um 3.14um
+box 4.44um 0um 4.6um 3.14um
 paint metal1
-box 4.88um 0um 5.04um 1.21um
+box 6.1um 0um 6.26um 3.14um
 paint metal1
-box 1.07um 6.32um 1.23um 10.92um
+box 7.76um 0um 7.92um 3.14um
 paint metal1
-box 2.63um 6.32um 2.79um 10.92um
+box 13.01um 0um 13.17um 3.14um
 paint metal1
-box 5.48um 6.32um 5.64um 10.92um
+box 16.33um 0um 16.49um 3.14um
 paint metal1
-box 7.04um 6.32um 7.2um 10.92um
+box 20.37um 0um 20.53um 3.14um
 paint metal1
-box 1.07um 5.52um 1.23um 10.92um
+box 1.07um 4.48um 1.23um 10.92um
 paint metal1
-# A: contact and pin A on its column; MI0's finger down to the A bar, the bar to MI2
-box 0.81um 4.47um 1.11um 4.77um
+box 2.36um 4.48um 2.52um 10.92um
+paint metal1
+box 3.92um 4.48um 4.08um 10.92um
+paint metal1
+box 5.48um 4.48um 5.64um 10.92um
+paint metal1
+box 7.04um 4.48um 7.2um 10.92um
+paint metal1
+box 8.6um 4.48um 8.76um 10.92um
+paint metal1
+box 10.16um 4.48um 10.32um 10.92um
+paint metal1
+box 11.72um 4.48um 11.88um 10.92um
+paint metal1
+box 13.28um 4.48um 13.44um 10.92um
+paint metal1
+box 14.84um 4.48um 15um 10.92um
+paint metal1
+box 16.4um 4.48um 16.56um 10.92um
+paint metal1
+box 17.96um 4.48um 18.12um 10.92um
+paint metal1
+# GatPoly A: the input island's fingers, their comb over the tops, and MI1, MI3 and MD1 down into it
+box 0.56um 0.98um 1.01um 3.64um
 paint poly
-box 0.88um 4.54um 1.04um 4.7um
+box 1.39um 0.98um 1.84um 3.64um
+paint poly
+box 2.22um 0.98um 2.67um 3.64um
+paint poly
+box 3.05um 0.98um 3.5um 3.64um
+paint poly
+box 3.88um 0.98um 4.33um 3.64um
+paint poly
+box 4.71um 0.98um 5.16um 3.64um
+paint poly
+box 5.54um 0.98um 5.99um 3.64um
+paint poly
+box 6.37um 0.98um 6.82um 3.64um
+paint poly
+box 7.2um 0.98um 7.65um 3.64um
+paint poly
+box 8.03um 2.68um 8.48um 3.64um
+paint poly
+box 0.56um 3.34um 8.48um 3.64um
+paint poly
+box 0.56um 3.34um 0.96um 10.14um
+paint poly
+box 1.85um 3.34um 2.25um 5.14um
+paint poly
+box 2.63um 3.34um 3.03um 10.14um
+paint poly
+box 3.41um 3.34um 3.81um 10.14um
+paint poly
+# GatPoly gp: MP's fingers and the bar under them
+box 4.19um 3.98um 4.59um 10.48um
+paint poly
+box 4.97um 3.98um 5.37um 10.48um
+paint poly
+box 5.75um 3.98um 6.15um 10.48um
+paint poly
+box 6.53um 3.98um 6.93um 10.48um
+paint poly
+box 7.31um 3.98um 7.71um 10.48um
+paint poly
+box 8.09um 3.98um 8.49um 10.48um
+paint poly
+box 8.87um 3.98um 9.27um 10.48um
+paint poly
+box 9.65um 3.98um 10.05um 10.48um
+paint poly
+box 10.43um 3.98um 10.83um 10.48um
+paint poly
+box 11.21um 3.98um 11.61um 10.48um
+paint poly
+box 11.99um 3.98um 12.39um 10.48um
+paint poly
+box 12.77um 3.98um 13.17um 10.48um
+paint poly
+box 13.55um 3.98um 13.95um 10.48um
+paint poly
+box 14.33um 3.98um 14.73um 10.48um
+paint poly
+box 15.11um 3.98um 15.51um 10.48um
+paint poly
+box 15.89um 3.98um 16.29um 10.48um
+paint poly
+box 4.19um 3.98um 16.29um 4.28um
+paint poly
+# GatPoly of the NAND's island: MM8, MM3 down to the an2 bar; MG3 down to its pair's bar; MG4A and MM4 up to their contacts over the tops
+box 12.45um 0.68um 12.9um 3.34um
+paint poly
+box 18.98um 0.68um 19.43um 3.34um
+paint poly
+box 19.81um 0.68um 20.26um 3.34um
+paint poly
+box 14.11um 1.18um 14.56um 3.34um
+paint poly
+box 14.94um 1.18um 15.39um 3.34um
+paint poly
+box 14.11um 1.18um 15.39um 1.48um
+paint poly
+box 13.28um 1.48um 13.73um 3.62um
+paint poly
+box 16.6um 2.68um 18.6um 3.62um
+paint poly
+box 15.77um 1.16um 16.22um 3.34um
+paint poly
+# GatPoly of the PMOS of the NAND: MG2 and MG1 up to contacts over their Activ, MM6 up to one over its top
+box 16.67um 4.28um 17.07um 5.83um
+paint poly
+box 17.45um 4.28um 17.85um 6.83um
+paint poly
+box 18.23um 4.28um 18.63um 10.33um
+paint poly
+# A: a contact on MI1's GatPoly, pin A beside it
+box 0.61um 3.81um 0.91um 4.11um
+paint poly
+box 0.68um 3.88um 0.84um 4.04um
 paint polycont
-box 0.83um 4.49um 1.09um 4.75um
+box 0.63um 3.83um 0.89um 4.09um
 paint metal1
-box 0.81um 4.47um 1.11um 4.77um
+box 0.63um 3.63um 1.11um 4.09um
+paint metal1
+box 0.81um 3.63um 1.11um 3.93um
 paint metal1
 label A c metal1
 port make 1
 port class input
 port use signal
-box 0.56um 0.45um 1.01um 0.98um
+# gp: the NMOS drains and MD1's up and down to the gp lane, a contact on MP's bar left of its first drain
+box 1.95um 3.14um 2.11um 3.62um
+paint metal1
+box 3.61um 3.14um 3.77um 3.62um
+paint metal1
+box 5.27um 3.14um 5.43um 3.62um
+paint metal1
+box 6.93um 3.14um 7.09um 3.62um
+paint metal1
+box 3.14um 3.32um 3.3um 4.48um
+paint metal1
+box 4.24um 3.98um 4.54um 4.28um
 paint poly
-box 0.56um 0.45um 4.77um 0.75um
-paint poly
-# an: MI0's drain to the comb, Metal2 up to MI1's drain; the comb over an2's contact down to the an lane
-box 1.34um 3.34um 1.64um 3.64um
-paint poly
-box 1.41um 3.41um 1.57um 3.57um
+box 4.31um 4.05um 4.47um 4.21um
 paint polycont
-box 1.36um 3.36um 1.62um 3.62um
+box 4.26um 4um 4.52um 4.26um
 paint metal1
-box 0.29um 3.09um 0.45um 3.62um
+box 4.26um 3.32um 4.52um 4.13um
 paint metal1
-box 0.29um 3.36um 1.62um 3.62um
+box 1.95um 3.32um 7.09um 3.62um
 paint metal1
-box 0.335um 3.345um 0.625um 3.635um
+# an: MI0's and MI1's drains joined; Metal2 under the NMOS to the MG3 pair's contact, up over MP and down to MG1's contact
+box 0.29um 1.185um 0.45um 4.53um
 paint metal1
-box 0.38um 3.345um 0.58um 3.635um
+box 0.335um 1.185um 0.625um 1.475um
+paint metal1
+box 0.38um 1.185um 0.58um 1.475um
 paint metal2
-box 0.38um 3.39um 0.58um 3.59um
+box 0.38um 1.23um 0.58um 1.43um
 paint via1
-box 0.335um 6.405um 0.625um 6.695um
-paint metal1
-box 0.38um 6.405um 0.58um 6.695um
-paint metal2
-box 0.38um 6.45um 0.58um 6.65um
-paint via1
-box 0.38um 3.345um 0.58um 6.695um
-paint metal2
-box 2.295um 5.43um 2.595um 5.73um
+box 14.07um 1.18um 14.37um 1.48um
 paint poly
-box 2.365um 5.5um 2.525um 5.66um
+box 14.14um 1.25um 14.3um 1.41um
 paint polycont
-box 2.315um 5.45um 2.575um 5.71um
+box 14.09um 1.2um 14.35um 1.46um
 paint metal1
-box 2.315um 5.43um 3.885um 5.73um
+box 14.075um 1.185um 14.365um 1.475um
 paint metal1
-box 3.585um 4.95um 3.885um 5.73um
+box 14.12um 1.185um 14.32um 1.475um
+paint metal2
+box 14.12um 1.23um 14.32um 1.43um
+paint via1
+box 14.075um 1.14um 14.365um 1.475um
 paint metal1
-box 7.995um 4.95um 8.295um 5.25um
+box 17.5um 6.53um 17.8um 6.83um
 paint poly
-box 8.065um 5.02um 8.225um 5.18um
+box 17.57um 6.6um 17.73um 6.76um
 paint polycont
-box 8.015um 4.97um 8.275um 5.23um
+box 17.52um 6.55um 17.78um 6.81um
 paint metal1
-box 6.58um 4.95um 6.88um 5.25um
+box 17.455um 6.955um 17.745um 7.245um
+paint metal1
+box 17.5um 6.955um 17.7um 7.245um
+paint metal2
+box 17.5um 7um 17.7um 7.2um
+paint via1
+box 17.455um 6.68um 17.745um 7.1um
+paint metal1
+box 0.48um 1.23um 14.22um 1.43um
+paint metal2
+box 14.12um 1.33um 14.32um 8.1um
+paint metal2
+box 14.12um 7.9um 17.7um 8.1um
+paint metal2
+box 17.5um 7.1um 17.7um 8um
+paint metal2
+# an2: MI2's drain down and along to the an2 bar; Metal2 up from it and over to MI3's drain
+box 11.05um 0.68um 20.26um 0.98um
 paint poly
-box 6.65um 5.02um 6.81um 5.18um
+box 11.05um 0.68um 11.35um 0.98um
+paint poly
+box 11.12um 0.75um 11.28um 0.91um
 paint polycont
-box 6.6um 4.97um 6.86um 5.23um
+box 11.07um 0.7um 11.33um 0.96um
 paint metal1
-box 3.585um 4.95um 8.275um 5.25um
+box 8.59um 0.7um 8.75um 3.16um
 paint metal1
-# an2: MI3's drain along the lane to MM8's column; MM3's gate down to MI2's drain
-box 0.29um 4.95um 0.45um 5.98um
+box 8.59um 0.7um 11.33um 0.96um
 paint metal1
-box 3.125um 4.95um 3.425um 5.25um
+box 8.525um 2.055um 8.815um 2.345um
+paint metal1
+box 8.57um 2.055um 8.77um 2.345um
+paint metal2
+box 8.57um 2.1um 8.77um 2.3um
+paint via1
+box 1.515um 4.565um 1.805um 4.855um
+paint metal1
+box 1.56um 4.565um 1.76um 4.855um
+paint metal2
+box 1.56um 4.61um 1.76um 4.81um
+paint via1
+box 8.57um 2.2um 8.77um 4.71um
+paint metal2
+box 1.66um 4.61um 8.77um 4.81um
+paint metal2
+# X: MP's drains down to the X lane, the lane to Q2's collector; the NAND island's drains and MG4's gates onto it; MG2's gate on Metal2
+box 4.7um 3.8um 23.8um 4.1um
+paint metal1
+box 4.7um 3.8um 4.86um 4.53um
+paint metal1
+box 6.26um 3.8um 6.42um 4.53um
+paint metal1
+box 7.82um 3.8um 7.98um 4.53um
+paint metal1
+box 9.38um 3.8um 9.54um 4.53um
+paint metal1
+box 10.94um 3.8um 11.1um 4.53um
+paint metal1
+box 12.5um 3.8um 12.66um 4.53um
+paint metal1
+box 14.06um 3.8um 14.22um 4.53um
+paint metal1
+box 15.62um 3.8um 15.78um 4.53um
+paint metal1
+box 23.515um 3.8um 23.8um 5.47um
+paint metal1
+box 12.18um 3.11um 12.34um 3.8um
+paint metal1
+box 13.355um 3.32um 13.655um 3.62um
 paint poly
-box 3.195um 5.02um 3.355um 5.18um
+box 13.425um 3.39um 13.585um 3.55um
 paint polycont
-box 3.145um 4.97um 3.405um 5.23um
+box 13.375um 3.34um 13.635um 3.6um
 paint metal1
-box 0.29um 4.95um 3.405um 5.25um
+box 13.375um 3.47um 13.635um 3.8um
 paint metal1
-box 3.88um 1.8um 4.33um 1.98um
+box 19.475um 2.515um 19.765um 2.805um
+paint metal1
+box 19.52um 2.515um 19.72um 2.805um
+paint metal2
+box 19.52um 2.56um 19.72um 2.76um
+paint via1
+box 19.475um 3.805um 19.765um 4.095um
+paint metal1
+box 19.52um 3.805um 19.72um 4.095um
+paint metal2
+box 19.52um 3.85um 19.72um 4.05um
+paint via1
+box 19.52um 2.66um 19.72um 3.95um
+paint metal2
+box 15.85um 1.16um 16.15um 1.46um
 paint poly
-box 3.955um 1.65um 4.255um 1.95um
-paint poly
-box 4.025um 1.72um 4.185um 1.88um
+box 15.92um 1.23um 16.08um 1.39um
 paint polycont
-box 3.975um 1.67um 4.235um 1.93um
+box 15.87um 1.18um 16.13um 1.44um
 paint metal1
-box 4.05um 0.95um 4.21um 1.8um
+box 15.855um 1.165um 16.145um 1.455um
 paint metal1
-# b1: MM2's drain up to the lane, MM1's drain and MM5's source on Metal2, the lane into Q1's base
-box 1.95um 3.09um 2.11um 4.1um
-paint metal1
-box 1.775um 3.805um 2.065um 4.095um
-paint metal1
-box 1.82um 3.805um 2.02um 4.095um
+box 15.9um 1.165um 16.1um 1.455um
 paint metal2
-box 1.82um 3.85um 2.02um 4.05um
+box 15.9um 1.21um 16.1um 1.41um
 paint via1
-box 1.775um 6.405um 2.065um 6.695um
+box 15.855um 3.805um 16.145um 4.095um
 paint metal1
-box 1.82um 6.405um 2.02um 6.695um
+box 15.9um 3.805um 16.1um 4.095um
 paint metal2
-box 1.82um 6.45um 2.02um 6.65um
+box 15.9um 3.85um 16.1um 4.05um
 paint via1
-box 1.82um 3.805um 2.02um 6.695um
+box 15.9um 1.31um 16.1um 3.95um
 paint metal2
-box 4.175um 3.805um 4.465um 4.095um
+box 15.855um 1.12um 16.145um 1.455um
 paint metal1
-box 4.22um 3.805um 4.42um 4.095um
-paint metal2
-box 4.22um 3.85um 4.42um 4.05um
-paint via1
-box 4.175um 6.405um 4.465um 6.695um
-paint metal1
-box 4.22um 6.405um 4.42um 6.695um
-paint metal2
-box 4.22um 6.45um 4.42um 6.65um
-paint via1
-box 4.22um 3.805um 4.42um 6.695um
-paint metal2
-box 1.775um 3.8um 11.85um 4.1um
-paint metal1
-box 11.565um 2.96um 11.85um 4.1um
-paint metal1
-# X: NMOS and PMOS drains on Metal2, the lane through Q1's emitter to Q2's collector
-box 3.215um 2.455um 3.505um 2.745um
-paint metal1
-box 3.26um 2.455um 3.46um 2.745um
-paint metal2
-box 3.26um 2.5um 3.46um 2.7um
-paint via1
-box 3.215um 6.405um 3.505um 6.695um
-paint metal1
-box 3.26um 6.405um 3.46um 6.695um
-paint metal2
-box 3.26um 6.45um 3.46um 6.65um
-paint via1
-box 3.26um 2.455um 3.46um 6.695um
-paint metal2
-box 3.215um 4.475um 3.505um 4.765um
-paint metal1
-box 3.26um 4.475um 3.46um 4.765um
-paint metal2
-box 3.26um 4.52um 3.46um 4.72um
-paint via1
-box 3.215um 2.455um 3.77um 2.745um
-paint metal1
-box 7.165um 4.47um 7.465um 4.77um
+box 16.72um 5.53um 17.02um 5.83um
 paint poly
-box 7.235um 4.54um 7.395um 4.7um
+box 16.79um 5.6um 16.95um 5.76um
 paint polycont
-box 7.185um 4.49um 7.445um 4.75um
+box 16.74um 5.55um 17um 5.81um
 paint metal1
-box 5.8um 4.47um 6.1um 4.77um
-paint poly
-box 5.87um 4.54um 6.03um 4.7um
-paint polycont
-box 5.82um 4.49um 6.08um 4.75um
+box 16.755um 5.755um 17.045um 6.045um
 paint metal1
-box 3.215um 4.47um 20um 4.77um
+box 16.8um 5.755um 17um 6.045um
+paint metal2
+box 16.8um 5.8um 17um 6um
+paint via1
+box 16.755um 3.805um 17.045um 4.095um
 paint metal1
-box 19.715um 4.47um 20um 5.47um
-paint metal1
-box 9.45um 4.47um 9.75um 4.77um
+box 16.8um 3.805um 17um 4.095um
+paint metal2
+box 16.8um 3.85um 17um 4.05um
+paint via1
+box 16.8um 3.95um 17um 5.9um
+paint metal2
+box 10.89um 4.05um 11.19um 4.35um
 paint metal1
 label X c metal1
 port make 2
 port class output
 port use signal
-# b2: MM3 and MM4 into the lane, MM6's drain on Metal2, under Q1's base to Q2's
-box 4.44um 3.09um 4.6um 3.62um
+# b2: MM3's and MM4's drain up to the lane, MM6's drain onto it on Metal2, the lane to Q2's base
+box 18.71um 3.11um 18.87um 3.62um
 paint metal1
-box 4.655um 3.325um 4.945um 3.615um
+box 18.675um 3.32um 23.75um 3.62um
 paint metal1
-box 4.7um 3.325um 4.9um 3.615um
+box 23.465um 2.96um 23.75um 3.62um
+paint metal1
+box 18.675um 3.325um 18.965um 3.615um
+paint metal1
+box 18.72um 3.325um 18.92um 3.615um
 paint metal2
-box 4.7um 3.37um 4.9um 3.57um
+box 18.72um 3.37um 18.92um 3.57um
 paint via1
-box 4.655um 6.405um 4.945um 6.695um
+box 18.675um 4.555um 18.965um 4.845um
 paint metal1
-box 4.7um 6.405um 4.9um 6.695um
+box 18.72um 4.555um 18.92um 4.845um
 paint metal2
-box 4.7um 6.45um 4.9um 6.65um
+box 18.72um 4.6um 18.92um 4.8um
 paint via1
-box 4.7um 3.325um 4.9um 6.695um
+box 18.72um 3.47um 18.92um 4.7um
 paint metal2
-box 4.44um 3.32um 9.3um 3.62um
+# g: MG3's drain along the lane, on Metal2 up to MG1's and MG2's drain and over to MM6's gate contact
+box 14.67um 3.11um 14.83um 3.62um
 paint metal1
-box 9um 2.4um 9.3um 3.62um
+box 14.67um 3.32um 17.465um 3.62um
 paint metal1
-box 9um 2.4um 19.95um 2.64um
+box 17.175um 3.325um 17.465um 3.615um
 paint metal1
-box 19.665um 2.4um 19.95um 3.2um
-paint metal1
-# g: MG3's drain on Metal2 to the g lane, MG1 and MG2 drains down to it, MM6's gate
-box 8.495um 2.455um 8.785um 2.745um
-paint metal1
-box 8.54um 2.455um 8.74um 2.745um
+box 17.22um 3.325um 17.42um 3.615um
 paint metal2
-box 8.54um 2.5um 8.74um 2.7um
+box 17.22um 3.37um 17.42um 3.57um
 paint via1
-box 8.495um 5.435um 8.785um 5.725um
+box 17.175um 4.855um 17.465um 5.145um
 paint metal1
-box 8.54um 5.435um 8.74um 5.725um
+box 17.22um 4.855um 17.42um 5.145um
 paint metal2
-box 8.54um 5.48um 8.74um 5.68um
+box 17.22um 4.9um 17.42um 5.1um
 paint via1
-box 8.54um 2.455um 8.74um 5.725um
-paint metal2
-box 5.02um 5.43um 5.32um 5.73um
+box 18.28um 10.03um 18.58um 10.33um
 paint poly
-box 5.09um 5.5um 5.25um 5.66um
+box 18.35um 10.1um 18.51um 10.26um
 paint polycont
-box 5.04um 5.45um 5.3um 5.71um
+box 18.3um 10.05um 18.56um 10.31um
 paint metal1
-box 6.26um 5.43um 6.42um 6.37um
+box 18.355um 10.155um 18.645um 10.445um
 paint metal1
-box 5.04um 5.43um 8.785um 5.73um
-paint metal1
-# MM4's gate to VDD: GatPoly down under its Activ, Metal2 up to the rail
-box 5.19um 2.15um 5.49um 2.68um
+box 18.4um 10.155um 18.6um 10.445um
+paint metal2
+box 18.4um 10.2um 18.6um 10.4um
+paint via1
+box 17.22um 3.47um 17.42um 5.5um
+paint metal2
+box 17.22um 5.3um 18.6um 5.5um
+paint metal2
+box 18.4um 5.4um 18.6um 10.3um
+paint metal2
+# MM4's gate to VDD: a contact over its Activ, Metal2 up to a VDD column
+box 17.89um 3.32um 18.19um 3.62um
 paint poly
-box 5.19um 2.15um 5.49um 2.45um
-paint poly
-box 5.26um 2.22um 5.42um 2.38um
+box 17.96um 3.39um 18.12um 3.55um
 paint polycont
-box 5.21um 2.17um 5.47um 2.43um
+box 17.91um 3.34um 18.17um 3.6um
 paint metal1
-box 5.21um 2.17um 5.76um 2.43um
+box 17.895um 3.325um 18.185um 3.615um
 paint metal1
-box 5.615um 2.155um 5.905um 2.445um
-paint metal1
-box 5.66um 2.155um 5.86um 2.445um
+box 17.94um 3.325um 18.14um 3.615um
 paint metal2
-box 5.66um 2.2um 5.86um 2.4um
+box 17.94um 3.37um 18.14um 3.57um
 paint via1
-box 5.615um 10.775um 5.905um 11.065um
+box 17.895um 4.555um 18.185um 4.845um
 paint metal1
-box 5.66um 10.775um 5.86um 11.065um
+box 17.94um 4.555um 18.14um 4.845um
 paint metal2
-box 5.66um 10.82um 5.86um 11.02um
+box 17.94um 4.6um 18.14um 4.8um
 paint via1
-box 5.66um 2.155um 5.86um 11.065um
+box 17.94um 3.47um 18.14um 4.7um
 paint metal2
-# MM5's gate to VSS: GatPoly up over its Activ, Metal2 down to the rail
-box 3.68um 6.98um 4.08um 7.4um
-paint poly
-box 3.73um 7.1um 4.03um 7.4um
-paint poly
-box 3.8um 7.17um 3.96um 7.33um
-paint polycont
-box 3.75um 7.12um 4.01um 7.38um
-paint metal1
-box 3.695um 7.12um 4.01um 7.7um
-paint metal1
-box 3.695um -0.145um 3.985um 0.145um
-paint metal1
-box 3.74um -0.145um 3.94um 0.145um
-paint metal2
-box 3.74um -0.1um 3.94um 0.1um
-paint via1
-box 3.695um 7.555um 3.985um 7.845um
-paint metal1
-box 3.74um 7.555um 3.94um 7.845um
-paint metal2
-box 3.74um 7.6um 3.94um 7.8um
-paint via1
-box 3.74um -0.145um 3.94um 7.845um
-paint metal2
-# Q1's collector to VDD
-box 12.29um 5.23um 12.79um 10.92um
+box 17.87um 3.325um 18.21um 3.615um
 paint metal1
 # Q2's emitter to VSS on Metal2
-box 20.495um -0.145um 20.785um 0.145um
+box 24.335um -0.145um 24.625um 0.145um
 paint metal1
-box 20.54um -0.145um 20.74um 0.145um
+box 24.38um -0.145um 24.58um 0.145um
 paint metal2
-box 20.54um -0.1um 20.74um 0.1um
+box 24.38um -0.1um 24.58um 0.1um
 paint via1
-box 20.54um -0.145um 20.74um 3.64um
+box 24.38um -0.145um 24.58um 3.64um
 paint metal2
-# Q1: the kit's npn13G2, TRANS top 7.1
-box 12.54um 4.22um 12.54um 4.22um
-getcell npn13G2 child 0 0
-# Q1: substrate ring contacts to VSS
-box 9.69um 1.19um 15.39um 1.49um
-paint psd
-box 9.76um 1.26um 15.32um 1.42um
-paint psc
-box 9.69um 0um 15.39um 1.47um
-paint metal1
 # Q2: the kit's npn13G2, TRANS top 7.1
-box 20.64um 4.22um 20.64um 4.22um
+box 24.44um 4.22um 24.44um 4.22um
 getcell npn13G2 child 0 0
 # Q2: substrate ring contacts to VSS
-box 17.79um 1.19um 23.49um 1.49um
+box 21.59um 1.19um 27.29um 1.49um
 paint psd
-box 17.86um 1.26um 23.42um 1.42um
+box 21.66um 1.26um 27.22um 1.42um
 paint psc
-box 17.79um 0um 23.49um 1.47um
+box 21.59um 0um 27.29um 1.47um
 paint metal1
 set hint {}
-box -0.1um -0.1um 9.12um 11.02um
+box -0.1um -0.1um 21.02um 11.02um
 set hint [concat $hint [box values]]
-box 24.06um -0.1um 26.02um 11.02um
+box 27.86um -0.1um 29.86um 11.02um
 set hint [concat $hint [box values]]
-box 9.12um 8.07um 24.06um 11.02um
+box 21.02um 8.07um 27.86um 11.02um
 set hint [concat $hint [box values]]
-box 9.12um -0.1um 24.06um 0.76um
+box 21.02um -0.1um 27.86um 0.76um
 set hint [concat $hint [box values]]
 property MASKHINTS_THKOX $hint
 set hint {}
-box 0um 0um 25.92um 0.31um
+box 0um 0um 29.76um 0.31um
 set hint [concat $hint [box values]]
-box 0um 4um 10.09um 10.92um
+box 0um 4um 21.99um 10.92um
 set hint [concat $hint [box values]]
-box 14.99um 4um 18.19um 10.92um
+box 26.89um 4um 29.76um 10.92um
 set hint [concat $hint [box values]]
-box 23.09um 4um 25.92um 10.92um
-set hint [concat $hint [box values]]
-box 10.09um 7.1um 14.99um 10.92um
-set hint [concat $hint [box values]]
-box 18.19um 7.1um 23.09um 10.92um
+box 21.99um 7.1um 26.89um 10.92um
 set hint [concat $hint [box values]]
 property MASKHINTS_PSD $hint
-box 0um 0um 25.92um 10.92um
+box 0um 0um 29.76um 10.92um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite jc_site

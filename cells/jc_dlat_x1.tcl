@@ -225,13 +225,13 @@ property MASKHINTS_PSD $hint
 save jc_dlat_x1_core
 load jc_dlat_x1 -silent
 # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges, over the whole cell
-box 0um 10.68um 29.28um 11.16um
+box 0um 10.68um 33.12um 11.16um
 paint metal1
 label VDD c metal1
 port make 4
 port class inout
 port use power
-box 0um -0.24um 29.28um 0.24um
+box 0um -0.24um 33.12um 0.24um
 paint metal1
 label VSS c metal1
 port make 5
@@ -242,9 +242,25 @@ box 0um 0um 0um 0um
 getcell jc_dlat_x1_core child 0 0
 box 3.36um 0um 3.36um 0um
 getcell jc_bibuf_x4 child 0 0
-# m: the core's m column to jc_bibuf_x4's A
-box 1.12um 4.47um 4.47um 4.77um
+# m: the core's m column along the channel, on Metal2 down and over the cell's left columns to jc_bibuf_x4's A
+box 1.12um 4.47um 3.145um 4.77um
 paint metal1
+box 2.855um 4.475um 3.145um 4.765um
+paint metal1
+box 2.9um 4.475um 3.1um 4.765um
+paint metal2
+box 2.9um 4.52um 3.1um 4.72um
+paint via1
+box 4.175um 3.635um 4.465um 3.925um
+paint metal1
+box 4.22um 3.635um 4.42um 3.925um
+paint metal2
+box 4.22um 3.68um 4.42um 3.88um
+paint via1
+box 2.9um 3.68um 3.1um 4.62um
+paint metal2
+box 2.9um 3.68um 4.42um 3.88um
+paint metal2
 # pins D and GATE over the core, pin Q over jc_bibuf_x4's X
 box 0.33um 3.63um 0.63um 3.93um
 paint metal1
@@ -258,13 +274,13 @@ label GATE c metal1
 port make 2
 port class input
 port use signal
-box 12.81um 4.47um 13.11um 4.77um
+box 14.25um 4.05um 14.55um 4.35um
 paint metal1
 label Q c metal1
 port make 3
 port class output
 port use signal
-box 0um 0um 29.28um 10.92um
+box 0um 0um 33.12um 10.92um
 property FIXED_BBOX [box values]
 property LEFclass CORE
 property LEFsite jc_site

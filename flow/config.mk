@@ -17,7 +17,7 @@ export SDC_FILE            = $(JC_ROOT)/flow/jc_johnson.sdc
 # its width 158 sites, its height 10 rows.  158 sites are two tap spans
 # (template.TAP_PITCH_SITES, 77) and a jc_tap, so flow/tapcell.tcl puts its
 # taps exactly one pitch apart, leaving 73 free sites between them: room for the
-# widest cell, jc_dlat_x1 (61), and for the clock gate and clock mux to come.
+# widest cell, jc_dlat_x1 (69), and for the clock gate and clock mux to come.
 # Ten rows hold 20 such spans, one for each of the 10 wide cells (8 jc_dlat_x1,
 # two jc_bibuf_x4) with the 5 jc_inv_x2 beside them.
 export DIE_AREA  = 0 0 85.44 131.04

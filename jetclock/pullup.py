@@ -11,7 +11,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import template as T
-from .layout import jc_bibuf_x4 as drawn_layout
 from .benches import (REBOUND_BAND, VcePoint, extreme_lines, rated, schematic_vce_deck, subckt,
                       vce_points, well_pmos)
 from .char.cells import LOAD_MIN_PF, RATED_SLEW_NS, SETTLE
@@ -25,7 +24,9 @@ from .tools import ROOT, ToolError, pdk_root
 BENCHES = Path("benches") / "pullup"
 LIBERTY = Path("liberty") / "jc_slow.lib"
 DRAWN_CELL = "jc_bibuf_x4"
-DRAWN_SITES = round(drawn_layout.WIDTH / T.SITE_W)
+# The BCD-5 port as drawn before unit 5b (benches/pullup/drawn.sp): the
+# candidates state the sites they add to it.
+DRAWN_SITES = 54
 SWING_CORNERS = ("typ", "slow", "fast")
 
 # Vce judged on the schematic: the drawn port read 1.360 V there and 1.3716 V

@@ -93,7 +93,7 @@ LU_MAX = 20.0
 # test holds this to it), and the room kept for jc_icg_x4 and jc_clkmux2_x4
 # (units 7, 8): jc_bibuf_x4's output stage of 62 sites and 11 of latch and
 # gating (doc/pullup.md, "Width and the tap pitch").
-WIDEST_CELL_SITES = 61          # jc_dlat_x1
+WIDEST_CELL_SITES = 69          # jc_dlat_x1
 ROOM_SITES = 73
 
 # Pins: Metal1, covering a crossing of a vertical track (x = k * TRACK_X) and a

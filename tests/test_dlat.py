@@ -125,9 +125,9 @@ def test_q_over_the_output_stage_x():
     assert ((x0 + x1) / 2, (y0 + y1) / 2) == pytest.approx((D.CORE_W + B.X_PIN[0], B.X_PIN[1]))
 
 
-def test_p_lo_too_low_for_the_a_wire_is_refused(monkeypatch):
+def test_p_lo_too_low_for_the_m_wire_is_refused(monkeypatch):
     monkeypatch.setattr(D, "P_LO_Y0", 4.80)
-    with pytest.raises(ValueError, match="A wire"):
+    with pytest.raises(ValueError, match="m wire"):
         D.draw()
 
 

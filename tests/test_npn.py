@@ -84,11 +84,11 @@ def test_oxide_cut_keeps_tgo_b_from_the_ring():
 
 # --- jc_bibuf_x4 ------------------------------------------------------------------
 
-def test_bibuf_places_both_npn_in_the_window():
+def test_bibuf_places_its_npn_in_the_window():
     tcl = B.draw()
     lines = tcl.splitlines()
     assert lines.index("gds readonly true") < lines.index("load jc_bibuf_x4 -silent")
-    assert tcl.count("getcell npn13G2 child 0 0") == 2
+    assert tcl.count("getcell npn13G2 child 0 0") == len(B.NPNS) == 1
     assert LOW <= B.TRANS_TOP <= HIGH
 
 

@@ -483,12 +483,20 @@ def _devices(path: Path, prefix: str) -> dict[str, tuple]:
     return out
 
 
-def test_the_drawn_candidate_is_the_drawn_cell_s_schematic():
-    cdl = ROOT / "netlists" / "jc_bibuf_x4.cdl"
-    sp = ROOT / "benches" / "pullup" / "drawn.sp"
-    mos, npn = _devices(cdl, "M"), _devices(cdl, "XQ")
-    assert (len(mos), len(npn)) == (16, 2)
-    assert _devices(sp, "XM") == mos and _devices(sp, "XQ") == npn
+def test_the_drawn_cell_is_the_chosen_candidate_but_for_mp_s_fingers_and_the_nand_s_stacks():
+    cdl = _devices(ROOT / "netlists" / "jc_bibuf_x4.cdl", "M")
+    chosen = _devices(ROOT / "benches" / "pullup" / "binmos_md1.sp", "XM")
+    assert chosen.pop("MP")[2:5] == ("93.5u", "0.40u", "17")
+    assert cdl.pop("MP")[2:5] == ("93.44u", "0.40u", "16")
+    for g in ("MG3", "MG4"):
+        nets, model, w, l, ng, _ = chosen.pop(g)
+        assert (w, ng) == ("3.0u", "2")
+        for half, inner in (("A", "ng1"), ("B", "ng2")):
+            want = tuple(inner if n == "ng" else n for n in nets)
+            assert cdl.pop(g + half) == (want, model, "1.5u", l, "1", None)
+    assert cdl == chosen
+    assert _devices(ROOT / "netlists" / "jc_bibuf_x4.cdl", "XQ") == \
+        _devices(ROOT / "benches" / "pullup" / "binmos_md1.sp", "XQ")
 
 
 def test_the_bars_are_the_rows_bounds():

@@ -1,4 +1,5 @@
-* drawn: jc_bibuf_x4 as drawn (netlists/jc_bibuf_x4.cdl), the baseline
+* drawn: jc_bibuf_x4 as drawn before unit 5b, the BCD-5 port (netlists/jc_bibuf_x4.cdl
+* at run u5a-pullup-f), the baseline
 * Q1's base b1 is fed from VDD through MM1, so Q1 stops near VDD - VBE and MM7,
 * gated by the slow second inverter an2, finishes the rise.  Q2's base b2 is
 * fed from VDD through MM6 while g = NAND(an, X) is low.

@@ -137,13 +137,13 @@ CELLS = {
                           r_kohm=40.0, rating_bracket_pf=(0.02, 0.2)),
     "jc_bibuf_x4": CharCell("jc_bibuf_x4", "comb", ("A", "X", "VDD", "VSS"),
                             outputs={"X": "A"}, footprint="buf",
-                            r_kohm=40.0, rating_bracket_pf=(0.005, 0.5),
-                            # an2, the shunts' small input inverter, finishes the last 2 %
+                            r_kohm=1.0, rating_bracket_pf=(0.5, 4.0),
+                            # an2, the shunt's small input inverter, finishes the last 2 %
                             inner_ns=5.0),
     "jc_fill1": CharCell("jc_fill1", "filler", ("VDD", "VSS"), footprint="fill"),
     "jc_dlat_x1": CharCell("jc_dlat_x1", "latch", ("D", "GATE", "Q", "VDD", "VSS"),
                            outputs={"Q": "IQ"}, footprint="dlat",
-                           r_kohm=40.0, rating_bracket_pf=(0.005, 0.5), inner_ns=5.0,
+                           r_kohm=1.0, rating_bracket_pf=(0.5, 4.0), inner_ns=5.0,
                            latch=Latch("D", "GATE")),
 }
 

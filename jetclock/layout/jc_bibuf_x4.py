@@ -1,17 +1,15 @@
-"""jc_bibuf_x4: X = A, an input inverter and the BCD-5 port with Q2's base fed
-from VDD through MM6, gated by g = NAND(an, X) (doc/supply.md, section 5):
-Q1 (npn13G2) pulls X up, Q2 (npn13G2) pulls it down.  The shunts on X (MM3,
-MM7, MM8) take their gate an2 from a second, small input inverter (section 6).
+"""jc_bibuf_x4: X = A.  MP (sg13_hv_pmos) pulls X up, gated by gp = !A from
+MD0 and MD1; Q2 (npn13G2) pulls it down, its base b2 fed from VDD through MM6
+while g = NAND(an, X) is low; MM8 finishes the fall, gated with MM3 by an2,
+the slow second inverter (doc/pullup.md, binmos_md1).
 
-The MOS stand on the left, sg13_hv_nmos along the top of their band and
-sg13_hv_pmos, 4 um fingers, along the top of theirs; the channel between them
-carries a GatPoly comb for an, a GatPoly bar for an2 and a Metal1 lane for
-each of b2, b1, X, an and g, and Metal2 joins the rows across the lanes.  The
-second inverter stands off the rows: MI3 in the channel under MI1, on A's
-GatPoly column, and MI2 under MM3 and MM4, on a GatPoly bar of A under the
-NMOS row.  Q1 and Q2 stand to the right, 3.20 um apart (NBL.c), under the
-NWell band along the VDD edge and above the ThickGateOx strip along the VSS
-edge (doc/template.md, "The drawn cell refutes 21 tracks").
+The sg13_hv_nmos stand top-aligned in two islands: the input's (A's GatPoly
+comb over their tops) and the NAND's with MM3, MM4 and MM8.  The
+sg13_hv_pmos stand bottom-aligned: MI1 alone, then MI3, MD1, MP's sixteen
+fingers and the NAND's.  In the channel run MP's gp bar (GatPoly), a Metal1
+lane for gp under the input's island and for g and b2 under the NAND's, and
+the X lane that joins MP's drains to Q2's collector.  an and an2 cross on
+Metal2.  Q2 stands to the right (NBL.d from both NWell).
 """
 
 from .. import template as T
@@ -19,90 +17,89 @@ from . import npn
 from .npn import Npn
 from .fingers import CONT, ENC, columns, gate_x
 from .fingers import row as mos_row
-from .wires import metal2, polycont, via1
+from .wires import polycont, via1
 from .tcl import Script
 
 # name: kind, drain, gate, source, W (um, all fingers), L (um), fingers.
 # netlists/jc_bibuf_x4.cdl lists the same devices.
 DEVICES = {
     "MI0": ("nmos", "an", "A", "VSS", 2.0, 0.45, 1),
-    "MI1": ("pmos", "an", "A", "VDD", 4.0, 0.40, 1),
+    "MI1": ("pmos", "an", "A", "VDD", 5.5, 0.40, 1),
     "MI2": ("nmos", "an2", "A", "VSS", 0.3, 0.45, 1),
     "MI3": ("pmos", "an2", "A", "VDD", 0.5, 0.40, 1),
-    "MM1": ("pmos", "b1", "an", "VDD", 8.0, 0.40, 2),
-    "MM2": ("nmos", "b1", "an", "VSS", 4.0, 0.45, 2),
+    "MD0": ("nmos", "gp", "A", "VSS", 16.0, 0.45, 8),
+    "MD1": ("pmos", "gp", "A", "VDD", 11.0, 0.40, 2),
+    "MP": ("pmos", "X", "gp", "VDD", 93.44, 0.40, 16),
     "MM3": ("nmos", "X", "an2", "b2", 1.0, 0.45, 1),
     "MM4": ("nmos", "b2", "VDD", "VSS", 0.3, 2.0, 1),
-    "MM5": ("pmos", "X", "VSS", "b1", 0.5, 0.40, 1),
-    "MM6": ("pmos", "b2", "g", "VDD", 4.0, 0.40, 1),
-    "MG1": ("pmos", "g", "an", "VDD", 1.0, 0.40, 1),
+    "MM6": ("pmos", "b2", "g", "VDD", 5.5, 0.40, 1),
+    "MG1": ("pmos", "g", "an", "VDD", 2.0, 0.40, 1),
     "MG2": ("pmos", "g", "X", "VDD", 1.0, 0.40, 1),
-    "MG3": ("nmos", "g", "an", "ng", 2.0, 0.45, 1),
-    "MG4": ("nmos", "ng", "X", "VSS", 2.0, 0.45, 1),
-    "MM7": ("pmos", "X", "an2", "VDD", 4.0, 0.40, 1),
-    "MM8": ("nmos", "X", "an2", "VSS", 2.0, 0.45, 1),
+    "MG3A": ("nmos", "g", "an", "ng1", 1.5, 0.45, 1),
+    "MG3B": ("nmos", "g", "an", "ng2", 1.5, 0.45, 1),
+    "MG4A": ("nmos", "ng1", "X", "VSS", 1.5, 0.45, 1),
+    "MG4B": ("nmos", "ng2", "X", "VSS", 1.5, 0.45, 1),
+    "MM8": ("nmos", "X", "an2", "VSS", 4.0, 0.45, 2),
 }
 # npn13G2: collector, base, emitter (substrate VSS).
-NPNS = {"XQ1": ("VDD", "b1", "X"), "XQ2": ("X", "b2", "VSS")}
+NPNS = {"XQ2": ("X", "b2", "VSS")}
 
-# Left to right: the net of each diffusion column and the finger between
-# neighbouring columns.  The PMOS lie in two islands of Activ.  The first
-# SHARED gates of the NMOS row and of the first island are one GatPoly
-# column each through the channel: A, an, an and an2.  MI2 and MI3 are
-# islands of one finger off the rows.
-NMOS_COLS = ["an", "VSS", "b1", "VSS", "X", "b2", "VSS", "ng", "g"]
-NMOS_GATES = ["MI0", "MM2", "MM2", "MM8", "MM3", "MM4", "MG4", "MG3"]
-PMOS_ISLANDS = [
-    (["an", "VDD", "b1", "VDD", "X", "b1"], ["MI1", "MM1", "MM1", "MM7", "MM5"]),
-    (["b2", "VDD", "g", "VDD"], ["MM6", "MG2", "MG1"]),
+# Islands of Activ, left to right: the net of each diffusion column, the
+# finger between neighbouring columns, and the x of the first column.
+# ng1 and ng2 join two fingers in series and have no contact.
+NMOS_ISLANDS = [
+    (["an", "VSS"] + ["gp", "VSS"] * 4 + ["an2"], ["MI0"] + ["MD0"] * 8 + ["MI2"], 0.29),
+    (["X", "VSS", "ng1", "g", "ng2", "VSS", "b2", "X", "VSS"],
+     ["MM8", "MG4A", "MG3A", "MG3B", "MG4B", "MM4", "MM3", "MM8"], 12.18),
 ]
-PMOS_GATES = [g for _, gates in PMOS_ISLANDS for g in gates]
-SHARED = 4
-MI2_COLS = ["an2", "VSS"]
-MI3_COLS = ["an2", "VDD"]
+PMOS_ISLANDS = [
+    (["an", "VDD"], ["MI1"], 0.29),
+    (["an2", "VDD", "gp", "VDD"] + ["X", "VDD"] * 8 + ["g", "VDD", "b2"],
+     ["MI3", "MD1", "MD1"] + ["MP"] * 16 + ["MG2", "MG1", "MM6"], 1.58),
+]
+NMOS_GATES = [g for _, gates, _ in NMOS_ISLANDS for g in gates]
+PMOS_GATES = [g for _, gates, _ in PMOS_ISLANDS for g in gates]
+BARE = {"ng1", "ng2"}
 
-WIDTH = round(54 * T.SITE_W, 3)  # 25.92 um
+WIDTH = round(62 * T.SITE_W, 3)  # 29.76 um
 ENDCAP = 0.18                   # Gat.c
 ACT_SPACE = 0.21                # Act.b
 NW_ENC = 0.62                   # NW.c1
+GAT_SPACE = 0.18                # Gat.b
+CNT_GAP = 0.22                  # a gate contact's centre from Activ: Cnt.e 0.14, half a cut
+M1_SPACE = 0.18                 # M1.b
 TRANS_TOP = 7.10                # inside template.npn_window()
-Q1_X0 = 10.09                   # TRANS of Q1: NWell (7.89) + 2.20
-Q2_X0 = round(Q1_X0 + npn.NPN_TRANS_W + T.NPN_TO_NPN_OTHER_NET, 3)
-NWELL_X1 = round(Q1_X0 - T.NPN_TO_NWELL_OTHER_NET, 3)
+Q2_X0 = 21.99                   # TRANS of Q2
+NWELL_X1 = round(Q2_X0 - T.NPN_TO_NWELL_OTHER_NET, 3)
 NWELL_EDGE_X0 = round(Q2_X0 + npn.NPN_TRANS_W + T.NPN_TO_NWELL_OTHER_NET, 3)
 
-# Metal1 lanes through the channel: b2, b1 and X from the bottom, in the
-# order in which they reach Q2's base, Q1's base and Q1's emitter; X holds
-# pin X, on a horizontal track.  an2 runs at the an lane's height left of
-# column 3, an over it at the g lane's height.
-LANE = {"b2": (3.32, 3.62), "b1": (3.80, 4.10), "X": (4.47, 4.77),
-        "an": (4.95, 5.25), "an2": (4.95, 5.25), "g": (5.43, 5.73)}
-COMB = (3.34, 3.64)             # GatPoly bars of an and an2, above the NMOS end caps
-BAR = (0.45, 0.75)              # GatPoly bar of A under the NMOS row, clear of their end caps
-MI2_Y0 = round(BAR[1] + ENDCAP, 3)
-MI3_Y0 = 5.50                   # in the channel; Gat.d to MM1's end cap at its corner
-MM3_GATE_Y = 1.80               # MM3's gate contact, under its Activ
-N_TOP = round(T.NMOS_Y1 - ENC, 3)  # top of the NMOS contact columns
-N_VIA_Y = 2.60                  # Via1 on an NMOS column
-P_VIA_Y = 6.55                  # Via1 on a PMOS column
-VDD_GATE_Y = 2.30               # MM4's gate contact, under its Activ
-VSS_GATE_Y = 7.25               # MM5's gate contact, over its Activ
+PY0 = round(T.PMOS_Y1 - DEVICES["MP"][4] / DEVICES["MP"][6], 3)   # PMOS bottoms, 4.46
+NTOP = T.NMOS_Y1                                                  # NMOS tops, 3.16
+
+# GatPoly bars: A's comb over the NMOS tops, MP's gp bar under the PMOS
+# bottoms, an2's under the NAND's island, and the NAND's an pair over it.
+COMB = (round(NTOP + ENDCAP, 3), round(NTOP + ENDCAP + 0.30, 3))
+GP_BAR = (round(PY0 - ENDCAP - 0.30, 3), round(PY0 - ENDCAP, 3))
+AN2_BAR = (0.68, 0.98)
+MG3_BAR = (1.18, 1.48)
+# Metal1 lanes of the channel: gp and then g and b2 along the first, X over it.
+LANE = (3.32, 3.62)
+X_LANE = (3.80, 4.10)
+TOP_CONT_Y = 3.47               # gate contacts over the NMOS tops, in the first lane
+JUMP_Y = 4.70                   # Via1 on a PMOS column, where a jumper lands
+AN_Y = 1.33                     # an's Metal2 under the NMOS
+AN2_Y = 4.71                    # an2's Metal2 over the PMOS bottoms
+AN_TOP_Y = 8.00                 # an's Metal2 over MP, to MG1
+G_Y = 5.40                      # g's Metal2 from its PMOS column to MM6's gate
 LANDING = 0.285                 # Metal1 coming onto a bar of an npn13G2
+
+A_PIN = (2 * T.TRACK_X, round(9 * T.TRACK_Y, 3))       # 0.96, 3.78
+X_PIN = (23 * T.TRACK_X, round(10 * T.TRACK_Y, 3))     # 11.04, 4.20
+Q2_E_TRACK = 51 * T.TRACK_X                            # Q2's emitter to VSS on Metal2
 
 
 def r(v: float) -> float:
     return round(v, 3)
-
-
-def track(k: int) -> float:
-    """x of the k-th vertical (Metal2) track."""
-    return r(k * T.TRACK_X)
-
-
-M2 = {"an": track(1), "MM1_D": track(4), "X": track(7), "VSS": track(8), "b1": track(9),
-      "b2": track(10), "VDD": track(12), "g": track(18), "Q2_E": track(43)}
-A_PIN = (track(2), r(11 * T.TRACK_Y))
-X_PIN = (track(20), r(11 * T.TRACK_Y))
 
 
 def mid(span: tuple[float, float]) -> float:
@@ -114,319 +111,320 @@ def finger(name: str) -> tuple[str, float, float]:
     return kind, r(w / n), l
 
 
-def rows() -> list[tuple[list[str], list[str]]]:
-    return [(NMOS_COLS, NMOS_GATES)] + PMOS_ISLANDS + [(MI2_COLS, ["MI2"]), (MI3_COLS, ["MI3"])]
-
-
 def check_rows() -> None:
-    for cols, gates in rows():
+    islands = NMOS_ISLANDS + PMOS_ISLANDS
+    for cols, gates, _ in islands:
         for i, g in enumerate(gates):
             _, d, _, src, *_ = DEVICES[g]
             if {cols[i], cols[i + 1]} != {d, src}:
                 raise ValueError(f"{g} between {cols[i]} and {cols[i + 1]}")
-    drawn = [g for _, gates in rows() for g in gates]
+    drawn = [g for _, gates, _ in islands for g in gates]
     for g in DEVICES:
         if drawn.count(g) != DEVICES[g][6]:
             raise ValueError(f"{g}: {drawn.count(g)} fingers drawn")
 
 
-class Rows:
-    """Columns, fingers and GatPoly spans of both device rows."""
+class Island:
+    """One island of Activ: its columns' x, nets and fingers."""
 
-    def __init__(self):
-        self.nx = columns([finger(g)[2] for g in NMOS_GATES], T.ACTIV_SIDE + ENC)
-        first = columns([finger(g)[2] for g in PMOS_ISLANDS[0][1]], T.ACTIV_SIDE + ENC)
-        x0 = r(first[-1] + CONT + 2 * ENC + ACT_SPACE)
-        self.px = [first, columns([finger(g)[2] for g in PMOS_ISLANDS[1][1]], x0)]
-        self.py0 = r(T.PMOS_Y1 - max(finger(g)[1] for g in PMOS_GATES))
-        # MI2 keeps Act.b from MM8, whose Activ ends at the X column's far side
-        self.mi2x = columns([finger("MI2")[2]], r(self.ncol("X") + CONT + ACT_SPACE + ENC))
-        self.mi3x = self.px[0][:2]
+    def __init__(self, cols: list[str], gates: list[str], x0: float, kind: str):
+        self.cols, self.gates, self.kind = cols, gates, kind
+        self.xs = columns([finger(g)[2] for g in gates], x0)
 
-    def ngate(self, name: str, k: int = 0) -> tuple[float, float]:
-        """x0, x1 of the k-th NMOS finger of `name`."""
-        i = [j for j, g in enumerate(NMOS_GATES) if g == name][k]
-        x = gate_x(self.nx, i)
+    def col(self, net: str, k: int = 0) -> float:
+        return self.xs[[i for i, n in enumerate(self.cols) if n == net][k]]
+
+    def gate(self, name: str, k: int = 0) -> tuple[float, float]:
+        i = [j for j, g in enumerate(self.gates) if g == name][k]
+        x = gate_x(self.xs, i)
         return x, r(x + finger(name)[2])
 
-    def pgate(self, name: str, k: int = 0) -> tuple[float, float]:
-        for xs, (_, gates) in zip(self.px, PMOS_ISLANDS):
-            hits = [j for j, g in enumerate(gates) if g == name]
-            if hits:
-                x = gate_x(xs, hits[k])
-                return x, r(x + finger(name)[2])
-        raise KeyError(name)
-
-    def ncol(self, net: str) -> float:
-        return self.nx[NMOS_COLS.index(net)]
-
-    def pcol(self, island: int, net: str) -> float:
-        return self.px[island][PMOS_ISLANDS[island][0].index(net)]
-
     @property
-    def mi2_gate(self) -> tuple[float, float]:
-        x = gate_x(self.mi2x, 0)
-        return x, r(x + finger("MI2")[2])
+    def x1(self) -> float:
+        return r(self.xs[-1] + CONT + ENC)
 
-    @property
-    def pmos_x1(self) -> float:
-        return r(self.px[-1][-1] + CONT + ENC)
+    def widths(self) -> list[float]:
+        return [finger(g)[1] for g in self.gates]
 
-    @property
-    def nmos_x1(self) -> float:
-        return r(self.nx[-1] + CONT + ENC)
+    def activ(self, name: str) -> tuple[float, float]:
+        """y0, y1 of a finger's Activ."""
+        w = finger(name)[1]
+        return (r(NTOP - w), NTOP) if self.kind == "nmos" else (PY0, r(PY0 + w))
 
-    def nbot(self, name: str) -> float:
-        return r(T.NMOS_Y1 - finger(name)[1] - ENDCAP)
 
-    def ptop(self, name: str) -> float:
-        return r(self.py0 + finger(name)[1] + ENDCAP)
+def islands() -> tuple[list[Island], list[Island]]:
+    ns = [Island(c, g, x, "nmos") for c, g, x in NMOS_ISLANDS]
+    ps = [Island(c, g, x, "pmos") for c, g, x in PMOS_ISLANDS]
+    return ns, ps
+
+
+def check_fit(ns: list[Island], ps: list[Island]) -> None:
+    if ns[0].x1 + ACT_SPACE > ns[1].xs[0] - ENC + 1e-9:
+        raise ValueError("the NMOS islands within Act.b")
+    if ps[0].x1 + ACT_SPACE > ps[1].xs[0] - ENC + 1e-9:
+        raise ValueError("the PMOS islands within Act.b")
+    if ps[-1].x1 + NW_ENC > NWELL_X1 + 1e-9:
+        raise ValueError("the PMOS end within NW.c1 of the NWell's cut")
+    if ns[-1].x1 > Q2_X0 - T.NPN_TO_NACTIV + 1e-9:
+        raise ValueError("the NMOS end within npnG2.d of Q2's TRANS")
+    if max(finger(g)[1] for g in NMOS_GATES) > T.NMOS_Y1 - T.NMOS_Y0:
+        raise ValueError("an NMOS finger is taller than the NMOS band")
+    if PY0 < T.PMOS_Y0:
+        raise ValueError("MP's fingers are taller than the PMOS band")
+    if GP_BAR[0] - COMB[1] < GAT_SPACE - 1e-9 or X_LANE[0] - LANE[1] < M1_SPACE - 1e-9:
+        raise ValueError("the channel is too low for its bars and lanes")
 
 
 def draw() -> str:
     check_rows()
-    rw = Rows()
-    if rw.pmos_x1 + NW_ENC > NWELL_X1 + 1e-9:
-        raise ValueError("the PMOS end within NW.c1 of the NWell's cut")
-    if max(finger(g)[1] for g in NMOS_GATES) > T.NMOS_Y1 - T.NMOS_Y0:
-        raise ValueError("an NMOS finger is taller than the NMOS band")
-    if rw.py0 < T.PMOS_Y0 or rw.py0 - ENDCAP < LANE["g"][1] + 0.18:
-        raise ValueError("the PMOS row reaches into the channel")
-    if MI3_Y0 < T.PMOS_Y0 or MI3_Y0 + finger("MI3")[1] > rw.py0 - ACT_SPACE:
-        raise ValueError("MI3 outside the PMOS band or within Act.b of MI1")
-    mg4 = rw.nx[NMOS_GATES.index("MG4")]            # where MG4's Activ starts
-    if MI2_Y0 < T.NMOS_Y0 or rw.mi2x[-1] + CONT + ENC > mg4 - ACT_SPACE:
-        raise ValueError("MI2 outside the NMOS band or within Act.b of MG4")
-    q1 = Npn("Q1", Q1_X0, TRANS_TOP)
+    ns, ps = islands()
+    check_fit(ns, ps)
+    inp, nand = ns
+    mi1, main = ps
     q2 = Npn("Q2", Q2_X0, TRANS_TOP)
     s = Script("jc_bibuf_x4", __name__)
     s.read_gds_readonly(npn.KIT_GDS)
-    skeleton_bibuf(s, [q1, q2], rw.nmos_x1)
+    skeleton_bibuf(s, [q2], ns[-1].x1)
 
-    s.comment("sg13_hv_nmos row, tops at the top of the NMOS band")
-    ns = mos_row(s, "hvndiff", "hvndc", rw.nx, [finger(g)[1] for g in NMOS_GATES],
-                 T.NMOS_Y1, True)
-    s.comment("sg13_hv_pmos, two islands, bottoms 4 um under the top of the PMOS band")
-    ps = [mos_row(s, "hvpdiff", "hvpdc", xs, [finger(g)[1] for g in gates], rw.py0, False)
-          for xs, (_, gates) in zip(rw.px, PMOS_ISLANDS)]
-    s.comment("MI2 under MM3 and MM4, MI3 in the channel under MI1")
-    mi2 = mos_row(s, "hvndiff", "hvndc", rw.mi2x, [finger("MI2")[1]], MI2_Y0, False)
-    mi3 = mos_row(s, "hvpdiff", "hvpdc", rw.mi3x, [finger("MI3")[1]], MI3_Y0, False)
+    s.comment("sg13_hv_nmos, two islands, tops at the top of the NMOS band")
+    nsp = [mos_row(s, "hvndiff", "hvndc", i.xs, i.widths(), NTOP, True, bare(i)) for i in ns]
+    s.comment("sg13_hv_pmos, two islands, bottoms 5.84 um under the top of the PMOS band")
+    psp = [mos_row(s, "hvpdiff", "hvpdc", i.xs, i.widths(), PY0, False, bare(i)) for i in ps]
 
-    gates(s, rw)
-    rails(s, [(rw.nx, ns, NMOS_COLS), (rw.mi2x, mi2, MI2_COLS)],
-          [(xs, sp, cols) for xs, sp, (cols, _) in zip(rw.px, ps, PMOS_ISLANDS)]
-          + [(rw.mi3x, mi3, MI3_COLS)])
-    net_a(s, rw)
-    net_an(s, rw)
-    net_an2(s, rw, mi2, mi3)
-    net_b1(s, rw, q1)
-    net_x(s, rw, q1, q2)
-    net_b2(s, rw, q2)
-    net_g(s, rw)
-    mm4_gate_to_vdd(s, rw)
-    mm5_gate_to_vss(s, rw)
-    npn_rails(s, q1, q2)
-    for q in (q1, q2):
-        npn.place(s, q)
+    rails(s, zip(ns, nsp), zip(ps, psp))
+    gates_a(s, inp, mi1, main)
+    gates_gp(s, main)
+    gates_nand(s, nand, main)
+    net_a(s)
+    net_gp(s, inp, main, nsp[0])
+    net_an(s, inp, nand, mi1, main)
+    net_an2(s, inp, nand, main)
+    net_x(s, nand, main, q2)
+    net_b2(s, nand, main, q2)
+    net_g(s, nand, main)
+    mm4_gate_to_vdd(s, nand, main)
+    q2_emitter_to_vss(s, q2)
+    npn.place(s, q2)
     return s.finish(WIDTH, T.ROW_H)
 
 
-def gates(s: Script, rw: Rows) -> None:
-    ptop0 = r(rw.py0 - ENDCAP)
-    s.comment("GatPoly: NMOS fingers and their end caps")
-    for i, g in enumerate(NMOS_GATES):
-        x = gate_x(rw.nx, i)
-        s.paint("poly", x, rw.nbot(g), r(x + finger(g)[2]), COMB[0])
-    s.comment("GatPoly: PMOS fingers and their end caps")
-    for xs, (_, names) in zip(rw.px, PMOS_ISLANDS):
-        for i, g in enumerate(names):
-            x = gate_x(xs, i)
-            s.paint("poly", x, ptop0, r(x + finger(g)[2]), rw.ptop(g))
-    s.comment("GatPoly: MI2's finger, down into the A bar")
-    x0, x1 = rw.mi2_gate
-    s.paint("poly", x0, BAR[0], x1, r(MI2_Y0 + finger("MI2")[1] + ENDCAP))
-
-    s.comment("GatPoly: A, an, an and an2, one column each through the channel,"
-              " as wide as the NMOS finger up to the PMOS one")
-    for i in range(SHARED):
-        x = gate_x(rw.nx, i)
-        top = r(MI3_Y0 - ENDCAP) if i == 0 else ptop0
-        s.paint("poly", x, COMB[0], r(x + finger(NMOS_GATES[i])[2]), top)
-    x0, x1 = rw.pgate("MI1")
-    s.paint("poly", x0, r(MI3_Y0 - ENDCAP), x1, ptop0)
-    s.comment("GatPoly: the an comb over the MM2 fingers, the an2 bar from MM8 to MM3")
-    s.paint("poly", rw.ngate("MM2")[0], COMB[0], rw.ngate("MM2", 1)[1], COMB[1])
-    s.paint("poly", rw.ngate("MM8")[0], COMB[0], rw.ngate("MM3")[1], COMB[1])
-
-    s.comment("GatPoly: NMOS gates up to their lanes, PMOS gates down to theirs")
-    for name, net in (("MG4", "X"), ("MG3", "an")):
-        x0, x1 = rw.ngate(name)
-        s.paint("poly", x0, COMB[0], x1, LANE[net][1])
-    for name, net in (("MM6", "g"), ("MG2", "X"), ("MG1", "an")):
-        x0, x1 = rw.pgate(name)
-        s.paint("poly", x0, LANE[net][0], x1, ptop0)
+def bare(i: Island) -> frozenset[int]:
+    return frozenset(k for k, n in enumerate(i.cols) if n in BARE)
 
 
-# An island of Activ: x of its columns, their Metal1 spans, their nets.
-Island = tuple[list[float], dict[int, tuple[float, float]], list[str]]
-
-
-def rails(s: Script, nmos: list[Island], pmos: list[Island]) -> None:
-    h = T.ROW_H
+def rails(s: Script, nmos, pmos) -> None:
     s.comment("sources to the rails")
-    for xs, spans, cols in nmos:
-        for k, net in enumerate(cols):
+    for i, spans in nmos:
+        for k, net in enumerate(i.cols):
             if net == "VSS":
-                s.paint("metal1", xs[k], 0, r(xs[k] + CONT), spans[k][1])
-    for xs, spans, cols in pmos:
-        for k, net in enumerate(cols):
+                s.paint("metal1", i.xs[k], 0, r(i.xs[k] + CONT), spans[k][1])
+    for i, spans in pmos:
+        for k, net in enumerate(i.cols):
             if net == "VDD":
-                s.paint("metal1", xs[k], spans[k][0], r(xs[k] + CONT), h)
+                s.paint("metal1", i.xs[k], spans[k][0], r(i.xs[k] + CONT), T.ROW_H)
 
 
-def lane(s: Script, net: str, x0: float, x1: float) -> None:
-    s.paint("metal1", x0, LANE[net][0], x1, LANE[net][1])
+def gates_a(s: Script, inp: Island, mi1: Island, main: Island) -> None:
+    s.comment("GatPoly A: the input island's fingers, their comb over the tops, and"
+              " MI1, MI3 and MD1 down into it")
+    for k, g in enumerate(inp.gates):
+        x0, x1 = inp.gate(g, inp.gates[:k].count(g))
+        s.paint("poly", x0, r(inp.activ(g)[0] - ENDCAP), x1, COMB[1])
+    s.paint("poly", inp.gate("MI0")[0], COMB[0], inp.gate("MI2")[1], COMB[1])
+    stubs = [mi1.gate("MI1"), main.gate("MI3"), main.gate("MD1"), main.gate("MD1", 1)]
+    for (x0, x1), isl, g in zip(stubs, (mi1, main, main, main), ("MI1", "MI3", "MD1", "MD1")):
+        s.paint("poly", x0, COMB[0], x1, r(isl.activ(g)[1] + ENDCAP))
 
 
-def net_a(s: Script, rw: Rows) -> None:
-    s.comment("A: contact and pin A on its column; MI0's finger down to the A bar, the bar to MI2")
-    polycont(s, *A_PIN)
+def gates_gp(s: Script, main: Island) -> None:
+    s.comment("GatPoly gp: MP's fingers and the bar under them")
+    for k in range(16):
+        x0, x1 = main.gate("MP", k)
+        s.paint("poly", x0, GP_BAR[0], x1, r(PY0 + finger("MP")[1] + ENDCAP))
+    s.paint("poly", main.gate("MP")[0], GP_BAR[0], main.gate("MP", 15)[1], GP_BAR[1])
+
+
+def gates_nand(s: Script, nand: Island, main: Island) -> None:
+    s.comment("GatPoly of the NAND's island: MM8, MM3 down to the an2 bar; MG3 down to"
+              " its pair's bar; MG4A and MM4 up to their contacts over the tops")
+    for g, k in (("MM8", 0), ("MM3", 0), ("MM8", 1)):
+        x0, x1 = nand.gate(g, k)
+        s.paint("poly", x0, AN2_BAR[0], x1, r(NTOP + ENDCAP))
+    for g in ("MG3A", "MG3B"):
+        x0, x1 = nand.gate(g)
+        s.paint("poly", x0, MG3_BAR[0], x1, r(NTOP + ENDCAP))
+    s.paint("poly", nand.gate("MG3A")[0], MG3_BAR[0], nand.gate("MG3B")[1], MG3_BAR[1])
+    for g in ("MG4A", "MM4"):
+        x0, x1 = nand.gate(g)
+        s.paint("poly", x0, r(nand.activ(g)[0] - ENDCAP), x1, r(TOP_CONT_Y + 0.15))
+    x0, x1 = nand.gate("MG4B")
+    s.paint("poly", x0, r(mg4b_contact(nand)[1] - 0.15), x1, r(NTOP + ENDCAP))
+    s.comment("GatPoly of the PMOS of the NAND: MG2 and MG1 up to contacts over"
+              " their Activ, MM6 up to one over its top")
+    for g in ("MG2", "MG1", "MM6"):
+        x0, x1 = main.gate(g)
+        s.paint("poly", x0, r(PY0 - ENDCAP), x1, r(top_contact(main, g)[1] + 0.15))
+
+
+def top_contact(main: Island, name: str) -> tuple[float, float]:
+    """A gate contact over a PMOS finger's Activ."""
+    return mid(main.gate(name)), r(main.activ(name)[1] + CNT_GAP)
+
+
+def mg4b_contact(nand: Island) -> tuple[float, float]:
+    """MG4B's gate contact under its Activ, clear of the an2 bar by Gat.b."""
+    return r(nand.gate("MG4B")[0] + 0.23), r(AN2_BAR[1] + GAT_SPACE + 0.15)
+
+
+def net_a(s: Script) -> None:
+    s.comment("A: a contact on MI1's GatPoly, pin A beside it")
+    c = (0.76, r(A_PIN[1] + 0.18))
+    polycont(s, *c)
+    s.paint("metal1", r(c[0] - 0.13), r(A_PIN[1] - T.PIN_HALF), r(A_PIN[0] + T.PIN_HALF),
+            r(c[1] + 0.13))
     s.port("A", "metal1", r(A_PIN[0] - T.PIN_HALF), r(A_PIN[1] - T.PIN_HALF),
            r(A_PIN[0] + T.PIN_HALF), r(A_PIN[1] + T.PIN_HALF), 1, "input", "signal")
-    x0, x1 = rw.ngate("MI0")
-    s.paint("poly", x0, BAR[0], x1, rw.nbot("MI0"))
-    s.paint("poly", x0, BAR[0], rw.mi2_gate[1], BAR[1])
 
 
-def net_an(s: Script, rw: Rows) -> None:
-    s.comment("an: MI0's drain to the comb, Metal2 up to MI1's drain;"
-              " the comb over an2's contact down to the an lane")
-    x = rw.ncol("an")
-    c = (r(rw.ngate("MM2")[0] + 0.10), mid(COMB))
+def net_gp(s: Script, inp: Island, main: Island, spans: dict) -> None:
+    s.comment("gp: the NMOS drains and MD1's up and down to the gp lane, a contact on"
+              " MP's bar left of its first drain")
+    xs = [inp.col("gp", k) for k in range(4)]
+    for x in xs:
+        s.paint("metal1", x, spans[inp.xs.index(x)][1], r(x + CONT), LANE[1])
+    x = main.col("gp")
+    s.paint("metal1", x, LANE[0], r(x + CONT), r(PY0 + ENC - 0.05))
+    c = (r(main.gate("MP")[0] + 0.20), mid(GP_BAR))
     polycont(s, *c)
-    s.paint("metal1", x, N_TOP, r(x + CONT), r(c[1] + 0.13))
-    s.paint("metal1", x, r(c[1] - 0.13), r(c[0] + 0.13), r(c[1] + 0.13))
-    metal2(s, M2["an"], c[1], P_VIA_Y)
-    up = mid(rw.ngate("MM2", 1))
-    polycont(s, up, mid(LANE["g"]))
-    drop = r(mid(rw.ngate("MM8")) + 0.31)           # M1.b past an2's contact
-    s.paint("metal1", r(up - 0.13), LANE["g"][0], r(drop + 0.30), LANE["g"][1])
-    s.paint("metal1", drop, LANE["an"][0], r(drop + 0.30), LANE["g"][1])
-    ends = [polycont_on(s, rw.ngate("MG3"), "an"), polycont_on(s, rw.pgate("MG1"), "an")]
-    lane(s, "an", drop, r(max(ends) + 0.13))
+    s.paint("metal1", r(c[0] - 0.13), LANE[0], r(c[0] + 0.13), c[1])
+    s.paint("metal1", xs[0], LANE[0], r(xs[-1] + CONT), LANE[1])
 
 
-def net_an2(s: Script, rw: Rows, mi2: dict, mi3: dict) -> None:
-    s.comment("an2: MI3's drain along the lane to MM8's column; MM3's gate down to MI2's drain")
-    x = rw.mi3x[0]
-    s.paint("metal1", x, LANE["an2"][0], r(x + CONT), mi3[0][1])
-    c = polycont_on(s, rw.ngate("MM8"), "an2")
-    lane(s, "an2", x, r(c + 0.13))
-    x0, x1 = rw.ngate("MM3")
-    s.paint("poly", x0, MM3_GATE_Y, x1, rw.nbot("MM3"))
-    polycont(s, mid((x0, x1)), MM3_GATE_Y)
-    x = rw.mi2x[0]
-    s.paint("metal1", x, mi2[0][0], r(x + CONT), MM3_GATE_Y)
+def net_an(s: Script, inp: Island, nand: Island, mi1: Island, main: Island) -> None:
+    s.comment("an: MI0's and MI1's drains joined; Metal2 under the NMOS to the MG3"
+              " pair's contact, up over MP and down to MG1's contact")
+    x = inp.col("an")
+    s.paint("metal1", x, r(AN_Y - 0.145), r(x + CONT), r(PY0 + ENC))
+    v0 = (r(x + 0.19), AN_Y)
+    via1(s, *v0)
+    c = (r(nand.gate("MG3A")[0] + 0.11), mid(MG3_BAR))
+    polycont(s, *c)
+    via1(s, *c)
+    min_area(s, c)
+    m1 = top_contact(main, "MG1")
+    polycont(s, *m1)
+    v1 = (r(m1[0] - 0.05), r(m1[1] + 0.42))
+    via1(s, *v1)
+    s.paint("metal1", r(v1[0] - 0.145), m1[1], r(v1[0] + 0.145), v1[1])
+    s.paint("metal2", v0[0], r(AN_Y - 0.10), c[0], r(AN_Y + 0.10))
+    s.paint("metal2", r(c[0] - 0.10), AN_Y, r(c[0] + 0.10), r(AN_TOP_Y + 0.10))
+    s.paint("metal2", r(c[0] - 0.10), r(AN_TOP_Y - 0.10), r(v1[0] + 0.10), r(AN_TOP_Y + 0.10))
+    s.paint("metal2", r(v1[0] - 0.10), v1[1], r(v1[0] + 0.10), AN_TOP_Y)
 
 
-def polycont_on(s: Script, gate: tuple[float, float], net: str) -> float:
-    """A contact on a gate's GatPoly in the lane of `net`; returns its x."""
-    x = mid(gate)
-    polycont(s, x, mid(LANE[net]))
-    return x
+def net_an2(s: Script, inp: Island, nand: Island, main: Island) -> None:
+    s.comment("an2: MI2's drain down and along to the an2 bar; Metal2 up from it"
+              " and over to MI3's drain")
+    x = inp.col("an2")
+    c = (r(nand.gate("MM8")[0] - 1.25), mid(AN2_BAR))
+    s.paint("poly", r(c[0] - 0.15), AN2_BAR[0], nand.gate("MM8", 1)[1], AN2_BAR[1])
+    polycont(s, *c)
+    s.paint("metal1", x, r(AN2_BAR[0] + 0.02), r(x + CONT), NTOP)
+    s.paint("metal1", x, r(AN2_BAR[0] + 0.02), r(c[0] + 0.13), r(AN2_BAR[1] - 0.02))
+    v0 = (r(x + 0.08), 2.20)
+    v1 = (r(main.col("an2") + 0.08), AN2_Y)
+    via1(s, *v0)
+    via1(s, *v1)
+    s.paint("metal2", r(v0[0] - 0.10), v0[1], r(v0[0] + 0.10), v1[1])
+    s.paint("metal2", v1[0], r(AN2_Y - 0.10), r(v0[0] + 0.10), r(AN2_Y + 0.10))
 
 
-def net_b1(s: Script, rw: Rows, q1: Npn) -> None:
-    s.comment("b1: MM2's drain up to the lane, MM1's drain and MM5's source on Metal2,"
-              " the lane into Q1's base")
-    nx = rw.ncol("b1")
-    s.paint("metal1", nx, N_TOP, r(nx + CONT), LANE["b1"][1])
-    for x in (M2["MM1_D"], M2["b1"]):
-        metal2(s, x, mid(LANE["b1"]), P_VIA_Y)
-    base = q1.at(npn.BASE_M1)
-    drop = r(base[0] + LANDING)
-    lane(s, "b1", min(nx, r(M2["MM1_D"] - 0.145)), drop)
-    s.paint("metal1", base[0], base[1], drop, LANE["b1"][1])
-
-
-def net_x(s: Script, rw: Rows, q1: Npn, q2: Npn) -> None:
-    s.comment("X: NMOS and PMOS drains on Metal2, the lane through Q1's emitter to Q2's collector")
-    e1 = q1.at(npn.EMITTER_M1)
-    if not (e1[1] <= LANE["X"][0] and LANE["X"][1] <= e1[3]):
-        raise ValueError("the X lane misses Q1's emitter")
-    x = M2["X"]
-    metal2(s, x, N_VIA_Y, P_VIA_Y)
-    via1(s, x, mid(LANE["X"]))
-    k = NMOS_COLS.index("X")
-    s.paint("metal1", r(x - 0.145), r(N_VIA_Y - 0.145), r(rw.nx[k] + CONT), r(N_VIA_Y + 0.145))
-    polycont_on(s, rw.ngate("MG4"), "X")
-    polycont_on(s, rw.pgate("MG2"), "X")
+def net_x(s: Script, nand: Island, main: Island, q2: Npn) -> None:
+    s.comment("X: MP's drains down to the X lane, the lane to Q2's collector; the NAND"
+              " island's drains and MG4's gates onto it; MG2's gate on Metal2")
     c2 = q2.at(npn.COLLECTOR_M1)
-    up = r(c2[0] + LANDING)
-    lane(s, "X", r(x - 0.145), up)
-    s.paint("metal1", c2[0], LANE["X"][0], up, c2[3])
-    s.port("X", "metal1", r(X_PIN[0] - T.PIN_HALF), LANE["X"][0],
-           r(X_PIN[0] + T.PIN_HALF), LANE["X"][1], 2, "output", "signal")
+    end = r(c2[0] + LANDING)
+    x0 = main.col("X")
+    s.paint("metal1", x0, X_LANE[0], end, X_LANE[1])
+    for k in range(8):
+        x = main.col("X", k)
+        s.paint("metal1", x, X_LANE[0], r(x + CONT), r(PY0 + ENC))
+    s.paint("metal1", c2[0], X_LANE[0], end, c2[3])
+    x = nand.col("X")
+    s.paint("metal1", x, NTOP - 0.05, r(x + CONT), X_LANE[0])
+    g = (mid(nand.gate("MG4A")), TOP_CONT_Y)
+    polycont(s, *g)
+    s.paint("metal1", r(g[0] - 0.13), g[1], r(g[0] + 0.13), X_LANE[0])
+    jumper(s, r(nand.col("X", 1) + 0.08), 2.66, mid(X_LANE))
+    b = mg4b_contact(nand)
+    polycont(s, *b)
+    jumper(s, b[0], b[1], mid(X_LANE))
+    min_area(s, b)
+    m2 = top_contact(main, "MG2")
+    polycont(s, *m2)
+    jumper(s, r(m2[0] + 0.03), r(m2[1] + 0.22), mid(X_LANE))
+    s.port("X", "metal1", r(X_PIN[0] - T.PIN_HALF), r(X_PIN[1] - T.PIN_HALF),
+           r(X_PIN[0] + T.PIN_HALF), r(X_PIN[1] + T.PIN_HALF), 2, "output", "signal")
 
 
-def net_b2(s: Script, rw: Rows, q2: Npn) -> None:
-    s.comment("b2: MM3 and MM4 into the lane, MM6's drain on Metal2, under Q1's base to Q2's")
-    x = rw.ncol("b2")
-    s.paint("metal1", x, N_TOP, r(x + CONT), LANE["b2"][1])
-    metal2(s, M2["b2"], mid(LANE["b2"]), P_VIA_Y)
+def min_area(s: Script, at: tuple[float, float]) -> None:
+    """Metal1 of a Via1 over a gate contact grown downwards to M1.d's 0.09 um2."""
+    x, y = at
+    s.paint("metal1", r(x - 0.145), r(y - 0.19), r(x + 0.145), r(y + 0.145))
+
+
+def jumper(s: Script, x: float, y0: float, y1: float) -> None:
+    """Metal2 on x from one Via1 to another."""
+    via1(s, x, y0)
+    via1(s, x, y1)
+    s.paint("metal2", r(x - 0.10), min(y0, y1), r(x + 0.10), max(y0, y1))
+
+
+def net_b2(s: Script, nand: Island, main: Island, q2: Npn) -> None:
+    s.comment("b2: MM3's and MM4's drain up to the lane, MM6's drain onto it on Metal2,"
+              " the lane to Q2's base")
     base = q2.at(npn.BASE_M1)
-    under = (2.40, 2.64)                             # 0.32 under Q1's base bar
-    drop = (9.00, 9.30)                              # between the NMOS row and Q1's ring
-    lane(s, "b2", x, drop[1])
-    s.paint("metal1", drop[0], under[0], drop[1], LANE["b2"][1])
-    s.paint("metal1", drop[0], under[0], r(base[0] + LANDING), under[1])
-    s.paint("metal1", base[0], under[0], r(base[0] + LANDING), base[3])
+    x = nand.col("b2")
+    p = r(main.col("b2") + 0.08)
+    s.paint("metal1", x, r(NTOP - 0.05), r(x + CONT), LANE[1])
+    s.paint("metal1", r(p - 0.145), LANE[0], r(base[0] + LANDING), LANE[1])
+    s.paint("metal1", base[0], base[1], r(base[0] + LANDING), LANE[1])
+    jumper(s, p, mid(LANE), JUMP_Y)
 
 
-def net_g(s: Script, rw: Rows) -> None:
-    s.comment("g: MG3's drain on Metal2 to the g lane, MG1 and MG2 drains down to it, MM6's gate")
-    x = M2["g"]
-    metal2(s, x, N_VIA_Y, mid(LANE["g"]))
-    c = polycont_on(s, rw.pgate("MM6"), "g")
-    px = rw.pcol(1, "g")
-    s.paint("metal1", px, LANE["g"][0], r(px + CONT), r(rw.py0 + ENC))
-    lane(s, "g", r(c - 0.13), r(x + 0.145))
+def net_g(s: Script, nand: Island, main: Island) -> None:
+    s.comment("g: MG3's drain along the lane, on Metal2 up to MG1's and MG2's drain"
+              " and over to MM6's gate contact")
+    x = nand.col("g")
+    v = r(main.col("g") + 0.14)
+    s.paint("metal1", x, r(NTOP - 0.05), r(x + CONT), LANE[1])
+    s.paint("metal1", x, LANE[0], r(v + 0.145), LANE[1])
+    via1(s, v, mid(LANE))
+    via1(s, v, 5.00)
+    m6 = top_contact(main, "MM6")
+    polycont(s, *m6)
+    top = (r(m6[0] + 0.07), r(m6[1] + 0.12))
+    via1(s, *top)
+    s.paint("metal2", r(v - 0.10), mid(LANE), r(v + 0.10), r(G_Y + 0.10))
+    s.paint("metal2", r(v - 0.10), r(G_Y - 0.10), r(top[0] + 0.10), r(G_Y + 0.10))
+    s.paint("metal2", r(top[0] - 0.10), G_Y, r(top[0] + 0.10), top[1])
 
 
-def mm4_gate_to_vdd(s: Script, rw: Rows) -> None:
-    s.comment("MM4's gate to VDD: GatPoly down under its Activ, Metal2 up to the rail")
-    v = M2["VDD"]
-    c = r(v - 0.42)                                 # beside the Via1, not under it
-    x0, x1 = rw.ngate("MM4")
-    if not x0 + 0.15 <= c <= x1 - 0.15:
-        raise ValueError("MM4's gate contact is not under its gate")
-    s.paint("poly", r(c - 0.15), r(VDD_GATE_Y - 0.15), r(c + 0.15), rw.nbot("MM4"))
-    polycont(s, c, VDD_GATE_Y)
-    s.paint("metal1", r(c - 0.13), r(VDD_GATE_Y - 0.13), v, r(VDD_GATE_Y + 0.13))
-    metal2(s, v, VDD_GATE_Y, T.ROW_H)
+def mm4_gate_to_vdd(s: Script, nand: Island, main: Island) -> None:
+    s.comment("MM4's gate to VDD: a contact over its Activ, Metal2 up to a VDD column")
+    c = (r(main.col("VDD", -1) + 0.08), TOP_CONT_Y)
+    x0, x1 = nand.gate("MM4")
+    if not x0 + 0.15 <= c[0] <= x1 - 0.15:
+        raise ValueError("MM4's gate contact is not over its gate")
+    polycont(s, *c)
+    jumper(s, c[0], c[1], JUMP_Y)
+    s.paint("metal1", r(c[0] - 0.17), r(c[1] - 0.145), r(c[0] + 0.17), r(c[1] + 0.145))
 
 
-def mm5_gate_to_vss(s: Script, rw: Rows) -> None:
-    s.comment("MM5's gate to VSS: GatPoly up over its Activ, Metal2 down to the rail")
-    x0, x1 = rw.pgate("MM5")
-    c = mid((x0, x1))
-    v = M2["VSS"]
-    s.paint("poly", x0, rw.ptop("MM5"), x1, r(VSS_GATE_Y + 0.15))
-    polycont(s, c, VSS_GATE_Y)
-    top = r(VSS_GATE_Y + 0.45)                      # the Via1 above the contact
-    s.paint("metal1", r(v - 0.145), r(VSS_GATE_Y - 0.13), r(c + 0.13), top)
-    metal2(s, v, 0, top)
-
-
-def npn_rails(s: Script, q1: Npn, q2: Npn) -> None:
-    s.comment("Q1's collector to VDD")
-    c1 = q1.at(npn.COLLECTOR_M1)
-    cx = mid((c1[0], c1[2]))
-    s.paint("metal1", r(cx - 0.25), c1[1], r(cx + 0.25), T.ROW_H)
+def q2_emitter_to_vss(s: Script, q2: Npn) -> None:
     s.comment("Q2's emitter to VSS on Metal2")
     e2 = q2.at(npn.EMITTER_M2)
-    x = M2["Q2_E"]
+    x = Q2_E_TRACK
     via1(s, x, 0)
     s.paint("metal2", r(x - 0.10), -0.145, r(x + 0.10), r(e2[1] + 0.20))
 
@@ -442,7 +440,7 @@ def skeleton_bibuf(s: Script, npns: list[Npn], nactiv_x1: float) -> None:
     if WIDTH - NWELL_EDGE_X0 < NW_ENC - 1e-9:
         raise ValueError("the NWell along the right edge is narrower than NW.a")
     s.comment("NWell: the MOS part, along the right edge, and along the VDD edge;"
-              " 2.20 from each TRANS")
+              " 2.20 from TRANS")
     for b in nwell:
         s.paint("nwell", *b)
     x0, x1, top = npn.oxide_cut(npns)

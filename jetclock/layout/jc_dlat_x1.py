@@ -48,13 +48,13 @@ ROWS = {
     "p_lo": (["D", "m", "k1", "VDD"], ["MT1", "MK3", "MK2"]),
     "p_up": (["gb", "VDD", "mf"], ["MG1", "MF1"]),
 }
-P_LO_Y0 = 5.00                  # its VDD column M1.b above the A wire
+P_LO_Y0 = 5.00                  # its VDD column M1.b above the m wire
 EDGE = {"n_lo": (T.NMOS_Y0, False), "n_up": (T.NMOS_Y1, True),
         "p_lo": (P_LO_Y0, False), "p_up": (T.PMOS_Y1, True)}
 SERIES = {"k0", "k1"}           # shared Activ, no contact
 
 CORE_W = round(7 * T.SITE_W, 3)             # 3.36 um
-WIDTH = round(CORE_W + bibuf.WIDTH, 3)      # 29.28 um, 61 sites
+WIDTH = round(CORE_W + bibuf.WIDTH, 3)      # 33.12 um, 69 sites
 PITCH_L = T.HV_NMOS_LMIN                    # every column pitch holds an NMOS gate
 XS = columns([PITCH_L] * 3, T.ACTIV_SIDE + 0.07)
 ENDCAP = 0.18                   # Gat.c
@@ -69,6 +69,8 @@ GATE_PIN = (4 * T.TRACK_X, 9 * T.TRACK_Y)
 D_PIN = (1 * T.TRACK_X, 9 * T.TRACK_Y)
 MF_N_Y = 1.80                   # mf's contact on G3, under MK0
 GB_TRACK = 5 * T.TRACK_X        # gb's Metal2 from n_lo to p_up
+M_WIRE_Y = round(11 * T.TRACK_Y, 3)  # m's Metal1 through the channel, 4.62
+M_VIA_X = 3.00                  # where m steps onto Metal2 to reach jc_bibuf_x4's A
 M1_SPACE = 0.18                 # M1.b
 # MT1's contact: gb's Metal1 along it keeps M1.b from the top of D's column.
 MT1_CONT_Y = round(P_LO_Y0 + DEVICES["MT1"][4] - M1_IN + M1_SPACE + PAD / 2, 3)
@@ -118,9 +120,9 @@ def check_rows() -> None:
 
 def draw() -> str:
     check_rows()
-    a_top = r(bibuf.A_PIN[1] + T.PIN_HALF)
+    a_top = r(M_WIRE_Y + T.PIN_HALF)
     if P_LO_Y0 + M1_IN - a_top < M1_SPACE:
-        raise ValueError("p_lo's contacts within M1.b of the A wire")
+        raise ValueError("p_lo's contacts within M1.b of the m wire")
     core = Script(CORE, __name__)
     skeleton_core(core)
     spans = {name: draw_row(core, name) for name in ROWS}
@@ -166,10 +168,15 @@ def cell_rails(s: Script) -> None:
 
 
 def a_wire(s: Script) -> None:
-    s.comment("m: the core's m column to jc_bibuf_x4's A")
-    a_x1 = r(CORE_W + bibuf.A_PIN[0] + T.PIN_HALF)
-    a_y = bibuf.A_PIN[1]
-    s.paint("metal1", XS[1], r(a_y - T.PIN_HALF), a_x1, r(a_y + T.PIN_HALF))
+    s.comment("m: the core's m column along the channel, on Metal2 down and over"
+              " the cell's left columns to jc_bibuf_x4's A")
+    y0, y1 = r(M_WIRE_Y - T.PIN_HALF), r(M_WIRE_Y + T.PIN_HALF)
+    s.paint("metal1", XS[1], y0, r(M_VIA_X + 0.145), y1)
+    a = (r(CORE_W + bibuf.A_PIN[0]), bibuf.A_PIN[1])
+    via1(s, M_VIA_X, M_WIRE_Y)
+    via1(s, *a)
+    s.paint("metal2", r(M_VIA_X - 0.10), r(a[1] - 0.10), r(M_VIA_X + 0.10), M_WIRE_Y)
+    s.paint("metal2", r(M_VIA_X - 0.10), r(a[1] - 0.10), r(a[0] + 0.10), r(a[1] + 0.10))
 
 
 def pins(s: Script) -> None:
