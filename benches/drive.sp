@@ -21,8 +21,8 @@
 .param c_wire = 10f
 .param cl_clk = {nff * (c_gate + c_inv_a) + c_wire}
 .param tlead = 1n
-* today's cell rises into 1 pF at slow in tens of ns
-.param thalf = 100n
+* jc_bibuf_x4 settles into 2 pF at slow within 9 ns (its rated half periods)
+.param thalf = 20n
 .param tstep = 10p
 .param tstop = {tlead + 2 * thalf}
 .param lo = 0.2

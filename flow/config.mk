@@ -18,8 +18,8 @@ export SDC_FILE            = $(JC_ROOT)/flow/jc_johnson.sdc
 # (template.TAP_PITCH_SITES, 77) and a jc_tap, so flow/tapcell.tcl puts its
 # taps exactly one pitch apart, leaving 73 free sites between them: room for the
 # widest cell, jc_dlat_x1 (69), and for the clock gate and clock mux to come.
-# Ten rows hold 20 such spans, one for each of the 10 wide cells (8 jc_dlat_x1,
-# two jc_bibuf_x4) with the 5 jc_inv_x2 beside them.
+# Ten rows hold 20 such spans, one for each of the 9 wide cells (8 jc_dlat_x1,
+# one jc_bibuf_x4) with the 5 jc_inv_x2 beside them.
 export DIE_AREA  = 0 0 85.44 131.04
 export CORE_AREA = 4.8 10.92 80.64 120.12
 export PLACE_DENSITY = 0.60
@@ -32,9 +32,9 @@ export OR_SEED = 17
 # find jc_bibuf_x4 by themselves: repair_design would insert it, and
 # clock_tree_synthesis takes it as root and sink buffer and builds an H-tree of
 # it.  Neither has a switch; flow/no_buffer.tcl turns both into a note.  The
-# clock's tree is drawn by hand in flow/jc_johnson.v: two jc_bibuf_x4
-# (clock_driver_a, clock_driver_b), each driving half the latch pairs (the
-# slaves' GATE, the masters' jc_inv_x2) within its rated load.
+# clock's tree is drawn by hand in flow/jc_johnson.v: one jc_bibuf_x4
+# (clock_driver) drives every latch pair (the slaves' GATE, the masters'
+# jc_inv_x2) within its rated load.
 # repair_clock_inverters (before CTS) still runs: it gives each clock inverter
 # one latch, as flow/techmap.v already does.  remove_buffers is a note too: it
 # takes the clock drivers out (RSZ-0026).

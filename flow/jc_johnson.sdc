@@ -1,5 +1,5 @@
-# jc_johnson: the clock at port clk, through two jc_bibuf_x4 (clock_driver_a
-# and _b) to the latch pairs; the outputs q timed against it.
+# jc_johnson: the clock at port clk, through one jc_bibuf_x4 (clock_driver)
+# to the latch pairs; the outputs q timed against it.
 #
 # Period 20 ns.  Its half period, 10 ns, meets the rated half periods of the
 # cells on the clock net (min_pulse_width, liberty/jc_slow.lib): jc_inv_x2 A

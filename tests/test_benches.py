@@ -14,7 +14,9 @@ from jetclock.tools import ToolError
 
 from conftest import ROOT
 
-CDL = ".SUBCKT jc_bi A X VDD VSS\nXQ1 VDD b X VSS npn13G2\n.ENDS\n"
+CDL = ".SUBCKT jc_bi A X VDD VSS\nXQ1 VDD b X VSS npn13G2\nXQ2 X b2 VSS VSS npn13G2\n.ENDS\n"
+# the pull-down alone, as the redrawn jc_bibuf_x4
+CDL_Q2 = ".SUBCKT jc_bi A X VDD VSS\nXQ2 X b2 VSS VSS npn13G2\n.ENDS\n"
 # an inverting BiCMOS cell whose ports are in another order
 CDL_BJ = ".SUBCKT jc_bj VSS A VDD Y\nXQ1 VDD b Y VSS npn13G2\n.ENDS\n"
 WIDTHS = re.compile(r"\n *min_pulse_width_(high|low) : [^;]*;")
@@ -157,8 +159,8 @@ def test_write_writes_neither_deck_unless_both(project, tmp_path):
 
 
 # --- the worst Vce, by hand ---------------------------------------------------------------
-def run_with(project, stand_in: str) -> float:
-    """vce_max_v of the generated deck with jc_bi as stand_in, at 1.32 V."""
+def run_with(project, stand_in: str, figure: str = "vce_max_v") -> float:
+    """A figure of the generated vce deck with jc_bi as stand_in, at 1.32 V."""
     d = project / "run"
     d.mkdir()
     cell = f".subckt jc_bi A X VDD VSS\n{stand_in}\n.ends\n"
@@ -168,7 +170,7 @@ def run_with(project, stand_in: str) -> float:
     assert ngspice, "ngspice is not on PATH"
     p = subprocess.run([ngspice, "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
-    found = re.findall(r"^vce_max_v = (\S+)$", p.stdout, re.M)
+    found = re.findall(rf"^{figure} = (\S+)$", p.stdout, re.M)
     assert p.returncode == 0 and len(found) == 1, p.stdout[-2000:] + p.stderr[-2000:]
     return float(found[0])
 
@@ -181,6 +183,25 @@ def test_output_overshoot_is_q2_s_vce(project):
 def test_output_undershoot_is_q1_s_vce(project):
     # X swings from -0.2 V to 0.9 VDD - 0.2 V: Q1's Vce 1.52 V beats Q2's 0.988 V
     assert run_with(project, "E1 X n1 A VSS 0.9\nV1 n1 VSS -0.2") == pytest.approx(1.52, abs=1e-3)
+
+
+def test_without_q1_the_undershoot_is_no_vce(project):
+    (project / "netlists" / "jc_bi.cdl").write_text(CDL_Q2)
+    assert run_with(project, "E1 X n1 A VSS 0.9\nV1 n1 VSS -0.2") == pytest.approx(0.988, abs=1e-3)
+
+
+def test_an_npn13g2_on_an_inner_net_fails(project):
+    (project / "netlists" / "jc_bi.cdl").write_text(CDL.replace("XQ2 X b2 VSS", "XQ2 X b2 e2"))
+    with pytest.raises(ToolError, match="XQ2 has its collector or emitter on e2, not a pin"):
+        vce_deck(project)
+
+
+@pytest.mark.parametrize("dip, rebound", [(0.0, 0.0), (0.15, 0.05), (0.09, 0.0)])
+def test_rebound_past_the_band_by_hand(project, dip, rebound):
+    # X follows A; once high it dips to (1 - dip) VDD for 1 ns: past the band
+    # of 0.10 VDD by dip - 0.10, or not at all
+    x = f"B1 X VSS V = v(A) * (1 - {dip} * (time > 15n) * (time < 16n))"
+    assert run_with(project, x, "rebound_frac") == pytest.approx(rebound, abs=1e-3)
 
 
 # --- swing: the rated use ------------------------------------------------------------------
@@ -428,3 +449,10 @@ def run_swing_again(project, cells, edit):
     import shutil as sh
     sh.rmtree(project / "run")
     return run_swing(project, cells, edit)
+
+
+@pytest.mark.parametrize("bump, rebound", [(0.15, 0.05), (0.09, 0.0)])
+def test_rebound_past_the_low_band_by_hand(project, bump, rebound):
+    # once low, X rises to bump * VDD for 1 ns
+    x = f"B1 X VSS V = v(A) + {bump} * v(VDD) * (time > 35n) * (time < 36n)"
+    assert run_with(project, x, "rebound_frac") == pytest.approx(rebound, abs=1e-3)

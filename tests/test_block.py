@@ -14,6 +14,8 @@ from typing import NamedTuple
 import pytest
 
 from jetclock import platform as P
+from jetclock.char.lookup import arc_tables, bilinear
+from jetclock.char.lookup import load as load_liberty
 from jetclock import template as T
 from jetclock.layout import CELLS, module
 from jetclock.tools import ROOT, ToolError
@@ -227,16 +229,42 @@ def test_synth_on_jc_typ_lib_uses_only_its_cells(tmp_path):
 # Liberty: fixture_lib (the counter fixture).
 def test_counter_cells(counter):
     count = {t: sum(c.type == t for c in counter) for t in {c.type for c in counter}}
-    assert count == {"jc_dlat_x1": 2 * BITS, "jc_inv_x2": BITS + 1, "jc_bibuf_x4": 2}
+    assert count == {"jc_dlat_x1": 2 * BITS, "jc_inv_x2": BITS + 1, "jc_bibuf_x4": 1}
 
 
-def test_clock_driven_by_two_jc_bibuf_x4_from_port_clk_each_with_half_the_pairs(counter):
+def test_clock_driven_by_one_jc_bibuf_x4_from_port_clk_with_every_pair(counter):
     drivers = [c for c in counter if c.type == "jc_bibuf_x4"]
-    assert [c.pins["A"] for c in drivers] == ["clk", "clk"]
-    assert len(clocks(counter)) == 2
-    for net in clocks(counter):
-        assert all(c.type in ("jc_dlat_x1", "jc_inv_x2") for c in loads(counter, net))
-        assert len(loads(counter, net)) == BITS
+    assert [c.pins["A"] for c in drivers] == ["clk"]
+    (net,) = clocks(counter)
+    assert all(c.type in ("jc_dlat_x1", "jc_inv_x2") for c in loads(counter, net))
+    assert len(loads(counter, net)) == 2 * BITS
+
+
+# Liberty: REAL_LIB.  The clock net as the drive bench takes it: each flip-flop's
+# slave GATE and master jc_inv_x2 A, and 10 fF of wire for four of them.
+CLOCK_WIRE_PF = 0.010
+CLOCK_PIN_SLEW_NS = 0.150
+
+
+def clock_net(lib, flip_flops: int) -> tuple[float, float, float]:
+    """Load, rated load and worse output slew of one jc_bibuf_x4 driving the
+    clock of `flip_flops`, driven itself as the SDC's clk is (jc_inv_x2)."""
+    cap = lambda cell, pin: float(lib.find("cell", cell)[0].find("pin", pin)[0].attrs["capacitance"])
+    load_pf = flip_flops * (cap("jc_dlat_x1", "GATE") + cap("jc_inv_x2", "A")) + CLOCK_WIRE_PF
+    rated = float(lib.find("cell", "jc_bibuf_x4")[0].find("pin", "X")[0].attrs["max_capacitance"])
+    inv = arc_tables(lib, "jc_inv_x2", "A", "Y")
+    first = inv["rise_transition"][0][0]
+    a_pf = cap("jc_bibuf_x4", "A")
+    s_in = max(bilinear(inv[k], first, a_pf) for k in ("rise_transition", "fall_transition"))
+    buf = arc_tables(lib, "jc_bibuf_x4", "A", "X")
+    s_out = max(bilinear(buf[k], s_in, load_pf) for k in ("rise_transition", "fall_transition"))
+    return load_pf, rated, s_out
+
+
+def test_one_clock_driver_holds_the_counter_within_its_rating_and_the_clock_pin_slew():
+    load_pf, rated, slew = clock_net(load_liberty(REAL_LIB), BITS)
+    assert load_pf <= rated
+    assert slew <= CLOCK_PIN_SLEW_NS, f"{slew * 1e3:.1f} ps into {BITS} flip-flops"
 
 
 def test_each_flip_flop_is_a_latch_pair_with_jc_inv_x2_on_the_master_gate(counter):

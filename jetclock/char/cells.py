@@ -77,10 +77,14 @@ class Latch:
     enable: str                     # transparent while 1
     state: str = "IQ"
     # jc_dlat_x1 at slow, fastest slews: 1.0 ns left Q's rise 10 % late,
-    # 1.2 ns within 3 % (run u4-dlat-char)
-    open_ns: float = 2.0
+    # 1.2 ns within 3 % (run u4-dlat-char); since m drives the redrawn
+    # jc_bibuf_x4's 52 fF of A, 2.03 ns still fails (run u5b-char-a)
+    open_ns: float = 4.0
     closed_ns: float = 0.5
-    tail_ns: float = 1.5
+    # jc_dlat_x1 at typ: with D 0.78 ns before GATE's fall, m (52 fF of
+    # jc_bibuf_x4's A since unit 5b) was left between the rails and Q fell
+    # 7 ns later, past a 1.5 ns tail (tests/test_latch.py, second simulation)
+    tail_ns: float = 8.0
 
 
 @dataclass(frozen=True)

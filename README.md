@@ -44,7 +44,7 @@ yet.
 | jc_tap | NWell tie to VDD, substrate tie to VSS | drawn |
 | jc_inv_x2 | Y = !A, thick-oxide CMOS | drawn; Liberty at typ, slow, fast |
 | jc_fill1 | one site of filler | drawn |
-| jc_bibuf_x4 | X = A, the BCD-5 port with two npn13G2 | drawn; Liberty at typ, slow, fast; doc/supply.md, doc/study.md |
+| jc_bibuf_x4 | X = A: a PMOS pull-up (doc/pullup.md, binmos_md1) and the BCD-5 port's npn13G2 pull-down | drawn; Liberty at typ, slow, fast; benches/drive.sp; doc/supply.md, doc/study.md |
 | jc_dlat_x1 | Q follows D while GATE = 1: a latch core before jc_bibuf_x4 | drawn; Liberty at typ, slow, fast (setup, hold, pulse width); doc/study.md |
 
 The plan's other cells (jc_bibuf_n_x4, jc_buf_x4,

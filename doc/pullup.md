@@ -226,7 +226,8 @@ With binmos_md1, jc_bibuf_x4 is 62 sites and jc_dlat_x1 (its 7-site latch
 core before it) 69, past the 62 free between taps 66 sites apart.  For unit
 5b: the widest cell then needs a tap pitch of at least 73 sites (69 and the
 4-site jc_tap), 35.04 µm; LU.a and LU.b (20 µm from any diffusion to its tie)
-allow at most 83 sites, 39.84 µm (a diffusion midway 19.92 µm from a tie).
+allow at most 84 sites, 40.32 µm, measured from where jc_tap draws its ties
+(doc/template.md, "Taps"; this study first gave 83, taking half the pitch).
 A pitch of 77 sites, 36.96 µm (18.48 µm midway), leaves jc_icg_x4 and
 jc_clkmux2_x4 up to 73 sites: the output stage and 11 sites of latch and
 gating.

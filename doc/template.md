@@ -138,14 +138,14 @@ Taking P / 2 instead of the ties' place gives 83 sites (doc/pullup.md,
 `template.tap_pitch_sites(widest, room)` returns 4 sites more than the
 widest row cell or the room kept for cells still to come, whichever is
 wider, and refuses (ValueError) a pitch past 20.  The widest cell drawn is
-`WIDEST_CELL_SITES` (jc_dlat_x1, 61; a test holds it to the layout modules);
+`WIDEST_CELL_SITES` (jc_dlat_x1, 69; a test holds it to the layout modules);
 the room, `ROOM_SITES`, is 73: jc_icg_x4 and jc_clkmux2_x4 (units 7 and 8)
 must fit the same span, as jc_bibuf_x4's output stage (62 sites with the
 BiNMOS pull-up of doc/pullup.md) and 11 sites of latch and gating.  So the
 pitch, `TAP_PITCH_MAX`, is 77 sites, 36.96: 73 free, a diffusion at most
 18.14 from a tie (LU.b 17.94), 1.86 within LU.a.  A clock gate or clock mux
-may grow to 80 sites before the template refuses the pitch; jc_dlat_x1 with
-a 62- to 64-site jc_bibuf_x4 is 69 to 71.
+may grow to 80 sites before the template refuses the pitch; jc_dlat_x1, the
+7-site latch core before the redrawn 62-site jc_bibuf_x4 (unit 5b), is 69.
 
 The distances are straight lines.  The kit's maximal deck, with its
 latch-up rules on, measures LU.a through NWell, and the NWell cut around an
@@ -187,7 +187,8 @@ across both rails at several offsets and flips.  Run u3-bibuf-layout
 | jc_tap | 4 | 1.92 | 20.97 µm² |
 | jc_inv_x2 | 5 | 2.40 | 26.21 µm² |
 | jc_fill1 | 1 | 0.48 | 5.24 µm² |
-| jc_bibuf_x4 | 54 | 25.92 | 283.05 µm² |
+| jc_bibuf_x4 | 62 | 29.76 | 324.98 µm² |
+| jc_dlat_x1 | 69 | 33.12 | 361.67 µm² |
 
 For scale: the kit's sg13g2_inv_2 (thin oxide, tapped) is 1.92 × 3.78 =
 7.26 µm².  jc_inv_x2 is NMOS 2 × 1.20/0.45 and PMOS 2 × 2.00/0.40.
