@@ -17,7 +17,7 @@ from .tools import ROOT, ToolError, pdk_root
 
 BENCHES = ROOT / "benches" / "study"
 ECHO = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.M)
-CELL = re.compile(r"^\s*X\S*\s.*?\s((?:jc|sg13g2)_\w+)\s*$", re.M | re.I)
+CELL = re.compile(r"^\s*X\S*\s.*?\s((?:jc|sg13g2|pu)_\w+)\s*$", re.M | re.I)
 
 
 def figures(text: str) -> list[str]:
@@ -29,7 +29,8 @@ def figures(text: str) -> list[str]:
 
 
 def cells(text: str) -> list[str]:
-    """The project's cells, and the kit's sg13g2_ cells, that a deck instantiates."""
+    """The project's cells, the kit's sg13g2_ cells and the pull-up schematics
+    (pu_NAME, benches/pullup/NAME.sp) that a deck instantiates."""
     return sorted(set(CELL.findall(text)))
 
 
@@ -47,7 +48,7 @@ def with_params(body: str, params: dict[str, str]) -> str:
 def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
          vdd: float | None = None, params: dict[str, str] | None = None) -> tuple[str, list[str]]:
     """The runnable deck: the corner's models and temperature, the extracted
-    cells, then the bench; and the names it prints."""
+    cells or schematics, then the bench; and the names it prints."""
     try:
         body = bench.read_text()
     except OSError as e:
@@ -63,6 +64,12 @@ def deck(bench: Path, corner_name: str, temp: float | None, root: Path = ROOT,
         corner = dataclasses.replace(corner, vdd=vdd)
     lines = header(corner, pdk_root(), f"jetclock study {bench.stem}")
     for c in cells(body):
+        if c.lower().startswith("pu_"):
+            net = root / "benches" / "pullup" / f"{c[3:]}.sp"
+            if not net.is_file():
+                raise ToolError(f"{net}: missing; no schematic of {c}")
+            lines.append(f".include {net}")
+            continue
         net = root / "build" / "extracted" / f"{c}.spice"
         if not net.is_file():
             how = (f"signoff extract signoff/jetclock.toml {c}" if c.startswith("sg13g2_")

@@ -102,3 +102,21 @@ def test_a_kit_cell_is_taken_extracted(project):
     assert cells(bench.read_text()) == ["sg13g2_buf_16"]
     with pytest.raises(ToolError, match="signoff extract signoff/jetclock.toml sg13g2_buf_16"):
         deck(bench, "typ", None, project)
+
+
+def test_a_pullup_schematic_is_taken_from_benches_pullup(project):
+    (project / "benches" / "pullup").mkdir(parents=True)
+    (project / "benches" / "pullup" / "drawn.sp").write_text(".subckt pu_drawn A X VDD VSS\n.ends\n")
+    bench = project / "benches" / "study" / "pu.sp"
+    bench.write_text("* pu\nXdut a x vdd 0 pu_drawn\n.control\necho \"x_v = 1\"\n.endc\n.end\n")
+    assert cells(bench.read_text()) == ["pu_drawn"]
+    text, _ = deck(bench, "typ", None, project)
+    assert f".include {project / 'benches' / 'pullup' / 'drawn.sp'}" in text
+    assert "build/extracted" not in text
+
+
+def test_a_missing_pullup_schematic_fails(project):
+    bench = project / "benches" / "study" / "pu.sp"
+    bench.write_text("* pu\nXdut a x vdd 0 pu_nosuch\n.control\necho \"x_v = 1\"\n.endc\n.end\n")
+    with pytest.raises(ToolError, match="no schematic of pu_nosuch"):
+        deck(bench, "typ", None, project)
