@@ -54,8 +54,10 @@ def main(argv: list[str] | None = None) -> int:
     bn = sub.add_parser("benches", help="benches/vce.sp and benches/swing.sp from the slow Liberty")
     bn.add_argument("--out", type=Path, help="write benches/ under OUT")
     sub.add_parser("platform", help="assemble the block's ORFS platform under build/platform")
-    k = sub.add_parser("kirk", help="npn13G2 parameters, the Kirk model, its table against jc_bibuf_x4")
+    k = sub.add_parser("kirk", help="npn13G2 parameters, the Kirk model, its table against the BCD-5 port")
     k.add_argument("--run", required=True, help="the run's name, written into the table")
+    k.add_argument("--circuit", help="the circuit whose rise the model is set against (default "
+                   "pu_drawn, the BCD-5 port's schematic); refused without the model's Q1")
     k.add_argument("--out", type=Path, default=Path("doc/kirk-model.md"))
     k.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     pu = sub.add_parser("pullup", help="the pull-up candidates of benches/pullup/ at the Vce row's points")
@@ -112,8 +114,10 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"jetclock: wrote {path}")
             return 0
         if a.cmd == "kirk":
-            from .kirktable import write
-            out, rows = write(a.run, a.out.resolve(), a.jobs)
+            from .kirktable import circuit_misses, write
+            out, rows, circuits = write(a.run, a.out.resolve(), a.jobs, a.circuit)
+            for m in circuit_misses(circuits):
+                print(f"kirk miss: {m}")
             for r in rows:
                 print(f"kirk {r.corner} {r.load_pf:g} pF: simulated {r.sim_ps:.0f} ps, model "
                       f"{r.model_ps:.0f} ps ({r.model_err_pct:+.1f} %), (4.1) {r.empirical_ps:.0f} ps "

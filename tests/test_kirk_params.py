@@ -11,7 +11,7 @@ from jetclock.char.session import run_session
 from jetclock.study import deck, figures, study
 from jetclock.tools import ToolError, pdk_root
 
-from conftest import CASES, ROOT, built
+from conftest import CASES, ROOT
 
 BENCHES = ("gummel", "ft", "caps", "rc", "ids")
 T = 25.0                        # typ
@@ -119,8 +119,7 @@ def run_case(name: str, tmp_path: Path) -> dict[str, float]:
 
 
 @pytest.fixture(scope="module")
-def typ(tmp_path_factory) -> dict[str, dict[str, float]]:
-    built("jc_bibuf_x4", tmp_path_factory.mktemp("kirk"))
+def typ() -> dict[str, dict[str, float]]:
     return {b: study(b, "typ", None, folder="kirk") for b in BENCHES}
 
 
@@ -208,6 +207,25 @@ def test_ids_against_a_bare_pmos(typ, tmp_path):
 
 def test_c_1_against_a_charge_ramp(typ, tmp_path):
     assert typ["ids"]["c_1_ff"] == pytest.approx(run_case("c1_ramp", tmp_path)["c_1_ff"], rel=0.05)
+
+
+def test_ids_on_the_library_cell_prints_no_mm1(extracted, tmp_path):
+    """ids.sp with jc_bibuf_x4, which has no MM1, b1 or Q1, in place of
+    pu_drawn: its source on b1 would sit on a node of its own and sink
+    nothing, so the deck must print no MM1 current, nor Q1's base current."""
+    extracted("jc_bibuf_x4")
+    bench = tmp_path / "ids.sp"
+    text = (ROOT / "benches" / "kirk" / "ids.sp").read_text()
+    assert text.count("Xdut a x vdd 0 pu_drawn") == 1
+    bench.write_text(text.replace("Xdut a x vdd 0 pu_drawn", "Xdut a x vdd 0 jc_bibuf_x4"))
+    deck_text, names = deck(bench, "typ", None)
+    d = tmp_path / "run"
+    d.mkdir()
+    (d / "run.sp").write_text(deck_text)
+    with pytest.raises(ToolError, match="i_mm1_ma|ib_q1_ua"):
+        run_session(d / "run.sp", names, pdk_root(), "ids on jc_bibuf_x4")
+    i_ds = re.search(r"^i_ds_ma = (\S+)$", (d / "run.log").read_text(), re.M)
+    assert abs(float(i_ds.group(1))) < 1e-6
 
 
 def test_every_bench_runs_at_slow(typ):

@@ -1,5 +1,5 @@
 * fig41: the circuit of the model (New BiCMOS Driver Circuit with Improved Analytical Delay Model, figure 4.1) on npn13G2
-* Q1 as in jc_bibuf_x4 (collector at VDD, self-heating on), its base fed from
+* Q1 as in the BCD-5 port (collector at VDD, self-heating on), its base fed from
 * t1 by a constant current ids with no limit on its voltage, its emitter into
 * the load.  As in the thesis's section 4.3 the turn-on time is left out: the
 * delay runs from V_BE reaching vbe_on to V(X) reaching half of vs, the swing

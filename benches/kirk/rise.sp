@@ -1,4 +1,6 @@
-* rise: jc_bibuf_x4's rise, 0 to 50 % of the swing its pull-up npn13G2 delivers
+* rise: the BCD-5 port's rise, 0 to 50 % of the swing its pull-up npn13G2 delivers
+* pu_drawn (benches/pullup/drawn.sp): jc_bibuf_x4 as drawn before unit 5b, the
+* schematic; the library's jc_bibuf_x4 has no Q1 since.
 * t = 0 of the delay is an, Q1's pre-driver gate, falling through VDD/2.  The
 * swing V_S is V(X) when Q1's collector current falls back through ion after
 * its peak: the end of the first section of the rise (New BiCMOS Driver Circuit
@@ -14,7 +16,7 @@
 .csparam ion = {ion}
 Vdd vdd 0 {vdd}
 Va a 0 pwl(0 0 {t1} 0 {t1 + tr} {vdd})
-Xdut a x vdd 0 jc_bibuf_x4
+Xdut a x vdd 0 pu_drawn
 Cl x 0 {cl}
 .control
 set num_threads=1

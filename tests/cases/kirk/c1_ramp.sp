@@ -1,10 +1,10 @@
 * c1_ramp: C_1 of ids.sp by a charge ramp instead of AC
-* The source on b1 of the extracted jc_bibuf_x4 (A = VDD, X at 0 V) ramps from
-* vb1 - dv to vb1 + dv and back at rate (V/s); it sinks the static current
-* less C dv/dt on the way up and plus it on the way down, so at vb1
+* The source on b1 of pu_drawn, the BCD-5 port's schematic (A = VDD, X at 0 V),
+* ramps from vb1 - dv to vb1 + dv and back at rate (V/s); it sinks the static
+* current less C dv/dt on the way up and plus it on the way down, so at vb1
 * C = (i_down - i_up) / (2 rate).
 * rate: 0.1 V/ns, a 0.5 ns leg, the time scale of ids.sp's 500 MHz; at 1 V/ns
-* node an lags and the figure falls to 15.4 fF.
+* node an lags and the figure falls to 11.5 fF (typ, run u5b-kirk-a).
 .param vsup = {vdd}
 .param vb1 = 0.8
 .param dv = 25m
@@ -18,7 +18,7 @@ Vdd vdd 0 {vsup}
 Va a 0 {vsup}
 Vx x 0 0
 Vb1 xdut.b1 0 pwl(0 {vb1 - dv} {thold} {vb1 - dv} {thold + tleg} {vb1 + dv} {thold + 2 * tleg} {vb1 - dv})
-Xdut a x vdd 0 jc_bibuf_x4
+Xdut a x vdd 0 pu_drawn
 .control
 set num_threads=1
 tran 1p $&tstop

@@ -1,4 +1,4 @@
-* pmos_bare: MM1 of jc_bibuf_x4 as the schematic draws it, alone at ids.sp's bias
+* pmos_bare: MM1 of the BCD-5 port as the schematic draws it, alone at ids.sp's bias
 * gate at 0 V (an low), source and body at VDD, drain held at vb1.
 .param vsup = {vdd}
 .param vb1 = 0.8
