@@ -53,7 +53,7 @@ block: $(SETUP)
 	TMPDIR=/tmp $(ORFS) finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
 
-# doc/kirk-model.md: make kirk RUN=u5-kirk-a
+# doc/kirk-model.md: make kirk RUN=u5b-kirk-a (the BCD-5 port's schematic; jc_bibuf_x4 has no Q1)
 kirk: cells
 	@[ -n "$(RUN)" ] || { echo "kirk: name the run, make kirk RUN=..."; exit 1; }
 	$(PYTHON) -m jetclock kirk --run $(RUN) -j $(JOBS)
