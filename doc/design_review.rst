@@ -6,7 +6,7 @@ case of the second review of the plan (S1 to S4), and one for each finding of
 units 3 to 5 that changed the design, its flow or its study (U3-1 to U3-4,
 U4-1 to U4-3, U5-1 to U5-4), and the rows of the third review that unit 5a
 answers (T1, T2, T8, T10, T14, T16, T17, T18, T20), with U5a-1, which it
-found.
+found, and U5b-1 to U5b-5, found by unit 5b's redraw.
 Severity: *high*, the library would be wrong in use; *medium*, a check or
 figure would be wrong; *low*, cost or schedule. The last column names the test
 or run that covers the row now, or the unit that will and its row on
@@ -274,11 +274,15 @@ signoff/pending. Runs are described under runs/.
        inherits its pull-up.
      - high
      - Unit 5a judged six pull-ups on the schematic (doc/pullup.md) and chose
-       binmos_md1: a PMOS pull-up with the bipolar pull-down kept, 0.722 and
-       0.712 ns into 1 pF at typ, a rated load of 2.017 pF, eight flip-flops
-       within 150 ps.  The redraw is unit 5b.
-     - Run u5a-pullup-f (runs/u5a-pullup-f.md); the redraw stands on
-       signoff/pending as ``plan:cell:jc_bibuf_x4_pullup``.
+       binmos_md1: a PMOS pull-up with the bipolar pull-down kept.  Unit 5b
+       redrew jc_bibuf_x4 with it (MP as 16 fingers of 5.84 µm, 62 sites) and
+       jc_dlat_x1 inherits it: rated load 2.03 pF; into 1 pF at typ 0.666 ns
+       rise, 0.715 ns fall; 94 ps into four flip-flops' clock pins; Vce
+       1.373 V; one jc_bibuf_x4 now clocks the counter.
+     - Run u5a-pullup-f; runs u5b-signoff-a and u5b-ci-2core (signoff: every
+       check of both cells at typ, slow and fast, the goal rows on
+       benches/drive.sp); tests/test_drive.py holds the bench's 1 pF delays
+       to the typ table.
    * - T2
      - A bootstrapped Q1 base overshot an unloaded X to 1.47 to 1.48 V and
        undershot it to −0.13 V at 1.32 V.
@@ -293,12 +297,14 @@ signoff/pending. Runs are described under runs/.
      - An NWell on bt needs NW.b1's 1.80 µm to every VDD NWell, and the
        latch has one site to spare between taps.
      - medium
-     - doc/pullup.md states each candidate's added sites from finger counts:
-       binmos_md1 8 (62 sites, 324.98 µm²), the bootstraps 36 to 69.  With
-       binmos_md1, jc_dlat_x1 is 69 sites; unit 5b takes a tap pitch of 77
-       sites (36.96 µm) within LU.a and LU.b's 83 (39.84 µm).
-     - doc/pullup.md, "Width and the tap pitch"; unit 5b
-       (``plan:cell:jc_bibuf_x4_pullup``).
+     - doc/pullup.md states each candidate's added sites; binmos_md1 drawn
+       is 62 sites (324.98 µm²) and jc_dlat_x1 69.  template.py derives the
+       tap pitch from the widest cell and the room kept for jc_icg_x4 and
+       jc_clkmux2_x4 (73 sites) within LU.a and LU.b, measured from jc_tap's
+       ties: 77 sites, 36.96 µm, at most 84 (doc/template.md, "Taps").
+     - Run u5b-pitch-b (the counter routed at that pitch and die);
+       tests/test_template.py: 84 sites pass and 85 fail, the widest cell
+       held to the layout modules; runs u5b-signoff-a and u5b-ci-2core.
    * - T10
      - A candidate judged at one load and one edge can pass there and fail
        the Vce row.
@@ -370,3 +376,56 @@ signoff/pending. Runs are described under runs/.
      - Run u5a-pullup-f; tests/test_pullup.py: a rebound by hand on a
        stand-in, 0.0011 fails and 0.0009 passes; the redrawn cell's bench in
        unit 5b (``plan:cell:jc_bibuf_x4_pullup``).
+   * - U5b-1
+     - jc_dlat_x1's storage node m now drives jc_bibuf_x4's A (52 fF at typ):
+       D's capacitance is 61 fF, the setup at slow passed the 2.0 ns
+       bracket, and a hold trial left m between the rails, Q falling 7 ns
+       after GATE's fall, past the characteriser's 1.5 ns tail.
+     - high
+     - The characteriser's bracket (4.0 ns) and tail (8.0 ns) now cover it,
+       so its setup and hold hold over the second simulation's window.  A
+       buffer on m (an inverter of mf before A, about 3 sites) stands open:
+       it was not drawn in unit 5b.
+     - tests/test_latch.py, the second simulation (it found the short tail);
+       run u5b-ci-2core.
+   * - U5b-2
+     - With MM8 deleted, the redrawn jc_bibuf_x4 still ends its rated half
+       period within 0.030 of VDD low at every corner: Q2 takes X nearly to
+       VSS, and no row reads the static low level that MM8 holds.
+     - medium
+     - The shunt fault deletes MP, the device that now gives the full swing
+       (swing_high fails); MM8's deletion is caught by no check.
+     - A swing run on a copy with MM8 deleted (vol_frac 0.030 slow, 0.033
+       typ, 0.029 fast); the fault list of signoff/jetclock.toml.
+   * - U5b-3
+     - The Vce bench took every cell as BCD-5: VDD − V(X) for Q1 and V(X) for
+       Q2.  With no Q1, an undershoot of X to −0.22 V would have read
+       1.54 V of Vce on an npn13G2 that does not exist.
+     - high
+     - benches/vce.sp reads each npn13G2 between the pins its collector and
+       emitter lie on (netlists/), and also prints the rebound of every
+       output past the 0.10 VDD band (row bicmos_rebound, U5a-1).
+     - tests/test_benches.py: a cell without Q1, an npn13G2 on an inner net
+       (fails), the rebound by hand high and low; run u5b-signoff-a
+       (vce_max 1.373 V, rebound 0).
+   * - U5b-4
+     - The study's LU limit took half the pitch (83 sites); supply Via1 of
+       Metal4 stripes at a fixed pitch merged with jc_bibuf_x4's own Via1
+       on a rail (V1.a, 3 markers).
+     - medium
+     - The limit is measured from jc_tap's ties (84 sites); flow/pdn.tcl puts
+       the stripes over the tap columns and refuses taps not evenly spaced.
+     - Runs u5b-pitch-a and u5b-pitch-b; tests/test_template.py,
+       tests/test_block.py.
+   * - U5b-5
+     - The pull-up study's +wiring twin added the drawn cell's extracted
+       net-to-net capacitances to a schematic: its 1 pF fall reads high
+       (binmos_md1+wiring 0.896 ns, the redrawn cell 0.715 ns; drawn+wiring
+       1.375 ns against 1.112 ns extracted).  Since unit 5b the extraction
+       it reads is the redrawn cell's.
+     - low
+     - The study's choice stands (Vce, where +wiring was close: 1.3697 V
+       against 1.3716 V); doc/pullup.md says which extraction its figures
+       took.  No rerun was made.
+     - Runs u5a-pullup-f, u5b-drive-a and u5b-signoff-a.
+

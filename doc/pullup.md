@@ -234,9 +234,13 @@ gating.
 
 ## Not done here
 
-- Every figure is on the schematic.  The redraw (unit 5b,
-  signoff/pending: plan:cell:jc_bibuf_x4_pullup) judges the extracted cell
-  against the locked rows, with benches/drive.sp and its goal rows.
+- Every figure is on the schematic.  The redraw (unit 5b) judges the
+  extracted cell against the locked rows, with benches/drive.sp and its goal
+  rows (runs u5b-signoff-a and u5b-ci-2core).
+- The +wiring figures took the extraction of the BCD-5 port (run u3-ci).
+  Since unit 5b build/extracted/jc_bibuf_x4.spice is the redrawn cell's, so
+  a +wiring rerun would add that cell's wiring; none was made.  The +wiring
+  fall reads high against the extracted cells (design review U5b-5).
 - No supply sweep, and no slow_hot or fast_cold point (plan:make:corners).
 - The rebound is read at the Vce row's loads only (no load, 1 fF, the rated
   load), not at a flip-flop's.
