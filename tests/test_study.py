@@ -3,7 +3,7 @@
 
 import pytest
 
-from jetclock.study import cells, deck, figures, study
+from jetclock.study import cells, deck, figures, study, with_params
 from jetclock.tools import ToolError
 
 from conftest import ROOT
@@ -102,3 +102,19 @@ def test_a_kit_cell_is_taken_extracted(project):
     assert cells(bench.read_text()) == ["sg13g2_buf_16"]
     with pytest.raises(ToolError, match="signoff extract signoff/jetclock.toml sg13g2_buf_16"):
         deck(bench, "typ", None, project)
+
+
+def test_kick_and_cin_decks_take_the_extracted_cell_only():
+    kick = (ROOT / "benches" / "study" / "bibuf_kick.sp").read_text()
+    cin = (ROOT / "benches" / "study" / "bibuf_cin.sp").read_text()
+    assert figures(kick) == ["x_highest_v", "x_lowest_v", "x_over_vdd_mv", "tpd_rise_ps", "tpd_fall_ps"]
+    assert cells(kick) == ["jc_bibuf_x4"]
+    assert cells(cin) == ["jc_bibuf_x4"]
+    assert "Xsch a_sch x_sch vdd 0 sch_bibuf_x4" in cin
+
+
+def test_side_by_side_sets_columns_not_widths():
+    body = (ROOT / "benches" / "study" / "side_by_side.sp").read_text()
+    assert ".param ncol1 = 4\n" in with_params(body, {"ncol1": "4"})
+    with pytest.raises(ToolError, match="no line `.param wp1"):
+        with_params(body, {"wp1": "22u"})
