@@ -1,99 +1,144 @@
 # jc_bibuf_x4 beside the kit's buffer
 
-Run u3-study-g (runs/u3-study-g.md): benches/study/side_by_side.sp at typ
-(tt, 1.20 V, 25 °C), one input with a 100 ps (20–80 %) straight ramp driving
-three buffers, each into its own load and from its own supply.  A comparison,
-not a pass mark.
+Run u5b-study-b (runs/u5b-study-b.md): benches/study/side_by_side.sp at typ
+(tt, 1.20 V, 25 °C) on the redrawn jc_bibuf_x4 (doc/pullup.md,
+binmos_md1), the same 100 ps (20–80 %) straight ramp into each of three
+buffers from a source of its own, each into its own load and from its own
+supply.  A comparison, not a pass mark.
 
-- jc_bibuf_x4: the library cell (54 sites, 26 tracks), extracted by `signoff
-  extract`, 283.05 µm².
-- sg13g2_buf_16: the kit's thin-oxide buffer, extracted by `signoff extract`,
-  45.36 µm² (12 × 3.78).
-- CMOS: a thick-oxide two-stage buffer, a schematic sized to what
-  jc_bibuf_x4's 54 sites hold in the 26-track row (first stage 22/0.4 and
-  9.6/0.45 µm, second 110/0.4 and 48/0.45 µm); its area is jc_bibuf_x4's by
-  that construction, not drawn.
+- jc_bibuf_x4: the library cell, MP pulling X up and Q2 down (62 sites, 26
+  tracks), extracted by `make cells`, 324.98 µm².  A: 52.1 fF.
+- sg13g2_buf_16: the kit's thin-oxide buffer, extracted by `signoff
+  extract`, 45.36 µm² (12 × 3.78).  A: 17.7 fF.
+- CMOS 12 + 15: a thick-oxide two-stage buffer, a schematic of the gate
+  columns (5.5 µm PMOS over 2.4 µm NMOS) that jc_bibuf_x4's 62 sites hold at
+  run u3-study-g's density (24 in 54 sites, 1.08 µm a column): 27, split for
+  the least delay into 1 pF, the greater of rise and fall, with the bench's
+  own input.  Run u5b-study-a swept the first stage from 2 to 16 columns:
+  the least is 1013 ps at 12 (1018 ps at 11, 1016 ps at 13).  Its area is
+  jc_bibuf_x4's by that construction, not drawn.  A: 161 fF.  By
+  fingers.py's pitch alone (0.83 µm) the row would hold more columns; the
+  earlier density leaves the stage gap, wiring and edges, and is kept.
+- CMOS 4 + 23: the same 27 columns split as in run u3-study-g (4 in the
+  first stage), run u5b-study-c: its A, 53.5 fF, is jc_bibuf_x4's.
 
 Delays at 50 % of VDD, slews 20–80 %, energy per edge: the supply's energy
-over a whole period, halved (the load's CV² included).
+over a whole period, halved (the load's CV² included; the charge of A,
+C·VDD²/2 from the driver, is not: 0.037 pJ an edge for jc_bibuf_x4,
+0.116 pJ for CMOS 12 + 15).  Input capacitance: the charge of A's source
+over its edge and 2 ns more, over VDD, the same at every load.
 
 | load | cell | rise | fall | rise slew | fall slew | energy per edge |
 |---|---|---|---|---|---|---|
-| 0.1 pF | jc_bibuf_x4 | 1089 ps | 989 ps | 1338 ps | 56 ps | 0.149 pJ |
+| 0.1 pF | jc_bibuf_x4 | 275 ps | 605 ps | 108 ps | 52 ps | 0.281 pJ |
 | 0.1 pF | sg13g2_buf_16 | 101 ps | 106 ps | 36 ps | 32 ps | 0.136 pJ |
-| 0.1 pF | CMOS | 844 ps | 977 ps | 211 ps | 206 ps | 0.368 pJ |
-| 0.2 pF | jc_bibuf_x4 | 1365 ps | 1008 ps | 2176 ps | 72 ps | 0.222 pJ |
+| 0.1 pF | CMOS 12 + 15 | 515 ps | 556 ps | 159 ps | 125 ps | 0.348 pJ |
+| 0.1 pF | CMOS 4 + 23 | 926 ps | 1063 ps | 225 ps | 227 ps | 0.409 pJ |
+| 0.2 pF | jc_bibuf_x4 | 323 ps | 621 ps | 162 ps | 68 ps | 0.352 pJ |
 | 0.2 pF | sg13g2_buf_16 | 119 ps | 121 ps | 60 ps | 50 ps | 0.209 pJ |
-| 0.2 pF | CMOS | 917 ps | 1038 ps | 269 ps | 245 ps | 0.444 pJ |
-| 0.5 pF | jc_bibuf_x4 | 2196 ps | 1052 ps | 4739 ps | 121 ps | 0.441 pJ |
+| 0.2 pF | CMOS 12 + 15 | 581 ps | 608 ps | 225 ps | 171 ps | 0.425 pJ |
+| 0.2 pF | CMOS 4 + 23 | 999 ps | 1122 ps | 280 ps | 263 ps | 0.484 pJ |
+| 0.5 pF | jc_bibuf_x4 | 455 ps | 660 ps | 321 ps | 117 ps | 0.566 pJ |
 | 0.5 pF | sg13g2_buf_16 | 171 ps | 164 ps | 134 ps | 104 ps | 0.427 pJ |
-| 0.5 pF | CMOS | 1089 ps | 1175 ps | 423 ps | 351 ps | 0.670 pJ |
-| 1 pF | jc_bibuf_x4 | 3640 ps | 1114 ps | 9085 ps | 204 ps | 0.804 pJ |
+| 0.5 pF | CMOS 12 + 15 | 752 ps | 738 ps | 418 ps | 307 ps | 0.650 pJ |
+| 0.5 pF | CMOS 4 + 23 | 1168 ps | 1256 ps | 423 ps | 358 ps | 0.709 pJ |
+| 1 pF | jc_bibuf_x4 | 668 ps | 717 ps | 589 ps | 199 ps | 0.929 pJ |
 | 1 pF | sg13g2_buf_16 | 257 ps | 233 ps | 259 ps | 196 ps | 0.788 pJ |
-| 1 pF | CMOS | 1321 ps | 1355 ps | 662 ps | 522 ps | 1.039 pJ |
-| 2 pF | jc_bibuf_x4 | 6603 ps | 1225 ps | 17858 ps | 370 ps | 1.529 pJ |
+| 1 pF | CMOS 12 + 15 | 1013 ps | 933 ps | 737 ps | 541 ps | 1.015 pJ |
+| 1 pF | CMOS 4 + 23 | 1390 ps | 1428 ps | 636 ps | 507 ps | 1.079 pJ |
+| 2 pF | jc_bibuf_x4 | 1093 ps | 823 ps | 1134 ps | 361 ps | 1.654 pJ |
 | 2 pF | sg13g2_buf_16 | 430 ps | 370 ps | 508 ps | 381 ps | 1.509 pJ |
-| 2 pF | CMOS | 1731 ps | 1667 ps | 1134 ps | 868 ps | 1.768 pJ |
+| 2 pF | CMOS 12 + 15 | 1521 ps | 1308 ps | 1382 ps | 1018 ps | 1.738 pJ |
+| 2 pF | CMOS 4 + 23 | 1766 ps | 1715 ps | 1047 ps | 807 ps | 1.810 pJ |
 
-Energy against a hand calculation: at 2 pF the load alone takes C·VDD²/2 =
-1.44 pJ an edge; the three draw 1.53, 1.51 and 1.77 pJ, the rest being each
-buffer's own capacitance and, for the CMOS buffer, its crowbar current.
+Checks (run u5b-study-f): benches/drive.sp, a second simulation at a
+96.6 ps input, gives 666 and 715 ps into 1 pF (668 and 717 ps here).
+benches/study/bibuf_cin.sp gives A 45.4 fF on the schematic with drawn
+overlaps; A's extracted wiring, 3.56 fF to the rails and 1.55 fF to nets
+that swing against it (counted twice), makes that 52.07 fF, against 52.08
+fF read.  The same charge gives sg13g2_buf_16 17.70 fF; the kit's typ
+Liberty states 17.34 fF rising, 16.76 fF falling.  Energy against a hand
+calculation: at 2 pF the load alone takes C·VDD²/2 = 1.44 pJ an edge; the
+three draw 1.654, 1.509 and 1.738 pJ.  jc_bibuf_x4's own share is about
+0.21 pJ an edge at every load (0.209 at 0.1 pF, 0.214 at 2 pF).
 
 ## What it shows
 
-- The fall is the bipolar's.  Q2, fed from VDD through M6 while
-  NAND(input, output) is low, empties 2 pF in 1.2 ns with a 370 ps slew:
-  faster than the CMOS buffer of the same area (1.7 ns, 868 ps) and, in
-  slew, level with sg13g2_buf_16.  From 0.1 to 2 pF the fall delay grows by
-  only 236 ps.
-- The rise is the MOS paths'.  Q1 follows b1 only to VDD − VBE, so M7
-  (4/0.4 µm, gated by the slow second inverter) finishes it: 6.6 ns into
-  2 pF, against 1.7 ns for the CMOS buffer.  A larger M7 would buy rise
-  time with the gate charge that kicks the unloaded output (doc/supply.md,
-  section 6).
-- Energy per edge is the kit's within 10 % from 0.2 pF up, and under the
-  CMOS buffer's at every load.
-- Area: 6.2 times sg13g2_buf_16.  Thick oxide and the 26-track row
-  (doc/template.md) cost most of it.
+- Against the CMOS buffer of its area it wins on every figure.  Into 1 pF
+  it is 34 % faster rising and 23 % falling (668 and 717 against 1013 and
+  933 ps), its fall slew is 2.7 times sharper (199 against 541 ps) and its
+  rise slew 20 % (589 against 737 ps), it draws 8 % less energy an edge,
+  and A loads its driver with a third of the capacitance (52 against
+  161 fF).  Against CMOS 4 + 23, whose A equals its own, it is twice as
+  fast into 1 pF.
+- Against sg13g2_buf_16 it loses on delay, rise slew, area, input
+  capacitance and energy.  Into 1 pF it is 2.6 times slower rising and 3.1
+  times falling (668 and 717 against 257 and 233 ps), 2.5 and 2.2 times
+  into 2 pF; its rise slew is 2.3 times the kit's (589 against 259 ps).  Its
+  fall slew is within 12 % of the kit's from 0.5 pF up, level at 1 pF and
+  sharper at 2 pF (361 against 381 ps).  Area 7.2 times (324.98 against 45.36 µm²), A 2.9 times
+  (52.1 against 17.7 fF), energy 18 % more at 1 pF and 2.1 times at 0.1 pF,
+  its own 0.21 pJ an edge against the kit's 0.07 pJ.  Of that, gp alone,
+  MP's 37.4 µm² of gate at about 5 fF/µm² (the kit's sg13_hv_pmos oxide,
+  6.9 nm), takes about 0.13 pJ an edge.
+- The fall is Q2's: from 0.1 to 2 pF it grows by 218 ps.  At light loads it
+  is the slower edge (605 ps at 0.1 pF): the chain before Q2's base, the
+  input inverter, the NAND and MM6.  The rise is MP's, 275 ps at 0.1 pF and
+  1.09 ns at 2 pF.
+- Into 1 pF both edges are within the 1.0 ns target of architecture,
+  section 2a.
 
 ## Earlier
 
-Run u3-study-c compared the first draft at 21 tracks, whose Q2 feed turned
-off above 50 %: 15 ns fall into 2 pF.  Its figures stand in
-runs/u3-study-c.md.
+Run u3-study-g (runs/u3-study-g.md) compared the BCD-5 port, 54 sites,
+283.05 µm², whose rise Q1 left near VDD − VBE for the small MM7 to finish:
+3640 and 1114 ps into 1 pF, a 9.1 ns rise slew, against 1321 and 1355 ps for
+the CMOS buffer of its 24 columns split 4 + 20.  Run u3-study-c compared the
+first draft at 21 tracks (15 ns fall into 2 pF).
 
 # jc_dlat_x1 beside the kit's latch
 
-Run u4-study-a (runs/u4-study-a.md): benches/study/dlat_side.sp at typ, the
-extracted jc_dlat_x1 and sg13g2_dlhq_1 (the kit's thin-oxide latch,
-`signoff extract`) driven by the same D and GATE, 100 ps (20–80 %) ramps,
-20 fF each, each from its own supply.  Setup and hold of D against GATE
-falling by bisection to 1 ps in the deck, with one criterion for both cells:
-a setup passes if Q keeps the new D after GATE falls and D to Q stays within
+Run u5b-study-d (runs/u5b-study-d.md): benches/study/dlat_side.sp at typ,
+the extracted jc_dlat_x1 (69 sites, the redrawn jc_bibuf_x4 driven from the
+latch node m) and sg13g2_dlhq_1 (the kit's thin-oxide latch, `signoff
+extract`) driven by the same D and GATE, 100 ps (20–80 %) ramps, 20 fF
+each, each from its own supply.  Setup and hold of D against GATE falling
+by bisection to 1 ps in the deck, with one criterion for both cells: a
+setup passes if Q keeps the new D after GATE falls and D to Q stays within
 5 % of its relaxed value (second review, case 1), a hold if Q never leaves
-10 % of its level after D changes.  Setup for D rising and hold for D falling
-only.  Energy: the supply over the whole 60 ns pattern (D up and down, GATE
-down and up, Q up and down once).
+10 % of its level after D changes.  Setup for D rising and hold for D
+falling only.  Energy: the supply over the whole 60 ns pattern (D up and
+down, GATE down and up, Q up and down once).
 
 | figure | jc_dlat_x1 | sg13g2_dlhq_1 |
 |---|---|---|
-| D to Q (GATE high, D rising) | 1284 ps | 265 ps |
-| GATE to Q (GATE rising, Q falling) | 1321 ps | 254 ps |
-| setup, D rising | 487 ps | 123 ps |
-| hold, D falling | −322 ps | −27 ps |
-| energy over the pattern | 0.195 pJ | 0.085 pJ |
-| area | 319.74 µm² (61 sites × 10.92) | 30.84 µm² |
+| D to Q (GATE high, D rising) | 1474 ps | 265 ps |
+| GATE to Q (GATE rising, Q falling) | 1620 ps | 254 ps |
+| setup, D rising | 1051 ps | 123 ps |
+| hold, D falling | −835 ps | −27 ps |
+| energy over the pattern | 0.578 pJ | 0.085 pJ |
+| area | 361.67 µm² (69 sites × 0.48 × 10.92) | 30.84 µm² |
 
-Hand check of the energy: the 20 fF load alone takes C·VDD² = 0.029 pJ for
-one rise and one fall; the rest is each cell's own capacitance.
+Hand check of the energy: jc_bibuf_x4's own 0.21 pJ an edge (above) for
+Q's two edges and the 20 fF load's C·VDD² = 0.029 pJ make 0.45 pJ; m's
+52 fF takes C·VDD² = 0.075 pJ more, and the latch core and its slow edge on
+m the rest.
 
-- jc_dlat_x1 is five times slower than the kit's latch into 20 fF: its D to
-  Q is the latch core's delay and jc_bibuf_x4's in series (jc_bibuf_x4 alone:
-  937 ps rising into 50 fF at typ, run u3-study-f), and the output stage earns
-  its place only with heavy loads (above: a 1.2 ns fall into 2 pF).
-- Its hold is far negative: a change of D 0.3 ns before GATE falls upsets the
-  latch node m only briefly, and the slow output stage never shows it.
-- Ten times the area: the output stage is 54 of its 61 sites.
+- jc_dlat_x1 is now slower than with the old output stage (run u4-study-a:
+  1284 ps D to Q, 1321 ps GATE to Q, 487 ps setup, 0.195 pJ), although that
+  stage alone is faster.  m, the stage's A, now holds 52 fF against about
+  12 to 14 fF before (run u5a-pullup-f, the drawn port with and without its
+  wiring), and the latch core, unchanged, drives it through its 1.0/2.0 µm
+  transmission gate: m's edge is slow, and the stage's delay grows with it
+  (run u5b-study-e: unloaded at 1.32 V, typ, −40 °C, the stage rises in
+  822 ps after a 2.5 ns input edge, 122 ps after an 18.6 ps one).
+  doc/pullup.md asked for the core to be resized with the stage; it has not
+  been.
+- Its setup doubles to 1.05 ns: Q's push-out criterion waits on the same
+  slow m.  Its hold is far negative (−835 ps): a late change of D reaches m
+  too slowly to upset Q.
+- Twelve times the kit's area (the output stage is 62 of its 69 sites),
+  5.6 and 6.4 times its delays, 6.8 times its energy.
 
 # The thesis's delay model on npn13G2
 
