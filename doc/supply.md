@@ -7,7 +7,8 @@ kit's sg13_hv_nmos, sg13_hv_pmos and npn13G2 (Nx = 1) at VDD = 1.20 V
 (runs/u3-study-a.md): schematic decks benches/study/bcd5_literal.sp and
 bcd5_port.sp, 200 fF load, 50 ps input edges, 10 ns half periods, delays at
 50 % of VDD, levels 10 ps before the next edge.  Sections 1 to 6 study the
-schematic; section 7 holds the drawn and extracted jc_bibuf_x4.
+schematic, section 6 ending on the redrawn cell; section 7 holds the drawn
+and extracted BCD-5 port.
 
 ## 1. The literal circuit fails
 
@@ -161,13 +162,41 @@ and the corner's own supply: typ rise 966 against 693 ps, fall 897 against
 1/0.5 µm Q2 keeps only 1 mV, too little for the extracted cell.  These are
 schematic figures; benches/vce.sp judges the drawn cell.
 
+On the redrawn cell (doc/pullup.md, binmos_md1), MP pulls X up and Q1,
+MM1, MM2, MM5 and MM7 are gone, so bcd5_kick.sp, the BCD-5 port's
+schematic, no longer applies.  benches/study/bibuf_kick.sp drives the extracted jc_bibuf_x4
+unloaded (0.1 fF) at 1.32 V, at the table's least and greatest input slew,
+run u5b-study-e (runs/u5b-study-e.md).  Q2 is the cell's only npn13G2; its
+Vce is X's highest, and X's lowest forward-biases Q2's collector-substrate
+junction and MM8's drain.
+
+| corner | T | 18.6 ps: X highest, lowest | 2507 ps: X highest, lowest |
+|---|---|---|---|
+| typ | −40 °C | 1.3636, −0.139 V | 1.3330, −0.019 V |
+| typ | 125 °C | 1.3618, −0.123 V | 1.3311, −0.016 V |
+| slow | −40 °C | **1.3734**, −0.125 V | 1.3387, −0.022 V |
+| slow | 125 °C | 1.3691, −0.113 V | 1.3340, −0.019 V |
+| fast | −40 °C | 1.3588, **−0.156 V** | 1.3303, −0.016 V |
+| fast | 125 °C | 1.3572, −0.134 V | 1.3293, −0.013 V |
+
+The kick is the fast edge's: X rises 37 to 53 mV past VDD and falls 113 to
+156 mV below VSS with an 18.6 ps input, 9 to 19 mV and 13 to 22 mV with a
+2.5 ns one.  Q2's Vce is 1.3734 V at worst (slow, −40 °C), 26.6 mV under
+the locked 1.40 V.  Second simulations (run u5b-study-f): benches/vce.sp's
+unloaded points on the same extraction read the same at slow and fast to
+within 1.1 mV; run u5a-pullup-f's schematic with the old cell's wiring read
+1.3700 V at the same worst point, and without wiring 1.3511 V.  The vce
+row itself misses on the redrawn cell (1.4458 V at slow, 1.4765 V at fast):
+its generator counts VDD − X's lowest as Q1's Vce in every cell, and this
+cell has no Q1.
+
 ## 7. The drawn cell
 
-jc_bibuf_x4 as the library draws it (the port of section 5 with the shunts'
-inverter of section 6), extracted by `signoff extract` with its wells on the
-rails, into 50 fF with a 100 ps input slew (benches/study/bibuf_temp.sp, run
-u3-study-f); the literal circuit of section 1 at the same load and edge beside
-it (run u3-study-h).
+jc_bibuf_x4 as the library drew it before the redraw of commit 72fb014 (the
+port of section 5 with the shunts' inverter of section 6), extracted by
+`signoff extract` with its wells on the rails, into 50 fF with a 100 ps input
+slew (benches/study/bibuf_temp.sp, run u3-study-f); the literal circuit of
+section 1 at the same load and edge beside it (run u3-study-h).
 
 | corner | drawn cell: rise, fall | drawn cell: levels | literal: rise, fall | literal: high level |
 |---|---|---|---|---|
