@@ -17,10 +17,11 @@ supply.  A comparison, not a pass mark.
   own input.  Run u5b-study-a swept the first stage from 2 to 16 columns:
   the least is 1013 ps at 12 (1018 ps at 11, 1016 ps at 13).  Its area is
   jc_bibuf_x4's by that construction, not drawn.  A: 161 fF.  By
-  fingers.py's pitch alone (0.83 µm) the row would hold more columns; the
-  earlier density leaves the stage gap, wiring and edges, and is kept.
+  jetclock/layout/fingers.py's pitch alone (0.83 µm) the row would hold more
+  columns; the earlier density leaves the stage gap, wiring and edges, and
+  is kept.
 - CMOS 4 + 23: the same 27 columns split as in run u3-study-g (4 in the
-  first stage), run u5b-study-c: its A, 53.5 fF, is jc_bibuf_x4's.
+  first stage), run u5b-study-c: its A, 53.5 fF, is about jc_bibuf_x4's.
 
 Delays at 50 % of VDD, slews 20–80 %, energy per edge: the supply's energy
 over a whole period, halved (the load's CV² included; the charge of A,
@@ -64,29 +65,30 @@ three draw 1.654, 1.509 and 1.738 pJ.  jc_bibuf_x4's own share is about
 
 ## What it shows
 
-- Against the CMOS buffer of its area it wins on every figure.  Into 1 pF
-  it is 34 % faster rising and 23 % falling (668 and 717 against 1013 and
-  933 ps), its fall slew is 2.7 times sharper (199 against 541 ps) and its
-  rise slew 20 % (589 against 737 ps), it draws 8 % less energy an edge,
-  and A loads its driver with a third of the capacitance (52 against
-  161 fF).  Against CMOS 4 + 23, whose A equals its own, it is twice as
-  fast into 1 pF.
+- Against CMOS 12 + 15, of its area, it wins on every figure from 0.5 pF up;
+  at 0.1 and 0.2 pF only its fall is slower, by 9 and 2 % (605 and 621
+  against 556 and 608 ps).  Into 1 pF it is 34 % faster rising and 23 %
+  falling (668 and 717 against 1013 and 933 ps), its fall slew is 2.7 times
+  sharper (199 against 541 ps) and its rise slew 20 % (589 against 737 ps),
+  it draws 8 % less energy an edge, and A loads its driver with a third of
+  the capacitance (52 against 161 fF).  Against CMOS 4 + 23, whose A equals
+  its own, it is twice as fast into 1 pF.
 - Against sg13g2_buf_16 it loses on delay, rise slew, area, input
   capacitance and energy.  Into 1 pF it is 2.6 times slower rising and 3.1
-  times falling (668 and 717 against 257 and 233 ps), 2.5 and 2.2 times
-  into 2 pF; its rise slew is 2.3 times the kit's (589 against 259 ps).  Its
-  fall slew is within 12 % of the kit's from 0.5 pF up, level at 1 pF and
-  sharper at 2 pF (361 against 381 ps).  Area 7.2 times (324.98 against 45.36 µm²), A 2.9 times
-  (52.1 against 17.7 fF), energy 18 % more at 1 pF and 2.1 times at 0.1 pF,
-  its own 0.21 pJ an edge against the kit's 0.07 pJ.  Of that, gp alone,
-  MP's 37.4 µm² of gate at about 5 fF/µm² (the kit's sg13_hv_pmos oxide,
-  6.9 nm), takes about 0.13 pJ an edge.
+  times falling (668 and 717 against 257 and 233 ps), 2.5 and 2.2 times into
+  2 pF; its rise slew is 2.3 times the kit's (589 against 259 ps).  Its fall
+  slew is within 12 % of the kit's from 0.5 pF up, level at 1 pF and sharper
+  at 2 pF (361 against 381 ps).  Area 7.2 times (324.98 against 45.36 µm²),
+  A 2.9 times (52.1 against 17.7 fF), energy 18 % more at 1 pF and 2.1 times
+  at 0.1 pF, its own 0.21 pJ an edge against the kit's 0.07 pJ.  Of that, gp
+  alone, MP's 37.4 µm² of gate at about 5 fF/µm² (the kit's sg13_hv_pmos
+  oxide, 6.9 nm), takes about 0.13 pJ an edge.
 - The fall is Q2's: from 0.1 to 2 pF it grows by 218 ps.  At light loads it
   is the slower edge (605 ps at 0.1 pF): the chain before Q2's base, the
   input inverter, the NAND and MM6.  The rise is MP's, 275 ps at 0.1 pF and
   1.09 ns at 2 pF.
-- Into 1 pF both edges are within the 1.0 ns target of architecture,
-  section 2a.
+- Into 1 pF both edges are within the 1.0 ns target of architecture, section
+  2a.
 
 ## Earlier
 
