@@ -382,12 +382,14 @@ signoff/pending. Runs are described under runs/.
        bracket, and a hold trial left m between the rails, Q falling 7 ns
        after GATE's fall, past the characteriser's 1.5 ns tail.
      - high
-     - The characteriser's bracket (4.0 ns) and tail (8.0 ns) now cover it,
-       so its setup and hold hold over the second simulation's window.  A
-       buffer on m (an inverter of mf before A, about 3 sites) stands open:
-       it was not drawn in unit 5b.
-     - tests/test_latch.py, the second simulation (it found the short tail);
-       run u5b-ci-2core.
+     - The setup bracket is widened to 4.0 ns.  The hold stands open: a tail
+       of 8.0 ns left the npn13G2 of setup trials at typ and fast without
+       convergence (run u5b-char-c), so the tail stays 1.5 ns and the
+       Liberty's hold at typ is short of what the second simulation shows.
+       The fix is a buffer on m (an inverter of mf before A, about 3 sites),
+       not drawn in unit 5b.
+     - tests/test_latch.py, the second simulation: a listed miss (strict
+       xfail) until the buffer lands.
    * - U5b-2
      - With MM8 deleted, the redrawn jc_bibuf_x4 still ends its rated half
        period within 0.030 of VDD low at every corner: Q2 takes X nearly to

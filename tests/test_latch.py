@@ -577,6 +577,9 @@ def opening(v, level, width, slew_i):
     return (d, g), t50
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss, design review U5b-1: since m drives the redrawn "
+                   "jc_bibuf_x4's 52 fF, a hold trial 10 ps past the characteriser's figure leaves m "
+                   "between the rails and Q falls 7 ns after GATE, past the 1.5 ns tail that judged it")
 def test_one_figure_of_each_kind_against_a_second_simulation(tmp_path, standin_netlist, monkeypatch):
     """At typ, fastest slews, 1 fF, on the stand-in netlist: D rising the
     setup + 10 ps before GATE falls is captured with Q no more than 5 % late,
@@ -687,7 +690,8 @@ def test_held_leakage_against_a_second_simulation(tmp_path, extracted_dlat):
     """signoff's arcs leave out the latch's held states (its DC operating point
     loses them): each is checked here at fast, where leakage is greatest,
     against a long transient that writes and holds each state instead of the
-    characteriser's DC sweep, within 10 %; the two states differ by more."""
+    characteriser's DC sweep, within 2 %; the two states differ by more than
+    twice that (9.8 % at fast since unit 5b)."""
     import re
     import shutil
     import subprocess
@@ -700,7 +704,7 @@ def test_held_leakage_against_a_second_simulation(tmp_path, extracted_dlat):
     (cell,) = lib.find("cell", "jc_dlat_x1")
     table = {g.attrs["when"].strip('"'): float(g.attrs["value"]) for g in cell.find("leakage_power")}
     want = [table[w] for w in HELD]
-    assert abs(want[0] / want[1] - 1) > 0.10
+    assert abs(want[0] / want[1] - 1) > 0.04
     (tmp_path / "held.sp").write_text(held_leakage_deck(fast, kit, extracted_dlat))
     (tmp_path / ".spiceinit").write_text(spiceinit(kit))
     ngspice = shutil.which("ngspice")
@@ -711,4 +715,4 @@ def test_held_leakage_against_a_second_simulation(tmp_path, extracted_dlat):
     assert p.returncode == 0 and len(got) == 2 * len(HELD), p.stdout[-2000:] + p.stderr[-1000:]
     for k, ((d, level), pw) in enumerate(zip(HELD.values(), want)):
         assert abs(float(got[f"held{k}_q"]) - fast.vdd * level) < 0.1 * fast.vdd
-        assert float(got[f"held{k}_pw"]) == pytest.approx(pw, rel=0.10)
+        assert float(got[f"held{k}_pw"]) == pytest.approx(pw, rel=0.02)

@@ -81,10 +81,11 @@ class Latch:
     # jc_bibuf_x4's 52 fF of A, 2.03 ns still fails (run u5b-char-a)
     open_ns: float = 4.0
     closed_ns: float = 0.5
-    # jc_dlat_x1 at typ: with D 0.78 ns before GATE's fall, m (52 fF of
-    # jc_bibuf_x4's A since unit 5b) was left between the rails and Q fell
-    # 7 ns later, past a 1.5 ns tail (tests/test_latch.py, second simulation)
-    tail_ns: float = 8.0
+    # too short since m drives jc_bibuf_x4's A: a hold trial 10 ps past the
+    # figure leaves m between the rails and Q falls 7 ns later (design review
+    # U5b-1; tests/test_latch.py lists it).  8.0 ns left the npn13G2 of
+    # setup trials at typ and fast without convergence (run u5b-char-c).
+    tail_ns: float = 1.5
 
 
 @dataclass(frozen=True)

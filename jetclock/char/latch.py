@@ -287,11 +287,9 @@ def _pulse_times(b: Bisection) -> list[str]:
 
 
 def _run(b: Bisection) -> list[str]:
-    # the step is set before the tail: a longer tail with a longer step
-    # left the npn13G2 of a setup trial without convergence (run u5b-char-c)
-    return [f"let tsteps = tend * 1e-9 / {TRIAL_STEPS}",
-            f"let tend = tend + {_fmt(b.cell.latch.tail_ns)}",
+    return [f"let tend = tend + {_fmt(b.cell.latch.tail_ns)}",
             "let tstops = tend * 1e-9",
+            f"let tsteps = tstops / {TRIAL_STEPS}",
             f"let tat = (tend - {_fmt(END_BEFORE_NS)}) * 1e-9",
             "reset",
             "tran $&tsteps $&tstops 0 $&tsteps"]

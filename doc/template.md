@@ -181,6 +181,9 @@ jc_bibuf_x4.  Abutment reports no violation on 36 side-by-side junctions in
 7 rows (its limit is 500 a run); its array has jc_bibuf_x4 meeting itself
 across both rails at several offsets and flips.  Run u3-bibuf-layout
 (runs/u3-bibuf-layout.md) holds the 21-track draft and the trials E0 to E3.
+Run u5b-signoff-a (runs/u5b-signoff-a.md): the redrawn jc_bibuf_x4 (62
+sites, one npn13G2) and jc_dlat_x1 (69) pass drc, abutment, lvs, pex, lef,
+original and routed.
 
 | cell | sites | width | area |
 |---|---|---|---|
