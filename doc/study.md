@@ -144,8 +144,11 @@ m the rest.
 
 # The thesis's delay model on npn13G2
 
-Run u5-kirk-b (runs/u5-kirk-b.md) made every figure here; doc/kirk-model.md
-holds them all, with the parameters and how each was measured.  The model is
+Run u5-kirk-b (runs/u5-kirk-b.md) made every figure here, on jc_bibuf_x4 as
+drawn before unit 5b (the BCD-5 port, with Q1).  The redrawn cell has no Q1;
+run u5b-kirk-a sets the model against the port's schematic instead, and
+doc/kirk-model.md holds its figures (53 to 58 % short at typ, 37 to 68 % at
+slow), with the parameters and how each was measured.  The model is
 that of *New BiCMOS Driver Circuit with Improved Analytical Delay Model*,
 chapter 4, which reports under 10 % against SPICE at 5 V and 5 to 20 pF.
 

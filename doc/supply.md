@@ -185,10 +185,12 @@ The kick is the fast edge's: X rises 37 to 53 mV past VDD and falls 113 to
 the locked 1.40 V.  Second simulations (run u5b-study-f): benches/vce.sp's
 unloaded points on the same extraction read the same at slow and fast to
 within 1.1 mV; run u5a-pullup-f's schematic with the old cell's wiring read
-1.3700 V at the same worst point, and without wiring 1.3511 V.  The vce
-row itself misses on the redrawn cell (1.4458 V at slow, 1.4765 V at fast):
-its generator counts VDD − X's lowest as Q1's Vce in every cell, and this
-cell has no Q1.
+1.3700 V at the same worst point, and without wiring 1.3511 V.  That run's
+vce.sp, still written for the BCD-5 port, read 1.4458 V at slow and
+1.4765 V at fast: its generator counted VDD − X's lowest as Q1's Vce, and
+this cell has no Q1.  The generator now reads each npn13G2 between the pins
+its collector and emitter lie on (design review U5b-3); run u5b-signoff-a
+reads 1.3734 V, Q2's Vce above.
 
 ## 7. The drawn cell
 

@@ -68,7 +68,9 @@ The vce row misses on the redrawn cell: vce.sp takes VDD − X's lowest as
 Q1's Vce for every cell (jetclock/benches.py, vce_deck), and the redrawn
 jc_bibuf_x4 has no Q1.  Its 1.4458 V (slow) and 1.4765 V (fast) are
 1.32 V plus X's undershoot, which no npn13G2 of the cell sees between
-collector and emitter; Q2's Vce, X's highest, is 1.3734 V at worst.
+collector and emitter; Q2's Vce, X's highest, is 1.3734 V at worst.  (Since
+fixed: the generator reads each npn13G2 at its own pins, design review
+U5b-3; run u5b-signoff-a reads 1.37344 V.)
 
 ```
 vce slow temp=-40 vdd=1.32: hi_jc_bibuf_x4_1=1.3734, lo_jc_bibuf_x4_1=-0.12579,
