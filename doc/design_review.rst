@@ -374,8 +374,9 @@ signoff/pending. Runs are described under runs/.
        binmos_md1 doubles MD1, so that MP lets go first: rebound 0 at every
        point, 20 mV more Vce.
      - Run u5a-pullup-f; tests/test_pullup.py: a rebound by hand on a
-       stand-in, 0.0011 fails and 0.0009 passes; the redrawn cell's bench in
-       unit 5b (``plan:cell:jc_bibuf_x4_pullup``).
+       stand-in, 0.0011 fails and 0.0009 passes; on the extracted cells the
+       spec row bicmos_rebound (benches/vce.sp, at the Vce row's points):
+       0.0 in run u5b-signoff-a.
    * - U5b-1
      - jc_dlat_x1's storage node m now drives jc_bibuf_x4's A (52 fF at typ):
        D's capacitance is 61 fF, the setup at slow passed the 2.0 ns
