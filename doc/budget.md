@@ -5,17 +5,23 @@ section 13).  .ci/run prints each stage's time from build/stage-times.txt.
 
 ## Measured
 
-| stage | unit 1, 8 cores (u1-ci) | unit 2, 8 cores (u2-ci) | unit 2, 2 cores (u2-ci-2core) | unit 3, 8 cores (u3-ci) | unit 4, 8 cores (u4-ci) | unit 4, 2 cores (u4-ci-2core) | unit 5, 8 cores (u5-ci) | unit 5a, 8 cores (u5a-ci) |
-|---|---|---|---|---|---|---|---|---|
-| install | 0.12 min | 0.07 min | not run apart | 0.10 min | 0.10 min | 0.08 min | 0.10 min | 0.08 min |
-| pytest | 0.00 min | 0.05 min | 0.07 min | 0.12 min | 1.05 min | 1.10 min | 1.28 min | 1.42 min |
-| build (3 cells; 4 in unit 3; 5 in unit 4) | 0.03 min | 0.03 min | 0.02 min | 0.03 min | 0.03 min | 0.05 min | 0.03 min | 0.03 min |
-| char, 3 corners side by side | — | 0.12 min | 0.17 min | 0.65 min | 5.25 min | 8.27 min | 5.70 min | 5.02 min |
-| benches (vce.sp, swing.sp) | — | — | — | 0.00 min | 0.00 min | 0.00 min | 0.00 min | 0.02 min |
-| block (make block: jc_chain, then jc_johnson in unit 4) | — | 0.42 min | 0.45 min | 0.85 min | 0.70 min | 0.72 min | 0.73 min | 0.62 min |
-| kirk (the Kirk table, unit 5) | — | — | — | — | — | — | 0.08 min | 0.07 min |
-| signoff run | 0.12 min | 0.18 min | 0.40 min | 1.70 min | 7.80 min | 10.87 min | 8.50 min | 6.92 min |
-| total | 0.33 min | 0.93 min | 1.17 min without install | 3.53 min | 15.00 min | 21.17 min | 16.53 min | 14.23 min |
+| stage | unit 1, 8 cores (u1-ci) | unit 2, 8 cores (u2-ci) | unit 2, 2 cores (u2-ci-2core) | unit 3, 8 cores (u3-ci) | unit 4, 8 cores (u4-ci) | unit 4, 2 cores (u4-ci-2core) | unit 5, 8 cores (u5-ci) | unit 5a, 8 cores (u5a-ci) | unit 5b, 2 cores (u5b-ci-2core) | unit 5b, 6 cores (u5b-ci-6core) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| install | 0.12 min | 0.07 min | not run apart | 0.10 min | 0.10 min | 0.08 min | 0.10 min | 0.08 min | 0.10 min | 0.10 min |
+| pytest | 0.00 min | 0.05 min | 0.07 min | 0.12 min | 1.05 min | 1.10 min | 1.28 min | 1.42 min | 2.77 min | 2.63 min |
+| build (3 cells; 4 in unit 3; 5 in unit 4) | 0.03 min | 0.03 min | 0.02 min | 0.03 min | 0.03 min | 0.05 min | 0.03 min | 0.03 min | 0.07 min | 0.03 min |
+| char, 3 corners side by side | — | 0.12 min | 0.17 min | 0.65 min | 5.25 min | 8.27 min | 5.70 min | 5.02 min | 16.87 min | 11.52 min |
+| benches (vce.sp, swing.sp) | — | — | — | 0.00 min | 0.00 min | 0.00 min | 0.00 min | 0.02 min | 0.00 min | 0.02 min |
+| block (make block: jc_chain, then jc_johnson in unit 4) | — | 0.42 min | 0.45 min | 0.85 min | 0.70 min | 0.72 min | 0.73 min | 0.62 min | 0.78 min | 0.90 min |
+| kirk (the Kirk table, unit 5) | — | — | — | — | — | — | 0.08 min | 0.07 min | 0.10 min | 0.07 min |
+| signoff run | 0.12 min | 0.18 min | 0.40 min | 1.70 min | 7.80 min | 10.87 min | 8.50 min | 6.92 min | 22.62 min | 16.08 min |
+| total | 0.33 min | 0.93 min | 1.17 min without install | 3.53 min | 15.00 min | 21.17 min | 16.53 min | 14.23 min | 43.38 min | 31.45 min |
+
+Unit 5b (runs/u5b-ci-2core.md, both columns): the 2-core run is the
+plan's machine, 43.4 of its 60 minutes.  jc_dlat_x1's characterisation
+doubled (504 to 569 s a corner on 8 cores, against 230 to 255 s): its
+loads reach the new rated 2.02 pF and its setup bracket is 4.0 ns.  Both
+runs shared the machine, side by side.
 
 Runs: runs/u1-ci.md, runs/u2-ci.md, runs/u3-ci.md, runs/u4-ci.md, runs/u5-ci.md, runs/u5a-ci.md.  In unit 3
 signoff's time is mostly its three faults (72 s, each planted in a copy and
