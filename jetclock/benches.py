@@ -37,45 +37,39 @@ def _instances(cdl: Path) -> list[list[str]]:
             if ln.strip() and ln.lstrip()[0] not in "*." and ln.split()[0][0].upper() in "XMQ"]
 
 
-def holds_npn(root: Path, cell: str, seen: tuple[str, ...] = ()) -> bool:
-    """Whether the cell's schematic holds an npn13G2, itself or in a cell of
-    netlists/ that it instantiates."""
-    if cell in seen:
-        raise ToolError(f"{cell}: its schematic instantiates itself ({' > '.join(seen + (cell,))})")
-    for words in _instances(root / "netlists" / f"{cell}.cdl"):
-        if any(w.lower() == "npn13g2" for w in words):
-            return True
-        sub = [w for w in words[1:] if "=" not in w][-1:]
-        if sub and (root / "netlists" / f"{sub[0]}.cdl").is_file() and holds_npn(root, sub[0], seen + (cell,)):
-            return True
-    return False
-
-
-def npn_pins(root: Path, cell: str, seen: tuple[str, ...] = ()) -> list[tuple[str, str, str]]:
+def _npns(root: Path, cell: str, seen: tuple[str, ...] = ()) -> list[tuple[str, str, str]]:
     """Each npn13G2 of the cell's schematic, itself or in a cell of netlists/
-    that it instantiates: its path, and the pins of the cell on which its
-    collector and its emitter lie.  One on an inner net fails: the benches
-    read the cell at its pins."""
+    that it instantiates: its path, and the nets of the cell that its
+    collector and emitter lie on (an inner net by its own name)."""
     if cell in seen:
         raise ToolError(f"{cell}: its schematic instantiates itself ({' > '.join(seen + (cell,))})")
-    cdl = root / "netlists" / f"{cell}.cdl"
-    ports = _ports(cdl)
     out = []
-    for words in _instances(cdl):
+    for words in _instances(root / "netlists" / f"{cell}.cdl"):
         plain = [w for w in words[1:] if "=" not in w]
         if any(w.lower() == "npn13g2" for w in words):
-            found = [(words[0], plain[0], plain[2])]
-        elif (root / "netlists" / f"{plain[-1]}.cdl").is_file():
+            out.append((words[0], plain[0], plain[2]))
+        elif plain and (root / "netlists" / f"{plain[-1]}.cdl").is_file():
             pins = dict(zip(_ports(root / "netlists" / f"{plain[-1]}.cdl"), plain[:-1]))
-            found = [(f"{words[0]}.{q}", pins.get(c, c), pins.get(e, e))
-                     for q, c, e in npn_pins(root, plain[-1], seen + (cell,))]
-        else:
-            continue
-        for q, c, e in found:
-            inner = [n for n in (c, e) if n not in ports]
-            if inner:
-                raise ToolError(f"{cell}: {q} has its collector or emitter on {inner[0]}, not a pin")
-            out.append((q, c, e))
+            out += [(f"{words[0]}.{q}", pins.get(c, c), pins.get(e, e))
+                    for q, c, e in _npns(root, plain[-1], seen + (cell,))]
+    return out
+
+
+def holds_npn(root: Path, cell: str) -> bool:
+    """Whether the cell's schematic holds an npn13G2, itself or in a cell of
+    netlists/ that it instantiates."""
+    return bool(_npns(root, cell))
+
+
+def npn_pins(root: Path, cell: str) -> list[tuple[str, str, str]]:
+    """_npns, each on the cell's pins; one on an inner net fails: the benches
+    read the cell at its pins."""
+    ports = _ports(root / "netlists" / f"{cell}.cdl")
+    out = _npns(root, cell)
+    for q, c, e in out:
+        inner = [n for n in (c, e) if n not in ports]
+        if inner:
+            raise ToolError(f"{cell}: {q} has its collector or emitter on {inner[0]}, not a pin")
     return out
 
 

@@ -249,8 +249,9 @@ CLOCK_PIN_SLEW_NS = 0.150
 def clock_net(lib, flip_flops: int) -> tuple[float, float, float]:
     """Load, rated load and worse output slew of one jc_bibuf_x4 driving the
     clock of `flip_flops`, driven itself as the SDC's clk is (jc_inv_x2)."""
+    from jetclock.pullup import flip_flop_pf
     cap = lambda cell, pin: float(lib.find("cell", cell)[0].find("pin", pin)[0].attrs["capacitance"])
-    load_pf = flip_flops * (cap("jc_dlat_x1", "GATE") + cap("jc_inv_x2", "A")) + CLOCK_WIRE_PF
+    load_pf = flip_flops * flip_flop_pf() + CLOCK_WIRE_PF
     rated = float(lib.find("cell", "jc_bibuf_x4")[0].find("pin", "X")[0].attrs["max_capacitance"])
     inv = arc_tables(lib, "jc_inv_x2", "A", "Y")
     first = inv["rise_transition"][0][0]
