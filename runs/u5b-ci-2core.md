@@ -19,3 +19,11 @@ signoff: every check PASS but spec, OPEN 8 of 9 on icg_glitch (no bench
 before unit 7); goals 5 of 5; faults 5 of 5.  Verdict SIGNOFF OPEN, the one
 failure on signoff/pending.  The two runs shared the machine's memory and
 disks, so each is an upper bound for its cores.
+
+## Run u5b-ci-8core
+
+The same, on commit f525914 (after the review's refactor of jetclock/benches.py
+and tests/test_block.py), alone on the machine, 8 cores: exit 0, 28.30 min
+(pytest 2.63, char 10.28, block 0.73, kirk 0.05, signoff 14.38 with faults
+702 s); 737 passed, 2 xfailed; SIGNOFF OPEN on icg_glitch alone, faults 5 of
+5, goals 5 of 5.
