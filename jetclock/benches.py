@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .char.cells import evaluate
-from .char.deck import ramp_ns
+from .char.spice import ramp_ns
 from .char.liberty import Group
 from .char.lookup import arc_tables, load
 from .layout import CELLS as LIBRARY

@@ -15,10 +15,10 @@ from .benches import (REBOUND_BAND, VcePoint, extreme_lines, rated, schematic_vc
                       vce_points, well_pmos)
 from .char.cells import LOAD_MIN_PF, RATED_SLEW_NS, SETTLE
 from .char.corners import Corner, read_corners
-from .char.deck import header, ramp_ns
 from .char.lookup import load
 from .char.pulse import width_ns
-from .char.session import run_session
+from .char.run import run_session
+from .char.spice import header, ramp_ns
 from .tools import ROOT, ToolError, pdk_root
 
 BENCHES = Path("benches") / "pullup"

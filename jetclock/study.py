@@ -11,8 +11,8 @@ import re
 from pathlib import Path
 
 from .char.corners import read_corners
-from .char.deck import header
-from .char.session import run_session
+from .char.run import run_session
+from .char.spice import header
 from .tools import ROOT, ToolError, pdk_root
 
 BENCHES = ROOT / "benches" / "study"

@@ -357,7 +357,7 @@ def test_swing_on_the_extracted_inverter_ends_at_the_band(tmp_path, monkeypatch)
     periods Y ends each half period at the rule's band, 2 % of VDD from its
     rail (the rule's figures come from a from-rest edge, the bench toggles)."""
     from jetclock.char.corners import read_corners
-    from jetclock.char.deck import spiceinit
+    from jetclock.char.spice import spiceinit
     from jetclock.tools import pdk_root
     net = ROOT / "build" / "extracted" / "jc_inv_x2.spice"
     if not net.is_file():

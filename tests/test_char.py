@@ -12,9 +12,10 @@ from jetclock import template as T
 from jetclock.char import characterise, liberty, verilog
 from jetclock.char.cells import CELLS, CharCell, arcs, evaluate
 from jetclock.char.corners import Corner, read_corners
-from jetclock.char.deck import (CAP_POINT, expected, lint, points, state_name, write_session)
 from jetclock.char.parse import parse
-from jetclock.char.tables import SETTLED, cell_data
+from jetclock.char.session import cell_data, expected, write_session
+from jetclock.char.spice import CAP_POINT, lint, points, state_name
+from jetclock.char.tables import SETTLED
 from jetclock.tools import ROOT, ToolError
 
 TYP = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "typ")
@@ -410,7 +411,7 @@ def test_char_missing_ngspice(tmp_path, stub_pdk, make_bin, monkeypatch):
 
 # --- progress lines ---------------------------------------------------------------------------
 def test_progress_prints_each_mark_once(capsys):
-    from jetclock.char.session import progress
+    from jetclock.char.run import progress
     seen = progress({"jc_inv_x2.leak.Ah.power_pw": "typ: jc_inv_x2 characterised"})
     for line in ("jc_inv_x2.leak.Al.power_pw = 1.0\n", "jc_inv_x2.leak.Ah.power_pw = 2.0\n",
                  "Note: jc_inv_x2.leak.Ah.power_pw\n"):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jetclock.char.session import run_session
+from jetclock.char.run import run_session
 from jetclock.study import deck, figures, study
 from jetclock.tools import ToolError, pdk_root
 

@@ -13,10 +13,10 @@ from jetclock.char import cells as cells_module
 from jetclock.char.cells import (CAPTURE_BAND, CELLS, CONSTRAINT_SLEWS_NS, PUSH_OUT, SLEW_NS, arcs,
                                  rated_pins)
 from jetclock.char.corners import Corner
-from jetclock.char.deck import (CAP_POINT, expected, leak_states, lint, points, state_name,
-                                windows, write_session)
+from jetclock.char.latch import leak_states
 from jetclock.char.parse import parse
-from jetclock.char.tables import cell_data
+from jetclock.char.session import cell_data, expected, write_session
+from jetclock.char.spice import CAP_POINT, lint, points, state_name, windows
 from jetclock.tools import ToolError
 
 TYP = Corner("typ", "tt", 1.2, 25.0, "typ", "typ", "typ")
@@ -512,16 +512,16 @@ def product_figures(tmp_path, netlist, monkeypatch):
     """The characteriser's own session at typ, cut to the points and
     bisections that the second deck repeats: (corner, kit, constraint
     figures in ps by KEEP, GATE->Q delays at the greatest slew in ps)."""
-    from jetclock.char import deck
+    from jetclock.char import spice
     from jetclock.char.corners import read_corners
-    from jetclock.char.session import run_session
+    from jetclock.char.run import run_session
     from jetclock.tools import pdk_root
     typ = read_corners()["typ"]
     every = latch.bisections
     monkeypatch.setattr(latch, "bisections", lambda c: [b for b in every(c) if b.key.endswith(KEEP)])
 
     def few(cell, arc):
-        return [p for p in deck.points(cell, arc) if (p.i, p.j) in ((0, 0), (6, 0), CAP_POINT)]
+        return [p for p in spice.points(cell, arc) if (p.i, p.j) in ((0, 0), (6, 0), CAP_POINT)]
     kit = pdk_root()
     d, names = write_session([DLAT], typ, kit, {DLAT.name: netlist}, tmp_path / "product", pts=few)
     v = run_session(d, names, kit, "second-simulation test")
@@ -560,7 +560,7 @@ def ramp(t50, ns, v0, v1):
 
 
 def ramp_of(i: int) -> float:
-    from jetclock.char.deck import ramp_ns
+    from jetclock.char.spice import ramp_ns
     return ramp_ns(SLEW_NS[i])
 
 
@@ -592,7 +592,7 @@ def test_one_figure_of_each_kind_against_a_second_simulation(tmp_path, standin_n
     import re
     import shutil
     import subprocess
-    from jetclock.char.deck import spiceinit
+    from jetclock.char.spice import spiceinit
     typ, kit, fig, gq = product_figures(tmp_path, standin_netlist, monkeypatch)
     v, r0, m = typ.vdd, ramp_of(0), SEP_MARGIN_PS * 1e-3
     assert abs(fig["setup.rise.c0r0"] - fig["setup.fall.c0r0"]) > 2 * SEP_MARGIN_PS
@@ -697,7 +697,7 @@ def test_held_leakage_against_a_second_simulation(tmp_path, extracted_dlat):
     import subprocess
     from conftest import ROOT
     from jetclock.char.corners import read_corners
-    from jetclock.char.deck import spiceinit
+    from jetclock.char.spice import spiceinit
     from jetclock.tools import pdk_root
     fast, kit = read_corners()["fast"], pdk_root()
     lib = liberty.read((ROOT / "liberty" / "jc_fast.lib").read_text())

@@ -9,7 +9,7 @@ import pytest
 from jetclock.char import liberty, lookup, offgrid
 from jetclock.char.cells import CELLS, arcs
 from jetclock.char.corners import read_corners
-from jetclock.char.deck import point, state_name
+from jetclock.char.spice import point, state_name
 from jetclock.char.offgrid import Check, draw, measured, summarise, worst
 from jetclock.cli import main
 from jetclock.tools import ROOT, ToolError

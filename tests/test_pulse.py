@@ -14,8 +14,8 @@ import jetclock.char as char
 from jetclock.char import liberty, pulse
 from jetclock.char.cells import CELLS, RATED_SLEW_NS, SETTLE, CharCell, arcs
 from jetclock.char.corners import read_corners
-from jetclock.char.deck import expected, lint, ramp_ns, spiceinit
-from jetclock.char.tables import cell_data
+from jetclock.char.session import cell_data, expected
+from jetclock.char.spice import lint, ramp_ns, spiceinit
 from jetclock.tools import ROOT, ToolError
 
 SLOW = read_corners()["slow"]

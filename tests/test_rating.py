@@ -9,7 +9,7 @@ import pytest
 from jetclock.char import lookup, rating
 from jetclock.char.cells import CELLS, RATED_SLEW_NS, arcs
 from jetclock.char.corners import read_corners
-from jetclock.char.deck import lint
+from jetclock.char.spice import lint
 from jetclock.char.liberty import read
 from jetclock.char.rating import Step, judge, rated_pf, steps, within
 from jetclock.tools import ROOT, ToolError

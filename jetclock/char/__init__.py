@@ -10,10 +10,9 @@ from ..tools import ROOT, ToolError, need, pdk_root
 from . import liberty, pulse, verilog
 from .cells import CELLS, RATING_CORNER
 from .corners import read_corners
-from .deck import expected as figures_of, write_session
 from .rating import rate
-from .session import netlists, run_session
-from .tables import cell_data
+from .run import netlists, run_session
+from .session import cell_data, expected as figures_of, write_session
 
 TYP = "typ"
 

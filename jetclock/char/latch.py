@@ -1,12 +1,14 @@
-"""A latch's parts of the session (architecture, section 10): setup and hold
-of the data against the enable's fall and the enable's min_pulse_width, each
-a bisection that ngspice walks and Python judges again (the rule is stated
-in cells.py); the quiet edges of the data and the enable (their own energy
-and charge); the held states (leakage), each reached by a DC sweep that
-carries the stored level from a transparent state."""
+"""A latch's part of the session (architecture, section 10).  Besides its
+delay tables: setup and hold of the data against the enable's fall and the
+enable's min_pulse_width, each a bisection that ngspice walks and Python
+judges again (the rule is stated in cells.py); the quiet edges of the data
+and the enable (their own energy and charge); the held states (leakage),
+each reached by a DC sweep that carries the stored level from a transparent
+state."""
 
 import math
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 from ..tools import ToolError
@@ -14,8 +16,10 @@ from . import bisect
 from .cells import (CAPTURE_BAND, CONSTRAINT_SLEWS_NS, LOAD_MIN_PF, PUSH_OUT, SLEW_NS,
                     CharCell, arcs)
 from .corners import Corner
-from .deck import (END_BEFORE_NS, SETTLE_FIXED_NS, SETUP_GAP_NS, STEPS_PER_WINDOW, T_START_NS,
-                   Point, _fmt, dut_lines, header, leak_states, ramp_ns, state_name, windows)
+from .spice import (CAP_POINT, END_BEFORE_NS, SETTLE_FIXED_NS, SETUP_GAP_NS, STEPS_PER_WINDOW,
+                    T_START_NS, Point, dut_lines, fmt, header, points, ramp_ns, state_name,
+                    table_circuits, table_control, table_names, windows)
+from .tables import CellData, input_caps, leakage_data, timing_data
 
 KINDS = ("setup", "hold", "pulse")
 EDGES = ("rise", "fall")
@@ -100,6 +104,14 @@ def relaxed_var(cell: CharCell, pin: str, edge: str, i: int) -> str:
     return f"rel_{cell.name}_{pin}_{edge}_s{i}"
 
 
+def leak_states(cell: CharCell) -> list[dict[str, int]]:
+    """Each input state; the closed states with each level held."""
+    lt, (out,) = cell.latch, cell.outputs
+    states = [dict(zip(cell.inputs, v)) for v in product((0, 1), repeat=len(cell.inputs))]
+    return [{**st, out: q} for st in states for q in (0, 1)
+            if not st[lt.enable] or q == st[lt.data]]
+
+
 def bisections(cell: CharCell) -> list[Bisection]:
     n = len(CONSTRAINT_SLEWS_NS)
     out = [Bisection(cell, k, e, i, j) for k in ("setup", "hold") for e in EDGES
@@ -147,9 +159,14 @@ def quiet_names(cell: CharCell) -> list[str]:
     return names
 
 
-def expected(cell: CharCell) -> list[str]:
-    """Every name of the constraints and quiet edges, in the session's order."""
-    return [n for b in bisections(cell) for n in bisection_names(b)] + quiet_names(cell)
+def expected(cell: CharCell, pts=points, tables_only: bool = False) -> list[str]:
+    """Every name the session prints for this cell, in its order."""
+    names = table_names(cell, pts)
+    if tables_only:
+        return names
+    names += [n for b in bisections(cell) for n in bisection_names(b)] + quiet_names(cell)
+    return names + [f"{cell.name}.leak.{state_name(st)}.{m}"
+                    for st in leak_states(cell) for m in ("power_pw", "out_v")]
 
 
 # --- circuits --------------------------------------------------------------------------------
@@ -195,8 +212,8 @@ def pulse_circuit(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> s
                                 "pulse width")
     lines += [f".include {netlist}",
               ".param trg=1e-10 w=1e-9 dl=1 cl=1e-15",
-              f".param t0={_fmt(T_START_NS)}n tf={_fmt(fast)}n thold={_fmt(cell.latch.closed_ns)}n "
-              f"tp={_fmt(tp)}n",
+              f".param t0={fmt(T_START_NS)}n tf={fmt(fast)}n thold={fmt(cell.latch.closed_ns)}n "
+              f"tp={fmt(tp)}n",
               f"V{en} {en} 0 pwl(0 {{vdd}} {{t0}} {{vdd}} {{t0 + tf}} 0 {{tp}} 0 {{tp + trg}} {{vdd}} "
               "{tp + w} {vdd} {tp + w + trg} 0)",
               f"V{dn} {dn} 0 pwl(0 {{(1 - dl) * vdd}} {{t0 + tf + thold}} {{(1 - dl) * vdd}} "
@@ -211,7 +228,7 @@ def quiet_circuit(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> s
     dn, en, out = _names(cell)
     lines = header(corner, kit, f"jetclock characterisation: {cell.name}, quiet edges")
     lines += [f".include {netlist}",
-              f".param tr=1e-10 ta=1e-9 tb=2e-9 tc=3e-9 td=4e-9 cl={_fmt(LOAD_MIN_PF)}p",
+              f".param tr=1e-10 ta=1e-9 tb=2e-9 tc=3e-9 td=4e-9 cl={fmt(LOAD_MIN_PF)}p",
               f"V{en} {en} 0 pwl(0 {{vdd}} {{ta}} {{vdd}} {{ta + tr}} 0 {{td}} 0 {{td + tr}} {{vdd}})",
               f"V{dn} {dn} 0 pwl(0 0 {{tb}} 0 {{tb + tr}} {{vdd}} {{tc}} {{vdd}} {{tc + tr}} 0)",
               *_dut(cell), f".save v({out}) i(vdd) i(v{en}) i(v{dn})", ".end", ""]
@@ -225,7 +242,7 @@ def leak_circuit(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> st
     dn, en, out = _names(cell)
     lines = header(corner, kit, f"jetclock characterisation: {cell.name}, held states")
     lines += [f".include {netlist}",
-              f".param ls=0 ld=0 lg=1 cl={_fmt(LOAD_MIN_PF)}p",
+              f".param ls=0 ld=0 lg=1 cl={fmt(LOAD_MIN_PF)}p",
               "Vs s 0 0",
               f"B{en} {en} 0 v = {{vdd}} * (1 - (1 - lg) * min(1, max(0, 2 * v(s))))",
               f"B{dn} {dn} 0 v = {{vdd}} * (ls + (ld - ls) * min(1, max(0, 2 * v(s) - 1)))",
@@ -233,17 +250,23 @@ def leak_circuit(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> st
     return "\n".join(lines)
 
 
-def circuits(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> dict[str, str]:
-    return {"race": race_circuit(cell, corner, kit, netlist),
+def circuits(cell: CharCell, corner: Corner, kit: Path, netlist: Path,
+             tables_only: bool = False) -> dict[str, str]:
+    """Circuits by role: arcK, race, pulse, quiet, leak."""
+    out = table_circuits(cell, corner, kit, netlist)
+    if tables_only:
+        return out
+    return {**out, "race": race_circuit(cell, corner, kit, netlist),
             "pulse": pulse_circuit(cell, corner, kit, netlist),
-            "quiet": quiet_circuit(cell, corner, kit, netlist)}
+            "quiet": quiet_circuit(cell, corner, kit, netlist),
+            "leak": leak_circuit(cell, corner, kit, netlist)}
 
 
 # --- control lines ------------------------------------------------------------------------------
 def keep_relaxed(cell: CharCell, p: Point) -> list[str]:
     """At a table point the constraints are judged against (least load, a
     constraint slew), keep each edge's delay for the session."""
-    if cell.kind != "latch" or p.tag or p.j != 0 or SLEW_NS[p.i] not in CONSTRAINT_SLEWS_NS:
+    if p.tag or p.j != 0 or SLEW_NS[p.i] not in CONSTRAINT_SLEWS_NS:
         return []
     return [f'set {relaxed_var(cell, p.arc.related, w.out_edge, p.i)} = "$&vd{w.tag}"'
             for w in windows(p)]
@@ -259,16 +282,16 @@ def _race_times(b: Bisection) -> list[str]:
     early as both ramps allow, the lagging one x later; then the window."""
     hd, hg = ramp_ns(b.data_slew_ns) / 2, ramp_ns(b.enable_slew_ns) / 2
     (lead, hl), (lag, hlag) = (("d50", hd), ("g50", hg)) if b.kind == "setup" else (("g50", hg), ("d50", hd))
-    return [f"let {lead} = {_fmt(T_START_NS + hl)}",
-            f"if {_fmt(T_START_NS + hlag)} - x / 1000 > {lead}",
-            f"  let {lead} = {_fmt(T_START_NS + hlag)} - x / 1000",
+    return [f"let {lead} = {fmt(T_START_NS + hl)}",
+            f"if {fmt(T_START_NS + hlag)} - x / 1000 > {lead}",
+            f"  let {lead} = {fmt(T_START_NS + hlag)} - x / 1000",
             "end",
             f"let {lag} = {lead} + x / 1000",
-            f"let tds = (d50 - {_fmt(hd)}) * 1e-9",
-            f"let tgs = (g50 - {_fmt(hg)}) * 1e-9",
-            f"let tend = d50 + {_fmt(1 + PUSH_OUT)} * $rel / 1000",
-            f"if g50 + {_fmt(hg)} > tend",
-            f"  let tend = g50 + {_fmt(hg)}",
+            f"let tds = (d50 - {fmt(hd)}) * 1e-9",
+            f"let tgs = (g50 - {fmt(hg)}) * 1e-9",
+            f"let tend = d50 + {fmt(1 + PUSH_OUT)} * $rel / 1000",
+            f"if g50 + {fmt(hg)} > tend",
+            f"  let tend = g50 + {fmt(hg)}",
             "end",
             "alterparam td=$&tds",
             "alterparam tg=$&tgs"]
@@ -277,20 +300,20 @@ def _race_times(b: Bisection) -> list[str]:
 def _pulse_times(b: Bisection) -> list[str]:
     _, tp = pulse_times(b.cell)
     rg = ramp_ns(b.enable_slew_ns)
-    return [f"let r50 = {_fmt(tp + rg / 2)}",
+    return [f"let r50 = {fmt(tp + rg / 2)}",
             "let ws = x * 1e-12",
-            f"let tend = r50 + {_fmt(1 + PUSH_OUT)} * $rel / 1000",
-            f"if {_fmt(tp + rg)} + x / 1000 > tend",
-            f"  let tend = {_fmt(tp + rg)} + x / 1000",
+            f"let tend = r50 + {fmt(1 + PUSH_OUT)} * $rel / 1000",
+            f"if {fmt(tp + rg)} + x / 1000 > tend",
+            f"  let tend = {fmt(tp + rg)} + x / 1000",
             "end",
             "alterparam w=$&ws"]
 
 
 def _run(b: Bisection) -> list[str]:
-    return [f"let tend = tend + {_fmt(b.cell.latch.tail_ns)}",
+    return [f"let tend = tend + {fmt(b.cell.latch.tail_ns)}",
             "let tstops = tend * 1e-9",
             f"let tsteps = tstops / {TRIAL_STEPS}",
-            f"let tat = (tend - {_fmt(END_BEFORE_NS)}) * 1e-9",
+            f"let tat = (tend - {fmt(END_BEFORE_NS)}) * 1e-9",
             "reset",
             "tran $&tsteps $&tstops 0 $&tsteps"]
 
@@ -302,13 +325,13 @@ def _measures(b: Bisection, k: int, vdd: float) -> list[str]:
         rail = 0.0 if b.edge == "rise" else vdd
         return [f"meas tran qmx max v({out})",
                 f"meas tran qmn min v({out})",
-                f"let xc = qmx - {_fmt(rail)}",
-                f"if {_fmt(rail)} - qmn > xc", f"  let xc = {_fmt(rail)} - qmn", "end",
+                f"let xc = qmx - {fmt(rail)}",
+                f"if {fmt(rail)} - qmn > xc", f"  let xc = {fmt(rail)} - qmn", "end",
                 f'echo "{name}.x_ps = $&x"',
                 f'echo "{name}.excursion_v = $&xc"']
     start = "d50" if b.kind == "setup" else "r50"
-    return [f"let tq = {_fmt(-BIG_PS * 1e-12)}",
-            f"meas tran tq when v({out})={_fmt(vdd / 2)} {b.edge}=LAST",
+    return [f"let tq = {fmt(-BIG_PS * 1e-12)}",
+            f"meas tran tq when v({out})={fmt(vdd / 2)} {b.edge}=LAST",
             "meas tran qe find v(" + out + ") at=$&tat",
             f"let dly = (tq - {start} * 1e-9) * 1e12",
             f'echo "{name}.x_ps = $&x"',
@@ -321,13 +344,13 @@ def _decision(b: Bisection, vdd: float) -> list[str]:
     made again from the printed figures."""
     band = CAPTURE_BAND * vdd
     if b.kind == "hold":
-        c = ["let ok = 0", f"if xc le {_fmt(band)}", "  let ok = 1", "end"]
+        c = ["let ok = 0", f"if xc le {fmt(band)}", "  let ok = 1", "end"]
     else:
         rail = vdd if b.edge == "rise" else 0.0
         c = ["let ok = 0",
-             f"if abs(qe - {_fmt(rail)}) le {_fmt(band)}",
+             f"if abs(qe - {fmt(rail)}) le {fmt(band)}",
              "  if dly > 0",
-             f"    if dly le {_fmt(1 + PUSH_OUT)} * $rel",
+             f"    if dly le {fmt(1 + PUSH_OUT)} * $rel",
              "      let ok = 1",
              "    end",
              "  end",
@@ -339,17 +362,17 @@ def bisection_control(b: Bisection, corner: Corner) -> list[str]:
     lt = b.cell.latch
     fail, good = b.ends_ps
     rise = b.edge == "rise"
-    what = (f"{lt.enable} high pulse, {lt.data} = {int(rise)}, {lt.enable} slew {_fmt(b.enable_slew_ns)} ns"
+    what = (f"{lt.enable} high pulse, {lt.data} = {int(rise)}, {lt.enable} slew {fmt(b.enable_slew_ns)} ns"
             if b.kind == "pulse" else
-            f"{b.kind}, {lt.data} {b.edge}, {lt.data} slew {_fmt(b.data_slew_ns)} ns, "
-            f"{lt.enable} slew {_fmt(b.enable_slew_ns)} ns")
+            f"{b.kind}, {lt.data} {b.edge}, {lt.data} slew {fmt(b.data_slew_ns)} ns, "
+            f"{lt.enable} slew {fmt(b.enable_slew_ns)} ns")
     c = [f"* {b.cell.name}: {what}",
-         f"alterparam trg={_fmt(ramp_ns(b.enable_slew_ns))}n",
-         f"alterparam cl={_fmt(LOAD_MIN_PF)}p"]
+         f"alterparam trg={fmt(ramp_ns(b.enable_slew_ns))}n",
+         f"alterparam cl={fmt(LOAD_MIN_PF)}p"]
     if b.kind == "pulse":
         c.append(f"alterparam dl={int(rise)}")
     else:
-        c += [f"alterparam trd={_fmt(ramp_ns(b.data_slew_ns))}n", f"alterparam dl={int(not rise)}"]
+        c += [f"alterparam trd={fmt(ramp_ns(b.data_slew_ns))}n", f"alterparam dl={int(not rise)}"]
     c += [f"set rel = ${b.relaxed_var}",
           f'echo "{b.key}.relaxed_ps = $rel"',
           f"set fl = {fail}", f"set pa = {good}"]
@@ -371,14 +394,14 @@ def quiet_control(cell: CharCell, corner: Corner) -> list[str]:
         starts = [T_START_NS + k * w for k in range(4)]
         tend = starts[-1] + w
         step = tend / STEPS_PER_WINDOW
-        c += [f"alterparam tr={_fmt(ramp_ns(slew))}n",
-              *(f"alterparam t{q.tag}={_fmt(t)}n" for q, t in zip(quiet_edges(cell), starts)),
-              "reset", f"tran {_fmt(step)}n {_fmt(tend)}n 0 {_fmt(step)}n"]
+        c += [f"alterparam tr={fmt(ramp_ns(slew))}n",
+              *(f"alterparam t{q.tag}={fmt(t)}n" for q, t in zip(quiet_edges(cell), starts)),
+              "reset", f"tran {fmt(step)}n {fmt(tend)}n 0 {fmt(step)}n"]
         for q, t in zip(quiet_edges(cell), starts):
             name = f"{cell.name}.quiet.s{i}.{q.pin}_{q.edge}"
             sign = "-" if q.edge == "rise" else ""
-            c += [f"meas tran q{q.tag} integ i(vdd) from={_fmt(t)}n to={_fmt(t + w)}n",
-                  f"meas tran qi{q.tag} integ i(v{q.pin.lower()}) from={_fmt(t)}n to={_fmt(t + w)}n",
+            c += [f"meas tran q{q.tag} integ i(vdd) from={fmt(t)}n to={fmt(t + w)}n",
+                  f"meas tran qi{q.tag} integ i(v{q.pin.lower()}) from={fmt(t)}n to={fmt(t + w)}n",
                   f"let vq{q.tag} = -q{q.tag} * 1e15",
                   # charge into the pin on its rise, out of it on its fall
                   f"let vqi{q.tag} = {sign}qi{q.tag} * 1e15",
@@ -390,18 +413,22 @@ def quiet_control(cell: CharCell, corner: Corner) -> list[str]:
     return c
 
 
-def control(cell: CharCell, corner: Corner, files: dict[str, str]) -> list[str]:
-    """The constraints (after the delay tables, whose relaxed figures they
-    read) and the quiet edges."""
+def control(cell: CharCell, corner: Corner, files: dict[str, str], pts=points,
+            tables_only: bool = False) -> list[str]:
+    """The delay tables; then the constraints, which read the tables'
+    relaxed figures, the quiet edges and the held states."""
+    c = table_control(cell, corner, files, pts, then=lambda p: keep_relaxed(cell, p))
+    if tables_only:
+        return c
     every = bisections(cell)
-    c = [f"* {cell.name}: setup and hold", f"source {files['race']}"]
+    c += [f"* {cell.name}: setup and hold", f"source {files['race']}"]
     for b in (b for b in every if b.kind != "pulse"):
         c += bisection_control(b, corner)
     c += [f"* {cell.name}: pulse width", f"source {files['pulse']}"]
     for b in (b for b in every if b.kind == "pulse"):
         c += bisection_control(b, corner)
     c += [f"* {cell.name}: quiet edges", f"source {files['quiet']}"]
-    return c + quiet_control(cell, corner)
+    return c + quiet_control(cell, corner) + leak_control(cell, corner, files["leak"])
 
 
 def sweep_levels(st: dict[str, int], cell: CharCell) -> tuple[int, int, int]:
@@ -419,9 +446,9 @@ def leak_control(cell: CharCell, corner: Corner, file: str) -> list[str]:
         ls, ld, lg = sweep_levels(st, cell)
         name = f"{cell.name}.leak.{state_name(st)}"
         c += [f"alterparam ls={ls}", f"alterparam ld={ld}", f"alterparam lg={lg}", "reset",
-              f"dc vs 0 1 {_fmt(1 / LEAK_STEPS)}",
+              f"dc vs 0 1 {fmt(1 / LEAK_STEPS)}",
               f"let n = length(v({out})) - 1",
-              f"let pw = -i(vdd)[n] * {_fmt(corner.vdd)} * 1e12",
+              f"let pw = -i(vdd)[n] * {fmt(corner.vdd)} * 1e12",
               f"let qv = v({out})[n]",
               f'echo "{name}.power_pw = $&pw"',
               f'echo "{name}.out_v = $&qv"',
@@ -508,3 +535,28 @@ def held_levels(cell: CharCell, v: dict[str, float], vdd: float) -> None:
         if not captured(q, vdd * st[out], vdd):
             raise ToolError(f"{cell.name}: state {state_name(st)} ends with {out} at {q:.4g} V: "
                             "the sweep lost the stored level")
+
+
+def data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
+    """The tables; constraints, the quiet edges' own energy and charge, and
+    the enable's own energy taken out of its arc (the enable pin states it,
+    on every edge); the held states checked."""
+    vdd = corner.vdd
+    lt = cell.latch
+    d = leakage_data(cell, v, leak_states(cell))
+    charges = timing_data(d, corner, v)
+    held_levels(cell, v, vdd)
+    d.constraints = constraints(cell, v, vdd)
+    quiet = quiet_figures(cell, v, vdd, d.cell_leakage * 1e-12)
+    for pin, when in ((lt.data, f"!{lt.enable}"), (lt.enable, "")):
+        d.passive[pin] = (quiet[pin, "rise"][0], quiet[pin, "fall"][0], when)
+        for edge in ("rise", "fall"):
+            charges.setdefault(pin, {}).setdefault(edge, []).append(
+                quiet[pin, edge][1][CAP_POINT[0]])
+    own = quiet[lt.enable, "rise"][0]
+    for a in d.arcs:
+        if a.related == lt.enable:
+            for k in ("rise_power", "fall_power"):
+                a.tables[k] = [[e - own[i] for e in row] for i, row in enumerate(a.tables[k])]
+    input_caps(d, corner, charges)
+    return d

@@ -12,9 +12,10 @@ from ..layout import CELLS as ORDER
 from ..tools import ROOT, ToolError, pdk_root
 from .cells import CELLS, CharCell, arcs
 from .corners import Corner, read_corners
-from .deck import point, write_session
 from .lookup import KINDS, Table, arc_tables, bilinear, load
-from .session import netlists, run_session
+from .run import netlists, run_session
+from .session import write_session
+from .spice import point
 from .tables import edge_figures
 
 # signoff's arcs limits: a point misses only when it is past both
@@ -149,7 +150,7 @@ def simulate(cell: CharCell, corner: Corner, pts: list[tuple[float, float]], kit
     def at(c, arc):
         return [point(c, arc, s, load_pf, tag=tag(k)) for k, (s, load_pf) in enumerate(pts)]
     deck, names = write_session([cell], corner, kit, {cell.name: netlist}, rundir, at,
-                                leakage=False, title="jetclock off-grid check")
+                                tables_only=True, title="jetclock off-grid check")
     v = run_session(deck, names, kit, f"off-grid at {corner.name}")
     return measured(cell, corner, pts, v)
 

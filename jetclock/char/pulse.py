@@ -10,8 +10,8 @@ from pathlib import Path
 from ..tools import ToolError
 from .cells import PULSE_RESOLUTION_NS, RATED_SLEW_NS, SETTLE, CharCell, combinational, rated_pins
 from .corners import Corner
-from .deck import Point, arc_session, measures, point, point_lines, ramp_ns, state_name
-from .session import run_session
+from .run import run_session
+from .spice import Point, arc_session, measures, point, point_lines, ramp_ns, state_name
 from .tables import edge_figures
 
 LEVEL_AGREE = 1e-4      # of VDD: an entry's printed level against the band's edge

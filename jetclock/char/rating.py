@@ -11,8 +11,8 @@ from pathlib import Path
 from ..tools import ToolError
 from .cells import RATED_SLEW_NS, CharCell, arcs
 from .corners import Corner
-from .deck import Point, arc_session, measures, point, point_lines, state_name
-from .session import run_session
+from .run import run_session
+from .spice import Point, arc_session, measures, point, point_lines, state_name
 from .tables import edge_figures
 
 TOLERANCE = 0.002       # the bisection ends with the bracket's ends within 0.2 %

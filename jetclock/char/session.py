@@ -1,47 +1,48 @@
-"""Running one generated ngspice session and reading its figures."""
+"""The session deck of a corner: each cell's part from its kind's module
+(architecture, section 10, Levels)."""
 
-import time
 from pathlib import Path
 
-from ..tools import ToolError, need, run
+from . import comb, latch
 from .cells import CharCell
-from .deck import spiceinit
-from .parse import parse
+from .corners import Corner
+from .spice import finish, points
+from .tables import CellData
+
+# a tap and a filler take the combinational module's leakage alone
+KINDS = {"comb": comb, "tap": comb, "filler": comb, "latch": latch}
 
 
-def netlists(cells: list[CharCell], root: Path) -> dict[str, Path]:
-    """build/extracted/CELL.spice of each cell (architecture, section 10)."""
-    out = {}
-    for c in cells:
-        p = root / "build" / "extracted" / f"{c.name}.spice"
-        if not p.is_file():
-            raise ToolError(f"{p}: missing; run `python -m jetclock build {c.name}` first")
-        out[c.name] = p
-    return out
+def kind(cell: CharCell):
+    return KINDS[cell.kind]
 
 
-def progress(marks: dict[str, str]):
-    """A line handler that prints marks[name], with the time since it was made,
-    when the session prints the figure `name`."""
-    t0 = time.monotonic()
-
-    def seen(line: str) -> None:
-        name = line.split(" = ", 1)[0].strip()
-        if name in marks:
-            print(f"jetclock: {marks[name]} ({time.monotonic() - t0:.1f} s)", flush=True)
-    return seen
+def expected(cell: CharCell, pts=points, tables_only: bool = False) -> list[str]:
+    """Every name the session prints for this cell."""
+    return kind(cell).expected(cell, pts, tables_only)
 
 
-def run_session(deck: Path, expected: list[str], kit: Path, what: str,
-                marks: dict[str, str] | None = None) -> dict[str, float]:
-    """ngspice -b on deck in its folder; every expected figure, or an error.
-    marks: figure name -> progress line printed when it appears."""
-    rundir = deck.parent
-    (rundir / ".spiceinit").write_text(spiceinit(kit))
-    log = rundir / f"{deck.stem}.log"
-    text = run([need("ngspice"), "-b", deck.name], rundir, log, f"ngspice {what}",
-               progress(marks) if marks else None)
-    try:
-        return parse(text, expected)
-    except ToolError as e:
-        raise ToolError(f"ngspice {what} ({log}): {e}") from e
+def cell_data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
+    return kind(cell).data(cell, corner, v)
+
+
+def write_session(cells: list[CharCell], corner: Corner, kit: Path,
+                  netlists: dict[str, Path], rundir: Path, pts=points,
+                  tables_only: bool = False,
+                  title: str = "jetclock characterisation session") -> tuple[Path, list[str]]:
+    """Write every circuit and the session deck into rundir; return the deck
+    and the names it prints.  pts(cell, arc) gives the points of an arc;
+    tables_only leaves out all but the delay tables."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    ctl = ["set num_threads=1", "set numdgt=10"]
+    names = []
+    circuits: dict[str, str] = {}
+    for cell in cells:
+        k = kind(cell)
+        files = {}
+        for role, body in k.circuits(cell, corner, kit, netlists[cell.name], tables_only).items():
+            files[role] = f"{cell.name}.{role}.cir"
+            circuits[files[role]] = body
+        ctl += k.control(cell, corner, files, pts, tables_only)
+        names += k.expected(cell, pts, tables_only)
+    return finish(rundir, f"{title}, corner {corner.name}", ctl, circuits), names

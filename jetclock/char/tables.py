@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ..tools import ToolError
 from .cells import CharCell, arcs
 from .corners import Corner
-from .deck import CAP_POINT, leak_states, points, state_name, windows
+from .spice import CAP_POINT, points, state_name, windows
 
 SETTLED = 0.02      # an output is settled within 2 % of VDD of its rail
 
@@ -56,31 +56,35 @@ def edge_figures(key: str, edge: str, v: dict[str, float], vdd: float) -> tuple[
     return delay, slew
 
 
-def cell_data(cell: CharCell, corner: Corner, v: dict[str, float]) -> CellData:
+def leakage_data(cell: CharCell, v: dict[str, float], states: list[dict[str, int]]) -> CellData:
     leak = {}
     when = {}
-    for st in leak_states(cell):
+    for st in states:
         name = state_name(st)
         leak[name] = v[f"{cell.name}.leak.{name}.power_pw"]
         if st:
             when[name] = _when(st)
-    d = CellData(cell, leak, when)
-    if not cell.timed:
-        return d
-    charges: dict[str, dict[str, list[float]]] = {}     # pin -> edge -> fC into it
+    return CellData(cell, leak, when)
+
+
+def timing_data(d: CellData, corner: Corner, v: dict[str, float]) -> dict[str, dict[str, list[float]]]:
+    """The arcs' tables into d; each input's charges (pin -> edge -> fC)."""
+    charges: dict[str, dict[str, list[float]]] = {}
     by_pair: dict[tuple[str, str], list] = {}
-    for arc in arcs(cell):
+    for arc in arcs(d.cell):
         by_pair.setdefault((arc.related, arc.output), []).append(arc)
     for group in by_pair.values():
-        d.arcs.append(arc_data(cell, corner, v, group, d.cell_leakage * 1e-12, charges))
-    if cell.kind == "latch":
-        latch_data(d, corner, v, charges)
+        d.arcs.append(arc_data(d.cell, corner, v, group, d.cell_leakage * 1e-12, charges))
+    return charges
+
+
+def input_caps(d: CellData, corner: Corner, charges: dict[str, dict[str, list[float]]]) -> None:
+    """Each input's capacitance: the greatest charge of each edge over VDD."""
     for pin, got in charges.items():
         c_r, c_f = (max(got.get(e, [0.0])) / corner.vdd * 1e-3 for e in ("rise", "fall"))
         if c_r <= 0 or c_f <= 0:
-            raise ToolError(f"{cell.name}.{pin}: input capacitance {c_r}, {c_f} pF: not positive")
+            raise ToolError(f"{d.cell.name}.{pin}: input capacitance {c_r}, {c_f} pF: not positive")
         d.cap_pf[pin] = (c_r, c_f)
-    return d
 
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -121,26 +125,3 @@ def arc_data(cell: CharCell, corner: Corner, v: dict[str, float], group: list, l
             tables[k] = [[max(s[k][i][j] for s in per_state) for j in range(m)]
                          for i in range(n)]
     return ArcData(rel, group[0].output, group[0].sense, tables, group[0].timing)
-
-
-def latch_data(d: CellData, corner: Corner, v: dict[str, float],
-               charges: dict[str, dict[str, list[float]]]) -> None:
-    """Constraints, the quiet edges' own energy and charge, and the enable's
-    own energy taken out of its arc (the enable pin states it, on every
-    edge); the held states checked."""
-    from . import latch
-    cell, vdd = d.cell, corner.vdd
-    lt = cell.latch
-    latch.held_levels(cell, v, vdd)
-    d.constraints = latch.constraints(cell, v, vdd)
-    quiet = latch.quiet_figures(cell, v, vdd, d.cell_leakage * 1e-12)
-    for pin, when in ((lt.data, f"!{lt.enable}"), (lt.enable, "")):
-        d.passive[pin] = (quiet[pin, "rise"][0], quiet[pin, "fall"][0], when)
-        for edge in ("rise", "fall"):
-            charges.setdefault(pin, {}).setdefault(edge, []).append(
-                quiet[pin, edge][1][CAP_POINT[0]])
-    own = quiet[lt.enable, "rise"][0]
-    for a in d.arcs:
-        if a.related == lt.enable:
-            for k in ("rise_power", "fall_power"):
-                a.tables[k] = [[e - own[i] for e in row] for i, row in enumerate(a.tables[k])]

@@ -1,13 +1,6 @@
-"""Generated ngspice decks: one session a corner (architecture, section 10).
-
-The session deck (char.sp) holds only a .control block.  For each cell it
-sources one small circuit per arc (the extracted cell, a straight-ramp driver
-on the related pin, the side pins held, a load), then walks the table points
-with alterparam and reset, measures, prints `name = value` lines and runs
-`destroy all` after every point.  Each circuit .saves only the nodes that are
-measured.  Leakage: one circuit a cell, `op` in each input state; a latch's
-constraints, quiet edges and held states come from jetclock.char.latch.
-"""
+"""The ngspice text that every kind of cell shares (architecture, section
+10, Levels): the header, the sources and the cell on its pins, one table
+point's lines, and the session deck around them."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -92,39 +85,6 @@ def point(cell: CharCell, arc: Arc, slew_ns: float, load_pf: float,
 def points(cell: CharCell, arc: Arc) -> list[Point]:
     return [point(cell, arc, s, c, i, j)
             for i, s in enumerate(cell.slew_ns) for j, c in enumerate(cell.load_pf)]
-
-
-def expected(cell: CharCell, pts=points, leakage: bool = True) -> list[str]:
-    """Every name the session prints for this cell."""
-    from . import latch
-    names = []
-    if cell.timed:
-        for arc in arcs(cell):
-            for p in pts(cell, arc):
-                names += [f"{p.key}.{m}" for m in measures(cell, p)]
-    if cell.kind == "latch":
-        names += latch.expected(cell)
-    if leakage:
-        for st in leak_states(cell):
-            names += [f"{cell.name}.leak.{state_name(st)}.{m}" for m in leak_figures(cell)]
-    return names
-
-
-def leak_states(cell: CharCell) -> list[dict[str, int]]:
-    """Each input state; a latch's closed states also with each level held."""
-    from itertools import product
-    ins = cell.inputs
-    states = [dict(zip(ins, v)) for v in product((0, 1), repeat=len(ins))] or [{}]
-    if cell.kind != "latch":
-        return states
-    lt, (out,) = cell.latch, cell.outputs
-    return [{**st, out: q} for st in states for q in (0, 1)
-            if not st[lt.enable] or q == st[lt.data]]
-
-
-def leak_figures(cell: CharCell) -> list[str]:
-    """A latch's held state is also shown by its output's level."""
-    return ["power_pw", "out_v"] if cell.kind == "latch" else ["power_pw"]
 
 
 def _edges(arc: Arc) -> tuple[str, str]:
@@ -217,7 +177,7 @@ def opening_circuit(cell: CharCell, arc: Arc, corner: Corner, kit: Path, netlist
                                 f"opening to {arc.output}")
     lines += [f".include {netlist}",
               ".param tr=1e-10 t1=2e-9 tm=6e-9 t2=8e-9 cl=1e-15",
-              f".param tf={_fmt(fast)}n thold={_fmt(lt.closed_ns)}n tsetup={_fmt(SETUP_GAP_NS)}n",
+              f".param tf={fmt(fast)}n thold={fmt(lt.closed_ns)}n tsetup={fmt(SETUP_GAP_NS)}n",
               ".param tlead = {2 * tf + thold + tsetup}",
               "Vdd vdd 0 {vdd}",
               "Vss vss 0 0",
@@ -230,21 +190,7 @@ def opening_circuit(cell: CharCell, arc: Arc, corner: Corner, kit: Path, netlist
     return "\n".join(lines)
 
 
-def leak_circuit(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> str:
-    lines = header(corner, kit, f"jetclock characterisation: {cell.name}, leakage")
-    ins = cell.inputs
-    lines += [f".include {netlist}",
-              ".param " + " ".join([f"l{p.lower()}=0" for p in ins] or ["lnone=0"]),
-              "Vdd vdd 0 {vdd}",
-              "Vss vss 0 0"]
-    for p in ins:
-        lines.append(f"V{p.lower()} {p.lower()} 0 {{l{p.lower()}*vdd}}")
-    nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, p.lower()) for p in cell.ports)
-    lines += [f"Xdut {nodes} {cell.name}", ".save i(vdd)", ".end", ""]
-    return "\n".join(lines)
-
-
-def _fmt(x: float) -> str:
+def fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
@@ -259,24 +205,24 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
     rel, out = arc.related.lower(), arc.output.lower()
     tr = ramp_ns(p.slew_ns)
     step = p.tstop_ns / STEPS_PER_WINDOW
-    c = [f"alterparam tr={_fmt(tr)}n",
-         f"alterparam t1={_fmt(p.t1_ns)}n",
-         f"alterparam t2={_fmt(p.t2_ns)}n",
-         *([f"alterparam tm={_fmt(p.windows[0][1])}n"] if arc.edge else []),
-         f"alterparam cl={load if load is not None else _fmt(p.load_pf) + 'p'}",
+    c = [f"alterparam tr={fmt(tr)}n",
+         f"alterparam t1={fmt(p.t1_ns)}n",
+         f"alterparam t2={fmt(p.t2_ns)}n",
+         *([f"alterparam tm={fmt(p.windows[0][1])}n"] if arc.edge else []),
+         f"alterparam cl={load if load is not None else fmt(p.load_pf) + 'p'}",
          "reset",
-         f"tran {_fmt(step)}n {_fmt(p.tstop_ns)}n 0 {_fmt(step)}n"]
+         f"tran {fmt(step)}n {fmt(p.tstop_ns)}n 0 {fmt(step)}n"]
     charged = set()
     for w in windows(p):
         edge, in_edge, t_from, t_to, tag = w.out_edge, w.in_edge, w.start_ns, w.end_ns, w.tag
         hi, lo = 0.8 * v, 0.2 * v
         s0, s1 = (lo, hi) if edge == "rise" else (hi, lo)
-        c += [f"meas tran d{tag} trig v({rel}) val={_fmt(v / 2)} {in_edge}={w.count} "
-              f"targ v({out}) val={_fmt(v / 2)} {edge}=1",
-              f"meas tran s{tag} trig v({out}) val={_fmt(s0)} {edge}=1 "
-              f"targ v({out}) val={_fmt(s1)} {edge}=1",
-              f"meas tran e{tag} find v({out}) at={_fmt(t_to - END_BEFORE_NS)}n",
-              f"meas tran q{tag} integ i(vdd) from={_fmt(t_from)}n to={_fmt(t_to)}n",
+        c += [f"meas tran d{tag} trig v({rel}) val={fmt(v / 2)} {in_edge}={w.count} "
+              f"targ v({out}) val={fmt(v / 2)} {edge}=1",
+              f"meas tran s{tag} trig v({out}) val={fmt(s0)} {edge}=1 "
+              f"targ v({out}) val={fmt(s1)} {edge}=1",
+              f"meas tran e{tag} find v({out}) at={fmt(t_to - END_BEFORE_NS)}n",
+              f"meas tran q{tag} integ i(vdd) from={fmt(t_from)}n to={fmt(t_to)}n",
               f"let vd{tag} = d{tag} * 1e12",
               f"let vs{tag} = s{tag} * 1e12",
               f"let vq{tag} = -q{tag} * 1e15",
@@ -286,7 +232,7 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
               f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
         if (p.i, p.j) == CAP_POINT and in_edge not in charged:
             charged.add(in_edge)
-            c += [f"meas tran qi{tag} integ i(v{rel}) from={_fmt(t_from)}n to={_fmt(t_to)}n",
+            c += [f"meas tran qi{tag} integ i(v{rel}) from={fmt(t_from)}n to={fmt(t_to)}n",
                   # charge into the pin on its rise, out of it on its fall
                   f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
                   f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"']
@@ -295,32 +241,25 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
     return c
 
 
-def control(cell: CharCell, corner: Corner, files: dict[str, str], pts=points,
-            leakage: bool = True) -> list[str]:
-    """Control lines for one cell; files maps circuit role to its file name."""
-    from . import latch
+def table_circuits(cell: CharCell, corner: Corner, kit: Path, netlist: Path) -> dict[str, str]:
+    """Each arc's circuit, by role arcK."""
+    return {f"arc{k}": arc_circuit(cell, arc, corner, kit, netlist) for k, arc in enumerate(arcs(cell))}
+
+
+def table_control(cell: CharCell, corner: Corner, files: dict[str, str], pts=points,
+                  then=lambda p: []) -> list[str]:
+    """Every point of every arc; then(p) gives lines run before its destroy."""
     c = []
-    if cell.timed:
-        for k, arc in enumerate(arcs(cell)):
-            c += [f"* {cell.name}: {arc.related} to {arc.output}, side {state_name(dict(arc.side))}",
-                  f"source {files[f'arc{k}']}"]
-            for p in pts(cell, arc):
-                c += point_lines(corner, p, then=latch.keep_relaxed(cell, p))
-    if cell.kind == "latch":
-        c += latch.control(cell, corner, files)
-    if not leakage:
-        return c
-    if cell.kind == "latch":
-        return c + latch.leak_control(cell, corner, files["leak"])
-    c += [f"* {cell.name}: leakage", f"source {files['leak']}"]
-    for st in leak_states(cell):
-        for pin, lv in st.items():
-            c.append(f"alterparam l{pin.lower()}={lv}")
-        c += ["reset", "op",
-              f"let pw = -i(vdd) * {_fmt(corner.vdd)} * 1e12",
-              f'echo "{cell.name}.leak.{state_name(st)}.power_pw = $&pw"',
-              "destroy all"]
+    for k, arc in enumerate(arcs(cell)):
+        c += [f"* {cell.name}: {arc.related} to {arc.output}, side {state_name(dict(arc.side))}",
+              f"source {files[f'arc{k}']}"]
+        for p in pts(cell, arc):
+            c += point_lines(corner, p, then=then(p))
     return c
+
+
+def table_names(cell: CharCell, pts=points) -> list[str]:
+    return [f"{p.key}.{m}" for arc in arcs(cell) for p in pts(cell, arc) for m in measures(cell, p)]
 
 
 def lint(deck: str, circuits: dict[str, str]) -> list[str]:
@@ -351,40 +290,6 @@ def lint(deck: str, circuits: dict[str, str]) -> list[str]:
     return problems
 
 
-def write_session(cells: list[CharCell], corner: Corner, kit: Path,
-                  netlists: dict[str, Path], rundir: Path, pts=points,
-                  leakage: bool = True,
-                  title: str = "jetclock characterisation session") -> tuple[Path, list[str]]:
-    """Write every circuit and the session deck into rundir; return the deck
-    and the names it prints.  pts(cell, arc) gives the points of an arc."""
-    rundir.mkdir(parents=True, exist_ok=True)
-    ctl = ["set num_threads=1", "set numdgt=10"]
-    names = []
-    circuits: dict[str, str] = {}
-    from . import latch     # which imports this module
-    for cell in cells:
-        files = {}
-        if cell.timed:
-            for k, arc in enumerate(arcs(cell)):
-                f = f"{cell.name}.arc{k}.cir"
-                circuits[f] = arc_circuit(cell, arc, corner, kit, netlists[cell.name])
-                files[f"arc{k}"] = f
-        if cell.kind == "latch":
-            for role, body in latch.circuits(cell, corner, kit, netlists[cell.name]).items():
-                f = f"{cell.name}.{role}.cir"
-                circuits[f] = body
-                files[role] = f
-        if leakage:
-            f = f"{cell.name}.leak.cir"
-            circuits[f] = (latch.leak_circuit(cell, corner, kit, netlists[cell.name])
-                           if cell.kind == "latch" else
-                           leak_circuit(cell, corner, kit, netlists[cell.name]))
-            files["leak"] = f
-        ctl += control(cell, corner, files, pts, leakage)
-        names += expected(cell, pts, leakage)
-    return finish(rundir, f"{title}, corner {corner.name}", ctl, circuits), names
-
-
 def arc_session(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict[str, Path],
                 rundir: Path, title: str, control, arcs_of=arcs) -> tuple[Path, list[str]]:
     """A session over every arc (arcs_of) of the cells: control(cell, arc,
@@ -405,7 +310,7 @@ def arc_session(cells: list[CharCell], corner: Corner, kit: Path, netlists: dict
 def finish(rundir: Path, title: str, ctl: list[str], circuits: dict[str, str]) -> Path:
     """Lint the session, then write its circuits and char.sp into rundir."""
     text = "\n".join([f"* {title}",
-                      "* generated by jetclock.char.deck; one ngspice session, one thread",
+                      "* generated by jetclock.char; one ngspice session, one thread",
                       ".control", *ctl, "quit", ".endc", ".end", ""])
     problems = lint(text, circuits)
     if problems:
@@ -419,6 +324,6 @@ def finish(rundir: Path, title: str, ctl: list[str], circuits: dict[str, str]) -
 
 def spiceinit(kit: Path) -> str:
     osdi = kit / "libs.tech" / "ngspice" / "osdi"
-    return "\n".join(["* generated by jetclock.char.deck", "set num_threads=1", "set ng_nomodcheck",
+    return "\n".join(["* generated by jetclock.char", "set num_threads=1", "set ng_nomodcheck",
                       *[f"osdi {osdi / n}" for n in ("psp103.osdi", "psp103_nqs.osdi",
                                                       "r3_cmc.osdi", "mosvar.osdi")], ""])
