@@ -121,14 +121,16 @@ def test_session_deck_is_fit(tmp_path):
     text = deck.read_text()
     circuits = {f.name: f.read_text() for f in deck.parent.glob("*.cir")}
     assert lint(text, circuits) == []
-    assert text.count("\ntran ") == 49 and text.count("destroy all") == 49 + 2 + 1 + 1
-    assert len(names) == len(set(names)) == 49 * 8 + 2 + 1 + 1 + 2
+    # each point's run, and its rerun's destroy when its output is faster than guessed
+    assert text.count("\n  tran ") == 49 and text.count("\ndestroy all") == 49 + 2 + 1 + 1
+    assert text.count("\n      destroy all") == 49
+    assert len(names) == len(set(names)) == 49 * 9 + 2 + 1 + 1 + 2
     assert ".save v(a) v(y) i(vdd) i(va)" in circuits["jc_inv_x2.arc0.cir"]
 
 
 def test_lint_finds_a_missing_destroy(tmp_path):
     deck, _ = session(tmp_path)
-    text = deck.read_text().replace("destroy all", "* kept", 1)
+    text = deck.read_text().replace("\ndestroy all", "\n* kept", 1)
     circuits = {f.name: f.read_text() for f in deck.parent.glob("*.cir")}
     assert any("no destroy all" in p for p in lint(text, circuits))
 
@@ -213,6 +215,7 @@ def fake_values(cell, corner=TYP, side_scale=None):
                 v[f"{p.key}.end_{e}_v"] = corner.vdd if e == "rise" else 0.0
             v[f"{p.key}.q_rise_fc"] = 10.0 * f
             v[f"{p.key}.q_fall_fc"] = 2.0
+            v[f"{p.key}.step_ps"] = 1.0
             if (p.i, p.j) == CAP_POINT:
                 v[f"{p.key}.qin_rise_fc"] = 9.6 * f
                 v[f"{p.key}.qin_fall_fc"] = 8.4

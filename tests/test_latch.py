@@ -66,6 +66,7 @@ def fake_values(cell=DLAT, at=crossing_at, relaxed_ps=1000.0) -> dict[str, float
                 v[f"{p.key}.{e}_transition_ps"] = 50.0
                 v[f"{p.key}.end_{e}_v"] = VDD if e == "rise" else 0.0
                 v[f"{p.key}.q_{e}_fc"] = 10.0
+            v[f"{p.key}.step_ps"] = 1.0
             if (p.i, p.j) == CAP_POINT:
                 for e in dict.fromkeys(w.in_edge for w in windows(p)):
                     v[f"{p.key}.qin_{e}_fc"] = 12.0
@@ -79,6 +80,7 @@ def fake_values(cell=DLAT, at=crossing_at, relaxed_ps=1000.0) -> dict[str, float
             v[f"{cell.name}.quiet.s{i}.{q.pin}_{q.edge}.qin_fc"] = 2.4
     for b in latch.bisections(cell):
         v[f"{b.key}.relaxed_ps"] = v[b.relaxed_key]
+        v[f"{b.key}.slew_ps"] = v[b.slew_key]
         flip = at(b)
         for k, x in enumerate(walk(b, lambda x: x >= flip)):
             ok = x >= flip
@@ -364,7 +366,7 @@ def test_session_deck_is_fit(tmp_path):
     circuits = {f.name: f.read_text() for f in deck.parent.glob("*.cir")}
     assert lint(text, circuits) == []
     trials = sum(b.count for b in latch.bisections(DLAT))
-    assert text.count("\ntran ") == 2 * 49 + trials + len(SLEW_NS)
+    assert text.count("\n  tran ") == 2 * 49 and text.count("\ntran ") == trials + len(SLEW_NS)
     assert text.count("\ndc ") == 6 and text.count("\ndestroy all") == 2 * 49 + trials + 7 + 6
     assert names == expected(DLAT) and len(set(names)) == len(names)
     assert ".save v(q)" in circuits["jc_dlat_x1.race.cir"]

@@ -125,7 +125,8 @@ def fake(cell, pts, scale=None, corner=TYP):
             key = point(cell, arc, s, c, tag=offgrid.tag(k)).key
             v |= {f"{key}.cell_rise_ps": 200 * f, f"{key}.cell_fall_ps": 100 * f,
                   f"{key}.rise_transition_ps": 60 * f, f"{key}.fall_transition_ps": 30 * f,
-                  f"{key}.end_rise_v": corner.vdd, f"{key}.end_fall_v": 0.0}
+                  f"{key}.end_rise_v": corner.vdd, f"{key}.end_fall_v": 0.0,
+                  f"{key}.step_ps": 1.0}
     return v
 
 

@@ -41,6 +41,7 @@ def values(cell, settle=lambda arc, edge: 3000.0, level=None, vdd=VDD):
                   f"{k}.end_{e}_v": rail, f"{k}.q_{e}_fc": 1.0,
                   f"{k}.settle_{e}_ps": settle(arc, e),
                   f"{k}.band_{e}_v": edge_level if level is None else level(arc, e)}
+        v[f"{k}.step_ps"] = 1.0
     return v
 
 
@@ -179,7 +180,7 @@ def test_deck_is_fit(tmp_path):
     text = deck.read_text()
     circuits = {f.name: f.read_text() for f in tmp_path.glob("*.cir")}
     assert lint(text, circuits) == []
-    assert text.count("\ntran ") == 1 and len(names) == len(set(names)) == 12
+    assert text.count("\n  tran ") == 1 and len(names) == len(set(names)) == 13
     assert "alterparam cl=0.0917p" in text and "alterparam tr=4.179n" in text
     assert "mos_ss" in circuits["jc_inv_x2.arc0.cir"]
     # both windows' last entries into the 21.6 mV band, each from its own input edge
@@ -215,7 +216,7 @@ def fake_char_values(names, vdd):
     for n in names:
         tail = n.rsplit(".", 1)[-1]
         out[n] = (vdd if tail == "end_rise_v" else 0.0 if tail == "end_fall_v" else
-                  0.0 if tail.endswith("_pw") else 100.0)
+                  0.0 if tail.endswith("_pw") else 1.0 if tail == "step_ps" else 100.0)
     return out
 
 

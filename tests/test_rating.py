@@ -137,7 +137,7 @@ def test_rating_deck_is_fit(tmp_path):
     circuits = {f.name: f.read_text() for f in tmp_path.glob("*.cir")}
     assert lint(text, circuits) == []
     n = steps(*INV.rating_bracket_pf) + 2
-    assert text.count("\ntran ") == n and len(names) == len(set(names)) == 9 * n
+    assert text.count("\n  tran ") == n and len(names) == len(set(names)) == 10 * n
     assert text.count("set hi = ") == 1 + (n - 2) and "mos_ss" in circuits["jc_inv_x2.arc0.cir"]
     assert f"if wsl > {LIMIT * 1e3:.6g}" in text
 
@@ -148,7 +148,8 @@ def session_values(found, vdd=SLOW.vdd):
     for p, s in zip(rating._points(INV, arc, len(found) - 2), found):
         v |= {f"{p.key}.load_pf": s.load_pf, f"{p.key}.rise_transition_ps": s.rise_ns * 1e3,
               f"{p.key}.fall_transition_ps": s.fall_ns * 1e3, f"{p.key}.cell_rise_ps": 100.0,
-              f"{p.key}.cell_fall_ps": 100.0, f"{p.key}.end_rise_v": vdd, f"{p.key}.end_fall_v": 0.0}
+              f"{p.key}.cell_fall_ps": 100.0, f"{p.key}.end_rise_v": vdd, f"{p.key}.end_fall_v": 0.0,
+              f"{p.key}.step_ps": 1.0}
     return v
 
 

@@ -130,9 +130,9 @@ def measured(cell: CharCell, corner: Corner, pts: list[tuple[float, float]],
     for arc in arcs(cell):
         rows = out.setdefault((arc.related, arc.output), [{} for _ in pts])
         for k, ((s, c), row) in enumerate(zip(pts, rows)):
-            key = point(cell, arc, s, c, tag=tag(k)).key
+            p = point(cell, arc, s, c, tag=tag(k))
             for edge in ("rise", "fall"):
-                d, t = edge_figures(key, edge, v, corner.vdd)
+                d, t = edge_figures(p, edge, v, corner.vdd)
                 row[f"cell_{edge}"] = max(row.get(f"cell_{edge}", 0.0), d)
                 row[f"{edge}_transition"] = max(row.get(f"{edge}_transition", 0.0), t)
     return out

@@ -97,7 +97,7 @@ def settle_ns(p: Point, in_edge: str, vdd: float, v: dict[str, float]) -> float:
     if not start < entry < end:
         raise ToolError(f"{where}: enters the band at {entry:.6g} ns, outside its window "
                         f"{start:g} to {end:g} ns")
-    edge_figures(p.key, e, v, vdd)
+    edge_figures(p, e, v, vdd)
     return settle
 
 

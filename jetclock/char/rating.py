@@ -101,7 +101,7 @@ def control(cell: CharCell, corner: Corner, k: int, arc, file: str) -> tuple[lis
     for m, p in enumerate(_points(cell, arc, n)):
         c.append("let cl = " + ("$lo" if m == 0 else "$hi" if m == 1 else "sqrt($lo * $hi)"))
         show = ["let clp = cl * 1e12", f'echo "{p.key}.load_pf = $&clp"']
-        c += point_lines(corner, p, load="$&cl",
+        c += point_lines(corner, p, load="$&cl", guess="osl" if m > 0 else None,
                          then=show + (_decision(RATED_SLEW_NS * 1e3) if m >= 2 else []))
         names += [f"{p.key}.{x}" for x in measures(cell, p)] + [f"{p.key}.load_pf"]
     return c, names
@@ -133,8 +133,8 @@ def bracket(cell: CharCell, corner: Corner, arc, v: dict[str, float]) -> tuple[f
     lo, hi = cell.rating_bracket_pf
     found = []
     for p in _points(cell, arc, steps(lo, hi)):
-        rise = edge_figures(p.key, "rise", v, corner.vdd)[1]
-        fall = edge_figures(p.key, "fall", v, corner.vdd)[1]
+        rise = edge_figures(p, "rise", v, corner.vdd)[1]
+        fall = edge_figures(p, "fall", v, corner.vdd)[1]
         found.append(Step(v[f"{p.key}.load_pf"], rise, fall))
     side = f", side {state_name(dict(arc.side))}" if arc.side else ""
     return judge(f"{cell.name} {arc.related} to {arc.output}{side}", lo, hi, found)

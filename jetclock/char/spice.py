@@ -13,7 +13,9 @@ T_START_NS = 0.02       # input edge starts here
 SETTLE_TAU = 6.0        # time constants of the output after the input edge
 SETTLE_FIXED_NS = 0.2
 C_PAR_PF = 0.01         # output capacitance of the cell itself, for windows only
-STEPS_PER_WINDOW = 2000  # bounds the step in the flat parts (0.2 % on the slowest table point); LTE cuts edges finer
+STEPS_PER_EDGE = 10     # a point's longest step: its fastest edge (20-80 %) over this
+GUESS_SHARE = 0.8       # a point runs again when its output is faster than this share of the guess
+RUNS = 3
 END_BEFORE_NS = 0.001  # the settled level is read this long before a window ends
 CAP_POINT = (3, 3)      # slew and load index where pin capacitance is taken
 # An opening edge's point first stores the other level: the enable falls, the
@@ -118,7 +120,7 @@ def measures(cell: CharCell, p: Point) -> list[str]:
         m += [f"cell_{e}_ps", f"{e}_transition_ps", f"end_{e}_v", f"q_{e}_fc"]
     if (p.i, p.j) == CAP_POINT:
         m += [f"qin_{e}_fc" for e in dict.fromkeys(w.in_edge for w in windows(p))]
-    return m
+    return m + ["step_ps"]
 
 
 def header(corner: Corner, kit: Path, title: str) -> list[str]:
@@ -195,47 +197,74 @@ def fmt(x: float) -> str:
 
 
 def point_lines(corner: Corner, p: Point, load: str | None = None,
-                then: list[str] | None = None) -> list[str]:
+                then: list[str] | None = None, guess: str | None = None) -> list[str]:
     """Control lines of one point: set it, run it, measure both edges, print,
     destroy.  load replaces the point's load by an expression (`$&name`);
     then are lines run before the destroy.  The slews stay in vsa (first
-    edge) and vsb (second), in ps."""
+    edge) and vsb (second), in ps, and the faster of them in the variable
+    osl.  The longest step is the fastest edge over STEPS_PER_EDGE: the
+    input's slew, or the output's slew named by guess (a variable, ps) when
+    less; a run whose output is faster than GUESS_SHARE of that runs again
+    from its own slews, at most RUNS times."""
     v = corner.vdd
     arc = p.arc
     rel, out = arc.related.lower(), arc.output.lower()
     tr = ramp_ns(p.slew_ns)
-    step = p.tstop_ns / STEPS_PER_WINDOW
     c = [f"alterparam tr={fmt(tr)}n",
          f"alterparam t1={fmt(p.t1_ns)}n",
          f"alterparam t2={fmt(p.t2_ns)}n",
          *([f"alterparam tm={fmt(p.windows[0][1])}n"] if arc.edge else []),
          f"alterparam cl={load if load is not None else fmt(p.load_pf) + 'p'}",
          "reset",
-         f"tran {fmt(step)}n {fmt(p.tstop_ns)}n 0 {fmt(step)}n"]
+         f"set lim = {fmt(p.slew_ns * 1e3)}"]
+    if guess:
+        c += [f"if ${guess} < $lim", f"  set lim = ${guess}", "end"]
+    c += ["let runs = 0",
+          "set go = 1",
+          "while $go > 0",
+          "  let runs = runs + 1",
+          f"  let stp = $lim / {STEPS_PER_EDGE} * 1e-12",
+          f"  tran $&stp {fmt(p.tstop_ns)}n 0 $&stp"]
     charged = set()
+    shown = []
     for w in windows(p):
         edge, in_edge, t_from, t_to, tag = w.out_edge, w.in_edge, w.start_ns, w.end_ns, w.tag
         hi, lo = 0.8 * v, 0.2 * v
         s0, s1 = (lo, hi) if edge == "rise" else (hi, lo)
-        c += [f"meas tran d{tag} trig v({rel}) val={fmt(v / 2)} {in_edge}={w.count} "
+        c += [f"  meas tran d{tag} trig v({rel}) val={fmt(v / 2)} {in_edge}={w.count} "
               f"targ v({out}) val={fmt(v / 2)} {edge}=1",
-              f"meas tran s{tag} trig v({out}) val={fmt(s0)} {edge}=1 "
+              f"  meas tran s{tag} trig v({out}) val={fmt(s0)} {edge}=1 "
               f"targ v({out}) val={fmt(s1)} {edge}=1",
-              f"meas tran e{tag} find v({out}) at={fmt(t_to - END_BEFORE_NS)}n",
-              f"meas tran q{tag} integ i(vdd) from={fmt(t_from)}n to={fmt(t_to)}n",
-              f"let vd{tag} = d{tag} * 1e12",
-              f"let vs{tag} = s{tag} * 1e12",
-              f"let vq{tag} = -q{tag} * 1e15",
-              f'echo "{p.key}.cell_{edge}_ps = $&vd{tag}"',
-              f'echo "{p.key}.{edge}_transition_ps = $&vs{tag}"',
-              f'echo "{p.key}.end_{edge}_v = $&e{tag}"',
-              f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
+              f"  meas tran e{tag} find v({out}) at={fmt(t_to - END_BEFORE_NS)}n",
+              f"  meas tran q{tag} integ i(vdd) from={fmt(t_from)}n to={fmt(t_to)}n",
+              f"  let vd{tag} = d{tag} * 1e12",
+              f"  let vs{tag} = s{tag} * 1e12",
+              f"  let vq{tag} = -q{tag} * 1e15"]
+        shown += [f'echo "{p.key}.cell_{edge}_ps = $&vd{tag}"',
+                  f'echo "{p.key}.{edge}_transition_ps = $&vs{tag}"',
+                  f'echo "{p.key}.end_{edge}_v = $&e{tag}"',
+                  f'echo "{p.key}.q_{edge}_fc = $&vq{tag}"']
         if (p.i, p.j) == CAP_POINT and in_edge not in charged:
             charged.add(in_edge)
-            c += [f"meas tran qi{tag} integ i(v{rel}) from={fmt(t_from)}n to={fmt(t_to)}n",
+            c += [f"  meas tran qi{tag} integ i(v{rel}) from={fmt(t_from)}n to={fmt(t_to)}n",
                   # charge into the pin on its rise, out of it on its fall
-                  f"let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15",
-                  f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"']
+                  f"  let vqi{tag} = {'-' if in_edge == 'rise' else ''}qi{tag} * 1e15"]
+            shown.append(f'echo "{p.key}.qin_{in_edge}_fc = $&vqi{tag}"')
+    c += ["  let fast = vsa",
+          "  if vsb < fast", "    let fast = vsb", "  end",
+          "  set go = 0",
+          f"  if fast lt {GUESS_SHARE} * $lim",
+          f"    if runs lt {RUNS}",
+          '      set lim = "$&fast"',
+          "      set go = 1",
+          "      destroy all",
+          "    end",
+          "  end",
+          "end",
+          'set osl = "$&fast"',
+          "let stps = stp * 1e12",
+          *shown,
+          f'echo "{p.key}.step_ps = $&stps"']
     c += then or []
     c.append("destroy all")
     return c
@@ -254,7 +283,10 @@ def table_control(cell: CharCell, corner: Corner, files: dict[str, str], pts=poi
         c += [f"* {cell.name}: {arc.related} to {arc.output}, side {state_name(dict(arc.side))}",
               f"source {files[f'arc{k}']}"]
         for p in pts(cell, arc):
-            c += point_lines(corner, p, then=then(p))
+            guess = "osl" if p.j > 0 else "osl0" if p.i > 0 else None
+            c += point_lines(corner, p, then=then(p), guess=guess)
+            if p.j == 0:
+                c.insert(len(c) - 1, "set osl0 = $osl")
     return c
 
 
@@ -265,7 +297,8 @@ def table_names(cell: CharCell, pts=points) -> list[str]:
 def lint(deck: str, circuits: dict[str, str]) -> list[str]:
     """What a session deck lacks (design review R10): one thread; a `.save`
     in every circuit it sources; a `destroy all` after every analysis, before
-    the next analysis, source or quit."""
+    the next analysis, source or quit, in the analysis's own block or one
+    around it (a destroy under an `if` of its own may not run)."""
     problems = []
     lines = [ln.strip() for ln in deck.splitlines()]
     if "set num_threads=1" not in lines:
@@ -273,20 +306,25 @@ def lint(deck: str, circuits: dict[str, str]) -> list[str]:
     for name, text in circuits.items():
         if not any(ln.strip().lower().startswith(".save") for ln in text.splitlines()):
             problems.append(f"{name} has no .save")
-    pending = None
+    pending = None          # (line, block depth) of an analysis not yet destroyed
+    depth = 0
     for n, ln in enumerate(lines, 1):
         word = ln.split(" ", 1)[0].lower()
         if word in ("tran", "op", "dc", "ac", "source", "quit") and pending is not None:
-            problems.append(f"line {pending}: no destroy all after this analysis")
+            problems.append(f"line {pending[0]}: no destroy all after this analysis")
             pending = None
         if word in ("tran", "op", "dc", "ac"):
-            pending = n
-        elif ln == "destroy all":
+            pending = (n, depth)
+        elif ln == "destroy all" and pending is not None and depth <= pending[1]:
             pending = None
+        if word in ("if", "while", "repeat", "dowhile", "foreach"):
+            depth += 1
+        elif word == "end":
+            depth -= 1
         if word == "source" and ln.split(" ", 1)[-1] not in circuits:
             problems.append(f"line {n}: sources a circuit not written here")
     if pending is not None:
-        problems.append(f"line {pending}: no destroy all after this analysis")
+        problems.append(f"line {pending[0]}: no destroy all after this analysis")
     return problems
 
 

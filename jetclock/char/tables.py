@@ -5,9 +5,10 @@ from dataclasses import dataclass, field
 from ..tools import ToolError
 from .cells import CharCell, arcs
 from .corners import Corner
-from .spice import CAP_POINT, points, state_name, windows
+from .spice import CAP_POINT, GUESS_SHARE, STEPS_PER_EDGE, Point, points, state_name, windows
 
 SETTLED = 0.02      # an output is settled within 2 % of VDD of its rail
+STEP_AGREE = 1e-6   # a printed step against its edges
 
 
 @dataclass
@@ -41,9 +42,10 @@ def _when(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
-def edge_figures(key: str, edge: str, v: dict[str, float], vdd: float) -> tuple[float, float]:
-    """Delay and slew (ns) of one output edge of a point; an unsettled end or
-    a figure that is not positive fails."""
+def edge_figures(p: Point, edge: str, v: dict[str, float], vdd: float) -> tuple[float, float]:
+    """Delay and slew (ns) of one output edge of a point; an unsettled end, a
+    figure that is not positive or a step coarser than the edges allow fails."""
+    key = p.key
     end = v[f"{key}.end_{edge}_v"]
     rail = vdd if edge == "rise" else 0.0
     if abs(end - rail) > SETTLED * vdd:
@@ -53,6 +55,11 @@ def edge_figures(key: str, edge: str, v: dict[str, float], vdd: float) -> tuple[
     slew = v[f"{key}.{edge}_transition_ps"] * 1e-3
     if delay <= 0 or slew <= 0:
         raise ToolError(f"{key}: {edge} delay {delay} ns, slew {slew} ns: not positive")
+    step = v[f"{key}.step_ps"] * 1e-3
+    if (step * STEPS_PER_EDGE > p.slew_ns * (1 + STEP_AGREE)
+            or step * STEPS_PER_EDGE * GUESS_SHARE > slew * (1 + STEP_AGREE)):
+        raise ToolError(f"{key}: a step of {step * 1e3:.4g} ps is coarser than the input's "
+                        f"{p.slew_ns * 1e3:.4g} ps or the output's {edge} of {slew * 1e3:.4g} ps allow")
     return delay, slew
 
 
@@ -104,7 +111,7 @@ def arc_data(cell: CharCell, corner: Corner, v: dict[str, float], group: list, l
         for p in points(cell, arc):
             for w in windows(p):
                 edge = w.out_edge
-                delay, slew = edge_figures(p.key, edge, v, vdd)
+                delay, slew = edge_figures(p, edge, v, vdd)
                 window_s = (w.end_ns - w.start_ns) * 1e-9
                 e_fj = vdd * v[f"{p.key}.q_{edge}_fc"] - leak_w * window_s * 1e15
                 if edge == "rise":           # the supply charged the load
