@@ -12,7 +12,7 @@ stage = @mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; \
 
 CORNERS := typ slow fast
 
-.PHONY: all cells char benches block kirk views pytest signoff test clean offgrid FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
+.PHONY: all cells char benches block kirk views pytest signoff test clean offgrid converge FORCE $(CORNERS:%=char-%) $(CORNERS:%=build-char-%)
 all: cells char benches
 
 # the package and pytest, once on a fresh machine
@@ -62,6 +62,10 @@ kirk: cells
 offgrid: cells
 	$(PYTHON) -m jetclock offgrid --corner typ
 	$(PYTHON) -m jetclock offgrid --corner slow
+
+# the tables' corner points at typ against the step halved twice (never run by CI)
+converge: cells
+	$(PYTHON) -m jetclock converge --corner typ --cell jc_inv_x2 --cell jc_bibuf_x4
 
 # tests/cases/drive_typ.txt: benches/drive.sp's figures at typ on the cells
 # just built, for tests/test_drive.py (never run by CI)

@@ -51,6 +51,9 @@ def main(argv: list[str] | None = None) -> int:
     o.add_argument("--seed", type=int, default=1)
     o.add_argument("--lib", type=Path, help="the Liberty to judge (default liberty/jc_CORNER.lib)")
     o.add_argument("--csv", type=Path, help="write every point's figures here")
+    cv = sub.add_parser("converge", help="the delay tables' corner points against a run with the step halved twice")
+    cv.add_argument("--corner", required=True)
+    cv.add_argument("--cell", action="append", help="one cell (default: every cell with tables)")
     bn = sub.add_parser("benches", help="benches/vce.sp and benches/swing.sp from the slow Liberty")
     bn.add_argument("--out", type=Path, help="write benches/ under OUT")
     sub.add_parser("platform", help="assemble the block's ORFS platform under build/platform")
@@ -108,6 +111,13 @@ def main(argv: list[str] | None = None) -> int:
             if a.csv:
                 offgrid.write_csv(a.csv, checks)
             return 1 if any(s.misses for s in summaries) else 0
+        if a.cmd == "converge":
+            from .char import converge
+            found = converge.check(a.corner, a.cell)
+            print(f"jetclock converge: corner {a.corner}; each figure at the characteriser's step "
+                  f"against the step halved twice, limit {converge.LIMIT_PCT:g} %")
+            print(converge.report(found))
+            return 1 if any(not r.within for r in found) else 0
         if a.cmd == "benches":
             from .benches import write
             for path in write(a.out.resolve() if a.out else None):

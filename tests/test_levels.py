@@ -26,7 +26,7 @@ LEVELS = {
     # the session writer
     "session": 4,
     # the commands
-    "__init__": 5, "offgrid": 5,
+    "__init__": 5, "offgrid": 5, "converge": 5,
 }
 
 

@@ -2,6 +2,7 @@
 failures, and one point against the characteriser's own grid value."""
 
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -9,8 +10,9 @@ import pytest
 from jetclock.char import liberty, lookup, offgrid
 from jetclock.char.cells import CELLS, arcs
 from jetclock.char.corners import read_corners
-from jetclock.char.spice import point, state_name
 from jetclock.char.offgrid import Check, draw, measured, summarise, worst
+from jetclock.char.session import write_session
+from jetclock.char.spice import point, state_name
 from jetclock.cli import main
 from jetclock.tools import ROOT, ToolError
 
@@ -253,3 +255,26 @@ def test_each_run_has_a_folder_of_its_own(stub_root, monkeypatch):
     for _ in range(2):
         offgrid.check("typ", ["jc_inv_x2"], n=2, root=stub_root)
     assert len(set(seen)) == 2 and all(d.is_dir() for d in seen)
+
+
+# --- a latch's tables ---------------------------------------------------------------------------
+DLAT = replace(CELLS["jc_dlat_x1"], max_cap_pf=2.0)
+
+
+def test_measured_reads_both_tables_of_a_latch():
+    pts = [(0.5, 0.01), (0.2, 0.02)]
+    got = measured(DLAT, TYP, pts, fake(DLAT, pts))
+    assert set(got) == {("D", "Q"), ("GATE", "Q")}
+    assert got[("GATE", "Q")][1]["cell_fall"] == 0.1
+
+
+def test_a_latch_s_offgrid_session_has_its_tables_only(tmp_path):
+    pts = [(0.5, 0.01)]
+
+    def at(c, arc):
+        return [point(c, arc, s, load_pf, tag=offgrid.tag(k)) for k, (s, load_pf) in enumerate(pts)]
+    deck, names = write_session([DLAT], TYP, Path("/kit"), {DLAT.name: Path("/x/d.spice")}, tmp_path,
+                                at, tables_only=True)
+    text = deck.read_text()
+    assert text.count("\n  tran ") == 2 and "setup" not in text and "\ndc " not in text
+    assert sorted({n.split(".")[1] for n in names}) == ["D", "GATE"]

@@ -164,11 +164,12 @@ def check(corner_name: str, cell_names: list[str] | None = None, n: int = POINTS
     for name in cell_names or []:
         if name not in CELLS or name not in ORDER:
             raise ToolError(f"unknown cell {name}; cells are {', '.join(ORDER)}")
-        if CELLS[name].kind != "comb":
+        if not CELLS[name].timed:
             raise ToolError(f"{name} has no delay tables ({CELLS[name].kind})")
-    # a drawn cell has tables once CELLS describes it, as in characterise
+    # a drawn cell has tables once CELLS describes it, as in characterise; a
+    # latch's D->Q and GATE->Q tables as a combinational cell's
     cells = [CELLS[c] for c in ORDER
-             if (c in cell_names if cell_names else c in CELLS and CELLS[c].kind == "comb")]
+             if (c in cell_names if cell_names else c in CELLS and CELLS[c].timed)]
     lib = load(lib_path or root / "liberty" / f"jc_{corner.name}.lib")
     tables = {(c.name, a.related, a.output): arc_tables(lib, c.name, a.related, a.output)
               for c in cells for a in arcs(c)}
