@@ -1,8 +1,10 @@
 """Each transient's longest step follows its own edges (architecture, section
-10, Step): Python's check of a printed step, and the deck's choice on a
-stand-in cell in ngspice, with the input the faster edge and then the output."""
+10, Step): Python's check of a printed step, the deck's choice on a stand-in
+cell in ngspice with the input the faster edge and then the output, and
+ngspice's own cut of the step at an input ramp's corners."""
 
 import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -27,15 +29,14 @@ def figures(p, step_ps, out_slew_ps):
     return v
 
 
-# the input 100 ps and the output 50 ps, then the other way round
-@pytest.mark.parametrize("in_ps, out_ps, limit_ps", [
-    (100.0, 50.0, 50.0 / (STEPS_PER_EDGE * GUESS_SHARE)),
-    (50.0, 100.0, 50.0 / STEPS_PER_EDGE),
-])
+# the output's slew bounds the step whichever edge is the faster: the input
+# 100 ps and the output 50 ps, then the other way round
+@pytest.mark.parametrize("in_ps, out_ps", [(100.0, 50.0), (50.0, 100.0)])
 @pytest.mark.parametrize("past", [False, True])
-def test_a_step_just_past_its_edges_fails(in_ps, out_ps, limit_ps, past):
+def test_a_step_just_past_its_edge_fails(in_ps, out_ps, past):
     (arc,) = arcs(INV)
     p = point(INV, arc, in_ps * 1e-3, 0.01, tag="x")
+    limit_ps = out_ps / (STEPS_PER_EDGE * GUESS_SHARE)
     v = figures(p, limit_ps * (1.001 if past else 1.0), out_ps)
     if past:
         with pytest.raises(ToolError, match="coarser than"):
@@ -69,9 +70,10 @@ RC = CharCell("jc_rc_x1", "comb", ("A", "X", "VDD", "VSS"), outputs={"X": "A"},
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("slew_ns, r_ohm, faster", [(0.0186, 2000, "input"), (2.5074, 300, "output")])
 def test_the_deck_takes_the_faster_edge(tmp_path, slew_ns, r_ohm, faster):
-    """A fast input into a slow output: one run at the input's slew over
-    STEPS_PER_EDGE.  A slow input into a fast output: a second run from the
-    output's slew, which the check in tables.py then passes."""
+    """A fast input into a slow output: one run at the input's slew (the
+    first guess) over STEPS_PER_EDGE.  A slow input into a fast output: a
+    second run from the output's slew, which the check in tables.py then
+    passes."""
     net = tmp_path / "jc_rc_x1.spice"
     net.write_text(STANDIN.format(r=r_ohm))
     cell = replace(RC, r_kohm=r_ohm * 1e-3)
@@ -89,3 +91,26 @@ def test_the_deck_takes_the_faster_edge(tmp_path, slew_ns, r_ohm, faster):
     else:
         assert out < GUESS_SHARE * slew_ns * 1e3
         assert step < slew_ns * 1e3 / STEPS_PER_EDGE and step <= out / (STEPS_PER_EDGE * GUESS_SHARE)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_ngspice_cuts_the_step_at_a_ramp(tmp_path):
+    """With a longest step of 500 ps, the first step of a 31 ps ramp is a
+    tenth of the ramp, and no step inside the ramp reaches the ramp."""
+    (tmp_path / "bp.sp").write_text("""* ramp corners
+V1 a 0 pwl(0 0 10n 0 10.031n 1.2 30n 1.2)
+R1 a b 1k
+C1 b 0 0.1p
+.control
+set num_threads=1
+tran 500p 30n 0 500p
+wrdata bp.txt v(a)
+quit
+.endc
+.end
+""")
+    subprocess.run([shutil.which("ngspice"), "-b", "bp.sp"], cwd=tmp_path, capture_output=True, check=True)
+    t = [float(ln.split()[0]) for ln in (tmp_path / "bp.txt").read_text().splitlines() if ln.strip()]
+    inside = [(a, b) for a, b in zip(t, t[1:]) if 10e-9 <= a < 10.031e-9]
+    assert inside and inside[0][1] - inside[0][0] == pytest.approx(3.1e-12, rel=1e-3)
+    assert all(b - a < 31e-12 for a, b in inside)

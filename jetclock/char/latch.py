@@ -24,8 +24,8 @@ from .tables import CellData, input_caps, leakage_data, timing_data
 KINDS = ("setup", "hold", "pulse")
 EDGES = ("rise", "fall")
 LEAK_STEPS = 100        # DC sweep points from the transparent state to the held one
-# A trial's longest step: its fastest edge (the data's, the enable's, the
-# output's table slew) over this, coarser than the tables'
+# A trial's longest step: the output's table slew at the relaxed figure's
+# point over this, coarser than the tables'
 STEPS_PER_TRIAL_EDGE = 2
 BIG_PS = 1e12           # a delay printed when the output never crosses
 
@@ -390,9 +390,6 @@ def bisection_control(b: Bisection, corner: Corner) -> list[str]:
           f'echo "{b.key}.relaxed_ps = $rel"',
           f"set lim = ${b.slew_var}",
           f'echo "{b.key}.slew_ps = $lim"',
-          f"if {fmt(min(b.data_slew_ns, b.enable_slew_ns) * 1e3)} < $lim",
-          f"  set lim = {fmt(min(b.data_slew_ns, b.enable_slew_ns) * 1e3)}",
-          "end",
           f"set fl = {fail}", f"set pa = {good}"]
     for k in range(b.count):
         c.append(_x(k, b))

@@ -13,7 +13,7 @@ T_START_NS = 0.02       # input edge starts here
 SETTLE_TAU = 6.0        # time constants of the output after the input edge
 SETTLE_FIXED_NS = 0.2
 C_PAR_PF = 0.01         # output capacitance of the cell itself, for windows only
-STEPS_PER_EDGE = 10     # a point's longest step: its fastest edge (20-80 %) over this
+STEPS_PER_EDGE = 10     # a point's longest step: its output's faster slew (20-80 %) over this
 GUESS_SHARE = 0.8       # a point runs again when its output is faster than this share of the guess
 RUNS = 3
 END_BEFORE_NS = 0.001  # the settled level is read this long before a window ends
@@ -202,10 +202,12 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
     destroy.  load replaces the point's load by an expression (`$&name`);
     then are lines run before the destroy.  The slews stay in vsa (first
     edge) and vsb (second), in ps, and the faster of them in the variable
-    osl.  The longest step is the fastest edge over STEPS_PER_EDGE: the
-    input's slew, or the output's slew named by guess (a variable, ps) when
-    less; a run whose output is faster than GUESS_SHARE of that runs again
-    from its own slews, at most RUNS times."""
+    osl.  The longest step is the output's faster slew over STEPS_PER_EDGE:
+    guessed from the variable guess (ps), or from the input's slew at an
+    arc's first point; a run whose output is faster than GUESS_SHARE of the
+    guess runs again from its own slews, at most RUNS times.  The input's
+    ramp needs no cap: ngspice cuts the step to a tenth of the ramp at the
+    source's corners (run u5c-step-a)."""
     v = corner.vdd
     arc = p.arc
     rel, out = arc.related.lower(), arc.output.lower()

@@ -44,7 +44,7 @@ def _when(state: dict[str, int]) -> str:
 
 def edge_figures(p: Point, edge: str, v: dict[str, float], vdd: float) -> tuple[float, float]:
     """Delay and slew (ns) of one output edge of a point; an unsettled end, a
-    figure that is not positive or a step coarser than the edges allow fails."""
+    figure that is not positive or a step coarser than the edge allows fails."""
     key = p.key
     end = v[f"{key}.end_{edge}_v"]
     rail = vdd if edge == "rise" else 0.0
@@ -56,10 +56,9 @@ def edge_figures(p: Point, edge: str, v: dict[str, float], vdd: float) -> tuple[
     if delay <= 0 or slew <= 0:
         raise ToolError(f"{key}: {edge} delay {delay} ns, slew {slew} ns: not positive")
     step = v[f"{key}.step_ps"] * 1e-3
-    if (step * STEPS_PER_EDGE > p.slew_ns * (1 + STEP_AGREE)
-            or step * STEPS_PER_EDGE * GUESS_SHARE > slew * (1 + STEP_AGREE)):
-        raise ToolError(f"{key}: a step of {step * 1e3:.4g} ps is coarser than the input's "
-                        f"{p.slew_ns * 1e3:.4g} ps or the output's {edge} of {slew * 1e3:.4g} ps allow")
+    if step * STEPS_PER_EDGE * GUESS_SHARE > slew * (1 + STEP_AGREE):
+        raise ToolError(f"{key}: a step of {step * 1e3:.4g} ps is coarser than the output's "
+                        f"{edge} of {slew * 1e3:.4g} ps allows")
     return delay, slew
 
 
