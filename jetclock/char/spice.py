@@ -218,9 +218,7 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
          *([f"alterparam tm={fmt(p.windows[0][1])}n"] if arc.edge else []),
          f"alterparam cl={load if load is not None else fmt(p.load_pf) + 'p'}",
          "reset",
-         f"set lim = {fmt(p.slew_ns * 1e3)}"]
-    if guess:
-        c += [f"if ${guess} < $lim", f"  set lim = ${guess}", "end"]
+         f"set lim = ${guess}" if guess else f"set lim = {fmt(p.slew_ns * 1e3)}"]
     c += ["let runs = 0",
           "set go = 1",
           "while $go > 0",
