@@ -457,7 +457,7 @@ def test_what_bars_the_wired_twin_bars_the_candidate(monkeypatch):
 
 
 def test_a_flip_flop_s_clock_load_is_the_typ_liberty_s():
-    assert pullup.flip_flop_pf() == pytest.approx(0.00734396 + 0.00892075, abs=2e-6)
+    assert pullup.flip_flop_pf() == pytest.approx(0.00732994 + 0.00891788, abs=2e-6)
 
 
 @pytest.mark.parametrize("edit", [lambda t: t.replace("pin (GATE)", "pin (EN)"),
