@@ -5,7 +5,9 @@
 * is held thold; the terminal currents at the end are set against `op` at the
 * same bias.  vbase and vcoll are Q2's base and collector in bibuf_tail.sp at
 * 18.55 ns.  qco_x scales the card's qco as bibuf_tail.sp does.  selft = 0:
-* no thermal node, whose time constant is nanoseconds.
+* no thermal node, whose time constant is nanoseconds.  cbcx is the
+* extrinsic base-collector charge's capacitance (qco alone), cbc the
+* intrinsic one's (depletion, tr and qco).
 .param step = 1p
 .param qco_x = 1
 .param vbase = 0.97
@@ -36,11 +38,13 @@ op
 let ic_op_ua = -i(vc) * 1e6
 let ib_op_ua = -i(vb) * 1e6
 let cbcx_op_af = @q.xq2.qnpn13g2[cbcx] * 1e18
+let cbc_op_ff = @q.xq2.qnpn13g2[cbc] * 1e15
 let ic_shift_ua = tran1.ic_tran_ua - ic_op_ua
 let ib_shift_ua = tran1.ib_tran_ua - ib_op_ua
 echo "ic_op_ua = $&ic_op_ua"
 echo "ib_op_ua = $&ib_op_ua"
 echo "cbcx_op_af = $&cbcx_op_af"
+echo "cbc_op_ff = $&cbc_op_ff"
 echo "ic_tran_ua = $&tran1.ic_tran_ua"
 echo "ib_tran_ua = $&tran1.ib_tran_ua"
 echo "ic_shift_ua = $&ic_shift_ua"
