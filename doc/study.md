@@ -184,3 +184,64 @@ chapter 4, which reports under 10 % against SPICE at 5 V and 5 to 20 pF.
 - The library is timed by its characterised Liberty, not by this model.  The
   table grows with jc_bibuf_n_x4 in unit 6 and with the x2 and x8 drives in
   unit 10.
+
+# jc_bibuf_x4's fall tail against the time step
+
+benches/study/bibuf_tail.sp is the characteriser's point of jc_bibuf_x4 at
+typ with the fastest input (18.6 ps) and the rated load (2.03 pF), the step
+the transient's longest.  The fall slew (20–80 %) with the kit's card
+(run u5c-tail-a) and with Q2's qco set to 0 (run u5c-tail-b):
+
+| step | kit's card | qco = 0 |
+|---|---|---|
+| 23.4564 ps | 365.95 ps | 365.73 ps |
+| 17.481 ps | 365.73 ps | 365.44 ps |
+| 7.44 ps | 365.92 ps | 365.29 ps |
+| 5.86185 ps | 366.06 ps | 365.28 ps |
+| 1.86 ps | 367.68 ps | 365.26 ps |
+| 0.465 ps | 374.51 ps | 366.07 ps |
+| 0.116 ps | 389.39 ps | 366.10 ps |
+
+- The characteriser's figure, 365.948 ps in liberty/jc_typ.lib of 6ac227a,
+  is the 23.4564 ps run: the step that the characteriser's own session
+  printed for this point under `jetclock converge` on main (26e2990's rule),
+  with the same 365.948 and 789.189 ps; the deck prints 365.95 and 789.189
+  ps (run u5c-tail-a).  The check's step, 5.86185 ps, gives 366.06 ps in
+  both.  The Liberty before, at 607dbfb, is the 17.481 ps run (365.73
+  ps).  365.95 ps lies 23.4 ps (6.0 %) below the finest run with the kit's
+  card and 0.15 ps (0.04 %) below the finest with qco = 0.
+- The growth is in the tail: the 80 % crossing moves 1.8 ps over all steps,
+  the 20 % crossing 23 ps.  There Q2 (npn13G2) is saturated, X at 0.21 to
+  0.23 V and its base 0.71 to 0.79 V above it, and carries 98 % of the
+  cell's VSS current; MM8 carries 28 µA of 2028 µA at 18.55 ns (run
+  u5c-tail-b).
+- It goes with qco, the epi charge of Q2's VBIC card (1e-18 C): gone at qco
+  = 0, larger at ten times the card's (371.2 to 403.3 ps from 7.44 to 0.465
+  ps).  It stays with the schematic's devices and no wiring (358.0 to 381.0
+  ps from 7.44 to 0.116 ps), with the extraction's 48 wiring capacitors
+  deleted (358.4 to 381.5 ps), with abstol, chgtol, reltol, maxord, trap, no
+  self-heating (rth = 0), no substrate junction (cjcp = 0) and no Csub at s1
+  (run u5c-tail-b).
+- npn13G2 alone, held at the tail's bias by ideal sources (run u5c-tail-c):
+  the transient draws 11.4, 42.1, 136 and 302 µA more base current than the
+  operating point at steps of 4, 1, 0.25 and 0.0625 ps, and less collector
+  current; with qco = 0 it draws the operating point's currents at every
+  step.  At 4 and 1 ps the shift is a conductance 1.5/h times Qbcx's
+  capacitance (36.6 aF) across the held base and collector, within 9 and 1 %.
+- Cause: ngspice's VBIC load (src/spicelib/devices/vbic/vbicload.c of
+  imr/ngspice, two versions read) stamps the extrinsic base-collector charge
+  Qbcx = qco·Kbcx with its companion conductance but without the conductance
+  times its voltage on the right-hand side, which every other charge of the
+  device has.  Each time point then carries a current ag0·cbcx·Vbcx from
+  internal base to collector that no circuit has, growing as the step
+  shrinks; in the cell it takes Q2's base drive in saturation and slows the
+  tail (b2 at 18.55 ns: 997 mV at 23.4564 ps, 946 mV at 0.116 ps).  A
+  simulator issue, brought out by the kit's nonzero qco; the card and the
+  extraction are not its cause.  The installed ngspice-45's own source was
+  not read; its behaviour is that of these lines.
+- Not established: the figure without the defect.  qco = 0 also drops qco's
+  share of the intrinsic charge, 0.09 of 118.66 fF at the tail's bias (run
+  u5c-tail-c).  Lighter loads, other corners and other cells were not run
+  here.  A step check at small steps sees the defect more than the
+  integration: from 7.44 to 1.86 ps the figure moves 0.48 % with the kit's
+  card (0.01 % with qco = 0), from 1.86 to 0.465 ps 1.86 % (0.22 %).
