@@ -293,6 +293,19 @@ signoff/pending. Runs are described under runs/.
        well by 0.563 and 0.785 V; boot_driven stays within 1.3384 V and
        0.154 V but its X rebounds after a slow fall, so it has no rated load.
      - Run u5a-pullup-f (doc/pullup.md, "What the other candidates show").
+   * - T3
+     - The characteriser's deck.py and latch.py imported each other, through
+       imports inside functions, and one corner's walk entered deck.py nine
+       times.
+     - low
+     - jetclock/char is in levels: the shared ngspice text (spice.py) at the
+       bottom, one module per kind of cell above it (comb.py, latch.py), the
+       session writer (session.py) on top, which picks the kind's module;
+       no module imports one above it or inside a function.  The Liberty of
+       the three corners is byte-equal before and after.
+     - Run u5c-levels-a; tests/test_levels.py: the levels of jetclock/char,
+       and three planted cases on a copy (an upward import, an import inside
+       a function, a cycle), each of which fails.
    * - T8
      - An NWell on bt needs NW.b1's 1.80 µm to every VDD NWell, and the
        latch has one site to spare between taps.
@@ -351,6 +364,22 @@ signoff/pending. Runs are described under runs/.
      - The study's clock load is 16.26 fF and 2.5 fF of wire a flip-flop;
        jc_inv_x4 (unit 8) stays on signoff/pending.
      - Run u5a-pullup-f; ``plan:cell`` rows.
+   * - T19
+     - One step cap for the whole session, from jc_inv_x2's 24 ps fall,
+       would slow the latch's trials about eightfold.
+     - low
+     - Each table point's longest step is its own output's faster slew over
+       10, guessed from the point before it on the walk and run again when
+       the output is faster than the guess; a constraint trial's is the
+       output's table slew over 2; the input's ramp is left to ngspice, which
+       cuts the step to a tenth of a ramp at its corners.  A first rule that
+       also capped the step by the input's slew made jc_dlat_x1's tables ten
+       times slower and was dropped.  jc_dlat_x1 takes 390 s at typ, against
+       529 s before.
+     - Runs u5c-char-a and u5c-step-a; tests/test_step.py: the printed step
+       just past its output's slew fails, the input and the output the faster
+       edge in turn, in ngspice on a stand-in cell, and ngspice's cut at a
+       ramp.
    * - T20
      - When X falls, a bootstrap capacitor pulls bt below VDD, and a p+
        diffusion at VDD in the bt well becomes a vertical PNP that no model

@@ -63,6 +63,9 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
     python -m jetclock char --corner slow   # liberty/jc_slow.lib (typ also writes verilog/)
     python -m jetclock offgrid --corner typ # points between grid points against ngspice: a score,
                                             #   exit 1 on a miss past 5 % and 2 ps (make offgrid: typ, slow)
+    python -m jetclock converge --corner typ --cell jc_inv_x2
+                                            # the tables' corner points against a run with the step
+                                            #   halved twice: exit 1 on a change past 0.5 % (make converge)
     python -m jetclock study inv_temp --corner slow --temp 125
                                             # a deck of benches/study/ on the extracted cells
     python -m jetclock benches              # benches/vce.sp and swing.sp from liberty/jc_slow.lib

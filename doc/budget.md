@@ -5,23 +5,30 @@ section 13).  .ci/run prints each stage's time from build/stage-times.txt.
 
 ## Measured
 
-| stage | unit 1, 8 cores (u1-ci) | unit 2, 8 cores (u2-ci) | unit 2, 2 cores (u2-ci-2core) | unit 3, 8 cores (u3-ci) | unit 4, 8 cores (u4-ci) | unit 4, 2 cores (u4-ci-2core) | unit 5, 8 cores (u5-ci) | unit 5a, 8 cores (u5a-ci) | unit 5b, 2 cores (u5b-ci-2core) | unit 5b, 6 cores (u5b-ci-6core) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| install | 0.12 min | 0.07 min | not run apart | 0.10 min | 0.10 min | 0.08 min | 0.10 min | 0.08 min | 0.10 min | 0.10 min |
-| pytest | 0.00 min | 0.05 min | 0.07 min | 0.12 min | 1.05 min | 1.10 min | 1.28 min | 1.42 min | 2.77 min | 2.63 min |
-| build (3 cells; 4 in unit 3; 5 in unit 4) | 0.03 min | 0.03 min | 0.02 min | 0.03 min | 0.03 min | 0.05 min | 0.03 min | 0.03 min | 0.07 min | 0.03 min |
-| char, 3 corners side by side | — | 0.12 min | 0.17 min | 0.65 min | 5.25 min | 8.27 min | 5.70 min | 5.02 min | 16.87 min | 11.52 min |
-| benches (vce.sp, swing.sp) | — | — | — | 0.00 min | 0.00 min | 0.00 min | 0.00 min | 0.02 min | 0.00 min | 0.02 min |
-| block (make block: jc_chain, then jc_johnson in unit 4) | — | 0.42 min | 0.45 min | 0.85 min | 0.70 min | 0.72 min | 0.73 min | 0.62 min | 0.78 min | 0.90 min |
-| kirk (the Kirk table, unit 5) | — | — | — | — | — | — | 0.08 min | 0.07 min | 0.10 min | 0.07 min |
-| signoff run | 0.12 min | 0.18 min | 0.40 min | 1.70 min | 7.80 min | 10.87 min | 8.50 min | 6.92 min | 22.62 min | 16.08 min |
-| total | 0.33 min | 0.93 min | 1.17 min without install | 3.53 min | 15.00 min | 21.17 min | 16.53 min | 14.23 min | 43.38 min | 31.45 min |
+| stage | unit 1, 8 cores (u1-ci) | unit 2, 8 cores (u2-ci) | unit 2, 2 cores (u2-ci-2core) | unit 3, 8 cores (u3-ci) | unit 4, 8 cores (u4-ci) | unit 4, 2 cores (u4-ci-2core) | unit 5, 8 cores (u5-ci) | unit 5a, 8 cores (u5a-ci) | unit 5b, 2 cores (u5b-ci-2core) | unit 5b, 6 cores (u5b-ci-6core) | unit 5c, 2 cores (u5c-ci-2core) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| install | 0.12 min | 0.07 min | not run apart | 0.10 min | 0.10 min | 0.08 min | 0.10 min | 0.08 min | 0.10 min | 0.10 min | 0.07 min |
+| pytest | 0.00 min | 0.05 min | 0.07 min | 0.12 min | 1.05 min | 1.10 min | 1.28 min | 1.42 min | 2.77 min | 2.63 min | 2.33 min |
+| build (3 cells; 4 in unit 3; 5 in unit 4) | 0.03 min | 0.03 min | 0.02 min | 0.03 min | 0.03 min | 0.05 min | 0.03 min | 0.03 min | 0.07 min | 0.03 min | 0.05 min |
+| char, 3 corners side by side | — | 0.12 min | 0.17 min | 0.65 min | 5.25 min | 8.27 min | 5.70 min | 5.02 min | 16.87 min | 11.52 min | 15.70 min |
+| benches (vce.sp, swing.sp) | — | — | — | 0.00 min | 0.00 min | 0.00 min | 0.00 min | 0.02 min | 0.00 min | 0.02 min | 0.00 min |
+| block (make block: jc_chain, then jc_johnson in unit 4) | — | 0.42 min | 0.45 min | 0.85 min | 0.70 min | 0.72 min | 0.73 min | 0.62 min | 0.78 min | 0.90 min | 0.88 min |
+| kirk (the Kirk table, unit 5) | — | — | — | — | — | — | 0.08 min | 0.07 min | 0.10 min | 0.07 min | 0.17 min |
+| signoff run | 0.12 min | 0.18 min | 0.40 min | 1.70 min | 7.80 min | 10.87 min | 8.50 min | 6.92 min | 22.62 min | 16.08 min | 29.70 min |
+| total | 0.33 min | 0.93 min | 1.17 min without install | 3.53 min | 15.00 min | 21.17 min | 16.53 min | 14.23 min | 43.38 min | 31.45 min | 48.97 min |
 
 Unit 5b (runs/u5b-ci-2core.md, both columns): the 2-core run is the
 plan's machine, 43.4 of its 60 minutes.  jc_dlat_x1's characterisation
 doubled (504 to 569 s a corner on 8 cores, against 230 to 255 s): its
 loads reach the new rated 2.02 pF and its setup bracket is 4.0 ns.  Both
 runs shared the machine, side by side.
+
+Unit 5c (runs/u5c-ci-2core.md): 49.0 of the 60 minutes on 2 cores, with the
+helpers' ngspice runs on the machine's other cores.  The characteriser's
+new step (design review T4, T19) made jc_dlat_x1 faster (466 s against 578
+s a corner at fast on 8 cores, run u5c-char-a) and its stage 1.2 minutes
+shorter; signoff took 7.1 minutes longer than u5b-ci-2core, 3.9 of them in
+its faults (1049 s against 819 s), of which supply_1v41 alone took 1047 s.
 
 Runs: runs/u1-ci.md, runs/u2-ci.md, runs/u3-ci.md, runs/u4-ci.md, runs/u5-ci.md, runs/u5a-ci.md.  In unit 3
 signoff's time is mostly its three faults (72 s, each planted in a copy and
@@ -38,49 +45,102 @@ about 20 s of pytest (the pull-up decks on stand-ins and one candidate's
 1 pF drive); its study is not a CI stage.  char and signoff
 gained no work in unit 5; they took 0.45 and 0.70 min longer than in u4-ci.
 
-## Characterisation, per cell and corner
+## Characterisation by kind of cell (run u5c-ci-2core)
 
-One session a corner (run u2-ci, 8 cores; the three sessions side by side):
+Seconds of each cell in its corner's session, from the progress lines of
+.ci/run's char stage on 2 cores (three sessions side by side, so each has
+about two thirds of a core); 942 s in all.
 
-| part | transients | time |
+| kind | cell | typ | slow | fast | what a corner runs |
+|---|---|---|---|---|---|
+| combinational | jc_inv_x2 | 4.3 | 7.5 | 4.7 | 49 points, leakage in 2 states |
+| BiCMOS buffer | jc_bibuf_x4 | 96.2 | 60.6 | 119.9 | 49 points (2.4 s each at fast), leakage |
+| latch | jc_dlat_x1 | 568.6 | 495.6 | 731.5 | 2 × 49 points, 42 bisections (644 trials), quiet edges, 6 held states |
+| leakage only | jc_tap, jc_fill1 | 0.4 to 0.8 | | | `op` |
+| rating, rated half periods | the three cells with logic | about 70 | | | 13 rating steps an arc, 1 pulse point an arc, at slow in every corner's run |
+
+On 8 cores alone (run u5c-char-a) a trial of jc_dlat_x1 took 0.48 s at typ.
+
+## signoff by check (run u5c-ci-2core)
+
+Each check's own seconds as signoff printed them; the checks run side by
+side on the 2 cores, and the run took 1782 s, the sum of the checks over
+1.92.
+
+| check | s | what dominates |
 |---|---|---|
-| rating of jc_inv_x2 (max_capacitance, at the slow corner, in every corner's run) | 13 | 1.4 s |
-| jc_inv_x2: one arc, 7 × 7 points, both edges in one transient | 49 | 5.2 to 6.2 s |
-| jc_tap, jc_fill1: leakage only | 0 (`op`) | under 0.5 s |
-| rated half periods (min_pulse_width, at the slow corner), each comb cell | 1 | 0.5 to 1.0 s |
-| jc_bibuf_x4: one arc, 7 × 7 points (run u3-ci) | 49 | 22 to 24 s |
-| jc_dlat_x1: D→Q and GATE→Q tables, 36 setup and hold bisections, 6 pulse bisections, held-state DC sweeps (run u4-ci) | about 700 | 230 to 255 s |
+| faults | 1049 | supply_1v41: benches/vce.sp at 1.41 V, six runs one after another (`-j 1`), 1047 s |
+| arcs | 733 | fresh ngspice runs of every table, constraint, capacitance and leakage of the three cells with logic |
+| spec | 632 | benches/vce.sp: all 12 instances (two cells × three loads × two slews) in one 81 ns transient at a 5 ps step, six runs |
+| logic | 571 | each cell's transistors against its Liberty and Verilog at three corners |
+| abutment | 219 | every pair and flip |
+| routed | 199 | jc_johnson placed, routed, DRC and LVS |
+| drc, lvs, pex, lef, original, liberty, rebuilt, lock, goals | 27 | |
 
-About 0.11 s a transient on the extracted inverter, and 0.46 s on the
-extracted jc_bibuf_x4 (two npn13G2, 18 MOS; gear with trtol 0.15 since unit
-3).  Measured on one core
-(`taskset -c 7 python -m jetclock char --corner C --out DIR`, before the rating
-was added): typ 5.2 s, slow 5.4 s, fast 6.2 s.
+## Projection to 14 row cells × 3 corners on 2 cores
 
-## Projection to 13 row cells × 3 corners on 2 cores
+The 14 cells: jc_inv_x2, jc_inv_x4, jc_buf_x4 (combinational); jc_bibuf_x4,
+jc_bibuf_n_x4, jc_bibuf_x2, jc_bibuf_x8 (BiCMOS buffers); jc_dlat_x1
+(latch); jc_icg_x4 (clock gate); jc_clkmux2_x4 (mux); jc_tap, jc_fill1,
+jc_fill2, jc_tiehilo (leakage only).  Each figure is a measured one above,
+scaled by the stated count; the assumptions are the scalings.
 
-Transients a corner, from the cells' arcs (architecture, section 10): 49 for
-each single-input arc and side state; constraints 3 × 3 by bisection to 1 ps,
-taken as 10 steps a point, for setup and hold; 13 for each rating.
+Characterisation, the fast session (the longest of the three; seconds as in
+the 2-core run):
 
-| cells | transients a corner | s a transient (assumed) | CPU-min a corner |
-|---|---|---|---|
-| jc_inv_x2, jc_buf_x4 | 2 × (49 + 13) | 0.11 (measured) | 0.2 |
-| jc_bibuf_x4, jc_bibuf_n_x4, jc_bibuf_x2, jc_bibuf_x8 | 4 × (49 + 13) | 0.46 (measured on jc_bibuf_x4) | 1.9 |
-| jc_dlat_x1: D→Q, GATE→Q, setup, hold, pulse width | (measured, run u4-ci) | | 4.5 |
-| jc_icg_x4: CLK→GCLK, GATE setup and hold, as the latch's | 49 + 600 + 13 | 0.36 | 4.0 |
-| jc_clkmux2_x4: A0, A1 with two side states each, S | 4 × 49 + 2 × 49 + 13 | 0.46 | 2.4 |
-| jc_tap, jc_fill1, jc_fill2, jc_tiehilo | leakage | — | 0.0 |
-| all | | | 13.0 |
+| kind | scaled from | s |
+|---|---|---|
+| combinational | 3 × jc_inv_x2's 7.5 | 22 |
+| BiCMOS buffer | 4 × jc_bibuf_x4's 119.9 | 480 |
+| latch | jc_dlat_x1's 731.5 | 732 |
+| clock gate | jc_dlat_x1's 731.5 and the glitch sweep: 320 transients at a trial's 0.72 s (0.48 s on one core, × 1.5 shared) | 962 |
+| mux | 6 arcs of 49 points (A0, A1 in two side states each, S in two) at jc_bibuf_x4's 2.45 s a point | 720 |
+| leakage only | 4 cells | 2 |
+| rating, rated half periods | 70 s for three cells, × 10/3 | 233 |
+| the session | | 3151 (52.5 min) |
 
-Three corners are 39 CPU-minutes; on 2 cores the three sessions share two
-cores, about 20 minutes of wall time, against 8.3 minutes measured with
-jc_dlat_x1 the only sequential cell (u4-ci-2core).  With signoff growing in
-proportion (10.9 minutes today on 2 cores) the whole run would come to about
-45 minutes on 2 cores: inside the 60, but with little room; the constraint
-bisections (600 trials a cell) are where it can be cut, e.g. a narrower
-first bracket from the delay tables.  signoff's arcs re-simulation grows in
-proportion (16 s in run u3-ci for two cells with tables), and the block of unit 9 takes
-minutes more; the total stays well inside the 60 minutes.  The clock
-gate's 0.36 s a trial is the latch's measured mean, an assumption until unit
-7 measures jc_icg_x4.
+signoff (seconds of each check):
+
+| check | scaled from | s |
+|---|---|---|
+| faults | supply_1v41 × 42/12 vce.sp instances (seven BiCMOS cells), the others as today, the clock gate's fault as one corner of its glitch sweep (230 s), the mux's as one cell's logic (190 s) | 4160 |
+| spec | vce.sp's 597 s × 42/12, the rest as today, icg_glitch at three corners (690 s) | 2815 |
+| arcs | × 10/3 cells with tables | 2443 |
+| logic | × 11/3 cells with logic | 2094 |
+| abutment | × 14/5 cells | 613 |
+| routed | × 2 for the counter of unit 9 | 400 |
+| the rest | as today | 27 |
+| sum, over 1.92 | | 6538 (109.0 min) |
+
+With pytest, the block and the Kirk table as today (3.4 min) the run comes
+to about 165 minutes on 2 cores, against 60.  supply_1v41 alone, one run
+after another, would take 61 minutes.
+
+What the project can cut, and what it cannot:
+
+- signoff's own simulations (arcs, logic, abutment, routed and the small
+  checks) come to 5577 s, 48 minutes at 1.92, whatever the project does
+  with its own decks.  The characterisation of 14 cells cannot fit in the
+  other 12 minutes: its latch-like cells alone (jc_dlat_x1, jc_icg_x4) take
+  28 minutes of the fast session.
+- Cuts that this unit weighed, each a fraction of what is missing: a first
+  bisection bracket from a neighbouring figure (a 1 ps bisection over the
+  4.5 to 12.5 ns brackets of today takes 13 or 14 middles; one over ±1 ns,
+  the spread of jc_dlat_x1's 3 × 3 setup tables, takes 11: 13 to 19 % of
+  the trials); the rating once for the
+  three corners instead of in each run (on 2 cores the three sessions would
+  wait for it, and the wall time stays); a coarser trial step (run
+  u5c-trial-a: the step over 4 moved the setup of D rising by 18 ps, over 8
+  lost convergence in npn13G2, so over 1 is not taken without its own
+  check); fewer table points, which the 7 × 7 grid of the architecture
+  (section 10) does not allow.
+- benches/vce.sp (in spec and, at `-j 1`, in supply_1v41) is the project's
+  own deck and its largest cost in signoff: 12 instances in one transient
+  stepped at 5 ps for 81 ns.  It is where a cut in signoff's time can be
+  made; it is not made here, because vce_max is 27 mV under its limit and
+  a coarser bench must first be shown not to read the peak low.
+
+So the limit of 60 minutes on 2 cores does not hold at 14 cells, by about a
+factor of 2.7 on this projection and by more than the project's own decks
+can take back.  The gap stands on signoff/pending (plan:ci:budget) for a
+decision on the limit or the machine (architecture, section 13).
