@@ -80,7 +80,6 @@ def fake_values(cell=DLAT, at=crossing_at, relaxed_ps=1000.0) -> dict[str, float
             v[f"{cell.name}.quiet.s{i}.{q.pin}_{q.edge}.qin_fc"] = 2.4
     for b in latch.bisections(cell):
         v[f"{b.key}.relaxed_ps"] = v[b.relaxed_key]
-        v[f"{b.key}.slew_ps"] = v[b.slew_key]
         flip = at(b)
         for k, x in enumerate(walk(b, lambda x: x >= flip)):
             ok = x >= flip

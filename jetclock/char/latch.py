@@ -24,9 +24,12 @@ from .tables import CellData, input_caps, leakage_data, timing_data
 KINDS = ("setup", "hold", "pulse")
 EDGES = ("rise", "fall")
 LEAK_STEPS = 100        # DC sweep points from the transparent state to the held one
-# A trial's longest step: the output's table slew at the relaxed figure's
-# point over this, coarser than the tables'
-STEPS_PER_TRIAL_EDGE = 2
+# A trial's longest step: a 500th of its window, as before unit 5c.  The
+# output's table slew over 2 read jc_dlat_x1's setup 17 to 28 ps off a second
+# simulation that this rule meets within 1 ps (runs u5c-setup-a, u5c-setup-b);
+# over 4 it moved 18 ps, over 8 npn13G2 lost convergence (run u5c-trial-a;
+# design review U5c-3)
+TRIAL_STEPS = 500
 BIG_PS = 1e12           # a delay printed when the output never crosses
 
 
@@ -93,15 +96,6 @@ class Bisection:
     def relaxed_var(self) -> str:
         return relaxed_var(self.cell, self.relaxed_pin, self.edge, self.relaxed_index)
 
-    @property
-    def slew_key(self) -> str:
-        """The output's table slew at the relaxed figure's point."""
-        return self.relaxed_key.replace(f".cell_{self.edge}_ps", f".{self.edge}_transition_ps")
-
-    @property
-    def slew_var(self) -> str:
-        return slew_var(self.cell, self.relaxed_pin, self.edge, self.relaxed_index)
-
 
 def _up_ps(ns: float) -> int:
     """ns rounded up to a whole ps; a whole ps stays despite float noise."""
@@ -110,10 +104,6 @@ def _up_ps(ns: float) -> int:
 
 def relaxed_var(cell: CharCell, pin: str, edge: str, i: int) -> str:
     return f"rel_{cell.name}_{pin}_{edge}_s{i}"
-
-
-def slew_var(cell: CharCell, pin: str, edge: str, i: int) -> str:
-    return f"sl_{cell.name}_{pin}_{edge}_s{i}"
 
 
 def leak_states(cell: CharCell) -> list[dict[str, int]]:
@@ -136,8 +126,8 @@ def step_figures(b: Bisection) -> list[str]:
 
 
 def bisection_names(b: Bisection) -> list[str]:
-    return [f"{b.key}.relaxed_ps", f"{b.key}.slew_ps"] + [
-        f"{b.key}.s{k}.{f}" for k in range(b.count) for f in step_figures(b)]
+    return [f"{b.key}.relaxed_ps"] + [f"{b.key}.s{k}.{f}" for k in range(b.count)
+                                      for f in step_figures(b)]
 
 
 # --- quiet edges ---------------------------------------------------------------------------
@@ -277,12 +267,11 @@ def circuits(cell: CharCell, corner: Corner, kit: Path, netlist: Path,
 # --- control lines ------------------------------------------------------------------------------
 def keep_relaxed(cell: CharCell, p: Point) -> list[str]:
     """At a table point the constraints are judged against (least load, a
-    constraint slew), keep each edge's delay and slew for the session."""
+    constraint slew), keep each edge's delay for the session."""
     if p.tag or p.j != 0 or SLEW_NS[p.i] not in CONSTRAINT_SLEWS_NS:
         return []
-    return [line for w in windows(p) for line in (
-        f'set {relaxed_var(cell, p.arc.related, w.out_edge, p.i)} = "$&vd{w.tag}"',
-        f'set {slew_var(cell, p.arc.related, w.out_edge, p.i)} = "$&vs{w.tag}"')]
+    return [f'set {relaxed_var(cell, p.arc.related, w.out_edge, p.i)} = "$&vd{w.tag}"'
+            for w in windows(p)]
 
 
 def _x(k: int, b: Bisection) -> str:
@@ -325,7 +314,7 @@ def _pulse_times(b: Bisection) -> list[str]:
 def _run(b: Bisection) -> list[str]:
     return [f"let tend = tend + {fmt(b.cell.latch.tail_ns)}",
             "let tstops = tend * 1e-9",
-            f"let tsteps = $lim / {STEPS_PER_TRIAL_EDGE} * 1e-12",
+            f"let tsteps = tstops / {TRIAL_STEPS}",
             f"let tat = (tend - {fmt(END_BEFORE_NS)}) * 1e-9",
             "reset",
             "tran $&tsteps $&tstops 0 $&tsteps"]
@@ -388,8 +377,6 @@ def bisection_control(b: Bisection, corner: Corner) -> list[str]:
         c += [f"alterparam trd={fmt(ramp_ns(b.data_slew_ns))}n", f"alterparam dl={int(not rise)}"]
     c += [f"set rel = ${b.relaxed_var}",
           f'echo "{b.key}.relaxed_ps = $rel"',
-          f"set lim = ${b.slew_var}",
-          f'echo "{b.key}.slew_ps = $lim"',
           f"set fl = {fail}", f"set pa = {good}"]
     for k in range(b.count):
         c.append(_x(k, b))
@@ -497,9 +484,6 @@ def figure_ps(b: Bisection, v: dict[str, float], vdd: float) -> int:
                         f"not the table's {relaxed:g} ps ({b.relaxed_key})")
     if relaxed <= 0:
         raise ToolError(f"{b.key}: the relaxed delay {relaxed:g} ps is not positive")
-    if v[f"{b.key}.slew_ps"] != v[b.slew_key]:
-        raise ToolError(f"{b.key}: its step follows a slew of {v[f'{b.key}.slew_ps']:g} ps, "
-                        f"not the table's {v[b.slew_key]:g} ps ({b.slew_key})")
     found = [bisect.Step(v[f"{b.key}.s{k}.x_ps"], passes(b, v, k, vdd, relaxed))
              for k in range(b.count)]
     return bisect.judge(b.key, *b.ends_ps, found, fail_end_may_pass=b.kind == "pulse")
