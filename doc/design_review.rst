@@ -6,7 +6,8 @@ case of the second review of the plan (S1 to S4), and one for each finding of
 units 3 to 5 that changed the design, its flow or its study (U3-1 to U3-4,
 U4-1 to U4-3, U5-1 to U5-4), and the rows of the third review that unit 5a
 answers (T1, T2, T8, T10, T14, T16, T17, T18, T20), with U5a-1, which it
-found, and U5b-1 to U5b-5, found by unit 5b's redraw.
+found, U5b-1 to U5b-5, found by unit 5b's redraw, the rows that unit 5c
+answers (T3, T4, T11, T19) and U5c-1 to U5c-3, which it found.
 Severity: *high*, the library would be wrong in use; *medium*, a check or
 figure would be wrong; *low*, cost or schedule. The last column names the test
 or run that covers the row now, or the unit that will and its row on
@@ -328,6 +329,19 @@ signoff/pending. Runs are described under runs/.
        own collector and emitter.
      - tests/test_pullup.py: the deck's nodes, and Vce, reverse VEB, well bias
        and rebound by hand on stand-ins; run u5a-pullup-f.
+   * - T11
+     - CI passes 60 minutes on 2 cores once the glitch sweep (about 320
+       transients a corner), its fault and the block's sign-off land on top
+       of today's 21 minutes.
+     - high
+     - doc/budget.md projects each characterisation stage by kind of cell
+       and each signoff check to the 14 row cells from run u5c-ci-2core
+       (49.0 min with 5 cells): about 165 min, 48 of them signoff's own
+       simulations, 52 the fast characterisation session.  The cuts weighed
+       there each take back a fraction; none loosens a tolerance or skips a
+       check.  The limit does not hold at 14 cells on 2 cores.
+     - Run u5c-ci-2core; doc/budget.md; signoff/pending (plan:ci:budget), for
+       a decision on the limit or the machine.
    * - T14
      - The block's clock pins want 150 ps at typ; the slave GATEs see 806 to
        838 ps from jc_bibuf_x4.
@@ -370,13 +384,12 @@ signoff/pending. Runs are described under runs/.
      - low
      - Each table point's longest step is its own output's faster slew over
        10, guessed from the point before it on the walk and run again when
-       the output is faster than the guess; a constraint trial's is the
-       output's table slew over 2; the input's ramp is left to ngspice, which
-       cuts the step to a tenth of a ramp at its corners.  A first rule that
-       also capped the step by the input's slew made jc_dlat_x1's tables ten
-       times slower and was dropped.  jc_dlat_x1 takes 390 s at typ, against
-       529 s before.
-     - Runs u5c-char-a and u5c-step-a; tests/test_step.py: the printed step
+       the output is faster than the guess; the input's ramp is left to
+       ngspice, which cuts the step to a tenth of a ramp at its corners.  A
+       first rule that also capped the step by the input's slew made
+       jc_dlat_x1's tables ten times slower and was dropped.  A constraint
+       trial keeps a 500th of its window (U5c-3).
+     - Runs u5c-char-a, u5c-char-b and u5c-step-a; tests/test_step.py: the printed step
        just past its output's slew fails, the input and the output the faster
        edge in turn, in ngspice on a stand-in cell, and ngspice's cut at a
        ramp.
@@ -460,4 +473,38 @@ signoff/pending. Runs are described under runs/.
        against 1.3716 V); doc/pullup.md says which extraction its figures
        took.  No rerun was made.
      - Runs u5a-pullup-f, u5b-drive-a and u5b-signoff-a.
-
+   * - U5c-1
+     - jc_bibuf_x4's fall into its rated load (fastest input, typ) grows as
+       the step shrinks: 20-80 % slew 365.9 ps at 7.44 ps, 389.4 ps at
+       0.116 ps.  The growth follows npn13G2's qco (none with qco = 0);
+       ngspice's VBIC code loads the charge Qbcx without its gbcx·Vbcx term,
+       which leaves a conductance of about 1.5/step × C_bcx from Q2's base
+       to its collector in saturation.
+     - medium
+     - The characteriser's step (the output's slew over 10) sits 0.04 % from
+       the run with qco = 0 at the finest step; a convergence check at steps
+       under about 2 ps reads the defect, not integration error.  The defect
+       is ngspice's and is not worked round.
+     - Runs u5c-tail-a to u5c-tail-c (doc/study.md); run u5c-step-a.
+   * - U5c-2
+     - The session decks' lint took a ``destroy all`` under an ``if`` as the
+       end of a transient, so a point's rerun branch hid a missing destroy
+       of its own plot.
+     - medium
+     - ``jetclock.char.spice.lint`` counts a destroy only in the transient's
+       own block or one around it.
+     - tests/test_char.py: the first point's own destroy removed fails.
+   * - U5c-3
+     - A constraint trial's step from the output's table slew over 2 read
+       jc_dlat_x1's setup of D rising at the least D slew 5 to 28 ps off a
+       second simulation (typ 1087, 865, 1885 ps against 1098.7, 860.2,
+       1913.0; slow 2560, 2126, 2094 against 2587.0, 2108.6, 2114.5).  Over 4
+       it moved by up to 18 ps; over 8 a trial lost convergence in
+       jc_bibuf_x4's npn13G2 ("timestep too small").
+     - medium
+     - The trials keep a 500th of their window, the rule before unit 5c,
+       whose figures the second simulation meets within 1.03 ps.  This is
+       a fraction of the stop time, against architecture section 10 (Step);
+       it stands on signoff/pending.
+     - Runs u5c-trial-a, u5c-setup-a, u5c-setup-b and u5c-char-b;
+       tests/test_setup_second.py.
