@@ -44,6 +44,14 @@ def main(argv: list[str] | None = None) -> int:
     st.add_argument("--vdd", type=float, action="append", help="V, instead of the corner's own")
     st.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                     help="a .param of the deck set anew")
+    se = sub.add_parser("setup", help="jc_dlat_x1's setup, D rising, against a second simulation")
+    se.add_argument("point", help="cIrJ, as the characteriser names it (D slew I, GATE slew J)")
+    se.add_argument("--corner", required=True)
+    se.add_argument("--step", type=float, default=100.0, help="ps between the sweep's trials")
+    se.add_argument("--resolution", type=float, default=1.0, help="ps, each bisection's last bracket")
+    se.add_argument("--tmax", type=float, default=1.0, help="ps, the deck's longest time step")
+    se.add_argument("--bracket", type=float, nargs=2, metavar=("LO", "HI"),
+                    help="ps: bisect between these alone, no sweep")
     o = sub.add_parser("offgrid", help="points between a corner's grid points against ngspice")
     o.add_argument("--corner", required=True)
     o.add_argument("--cell", action="append", help="one cell (default: every cell with tables)")
@@ -95,6 +103,15 @@ def main(argv: list[str] | None = None) -> int:
                                   + [f"{k}={v}" for k, v in params.items()])
                     for k, v in values.items():
                         print(f"{a.bench} {at}: {k} = {v:.6g}")
+            return 0
+        if a.cmd == "setup":
+            from .setupstudy import liberty_setup_ps, report, search
+            s, xs, bounds = search(a.corner, a.point, step_ps=a.step, resolution_ps=a.resolution,
+                                   tmax_ps=a.tmax, bracket=tuple(a.bracket) if a.bracket else None,
+                                   log=lambda m: print(f"jetclock: {m}", file=sys.stderr, flush=True))
+            lib = ROOT / "liberty" / f"jc_{a.corner}.lib"
+            for line in report(s, xs, bounds, liberty_setup_ps(lib, s.b)):
+                print(line)
             return 0
         if a.cmd == "offgrid":
             from .char import offgrid
