@@ -28,7 +28,7 @@ FIGURES = ("setup_ps", "relaxed_ps", "delay_ps", "q_end_v", "char_delay_ps", "ch
 SWEEP_PS = 100.0
 RESOLUTION_PS = 1.0
 TMAX_PS = 1.0
-SAME_PS = 1e-6          # a figure the deck echoes back
+SAME = 1e-5             # ngspice's echo keeps six digits
 
 
 @dataclass(frozen=True)
@@ -64,9 +64,13 @@ def relaxed_ps(lib: Path, d_slew_ns: float) -> float:
 
 
 def read_trial(v: dict[str, float], x_ps: float, rel_ps: float) -> Trial:
-    """A trial from the deck's figures; a deck that did not take x or rel fails."""
+    """A trial from the deck's figures; a missing one, or a deck that did not
+    take x or rel, fails."""
+    missing = [f for f in FIGURES if f not in v]
+    if missing:
+        raise ToolError(f"{BENCH}: no {', '.join(missing)}")
     for name, want in (("setup_ps", x_ps), ("relaxed_ps", rel_ps)):
-        if abs(v[name] - want) > SAME_PS * max(1.0, abs(want)):
+        if abs(v[name] - want) > SAME * max(1.0, abs(want)):
             raise ToolError(f"{BENCH}: printed {name} = {v[name]:g}, set {want:g}")
     return Trial(x_ps, *(v[f] for f in FIGURES[2:]))
 
