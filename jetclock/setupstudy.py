@@ -9,6 +9,7 @@ full, the characteriser's rule on the whole run; capture, its capture band
 alone on the whole run; window, its rule on the figures read at the end of
 the characteriser's own window (the deck's char_ figures)."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -150,7 +151,7 @@ class Search:
         return lambda x: verdicts(self.trial(x), self.vdd, self.rel_ps)[rule]
 
     def sweep(self, lo: float, hi: float, step: float) -> list[float]:
-        n = round((hi - lo) / step)
+        n = math.floor((hi - lo) / step + 1e-9)
         xs = [lo + k * step for k in range(n + 1)]
         if xs[-1] < hi:
             xs.append(hi)

@@ -221,6 +221,12 @@ def test_a_pass_region_that_reopens_shows_every_change():
     assert out[-1].endswith("liberty_setup_rise_ps = 2109")
 
 
+@pytest.mark.parametrize("name, last, n", [("c0r0", 4031, 47), ("c0r1", 4550, 57)])
+def test_the_sweep_ends_at_the_bracket_end(name, last, n):
+    _, xs, _ = ss.search("slow", name, SLOW_LIB, runner=_runner(lambda x: x >= 2107.6))
+    assert xs[-1] == last and xs[-2] < last and len(xs) == n
+
+
 def test_a_bracket_alone_is_bisected_without_a_sweep():
     s, xs, bounds = ss.search("slow", "c0r1", SLOW_LIB, bracket=(2100.0, 2120.0),
                               runner=_runner(lambda x: x >= 2107.6))
