@@ -25,7 +25,7 @@ CELL = "jc_dlat_x1"
 BENCH = "dlat_setup"
 RULES = ("full", "capture", "window")
 FIGURES = ("setup_ps", "relaxed_ps", "delay_ps", "q_end_v", "char_delay_ps", "char_q_end_v",
-           "m_gate_low_v", "m_char_end_v", "m_end_v")
+           "m_gate_low_v", "m_char_end_v", "m_end_v", "gb_lag_ps", "m_half_ps", "gate_at_m_half_v")
 SWEEP_PS = 100.0
 RESOLUTION_PS = 1.0
 TMAX_PS = 1.0
@@ -42,6 +42,9 @@ class Trial:
     m_gate_low_v: float     # m when GATE's ramp ends
     m_char_end_v: float
     m_end_v: float
+    gb_lag_ps: float        # gb's rising 50 % less GATE's falling 50 %
+    m_half_ps: float        # D's 50 % to m's first rising 50 %
+    gate_at_m_half_v: float
 
 
 def point(name: str) -> Bisection:
@@ -199,7 +202,8 @@ def report(s: Search, xs: list[float], bounds: dict[str, list[tuple[float, float
         out.append(f"{head}: x {x:.10g} ps{'' if x in swept else ' (bisection)'}: "
                    f"delay {t.delay_ps:.6g} ps, q end {t.q_end_v:.4g} V; window delay "
                    f"{t.char_delay_ps:.6g} ps, q end {t.char_q_end_v:.4g} V; m {t.m_gate_low_v:.4g} "
-                   f"{t.m_char_end_v:.4g} {t.m_end_v:.4g} V; "
+                   f"{t.m_char_end_v:.4g} {t.m_end_v:.4g} V; gb lag {t.gb_lag_ps:.4g} ps; m half "
+                   f"{t.m_half_ps:.6g} ps at GATE {t.gate_at_m_half_v:.4g} V; "
                    + ", ".join(f"{r} {'pass' if v[r] else 'fail'}" for r in RULES))
     top = max(xs)
     for r in RULES:

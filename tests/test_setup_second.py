@@ -16,13 +16,14 @@ SLOW_LIB = ROOT / "liberty" / "jc_slow.lib"
 
 
 def trial(x=2200.0, delay=3200.0, end=VDD, char_delay=3200.0, char_end=VDD):
-    return ss.Trial(x, delay, end, char_delay, char_end, 0.85, 0.8, 1.07)
+    return ss.Trial(x, delay, end, char_delay, char_end, 0.85, 0.8, 1.07, 380.0, 1010.0, 0.62)
 
 
 def printed(**over) -> dict[str, float]:
     v = {"setup_ps": 2200.0, "relaxed_ps": REL, "delay_ps": 3200.0, "q_end_v": VDD,
          "char_delay_ps": 3200.0, "char_q_end_v": VDD, "m_gate_low_v": 0.85,
-         "m_char_end_v": 0.8, "m_end_v": 1.07}
+         "m_char_end_v": 0.8, "m_end_v": 1.07, "gb_lag_ps": 380.0, "m_half_ps": 1010.0,
+         "gate_at_m_half_v": 0.62}
     return {**v, **over}
 
 

@@ -3,7 +3,9 @@
 * setup).  Q's delay is from D's 50 % crossing to Q's last rising 50 %
 * crossing; it is read over the characteriser's window (jetclock/char/latch.py:
 * the later of D's 50 % + 1.05 rel and GATE's ramp end, then the tail) and over
-* the whole run, which goes on settle past that window.
+* the whole run, which goes on settle past that window.  Inside the cell: m,
+* the latch node that drives jc_bibuf_x4's A, and gb, GATE's inverse, which
+* closes the transmission gate's PMOS.
 .param vsup = {vdd}
 .param cload = 1f
 .param dslew = 18.6p
@@ -50,6 +52,14 @@ let tcm = tchar - 1e-12
 let tam = tstop - 1e-12
 meas tran qc find v(q) at=$&tcm
 meas tran qa find v(q) at=$&tam
+let tg = -1
+let tb = -1
+let tm = -1
+let gm = -1
+meas tran tg when v(gate)=vh fall=1
+meas tran tb when v(xdut.gb)=vh rise=1
+meas tran tm when v(xdut.m)=vh rise=1
+meas tran gm find v(gate) when v(xdut.m)=vh rise=1
 meas tran mg find v(xdut.m) at=$&tgend
 meas tran mc find v(xdut.m) at=$&tcm
 meas tran ma find v(xdut.m) at=$&tam
@@ -59,6 +69,9 @@ let char_delay_ps = (tqc - td50) * 1e12
 let char_q_end_v = qc
 let delay_ps = (tqa - td50) * 1e12
 let q_end_v = qa
+let gb_lag_ps = (tb - tg) * 1e12
+let m_half_ps = (tm - td50) * 1e12
+let gate_at_m_half_v = gm
 let m_gate_low_v = mg
 let m_char_end_v = mc
 let m_end_v = ma
@@ -68,6 +81,9 @@ echo "char_delay_ps = $&char_delay_ps"
 echo "char_q_end_v = $&char_q_end_v"
 echo "delay_ps = $&delay_ps"
 echo "q_end_v = $&q_end_v"
+echo "gb_lag_ps = $&gb_lag_ps"
+echo "m_half_ps = $&m_half_ps"
+echo "gate_at_m_half_v = $&gate_at_m_half_v"
 echo "m_gate_low_v = $&m_gate_low_v"
 echo "m_char_end_v = $&m_char_end_v"
 echo "m_end_v = $&m_end_v"
