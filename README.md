@@ -65,6 +65,9 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
                                             #   exit 1 on a miss past 5 % and 2 ps (make offgrid: typ, slow)
     python -m jetclock study inv_temp --corner slow --temp 125
                                             # a deck of benches/study/ on the extracted cells
+    python -m jetclock setup c0r1 --corner slow
+                                            # jc_dlat_x1's setup, D rising, at D slew 0, GATE slew 1:
+                                            #   benches/study/dlat_setup.sp swept and bisected (doc/study.md)
     python -m jetclock benches              # benches/vce.sp and swing.sp from liberty/jc_slow.lib
     make kirk RUN=u5b-kirk-a                # python -m jetclock kirk: npn13G2's parameters (benches/kirk/),
                                             #   the thesis's delay model against the BCD-5 port's schematic

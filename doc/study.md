@@ -142,6 +142,68 @@ m the rest.
 - Twelve times the kit's area (the output stage is 62 of its 69 sites),
   5.6 and 6.4 times its delays, 6.8 times its energy.
 
+# jc_dlat_x1's setup against GATE slew
+
+Architecture, section 10 (Step): a table whose shape is not monotonic is
+checked by a second simulation.  The setup_falling rise_constraint at D
+slew 0.0186 ns falls from GATE slew 0.0186 to 0.6408 ns and rises again to
+2.5074 ns at both corners.  benches/study/dlat_setup.sp runs one trial on
+the extracted cell with its own sources, a 1 ps longest step and 20 ns past
+the characteriser's window; `python -m jetclock setup cIrJ --corner C`
+(jetclock/setupstudy.py) sweeps the characteriser's whole bracket in 100 ps
+steps and bisects each change of verdict to under 1 ps, under the
+characteriser's rule (Q within 10 % of VDD at the end, D→Q within 5 % of
+the Liberty's relaxed figure), under the capture band alone, and under the
+full rule read at the end of the characteriser's window.
+
+| corner | GATE slew | Liberty | second simulation | capture alone | gb after GATE |
+|---|---|---|---|---|---|
+| slow | 0.0186 ns | 2588 ps | 2587.0 ps | 2312.8 ps | 336 ps |
+| slow | 0.6408 ns | 2109 ps | 2108.6 ps | 1893.0 ps | 704 ps |
+| slow | 2.5074 ns | 2115 ps | 2114.5 ps | 1584.8 ps | 1825 ps |
+| typ | 0.0186 ns | 1099 ps | 1098.7 ps | 959.6 ps | 166 ps |
+| typ | 0.6408 ns | 861 ps | 860.2 ps | 732.8 ps | 478 ps |
+| typ | 2.5074 ns | 1912 ps | 1913.0 ps | 716.9 ps | 1104 ps |
+
+Second simulation and capture alone: runs u5c-setup-a (slow) and
+u5c-setup-b (typ), each the passing end of a last bracket of 0.78 ps; gb
+after GATE (50 % to 50 %) at the figure: run u5c-setup-d.
+
+- The characteriser's figures are confirmed: within 1.03 ps at every point
+  (its resolution is 1 ps), 1.1 ps with the step halved (run u5c-setup-c,
+  no change moves by more than 0.7 ps).  Each rule changes verdict once
+  over the whole bracket at each point: no pass region reopens, and the
+  window's verdict is the whole run's at every trial.  The shape is the
+  circuit's.
+- The push-out rule sets every figure: 139 and 127 ps above capture alone
+  at typ, 274 and 216 ps at slow, at the two faster GATE slews; 1196 ps
+  (typ) and 530 ps (slow) at 2.5074 ns.  Capture alone falls with GATE slew
+  at both corners.
+- From 0.0186 to 0.6408 ns: the transmission gate's PMOS closes when gb
+  rises, and gb's 50 % comes later after GATE's on the slower ramp (166 to
+  478 ps at typ, 336 to 704 ps at slow).  The setup, counted to GATE's 50 %,
+  falls by a like amount: 238 ps (typ) and 478 ps (slow); capture alone by
+  227 and 420 ps.  At both slews GATE closes with m at 0.81 to 0.85 V, which
+  already switches jc_bibuf_x4; the keeper takes m to the rail nanoseconds
+  later (run u5c-setup-d).
+- At 2.5074 ns the ramp lasts 4.18 ns, and at the figure GATE starts to fall
+  177 ps before D's 50 % (typ; 25 ps after it at slow).  m is not left
+  between the rails: it is at 1.19 V (typ) and 0.91 V (slow) when GATE's
+  ramp ends.  Q is late because GATE is already down, at 0.94 V (typ) and
+  0.71 V (slow), when m crosses VDD/2, and MT0, the transmission gate's
+  NMOS, has lost most of its drive.  m takes 739 ps to VDD/2 against
+  665 ps relaxed (typ), and 1473 against 1367 ps (slow).  Below the figure
+  Q is captured but later still: at 717 ps (typ) it arrives 1236 ps past
+  its relaxed delay, and m stands at 0.66 V when GATE's ramp ends.
+- At slow, trials just past the capture-alone change leave m between the
+  rails: 0.644 V 20 ns past the window, 0.612 V after 200 ns, with Q at
+  0.98 and 1.04 V (run u5c-setup-d).  The capture-alone figures at slow are
+  therefore not settled ones.  This does not touch the Liberty, whose
+  figures lie 216 to 530 ps higher, where m reaches the rail within the run.
+- tests/test_setup_second.py runs the deck at slow, GATE slew 0.6408 ns:
+  2104 ps fails and 2114 ps passes, against the Liberty's 2109 ps (run
+  u5c-setup-e).
+
 # The thesis's delay model on npn13G2
 
 Run u5-kirk-b (runs/u5-kirk-b.md) made every figure here, on jc_bibuf_x4 as
