@@ -256,3 +256,9 @@ def test_the_slow_middle_point_against_a_second_simulation():
     got = {x: ss.verdicts(ss.run_trial("slow", b, x, rel, ss.TMAX_PS), VDD, rel)["full"]
            for x in (stated - MARGIN_PS, stated + MARGIN_PS)}
     assert got == {stated - MARGIN_PS: False, stated + MARGIN_PS: True}
+
+
+def test_the_command_refuses_a_garbled_point(capsys):
+    from conftest import cli
+    rc, err = cli(["setup", "c0r9", "--corner", "slow"], capsys)
+    assert rc != 0 and "point c0r9" in err
