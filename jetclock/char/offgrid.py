@@ -12,9 +12,10 @@ from ..layout import CELLS as ORDER
 from ..tools import ROOT, ToolError, pdk_root
 from .cells import CELLS, CharCell, arcs
 from .corners import Corner, read_corners
-from .deck import point, write_session
 from .lookup import KINDS, Table, arc_tables, bilinear, load
-from .session import netlists, run_session
+from .run import netlists, run_session
+from .session import write_session
+from .spice import point
 from .tables import edge_figures
 
 # signoff's arcs limits: a point misses only when it is past both
@@ -129,9 +130,9 @@ def measured(cell: CharCell, corner: Corner, pts: list[tuple[float, float]],
     for arc in arcs(cell):
         rows = out.setdefault((arc.related, arc.output), [{} for _ in pts])
         for k, ((s, c), row) in enumerate(zip(pts, rows)):
-            key = point(cell, arc, s, c, tag=tag(k)).key
+            p = point(cell, arc, s, c, tag=tag(k))
             for edge in ("rise", "fall"):
-                d, t = edge_figures(key, edge, v, corner.vdd)
+                d, t = edge_figures(p, edge, v, corner.vdd)
                 row[f"cell_{edge}"] = max(row.get(f"cell_{edge}", 0.0), d)
                 row[f"{edge}_transition"] = max(row.get(f"{edge}_transition", 0.0), t)
     return out
@@ -149,7 +150,7 @@ def simulate(cell: CharCell, corner: Corner, pts: list[tuple[float, float]], kit
     def at(c, arc):
         return [point(c, arc, s, load_pf, tag=tag(k)) for k, (s, load_pf) in enumerate(pts)]
     deck, names = write_session([cell], corner, kit, {cell.name: netlist}, rundir, at,
-                                leakage=False, title="jetclock off-grid check")
+                                tables_only=True, title="jetclock off-grid check")
     v = run_session(deck, names, kit, f"off-grid at {corner.name}")
     return measured(cell, corner, pts, v)
 
@@ -163,11 +164,12 @@ def check(corner_name: str, cell_names: list[str] | None = None, n: int = POINTS
     for name in cell_names or []:
         if name not in CELLS or name not in ORDER:
             raise ToolError(f"unknown cell {name}; cells are {', '.join(ORDER)}")
-        if CELLS[name].kind != "comb":
+        if not CELLS[name].timed:
             raise ToolError(f"{name} has no delay tables ({CELLS[name].kind})")
-    # a drawn cell has tables once CELLS describes it, as in characterise
+    # a drawn cell has tables once CELLS describes it, as in characterise; a
+    # latch's D->Q and GATE->Q tables as a combinational cell's
     cells = [CELLS[c] for c in ORDER
-             if (c in cell_names if cell_names else c in CELLS and CELLS[c].kind == "comb")]
+             if (c in cell_names if cell_names else c in CELLS and CELLS[c].timed)]
     lib = load(lib_path or root / "liberty" / f"jc_{corner.name}.lib")
     tables = {(c.name, a.related, a.output): arc_tables(lib, c.name, a.related, a.output)
               for c in cells for a in arcs(c)}
