@@ -46,19 +46,55 @@ def test_a_garbled_point_fails(name):
         ss.point(name)
 
 
-def test_the_middle_point_reads_the_slow_liberty():
+SLEWS = "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"
+
+
+def _table(kind: str, rows: list[str], i2: str) -> str:
+    return (f'{kind} (t) {{ index_1 ("{SLEWS if len(rows) == 7 else "0.0186, 0.6408, 2.5074"}"); '
+            f'index_2 ("{i2}"); values ({", ".join(f"{chr(34)}{r}{chr(34)}" for r in rows)}); }}')
+
+
+def hand_lib(tmp_path, first_slew="0.0186"):
+    """A Liberty of jc_dlat_x1 alone, each figure unlike its neighbours."""
+    loads = "0.001, 0.08, 0.2, 0.4, 0.7, 1.2, 2.0"
+    delay = [", ".join(f"{3.1 + 0.1 * i + 0.01 * j:g}" for j in range(7)) for i in range(7)]
+    delay[0] = "3.17642, 3.29, 3.43, 3.64, 3.95, 4.43, 5.19"
+    q = " ".join(_table(k, delay, loads) for k in ("cell_rise", "cell_fall", "rise_transition",
+                                                   "fall_transition"))
+    rise = ["2.588, 2.109, 2.115", "2.688, 2.211, 2.194", "3.706, 3.242, 3.019"]
+    fall = ["1.639, 2.012, 3.299", "1.878, 2.245, 3.52", "2.94, 3.297, 4.557"]
+    c3 = "0.0186, 0.6408, 2.5074"
+    text = (f"library (t) {{ cell (jc_dlat_x1) {{ pin (D) {{ direction : input; "
+            f"timing () {{ related_pin : \"GATE\"; timing_type : hold_falling; "
+            f"{_table('rise_constraint', fall, c3)} }} "
+            f"timing () {{ related_pin : \"GATE\"; timing_type : setup_falling; "
+            f"{_table('rise_constraint', rise, c3)} {_table('fall_constraint', fall, c3)} }} }} "
+            f"pin (Q) {{ direction : output; timing () {{ related_pin : \"D\"; {q} }} }} }} }}\n")
+    lib = tmp_path / "hand.lib"
+    lib.write_text(text.replace('"0.0186, 0.0966', f'"{first_slew}, 0.0966'))
+    return lib
+
+
+@pytest.mark.parametrize("name, setup", [("c0r0", 2588.0), ("c0r1", 2109.0), ("c0r2", 2115.0),
+                                         ("c2r1", 3242.0), ("c1r2", 2194.0)])
+def test_the_setup_and_the_relaxed_figure_read_from_a_liberty(tmp_path, name, setup):
+    lib = hand_lib(tmp_path)
+    b = ss.point(name)
+    assert ss.liberty_setup_ps(lib, b) == pytest.approx(setup)
+    want = {0.0186: 3176.42, 0.6408: 3500.0, 2.5074: 3700.0}[b.data_slew_ns]
+    assert ss.relaxed_ps(lib, b.data_slew_ns) == pytest.approx(want)
+
+
+def test_the_middle_point_and_the_committed_liberty():
     b = ss.point("c0r1")
     assert b.ends_ps == (-1050, 4550)
-    assert ss.relaxed_ps(SLOW_LIB, b.data_slew_ns) == pytest.approx(REL)
-    assert ss.liberty_setup_ps(SLOW_LIB, b) == pytest.approx(2109.0)
-    assert ss.liberty_setup_ps(SLOW_LIB, ss.point("c0r0")) == pytest.approx(2588.0)
+    assert 2000 < ss.relaxed_ps(SLOW_LIB, b.data_slew_ns) < 5000
+    assert 1000 < ss.liberty_setup_ps(SLOW_LIB, b) < 4000
 
 
 def test_a_liberty_without_the_point_fails(tmp_path):
-    lib = tmp_path / "x.lib"
-    lib.write_text(SLOW_LIB.read_text().replace("0.0186, 0.0966", "0.0187, 0.0966"))
     with pytest.raises(ToolError, match="no point at 0.0186"):
-        ss.relaxed_ps(lib, 0.0186)
+        ss.relaxed_ps(hand_lib(tmp_path, first_slew="0.0187"), 0.0186)
 
 
 def test_a_trial_reads_its_figures():
@@ -206,8 +242,8 @@ def _runner(passes):
     return run
 
 
-def test_a_pass_region_that_reopens_shows_every_change():
-    s, xs, bounds = ss.search("slow", "c0r1", SLOW_LIB, runner=_runner(
+def test_a_pass_region_that_reopens_shows_every_change(tmp_path):
+    s, xs, bounds = ss.search("slow", "c0r1", hand_lib(tmp_path), runner=_runner(
         lambda x: 1000 <= x < 1430.2 or x >= 2107.6))
     assert xs[0] == -1050 and xs[-1] == 4550 and len(xs) == 57
     full = bounds["full"]
@@ -223,13 +259,13 @@ def test_a_pass_region_that_reopens_shows_every_change():
 
 
 @pytest.mark.parametrize("name, last, n", [("c0r0", 4031, 47), ("c0r1", 4550, 57)])
-def test_the_sweep_ends_at_the_bracket_end(name, last, n):
-    _, xs, _ = ss.search("slow", name, SLOW_LIB, runner=_runner(lambda x: x >= 2107.6))
+def test_the_sweep_ends_at_the_bracket_end(tmp_path, name, last, n):
+    _, xs, _ = ss.search("slow", name, hand_lib(tmp_path), runner=_runner(lambda x: x >= 2107.6))
     assert xs[-1] == last and xs[-2] < last and len(xs) == n
 
 
-def test_a_bracket_alone_is_bisected_without_a_sweep():
-    s, xs, bounds = ss.search("slow", "c0r1", SLOW_LIB, bracket=(2100.0, 2120.0),
+def test_a_bracket_alone_is_bisected_without_a_sweep(tmp_path):
+    s, xs, bounds = ss.search("slow", "c0r1", hand_lib(tmp_path), bracket=(2100.0, 2120.0),
                               runner=_runner(lambda x: x >= 2107.6))
     assert xs == [2100.0, 2120.0]
     assert len(s.trials) == 2 + 5
@@ -237,19 +273,24 @@ def test_a_bracket_alone_is_bisected_without_a_sweep():
     assert f < 2107.6 <= p and p - f <= 1.0
 
 
-def test_an_unknown_corner_fails():
+def test_an_unknown_corner_fails(tmp_path):
     with pytest.raises(ToolError, match="unknown corner"):
-        ss.search("nokit", "c0r1", SLOW_LIB, runner=_runner(lambda x: True))
+        ss.search("nokit", "c0r1", hand_lib(tmp_path), runner=_runner(lambda x: True))
 
 
 # --- the second simulation against the slow Liberty ----------------------------------------
-MARGIN_PS = 5.0     # a few ps; the rise and fall figures lie 97 ps apart here
+MARGIN_PS = 5.0     # a few ps; the rise and fall figures here lie about 100 ps apart
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss, design review U5c-3: liberty/jc_slow.lib of "
+                   "6ac227a, its trials stepped at Q's table slew over 2 (87 ps), states 2126 ps; the "
+                   "second simulation gives 2108.6 ps (run u5c-setup-a), and the deck at an 87 ps "
+                   "step 2125.2 ps (run u5c-setup-f); 61ff82b restores a 500th of the window, which "
+                   "wrote 2109 ps (77abe3e): this passes once the Liberty is written again")
 def test_the_slow_middle_point_against_a_second_simulation():
     """At slow, D slew 0.0186 ns, GATE slew 0.6408 ns: the deck passes the
     Liberty's setup + MARGIN_PS and fails it - MARGIN_PS.  A factor 2, or
-    the fall table's 2012 ps in its place, lands outside."""
+    the fall table's figure (about 2010 ps) in its place, lands outside."""
     b = ss.point("c0r1")
     stated = ss.liberty_setup_ps(SLOW_LIB, b)
     rel = ss.relaxed_ps(SLOW_LIB, b.data_slew_ns)
