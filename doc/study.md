@@ -156,22 +156,29 @@ characteriser's rule (Q within 10 % of VDD at the end, D→Q within 5 % of
 the Liberty's relaxed figure), under the capture band alone, and under the
 full rule read at the end of the characteriser's window.
 
-| corner | GATE slew | Liberty | second simulation | capture alone | gb after GATE |
-|---|---|---|---|---|---|
-| slow | 0.0186 ns | 2588 ps | 2587.0 ps | 2312.8 ps | 336 ps |
-| slow | 0.6408 ns | 2109 ps | 2108.6 ps | 1893.0 ps | 704 ps |
-| slow | 2.5074 ns | 2115 ps | 2114.5 ps | 1584.8 ps | 1825 ps |
-| typ | 0.0186 ns | 1099 ps | 1098.7 ps | 959.6 ps | 166 ps |
-| typ | 0.6408 ns | 861 ps | 860.2 ps | 732.8 ps | 478 ps |
-| typ | 2.5074 ns | 1912 ps | 1913.0 ps | 716.9 ps | 1104 ps |
+| corner | GATE slew | Liberty, 77abe3e | Liberty, 6ac227a | second simulation | capture alone | gb after GATE |
+|---|---|---|---|---|---|---|
+| slow | 0.0186 ns | 2588 ps | 2560 ps | 2587.0 ps | 2312.8 ps | 336 ps |
+| slow | 0.6408 ns | 2109 ps | 2126 ps | 2108.6 ps | 1893.0 ps | 704 ps |
+| slow | 2.5074 ns | 2115 ps | 2094 ps | 2114.5 ps | 1584.8 ps | 1825 ps |
+| typ | 0.0186 ns | 1099 ps | 1087 ps | 1098.7 ps | 959.6 ps | 166 ps |
+| typ | 0.6408 ns | 861 ps | 865 ps | 860.2 ps | 732.8 ps | 478 ps |
+| typ | 2.5074 ns | 1912 ps | 1885 ps | 1913.0 ps | 716.9 ps | 1104 ps |
 
 Second simulation and capture alone: runs u5c-setup-a (slow) and
 u5c-setup-b (typ), each the passing end of a last bracket of 0.78 ps; gb
 after GATE (50 % to 50 %) at the figure: run u5c-setup-d.
 
-- The characteriser's figures are confirmed: within 1.03 ps at every point
-  (its resolution is 1 ps), 1.1 ps with the step halved (run u5c-setup-c,
-  no change moves by more than 0.7 ps).  Each rule changes verdict once
+- The Liberty of 77abe3e (each trial's longest step a 500th of its
+  window) is confirmed: within 1.03 ps at every point (its resolution is
+  1 ps), 1.1 ps with the step halved (run u5c-setup-c, no change moves by
+  more than 0.7 ps).
+- The Liberty of 6ac227a (the step Q's table slew over 2: 87 ps at slow,
+  56 ps at typ) is corrected by +27, −17 and +21 ps at slow and +12, −5 and
+  +28 ps at typ.  The step alone moves it: the deck at those steps gives
+  2125.2 ps (slow, 0.6408 ns) and 1885.5 ps (typ, 2.5074 ns), that Liberty's
+  figures within 1 ps (run u5c-setup-f).  Commit 61ff82b restores the 500th.
+- Each rule changes verdict once
   over the whole bracket at each point: no pass region reopens, and the
   window's verdict is the whole run's at every trial.  The shape is the
   circuit's.
@@ -200,9 +207,11 @@ after GATE (50 % to 50 %) at the figure: run u5c-setup-d.
   0.98 and 1.04 V (run u5c-setup-d).  The capture-alone figures at slow are
   therefore not settled ones.  This does not touch the Liberty, whose
   figures lie 216 to 530 ps higher, where m reaches the rail within the run.
-- tests/test_setup_second.py runs the deck at slow, GATE slew 0.6408 ns:
-  2104 ps fails and 2114 ps passes, against the Liberty's 2109 ps (run
-  u5c-setup-e).
+- tests/test_setup_second.py runs the deck at slow, GATE slew 0.6408 ns,
+  5 ps either side of liberty/jc_slow.lib's figure: against 77abe3e's
+  2109 ps, 2104 ps fails and 2114 ps passes (run u5c-setup-e); against
+  6ac227a's 2126 ps both pass, a listed miss (strict xfail, run
+  u5c-setup-f) until the Liberty is written again with the 500th.
 
 # The thesis's delay model on npn13G2
 
