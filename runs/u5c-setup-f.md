@@ -68,3 +68,5 @@ dlat_setup typ c0r2: window_changes_n = 1
 dlat_setup typ c0r2: window_setup_rise_ps = 1885.46875
 dlat_setup typ c0r2: liberty_setup_rise_ps = 1912
 ```
+
+The whole suite at commit 1468e7f: 815 passed, 3 xfailed in 278.1 s.
