@@ -307,6 +307,26 @@ signoff/pending. Runs are described under runs/.
      - Run u5c-levels-a; tests/test_levels.py: the levels of jetclock/char,
        and three planted cases on a copy (an upward import, an import inside
        a function, a cycle), each of which fails.
+   * - T4
+     - The off-grid draw (320 points, typ and slow) found the typ
+       fall_transition tables 1 to 2.6 % high, from a step cap of tstop/2000
+       (12 to 18 ps); jc_dlat_x1's slow setup against GATE slew read 1.185,
+       0.788, 1.613 ns.
+     - medium
+     - Each table point's step follows its output's slew (T19).  At the four
+       corner points of jc_inv_x2's and jc_bibuf_x4's tables at typ every
+       delay and slew is within 0.413 % of a run with the step halved twice.
+       The setup's shape is the circuit's: a second simulation with its own
+       deck, a 1 ps step and a sweep over the whole bracket finds one change
+       of verdict a point and meets the Liberty within 1.03 ps; the slower
+       GATE ramp delays gb's rise, which closes the transmission gate, and
+       at 2.5 ns GATE is already low when m rises, so that MT0 throttles it
+       and Q comes 5 % late (doc/study.md).  The off-grid check also takes
+       jc_dlat_x1's D→Q and GATE→Q tables.
+     - Runs u5c-step-a, u5c-setup-a to u5c-setup-f, u5c-char-b;
+       tests/test_converge.py, tests/test_setup_second.py (the deck at slow,
+       GATE slew 0.6408 ns, 5 ps either side of the Liberty's figure),
+       tests/test_offgrid.py (a latch's tables only).
    * - T8
      - An NWell on bt needs NW.b1's 1.80 µm to every VDD NWell, and the
        latch has one site to spare between taps.

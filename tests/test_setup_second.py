@@ -282,11 +282,6 @@ def test_an_unknown_corner_fails(tmp_path):
 MARGIN_PS = 5.0     # a few ps; the rise and fall figures here lie about 100 ps apart
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, design review U5c-3: liberty/jc_slow.lib of "
-                   "6ac227a, its trials stepped at Q's table slew over 2 (87 ps), states 2126 ps; the "
-                   "second simulation gives 2108.6 ps (run u5c-setup-a), and the deck at an 87 ps "
-                   "step 2125.2 ps (run u5c-setup-f); 61ff82b restores a 500th of the window, which "
-                   "wrote 2109 ps (77abe3e): this passes once the Liberty is written again")
 def test_the_slow_middle_point_against_a_second_simulation():
     """At slow, D slew 0.0186 ns, GATE slew 0.6408 ns: the deck passes the
     Liberty's setup + MARGIN_PS and fails it - MARGIN_PS.  A factor 2, or

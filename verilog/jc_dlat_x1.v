@@ -14,7 +14,7 @@ module jc_dlat_x1 (D, GATE, Q);
   specify
     (D => Q) = (1.730, 1.666);
     (posedge GATE => (Q +: D)) = (1.944, 1.801);
-    $setuphold(negedge GATE, D, 1.522, -0.848);
+    $setuphold(negedge GATE, D, 1.521, -0.845);
     $width(posedge GATE, 1.686);
   endspecify
 endmodule
