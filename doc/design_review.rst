@@ -355,12 +355,12 @@ signoff/pending. Runs are described under runs/.
        of today's 21 minutes.
      - high
      - doc/budget.md projects each characterisation stage by kind of cell
-       and each signoff check to the 14 row cells from run u5c-ci-2core
-       (49.0 min with 5 cells): about 165 min, 48 of them signoff's own
-       simulations, 52 the fast characterisation session.  The cuts weighed
+       and each signoff check to the 14 row cells from run u5c-ci-2core-b
+       (45.7 min with 5 cells): about 153 min, 37 of them signoff's own
+       simulations, 54 the typ characterisation session.  The cuts weighed
        there each take back a fraction; none loosens a tolerance or skips a
        check.  The limit does not hold at 14 cells on 2 cores.
-     - Run u5c-ci-2core; doc/budget.md; signoff/pending (plan:ci:budget), for
+     - Runs u5c-ci-2core and u5c-ci-2core-b; doc/budget.md; signoff/pending (plan:ci:budget), for
        a decision on the limit or the machine.
    * - T14
      - The block's clock pins want 150 ps at typ; the slave GATEs see 806 to
