@@ -25,7 +25,7 @@ KINDS = ("setup", "hold", "pulse")
 EDGES = ("rise", "fall")
 LEAK_STEPS = 100        # DC sweep points from the transparent state to the held one
 # A trial's longest step: a 500th of its window, as before unit 5c.  The
-# output's table slew over 2 read jc_dlat_x1's setup 17 to 28 ps off a second
+# output's table slew over 2 read jc_dlat_x1's setup 5 to 28 ps off a second
 # simulation that this rule meets within 1 ps (runs u5c-setup-a, u5c-setup-b);
 # over 4 it moved 18 ps, over 8 npn13G2 lost convergence (run u5c-trial-a;
 # design review U5c-3)

@@ -207,7 +207,7 @@ def point_lines(corner: Corner, p: Point, load: str | None = None,
     arc's first point; a run whose output is faster than GUESS_SHARE of the
     guess runs again from its own slews, at most RUNS times.  The input's
     ramp needs no cap: ngspice cuts the step to a tenth of the ramp at the
-    source's corners (run u5c-step-a)."""
+    source's corners (tests/test_step.py)."""
     v = corner.vdd
     arc = p.arc
     rel, out = arc.related.lower(), arc.output.lower()
@@ -284,9 +284,8 @@ def table_control(cell: CharCell, corner: Corner, files: dict[str, str], pts=poi
               f"source {files[f'arc{k}']}"]
         for p in pts(cell, arc):
             guess = "osl" if p.j > 0 else "osl0" if p.i > 0 else None
-            c += point_lines(corner, p, then=then(p), guess=guess)
-            if p.j == 0:
-                c.insert(len(c) - 1, "set osl0 = $osl")
+            keep = ["set osl0 = $osl"] if p.j == 0 else []
+            c += point_lines(corner, p, then=then(p) + keep, guess=guess)
     return c
 
 

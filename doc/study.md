@@ -210,8 +210,9 @@ after GATE (50 % to 50 %) at the figure: run u5c-setup-d.
 - tests/test_setup_second.py runs the deck at slow, GATE slew 0.6408 ns,
   5 ps either side of liberty/jc_slow.lib's figure: against 77abe3e's
   2109 ps, 2104 ps fails and 2114 ps passes (run u5c-setup-e); against
-  6ac227a's 2126 ps both pass, a listed miss (strict xfail, run
-  u5c-setup-f) until the Liberty is written again with the 500th.
+  6ac227a's 2126 ps both pass (run u5c-setup-f).  Run u5c-char-b wrote the
+  Liberty again with the trials at a 500th of their window (2109 ps), and
+  the test passes in run u5c-ci-2core-b.
 
 # The thesis's delay model on npn13G2
 

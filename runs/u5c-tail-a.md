@@ -6,7 +6,7 @@ benches/study/bibuf_tail.sp of commit 8dc40c2, code of 607dbfb; corner typ
 (tt, 1.2 V, 25 °C, res, cap and hbt typ; the header of
 jetclock/char/spice.py, `.option method=gear trtol=0.15`); ngspice-45, one
 thread a run, at most two runs at once; 2026-12-23.  build/extracted/ copied
-from /work/main/build/extracted/ (jc_bibuf_x4.spice sha256 b6e2c30b…3270).
+from build/extracted/ (`make cells`) (jc_bibuf_x4.spice sha256 b6e2c30b…3270).
 
 The deck is the characteriser's point of jc_bibuf_x4 at the fastest input
 and the rated load: A a straight ramp of 18.6 ps (20–80 %, 31 ps full),
@@ -16,7 +16,7 @@ rising at 0.02 ns and falling at 17.491 ns, 2.03 pF on X, stop 34.962 ns,
 Two steps tie the deck to the characteriser's figures at this point:
 
 - 23.4564 ps is the step printed for jc_bibuf_x4.A.X.s0l6 in
-  /work/main/build/converge/typ/coarse/char.log (`jetclock converge`, the
+  build/converge/typ/coarse/char.log (`jetclock converge`, the
   characteriser's own session, 26e2990's rule): 365.948 ps fall transition
   and 789.189 ps cell fall there, the figure of liberty/jc_typ.lib on main
   (6ac227a).  The deck prints 365.95 and

@@ -49,7 +49,7 @@ Qbcx: `gbcx = geq; cbcx = *(ckt->CKTstate0 + here->VBICcqbcx);`, then
 baseBI and collCX, with no `- gbcx * Vbcx`.  A Newton step so loaded
 converges to a current cbcx + gbcx·Vbcx from baseBI to collCX instead of
 cbcx: an extra gbcx·Vbcx, gbcx = ag0·cbcx growing as 1/h.  The source of the
-installed ngspice-45 (/usr/local/bin/ngspice) is not on the machine; its
+installed ngspice-45 is not on the machine; its
 behaviour above is that of these lines.
 
 ```
