@@ -7,7 +7,8 @@ units 3 to 5 that changed the design, its flow or its study (U3-1 to U3-4,
 U4-1 to U4-3, U5-1 to U5-4), and the rows of the third review that unit 5a
 answers (T1, T2, T8, T10, T14, T16, T17, T18, T20), with U5a-1, which it
 found, U5b-1 to U5b-5, found by unit 5b's redraw, the rows that unit 5c
-answers (T3, T4, T11, T19) and U5c-1 to U5c-3, which it found.
+answers (T3, T4, T11, T19) and U5c-1 to U5c-3, which it found, and I26-1,
+the block's power-up.
 Severity: *high*, the library would be wrong in use; *medium*, a check or
 figure would be wrong; *low*, cost or schedule. The last column names the test
 or run that covers the row now, or the unit that will and its row on
@@ -528,3 +529,9 @@ signoff/pending. Runs are described under runs/.
        it stands on signoff/pending.
      - Runs u5c-trial-a, u5c-setup-a, u5c-setup-b and u5c-char-b;
        tests/test_setup_second.py.
+   * - I26-1
+     - At slow, after a 100 ns supply ramp, the block's flip-flops stay
+       near 0.57 VDD through three clock edges: jc_dlat_x1 has no reset.
+     - medium
+     - README and doc/supply.md state the 2 us ramp; signoff/pending.
+     - Run i26-powerup-a; tests/test_powerup.py.

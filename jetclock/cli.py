@@ -62,6 +62,9 @@ def main(argv: list[str] | None = None) -> int:
     cv = sub.add_parser("converge", help="the delay tables' corner points against a run with the step halved twice")
     cv.add_argument("--corner", required=True)
     cv.add_argument("--cell", action="append", help="one cell (default: every cell with tables)")
+    pw = sub.add_parser("powerup", help="the block's counter started by a supply ramp at the slow corner")
+    pw.add_argument("--ramp", action="append", required=True, help="VDD's rise from 0 V, as 100n or 2u")
+    pw.add_argument("--tmax", help="the longest step instead of the bench's, as 12.5p")
     bn = sub.add_parser("benches", help="benches/vce.sp and benches/swing.sp from the slow Liberty")
     bn.add_argument("--out", type=Path, help="write benches/ under OUT")
     sub.add_parser("platform", help="assemble the block's ORFS platform under build/platform")
@@ -135,6 +138,16 @@ def main(argv: list[str] | None = None) -> int:
                   f"against the step halved twice, limit {converge.LIMIT_PCT:g} %")
             print(converge.report(found))
             return 1 if any(not r.within for r in found) else 0
+        if a.cmd == "powerup":
+            from .char.corners import read_corners
+            from .powerup import CORNER, report, simulate
+            vdd = read_corners(ROOT / "signoff" / "jetclock.limits.toml")[CORNER].vdd
+            failed = False
+            for ramp in a.ramp:
+                lines = report(ramp, *simulate(ramp, tmax=a.tmax), vdd, a.tmax)
+                print("\n".join(lines))
+                failed |= lines[-1].endswith("fails")
+            return 1 if failed else 0
         if a.cmd == "benches":
             from .benches import write
             for path in write(a.out.resolve() if a.out else None):

@@ -6,6 +6,13 @@ of *New BiCMOS Driver Circuit with Improved Analytical Delay Model* (thesis,
 latches, clock gates and clock muxes in the project's own row template
 (doc/template.md).  Supply 1.20 V (1.08 V to 1.32 V).
 
+Power-up: jc_dlat_x1 has no reset.  At the slow corner the thick-oxide
+devices barely conduct near mid-rail, so a latch that powers up between the
+rails stays there until it is written.  After a supply ramp of 100 ns the
+block's flip-flops are still between the rails after three rising clock
+edges and count only from the seventh, which fails.  After a ramp of 2 us
+the block counts from its first rising clock edge (doc/supply.md, section 8).
+
 ## Two commands
 
 On a fresh machine, in a clone of this repository:
@@ -71,6 +78,10 @@ jc_icg_x4, jc_clkmux2_x4, jc_tiehilo, jc_fill2) stand in signoff/pending.
     python -m jetclock setup c0r1 --corner slow
                                             # jc_dlat_x1's setup, D rising, at D slew 0, GATE slew 1:
                                             #   benches/study/dlat_setup.sp swept and bisected (doc/study.md)
+    python -m jetclock powerup --ramp 100n --ramp 2u
+                                            # the block's counter at slow from each supply ramp:
+                                            #   benches/study/johnson_powerup.sp, exit 1 unless it
+                                            #   counts from its first rising clock edge
     python -m jetclock benches              # benches/vce.sp and swing.sp from liberty/jc_slow.lib
     make kirk RUN=u5b-kirk-a                # python -m jetclock kirk: npn13G2's parameters (benches/kirk/),
                                             #   the thesis's delay model against the BCD-5 port's schematic
@@ -95,7 +106,8 @@ benches/swing.sp judges the BiCMOS outputs' levels at both.
   reviews, its severity, its fix and the test or run that covers it.
 - doc/budget.md: CI's stage times and the projection to every cell.
 - doc/supply.md: BCD-5 at the locked supply: the literal circuit, the port,
-  supply and temperature, the kick past the rails, the drawn cell.
+  supply and temperature, the kick past the rails, the drawn cell, and the
+  block's power-up.
 - doc/study.md: jc_bibuf_x4 beside sg13g2_buf_16 and a CMOS buffer.
 - doc/pullup.md: the port's pull-up, candidates on the schematic at the
   Vce row's points, and the one chosen for the redraw.

@@ -8,7 +8,7 @@ kit's sg13_hv_nmos, sg13_hv_pmos and npn13G2 (Nx = 1) at VDD = 1.20 V
 bcd5_port.sp, 200 fF load, 50 ps input edges, 10 ns half periods, delays at
 50 % of VDD, levels 10 ps before the next edge.  Sections 1 to 6 study the
 schematic, section 6 ending on the redrawn cell; section 7 holds the drawn
-and extracted BCD-5 port.
+and extracted BCD-5 port, section 8 the block's power-up.
 
 ## 1. The literal circuit fails
 
@@ -254,6 +254,33 @@ typ with A high; 2956.8 pW / 1.32 V = 2.24 nA at fast with A low), and the
 schematic of section 5 drew 5.53 and 4.54 pA at typ (run u3-study-d).  No
 state has a DC path; the fault bibuf_feed_held_on, which ties MM6's gate to
 VSS, draws 123 µA with the output low and fails the row.
+
+## 8. Power-up
+
+jc_dlat_x1 has no reset.  At the slow corner the thick-oxide devices barely
+conduct near mid-rail, so a latch that powers up between the rails stays
+there until it is written.  In the block's counter every latch's D comes
+from another latch, which may be between the rails too.  Run
+i26-powerup-a (runs/i26-powerup-a.md): `python -m jetclock powerup`, the
+counter as `make block` maps it (flow/jc_johnson.v through flow/techmap.v)
+on the extracted cells at the slow corner, VDD rising from 0 V with no
+initial condition, the clock of flow/jc_johnson.sdc (20 ns) from a 96.6 ps
+edge through two jc_inv_x2, rising first 60 ns after the ramp, 10 fF on
+each q (benches/study/johnson_powerup.sp).  Each q is read 0.1 ns before
+each rising clock edge; the state before the first edge is undefined, and
+the block starts when every later state is at the rails (within 0.10 VDD)
+and follows the one before it.
+
+| supply ramp | q0 to q3 |
+|---|---|
+| 100 ns | 0.616 to 0.626 V (0.57 to 0.58 VDD) before the first edge and still after the third; from the fourth edge one more q reaches its rail at each edge; the block counts from the seventh edge: **fails** |
+| 2 us | at the rails before the first edge, and counting from it: passes |
+
+So the block starts from its first rising clock edge after a supply ramp of
+2 us, and not after one of 100 ns; ramps between were not run.  The samples
+read the same with the longest step cut from 100 to 12.5 ps at 100 ns, and
+to 50 ps at 2 us.  tests/test_powerup.py runs both ramps; the 100 ns one is
+a listed miss (signoff/pending: plan:review:powerup_ramp).
 
 ## Not done yet
 
