@@ -140,13 +140,13 @@ def main(argv: list[str] | None = None) -> int:
             return 1 if any(not r.within for r in found) else 0
         if a.cmd == "powerup":
             from .char.corners import read_corners
-            from .powerup import CORNER, report, simulate
+            from .powerup import CORNER, faults, report, simulate
             vdd = read_corners(ROOT / "signoff" / "jetclock.limits.toml")[CORNER].vdd
             failed = False
             for ramp in a.ramp:
-                lines = report(ramp, *simulate(ramp, tmax=a.tmax), vdd, a.tmax)
-                print("\n".join(lines))
-                failed |= lines[-1].endswith("fails")
+                clk_rise, got = simulate(ramp, tmax=a.tmax)
+                print("\n".join(report(ramp, clk_rise, got, vdd, a.tmax)))
+                failed |= bool(faults(got, vdd))
             return 1 if failed else 0
         if a.cmd == "benches":
             from .benches import write

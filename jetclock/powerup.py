@@ -10,11 +10,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .char.cells import CAPTURE_BAND
+from .char.cells import CAPTURE_BAND, CELLS
 from .char.corners import read_corners
-from .char.run import run_session
+from .char.run import netlists, run_session
 from .char.spice import header
-from .study import with_params
+from .study import cells, with_params
 from .tools import ROOT, ToolError, need, pdk_root, run
 
 BENCH = ROOT / "benches" / "study" / "johnson_powerup.sp"
@@ -24,7 +24,6 @@ SAMPLES = 10
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
 PIN = re.compile(r"\.(\w+)\(\s*(\S+?)\s*\)")
 PORTS = re.compile(r"^module\s+jc_johnson\s*\((.*?)\);", re.M | re.S)
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.M | re.I)
 
 
 def node(name: str) -> str:
@@ -32,17 +31,23 @@ def node(name: str) -> str:
     return re.sub(r"\W", "_", name.strip().lstrip("\\"))
 
 
-def mapped(work: Path, lib: Path = ROOT / "liberty" / "jc_typ.lib") -> str:
-    """jc_johnson through flow/synth.tcl, as `make block` runs it."""
+def mapped(work: Path, root: Path = ROOT) -> str:
+    """jc_johnson through flow/synth.tcl on liberty/jc_typ.lib, as `make block` runs it."""
     work.mkdir(parents=True, exist_ok=True)
     out = work / "jc_johnson.v"
-    env = {"JC_LIB": str(lib), "JC_NETLIST": str(out)}
+    env = {"JC_LIB": str(root / "liberty" / "jc_typ.lib"), "JC_NETLIST": str(out)}
     run(["env", *(f"{k}={v}" for k, v in env.items()), need("yosys"), "-q", "-c",
-         "flow/synth.tcl"], ROOT, work / "synth.log", "yosys flow/synth.tcl")
+         "flow/synth.tcl"], root, work / "synth.log", "yosys flow/synth.tcl")
     return out.read_text()
 
 
-def subckt(verilog: str, ports: dict[str, list[str]]) -> str:
+def instances(verilog: str) -> list[tuple[str, str, str]]:
+    """(cell, instance, pin connections) of each instance."""
+    return [i for i in INSTANCE.findall(verilog)
+            if i[0] not in ("module", "input", "output", "wire")]
+
+
+def subckt(verilog: str, ports: dict[str, tuple[str, ...]]) -> str:
     """The mapped counter as `.subckt jc_johnson clk q_0_ .. VDD VSS`; ports:
     each cell's pins in its extracted subcircuit's order.  An instance of a
     cell not in ports, or one that leaves a signal pin open, fails."""
@@ -50,11 +55,9 @@ def subckt(verilog: str, ports: dict[str, list[str]]) -> str:
     if head is None:
         raise ToolError("the netlist has no module jc_johnson")
     lines = [f".subckt jc_johnson {' '.join(node(p) for p in head[1].split(','))} VDD VSS"]
-    for cell, name, body in INSTANCE.findall(verilog):
-        if cell in ("module", "input", "output", "wire"):
-            continue
+    for cell, name, body in instances(verilog):
         if cell not in ports:
-            raise ToolError(f"instance {name}: {cell} has no extracted subcircuit")
+            raise ToolError(f"instance {name}: {cell} is not a characterised cell")
         pins = dict(PIN.findall(body))
         rails = {"VDD": "VDD", "VSS": "VSS"}
         missing = [p for p in ports[cell] if p not in pins and p not in rails]
@@ -67,42 +70,23 @@ def subckt(verilog: str, ports: dict[str, list[str]]) -> str:
     return "\n".join(lines + [".ends jc_johnson", ""])
 
 
-def extracted(cells: set[str], root: Path = ROOT) -> dict[str, Path]:
-    found = {}
-    for c in sorted(cells):
-        net = root / "build" / "extracted" / f"{c}.spice"
-        if not net.is_file():
-            raise ToolError(f"{net}: missing; run `python -m jetclock build {c}` first")
-        found[c] = net
-    return found
-
-
-def pin_order(nets: dict[str, Path]) -> dict[str, list[str]]:
-    out = {}
-    for cell, path in nets.items():
-        m = [s for s in SUBCKT.findall(path.read_text()) if s[0] == cell]
-        if not m:
-            raise ToolError(f"{path}: no .subckt {cell}")
-        out[cell] = m[0][1].split()
-    return out
-
-
 def names() -> list[str]:
     return ["clk_rise", *(f"{q}_{k}" for k in range(SAMPLES)
                           for q in ["t", *(f"q{i}" for i in range(BITS))])]
 
 
 def deck(ramp: str, work: Path, root: Path = ROOT, tmax: str | None = None) -> str:
-    verilog = mapped(work)
-    used = set(re.findall(r"^\s*(jc_\w+)\s+\S+\s*\(", verilog, re.M))
-    nets = extracted(used | {"jc_inv_x2"}, root)
-    (work / "jc_johnson.spice").write_text(subckt(verilog, pin_order(nets)))
+    verilog = mapped(work, root)
+    block = subckt(verilog, {c.name: c.ports for c in CELLS.values()})
+    (work / "jc_johnson.spice").write_text(block)
+    params = {"ramp": ramp, "samples": str(SAMPLES)} | ({"tmax": tmax} if tmax else {})
+    body = with_params(BENCH.read_text(), params)
+    used = ({i[0] for i in instances(verilog)} | set(cells(body))) - {"jc_johnson"}
+    nets = netlists([CELLS[c] for c in sorted(used)], root)
     corner = read_corners(root / "signoff" / "jetclock.limits.toml")[CORNER]
     lines = header(corner, pdk_root(), f"jetclock powerup, ramp {ramp}")
     lines += [f".include {p}" for p in nets.values()]
     lines.append(f".include {work / 'jc_johnson.spice'}")
-    params = {"ramp": ramp, "samples": str(SAMPLES)} | ({"tmax": tmax} if tmax else {})
-    body = with_params(BENCH.read_text(), params)
     return "\n".join(lines + [body])
 
 

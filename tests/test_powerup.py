@@ -4,10 +4,11 @@ the slow corner, and every way its verdict and its netlist fail."""
 import pytest
 
 from jetclock import powerup as P
-from jetclock.char.cells import CAPTURE_BAND
+from jetclock.char.cells import CAPTURE_BAND, CELLS, SLEW_NS
 from jetclock.char.corners import read_corners
 from jetclock.char.lookup import arc_tables, bilinear, load
 from jetclock.char.parse import parse
+from jetclock.char.run import netlists
 from jetclock.tools import ToolError
 
 from conftest import ROOT
@@ -128,7 +129,14 @@ def netlist(tmp_path, extracted):
     for c in ("jc_inv_x2", "jc_dlat_x1", "jc_bibuf_x4"):
         extracted(c)
     verilog = P.mapped(tmp_path / "map")
-    return verilog, P.pin_order(P.extracted({"jc_inv_x2", "jc_dlat_x1", "jc_bibuf_x4"}))
+    return verilog, {c.name: c.ports for c in CELLS.values()}
+
+
+@pytest.mark.parametrize("cell", ["jc_inv_x2", "jc_dlat_x1", "jc_bibuf_x4"])
+def test_the_pins_are_in_the_extracted_order(extracted, cell):
+    head = [l.split() for l in extracted(cell).read_text().splitlines()
+            if l.lower().startswith(".subckt")]
+    assert head == [[".subckt", cell, *CELLS[cell].ports]]
 
 
 def test_the_subcircuit_is_the_mapped_block(netlist):
@@ -149,7 +157,7 @@ def test_the_subcircuit_is_the_mapped_block(netlist):
 def test_a_cell_without_a_subcircuit_fails(netlist):
     verilog, ports = netlist
     del ports["jc_bibuf_x4"]
-    with pytest.raises(ToolError, match="clock_driver: jc_bibuf_x4 has no extracted"):
+    with pytest.raises(ToolError, match="clock_driver: jc_bibuf_x4 is not a characterised cell"):
         P.subckt(verilog, ports)
 
 
@@ -167,14 +175,7 @@ def test_a_netlist_without_the_block_fails(netlist):
 
 def test_a_cell_not_built_fails(tmp_path):
     with pytest.raises(ToolError, match="jc_inv_x2.spice: missing"):
-        P.extracted({"jc_inv_x2"}, tmp_path)
-
-
-def test_an_extraction_without_its_subcircuit_fails(tmp_path):
-    net = tmp_path / "jc_inv_x2.spice"
-    net.write_text("* extracted\n.subckt jc_inv_x4 A Y VDD VSS\n.ends\n")
-    with pytest.raises(ToolError, match="no .subckt jc_inv_x2"):
-        P.pin_order({"jc_inv_x2": net})
+        netlists([CELLS["jc_inv_x2"]], tmp_path)
 
 
 # --- the block from a supply ramp ------------------------------------------------------
@@ -184,9 +185,14 @@ def driver_delay_ns() -> float:
     lib = load(ROOT / "liberty" / f"jc_{P.CORNER}.lib")
     cap = lambda cell, pin: float(lib.find("cell", cell)[0].find("pin", pin)[0].attrs["capacitance"])
     t = arc_tables(lib, "jc_inv_x2", "A", "Y")
-    first = bilinear(t["cell_fall"], 0.0966, cap("jc_inv_x2", "A"))
-    slew = bilinear(t["fall_transition"], 0.0966, cap("jc_inv_x2", "A"))
+    first = bilinear(t["cell_fall"], SLEW_NS[1], cap("jc_inv_x2", "A"))
+    slew = bilinear(t["fall_transition"], SLEW_NS[1], cap("jc_inv_x2", "A"))
     return first + bilinear(t["cell_rise"], slew, cap("jc_bibuf_x4", "A"))
+
+
+def test_the_source_edge_is_the_table_slew_of_the_sum():
+    assert ".param slew = 96.6p" in P.BENCH.read_text().splitlines()
+    assert SLEW_NS[1] == 0.0966
 
 
 def started(ramp: str, ramp_ns: float, extracted) -> list[P.Sample]:

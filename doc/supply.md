@@ -279,8 +279,9 @@ and follows the one before it.
 So the block starts from its first rising clock edge after a supply ramp of
 2 us, and not after one of 100 ns; ramps between and mismatch samples were
 not run.  The samples read the same with the longest step cut from 100 to
-12.5 ps at 100 ns, and to 50 ps at 2 us.  tests/test_powerup.py runs both ramps; the 100 ns one is
-a listed miss (signoff/pending: plan:review:powerup_ramp).
+12.5 ps at 100 ns, and to 50 ps at 2 us.  tests/test_powerup.py runs both
+ramps; the 100 ns one is a listed miss (signoff/pending:
+plan:review:powerup_ramp).
 
 ## Not done yet
 
