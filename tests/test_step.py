@@ -3,7 +3,6 @@
 cell in ngspice with the input the faster edge and then the output, and
 ngspice's own cut of the step at an input ramp's corners."""
 
-import shutil
 import subprocess
 from dataclasses import replace
 from pathlib import Path
@@ -16,7 +15,7 @@ from jetclock.char.run import run_session
 from jetclock.char.session import write_session
 from jetclock.char.spice import GUESS_SHARE, STEPS_PER_EDGE, point
 from jetclock.char.tables import edge_figures
-from jetclock.tools import ToolError, pdk_root
+from jetclock.tools import ToolError, need, pdk_root
 
 from test_char import INV, TYP
 
@@ -67,7 +66,6 @@ RC = CharCell("jc_rc_x1", "comb", ("A", "X", "VDD", "VSS"), outputs={"X": "A"},
               r_kohm=2.0, max_cap_pf=0.1, inner_ns=2.0)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("slew_ns, r_ohm, faster", [(0.0186, 2000, "input"), (2.5074, 300, "output")])
 def test_the_deck_takes_the_faster_edge(tmp_path, slew_ns, r_ohm, faster):
     """A fast input into a slow output: one run at the input's slew (the
@@ -93,7 +91,6 @@ def test_the_deck_takes_the_faster_edge(tmp_path, slew_ns, r_ohm, faster):
         assert step < slew_ns * 1e3 / STEPS_PER_EDGE and step <= out / (STEPS_PER_EDGE * GUESS_SHARE)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_ngspice_cuts_the_step_at_a_ramp(tmp_path):
     """With a longest step of 500 ps, the first step of a 31 ps ramp is a
     tenth of the ramp, and no step inside the ramp reaches the ramp."""
@@ -109,7 +106,7 @@ quit
 .endc
 .end
 """)
-    subprocess.run([shutil.which("ngspice"), "-b", "bp.sp"], cwd=tmp_path, capture_output=True, check=True)
+    subprocess.run([need("ngspice"), "-b", "bp.sp"], cwd=tmp_path, capture_output=True, check=True)
     t = [float(ln.split()[0]) for ln in (tmp_path / "bp.txt").read_text().splitlines() if ln.strip()]
     inside = [(a, b) for a, b in zip(t, t[1:]) if 10e-9 <= a < 10.031e-9]
     assert inside and inside[0][1] - inside[0][0] == pytest.approx(3.1e-12, rel=1e-3)
