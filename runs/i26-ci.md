@@ -1,4 +1,4 @@
-# Runs i26-ci-2core and i26-ci-6core
+# Runs i26-ci-2core, i26-ci-6core and i26-ci-final
 
 `bash .ci/run` in fresh clones of commit c7499be (the power-up test of
 tests/test_powerup.py in pytest), empty HOME, 2026-12-24, side by side:
@@ -25,3 +25,13 @@ Against runs u5c-ci-2core-b and u5c-ci-6core (commit 9a0a7c4, also side by
 side), pytest grew by 4.8 and 5.1 min, about the 5.5 min that
 tests/test_powerup.py took alone (run i26-powerup-a).  char and signoff
 grew by 1.7 and 3.9 min on 2 cores with no change to what they run.
+
+## i26-ci-final
+
+`bash .ci/run` in a fresh clone of commit 4fc2e77 (the review mends of
+c4c9c55 and tests/test_step.py's ngspice tests without their skip), empty
+HOME, `taskset -c 0-7`, 2026-12-24, alone on the machine.  Exit status 0,
+46.68 min: install 0.12, pytest 10.75 (865 passed, 3 xfailed: the same
+listed misses), build 0.07, char 15.37, benches 0.02, block 1.02, kirk
+0.07, signoff run 19.17 min (faults 936 s).  Verdict SIGNOFF OPEN, spec
+8 of 9 (icg_glitch), every other check passed, faults 5 of 5.
